@@ -1,0 +1,61 @@
+# VIRMA build, benches at the typical corner, and the checks that CI runs
+
+XSCHEM := xschem -q -x -n -s -r --rcfile $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc \
+          --tcl 'set undo_type memory; set top_is_subckt 1'
+LEAVES := virma_core virma_dac virma_comparator virma_powerdown
+NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+COSIM := build/cosim/virma_search_cosim.so
+BENCHES := ac linearity sensor wake powerdown
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all build netlists cosim sims test unit lint signoff clean
+
+all: build sims
+
+build: netlists cosim
+
+netlists: $(NETLISTS)
+
+# LEAF NETLISTS
+# xschem exits 0 on a missing symbol, so the netlist is checked for its subcircuit.
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	$(XSCHEM) -o build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ && grep -q '^\.ends' $@ || { cat build/xschem/$*.log; rm -f $@; exit 1; }
+	@! grep -i 'not found\|missing' build/xschem/$*.log
+
+# SEARCH LOGIC FOR D_COSIM
+# vlnggen names its output after the first .v file, so the wrapper is copied as one.
+cosim: $(COSIM)
+
+$(COSIM): rtl/virma_search.sv rtl/virma_search_cosim.sv
+	rm -rf build/cosim && mkdir -p build/cosim
+	cp rtl/virma_search_cosim.sv build/cosim/virma_search_cosim.v
+	cd build/cosim && ngspice vlnggen virma_search_cosim.v ../../rtl/virma_search.sv > vlnggen.log 2>&1 \
+	  || { cat vlnggen.log; exit 1; }
+	@test -f $@ || { cat build/cosim/vlnggen.log; exit 1; }
+
+# BENCHES AT THE TYPICAL CORNER
+sims: build
+	@for bench in $(BENCHES); do \
+	  signoff sim signoff/virma.toml $$bench --corner tt --samples 0 || exit 1; \
+	done
+
+# CHECKS
+test: build unit lint signoff
+
+unit:
+	python3 -m unittest discover -s tests -p 'test_*.py' -v
+
+lint:
+	verilator --lint-only -Wall rtl/virma_search.sv rtl/virma_search_cosim.sv --top-module virma_search_cosim
+
+signoff: build
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+	@for config in $(CONFIGS); do \
+	  signoff run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build

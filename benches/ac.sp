@@ -1,0 +1,101 @@
+VIRMA ac bench: trim search, then gain, S11 and NF at the searched code and its neighbours
+
+.include $ROOT/spice/virma_analog.spice
+
+* SUPPLY
+vdd vdd 0 {vdd}
+
+.include $ROOT/benches/bench_reference.inc
+
+* CONTROL PINS
+vpd pd_source 0 dc 0
+rpd pd_source pd 1k
+vcode4 code4_source 0 dc 0
+vcode3 code3_source 0 dc 0
+vcode2 code2_source 0 dc 0
+vcode1 code1_source 0 dc 0
+vcode0 code0_source 0 dc 0
+rcode4 code4_source code4 1k
+rcode3 code3_source code3 1k
+rcode2 code2_source code2 1k
+rcode1 code1_source code1 1k
+rcode0 code0_source code0 1k
+ccmp cmp 0 2f
+
+* SOURCE AND PORTS
+* The source resistor is held at 290 K at every corner. Port 1 sits behind it and
+* port 2 behind a DC block; both stay open (1e12 ohm) until the two-port run.
+vsrc src 0 dc 0 ac 1
+rsrc src n1 50 temp=16.85
+vport1 n1 0 dc 0 ac 0 portnum 1 z0=1e12
+ccouple n1 rf_in 1n
+cblock rf_out p2 1n
+vport2 p2 0 dc 0 ac 0 portnum 2 z0=1e12
+cload rf_out 0 250f
+
+xmacro vdd 0 rf_in rf_out iref pd cmp code4 code3 code2 code1 code0 virma_analog
+
+* COMPARATOR START STATE
+.ic v(xmacro.xcomparator.stage1_p)=0 v(xmacro.xcomparator.stage1_n)={vdd}
+
+.control
+set wr_vecnames
+set wr_singlescale
+option sparse
+
+.include $ROOT/benches/trim_search.control
+echo "code = $searched"
+
+* GAIN, S11 AND NF AT THE SEARCHED CODE AND ITS NEIGHBOURS
+set reset_code = 10
+foreach label below searched above reset
+  let code = $searched
+  if $label eq below
+    let code = code - 1
+  end
+  if $label eq above
+    let code = code + 1
+  end
+  if $label eq reset
+    let code = $reset_code
+  end
+.include $ROOT/benches/set_code.control
+
+  ac dec 20 50e6 1e9
+  let src_re = real(v(src))
+  let src_im = imag(v(src))
+  let n1_re = real(v(n1))
+  let n1_im = imag(v(n1))
+  let rf_in_re = real(v(rf_in))
+  let rf_in_im = imag(v(rf_in))
+  let rf_out_re = real(v(rf_out))
+  let rf_out_im = imag(v(rf_out))
+  wrdata ac_{$label}.dat src_re src_im n1_re n1_im rf_in_re rf_in_im rf_out_re rf_out_im
+  destroy
+
+  if $label ne reset
+    noise v(rf_out) vsrc dec 10 100e6 1e9
+    setplot previous
+    wrdata noise_{$label}.dat inoise_spectrum
+    destroy all
+  end
+end
+
+* TWO-PORT RUN FOR K AND B1 AT THE SEARCHED CODE
+let code = $searched
+.include $ROOT/benches/set_code.control
+alter rsrc r=1e12
+alter vport1 z0=50
+alter vport2 z0=50
+sp dec 20 10e6 10e9
+let s11_re = real(s_1_1)
+let s11_im = imag(s_1_1)
+let s12_re = real(s_1_2)
+let s12_im = imag(s_1_2)
+let s21_re = real(s_2_1)
+let s21_im = imag(s_2_1)
+let s22_re = real(s_2_2)
+let s22_im = imag(s_2_2)
+wrdata sp.dat s11_re s11_im s12_re s12_im s21_re s21_im s22_re s22_im
+.endc
+.end

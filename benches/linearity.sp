@@ -1,0 +1,57 @@
+VIRMA linearity bench: two tones at 400 and 410 MHz, -30 dBm each, after the trim search
+
+.include $ROOT/spice/virma_analog.spice
+
+* SUPPLY
+vdd vdd 0 {vdd}
+.include $ROOT/benches/bench_reference.inc
+
+* CONTROL PINS
+vpd pd_source 0 dc 0
+rpd pd_source pd 1k
+vcode4 code4_source 0 dc 0
+vcode3 code3_source 0 dc 0
+vcode2 code2_source 0 dc 0
+vcode1 code1_source 0 dc 0
+vcode0 code0_source 0 dc 0
+rcode4 code4_source code4 1k
+rcode3 code3_source code3 1k
+rcode2 code2_source code2 1k
+rcode1 code1_source code1 1k
+rcode0 code0_source code0 1k
+ccmp cmp 0 2f
+
+* TWO-TONE SOURCE
+* 20 mV EMF behind 50 ohm is -30 dBm of available power a tone.
+vtone1 tone1 0 dc 0 sin(0 20m 400e6)
+vtone2 src tone1 dc 0 sin(0 20m 410e6)
+rsrc src n1 50 temp=16.85
+ccouple n1 rf_in 1n
+cload rf_out 0 250f
+
+xmacro vdd 0 rf_in rf_out iref pd cmp code4 code3 code2 code1 code0 virma_analog
+
+* COMPARATOR START STATE
+.ic v(xmacro.xcomparator.stage1_p)=0 v(xmacro.xcomparator.stage1_n)={vdd}
+
+.control
+set wr_vecnames
+set wr_singlescale
+option sparse
+
+.include $ROOT/benches/trim_search.control
+echo "code = $searched"
+let code = $searched
+.include $ROOT/benches/set_code.control
+
+* TONES
+* 100 ns to settle, then one 10 MHz beat period for the products.
+save src rf_out
+option reltol=1e-5
+tran 10p 200n 100n 10p
+linearize src rf_out
+let src = v(src)
+let rf_out = v(rf_out)
+wrdata linearity.dat src rf_out
+.endc
+.end

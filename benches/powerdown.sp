@@ -1,0 +1,52 @@
+VIRMA powerdown bench: supply current with pd asserted and the clock running
+
+.include $ROOT/spice/virma_analog.spice
+
+* SUPPLY
+vdd vdd 0 {vdd}
+.include $ROOT/benches/bench_reference.inc
+
+* CLOCK AND POWER-DOWN
+vclock clock_source 0 dc 0 pulse(0 {vdd} 5n 200p 200p 9.8n 20n)
+rclock clock_source clock 100
+vpd pd_source 0 dc {vdd}
+rpd pd_source pd 1k
+
+* SEARCH LOGIC
+abridge_in [clock pd cmp] [clock_d pd_d cmp_d] bridge_in
+.model bridge_in adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=100p fall_delay=100p)
+asearch [clock_d pd_d cmp_d] [done_d code4_d code3_d code2_d code1_d code0_d] null search
+.model search d_cosim simulation="$ROOT/build/cosim/virma_search_cosim.so"
+abridge_out [done_d code4_d code3_d code2_d code1_d code0_d] [done code4_logic code3_logic code2_logic code1_logic code0_logic] bridge_out
+.model bridge_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} input_load=1f t_rise=100p t_fall=100p)
+cdone done 0 2f
+rlink4 code4_logic code4 1k
+rlink3 code3_logic code3 1k
+rlink2 code2_logic code2 1k
+rlink1 code1_logic code1 1k
+rlink0 code0_logic code0 1k
+
+* LNA PORTS
+vsrc src 0 dc 0
+rsrc src n1 50 temp=16.85
+ccouple n1 rf_in 1n
+cload rf_out 0 250f
+
+xmacro vdd 0 rf_in rf_out iref pd cmp code4 code3 code2 code1 code0 virma_analog
+
+.control
+option sparse
+* The logic's own supply current is not in this figure: d_cosim draws none.
+save i(vdd) iref rf_out rf_in done
+tran 0.1n 600n
+meas tran supply_current avg i(vdd) from=200n to=600n
+let idd_ua = -supply_current * 1e6
+meas tran iref_v find v(iref) at=600n
+meas tran rf_out_v find v(rf_out) at=600n
+meas tran rf_in_v find v(rf_in) at=600n
+echo "idd_ua = $&idd_ua"
+echo "iref_v = $&iref_v"
+echo "rf_out_v = $&rf_out_v"
+echo "rf_in_v = $&rf_in_v"
+.endc
+.end

@@ -1,0 +1,126 @@
+VIRMA wake bench: power-down release with the search logic in d_cosim, -40 dBm tone at 300 MHz
+
+.include $ROOT/spice/virma_analog.spice
+
+* SUPPLY
+vdd vdd 0 {vdd}
+.include $ROOT/benches/bench_reference.inc
+
+* CLOCK AND POWER-DOWN
+* 50 MHz clock and pd with 200 ps edges; pd is released at 100 ns.
+vclock clock_source 0 dc 0 pulse(0 {vdd} 5n 200p 200p 9.8n 20n)
+rclock clock_source clock 100
+vpd pd_source 0 dc 0 pwl(0 {vdd} 100n {vdd} 100.2n 0)
+rpd_link pd_source pd 1k
+
+* SEARCH LOGIC
+* Bridge thresholds at mid-supply; bridge and cosim delays are set to 100 ps,
+* the order of a kit gate.
+abridge_in [clock pd cmp] [clock_d pd_d cmp_d] bridge_in
+.model bridge_in adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=100p fall_delay=100p)
+asearch [clock_d pd_d cmp_d] [done_d code4_d code3_d code2_d code1_d code0_d] null search
+.model search d_cosim simulation="$ROOT/build/cosim/virma_search_cosim.so"
+abridge_out [done_d code4_d code3_d code2_d code1_d code0_d] [done code4_logic code3_logic code2_logic code1_logic code0_logic] bridge_out
+.model bridge_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} input_load=1f t_rise=100p t_fall=100p)
+cdone done 0 2f
+
+* CODE PINS
+* The logic drives the pins through 1 kohm. For the settled runs after the
+* transient, the links are opened and vcode4 to vcode0 drive the pins instead.
+rlink4 code4_logic code4 1k
+rlink3 code3_logic code3 1k
+rlink2 code2_logic code2 1k
+rlink1 code1_logic code1 1k
+rlink0 code0_logic code0 1k
+vcode4 code4_source 0 dc 0
+vcode3 code3_source 0 dc 0
+vcode2 code2_source 0 dc 0
+vcode1 code1_source 0 dc 0
+vcode0 code0_source 0 dc 0
+rforce4 code4_source code4 1e12
+rforce3 code3_source code3 1e12
+rforce2 code2_source code2 1e12
+rforce1 code1_source code1 1e12
+rforce0 code0_source code0 1e12
+rforce_pd pd 0 1e12
+
+* TONE
+* 2 mV EMF behind 50 ohm is -40 dBm of available power.
+vsrc src 0 dc 0 sin(0 2m 300e6) ac 1
+rsrc src n1 50 temp=16.85
+ccouple n1 rf_in 1n
+cload rf_out 0 250f
+
+xmacro vdd 0 rf_in rf_out iref pd cmp code4 code3 code2 code1 code0 virma_analog
+
+* COMPARATOR START STATE
+.ic v(xmacro.xcomparator.stage1_p)=0 v(xmacro.xcomparator.stage1_n)={vdd}
+
+.control
+set wr_vecnames
+set wr_singlescale
+option sparse
+
+* RELEASE AND SEARCH IN TRANSIENT
+* 1.2 us after the release, so a drift slower than the search shows in the record.
+save rf_in rf_out done code4 code3 code2 code1 code0 iref i(vdd)
+tran 104.1666667p 1300n 0 104.1666667p
+let half = v(vdd)[0] / 2
+let last = length(time) - 1
+let logic_code = 16 * (v(code4)[last] > half) + 8 * (v(code3)[last] > half) + 4 * (v(code2)[last] > half) + 2 * (v(code1)[last] > half) + (v(code0)[last] > half)
+meas tran done_time when v(done)=$&half rise=1
+let done_ns = (done_time - 100e-9) * 1e9
+meas tran supply_current avg i(vdd) from=1100n to=1300n
+let power_mw = -supply_current * v(vdd)[0] * 1e3
+let done_end = done_time + 20e-9
+meas tran rf_in_at_done avg v(rf_in) from=$&done_time to=$&done_end
+meas tran iref_v find v(iref) at=1300n
+echo "code = $&logic_code"
+echo "done_ns = $&done_ns"
+echo "power_mw = $&power_mw"
+echo "rf_in_at_done_v = $&rf_in_at_done"
+echo "iref_v = $&iref_v"
+set logic_code = "$&logic_code"
+linearize rf_in rf_out
+let rf_in = v(rf_in)
+let rf_out = v(rf_out)
+wrdata wake.dat rf_in rf_out
+destroy all
+
+* SETTLED GAIN AT THE LOGIC'S CODE
+alter rlink4 r=1e12
+alter rlink3 r=1e12
+alter rlink2 r=1e12
+alter rlink1 r=1e12
+alter rlink0 r=1e12
+alter rforce4 r=1k
+alter rforce3 r=1k
+alter rforce2 r=1k
+alter rforce1 r=1k
+alter rforce0 r=1k
+alter rpd_link r=1e12
+alter rforce_pd r=1k
+op
+let logic_high = v(vdd)
+set logic_high = "$&logic_high"
+let code = $logic_code
+.include $ROOT/benches/set_code.control
+ac lin 1 300e6 300e6
+let src_re = real(v(src))
+let src_im = imag(v(src))
+let n1_re = real(v(n1))
+let n1_im = imag(v(n1))
+let rf_in_re = real(v(rf_in))
+let rf_in_im = imag(v(rf_in))
+let rf_out_re = real(v(rf_out))
+let rf_out_im = imag(v(rf_out))
+wrdata wake_final.dat src_re src_im n1_re n1_im rf_in_re rf_in_im rf_out_re rf_out_im
+destroy all
+
+* SETTLED SEARCH IN THE SAME CIRCUIT
+.include $ROOT/benches/trim_search.control
+let code_difference = abs($logic_code - $searched)
+echo "searched_code = $searched"
+echo "code_difference = $&code_difference"
+.endc
+.end
