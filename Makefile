@@ -1,4 +1,3 @@
-# VIRMA build, benches at the typical corner, and the checks that CI runs
 
 XSCHEM := xschem -q -x -n -s -r --rcfile $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc \
           --tcl 'set undo_type memory; set top_is_subckt 1'
@@ -8,7 +7,7 @@ COSIM := build/cosim/virma_search_cosim.so
 BENCHES := ac linearity sensor wake powerdown
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build netlists cosim sims test unit lint signoff clean
+.PHONY: all build netlists cosim sims blocks test unit lint signoff clean
 
 all: build sims
 
@@ -39,6 +38,13 @@ $(COSIM): rtl/virma_search.sv rtl/virma_search_cosim.sv
 sims: build
 	@for bench in $(BENCHES); do \
 	  signoff sim signoff/virma.toml $$bench --corner tt --samples 0 || exit 1; \
+	done
+
+# BLOCK BENCHES AT THE TYPICAL CORNER
+# Design runs of one block each; they probe devices by name, so they need --schematic.
+blocks: netlists
+	@for bench in core_op dac_codes comparator_hysteresis; do \
+	  signoff sim benches/blocks/blocks.toml $$bench --corner tt --samples 0 --schematic || exit 1; \
 	done
 
 # CHECKS

@@ -23,10 +23,12 @@ rcode0 code0_source code0 1k
 ccmp cmp 0 2f
 
 * SOURCE AND PORTS
-* The source resistor is held at 290 K at every corner. Port 1 sits behind it and
-* port 2 behind a DC block; both stay open (1e12 ohm) until the two-port run.
+* The source resistor is noiseless and its 290 K noise is added by the post
+* script, because ngspice's .noise puts a resistor with temp=16.85 at 317 K.
+* Port 1 sits behind it and port 2 behind a DC block. Both stay open (1e12 ohm)
+* until the two-port run.
 vsrc src 0 dc 0 ac 1
-rsrc src n1 50 temp=16.85
+rsrc src n1 50 noisy=0
 vport1 n1 0 dc 0 ac 0 portnum 1 z0=1e12
 ccouple n1 rf_in 1n
 cblock rf_out p2 1n
@@ -36,7 +38,8 @@ cload rf_out 0 250f
 xmacro vdd 0 rf_in rf_out iref pd cmp code4 code3 code2 code1 code0 virma_analog
 
 * COMPARATOR START STATE
-.ic v(xmacro.xcomparator.stage1_p)=0 v(xmacro.xcomparator.stage1_n)={vdd}
+* The first stage is set to out high (cmp low), the state that keeps a trial bit.
+.ic v(xmacro.xcomparator.drain_p)={vdd - 0.7} v(xmacro.xcomparator.drain_n)={vdd - 0.2}
 
 .control
 set wr_vecnames
@@ -49,14 +52,17 @@ echo "code = $searched"
 * GAIN, S11 AND NF AT THE SEARCHED CODE AND ITS NEIGHBOURS
 set reset_code = 10
 foreach label below searched above reset
+  strcmp is_below $label below
+  strcmp is_above $label above
+  strcmp is_reset $label reset
   let code = $searched
-  if $label eq below
+  if $is_below = 0
     let code = code - 1
   end
-  if $label eq above
+  if $is_above = 0
     let code = code + 1
   end
-  if $label eq reset
+  if $is_reset = 0
     let code = $reset_code
   end
 .include $ROOT/benches/set_code.control
@@ -73,9 +79,9 @@ foreach label below searched above reset
   wrdata ac_{$label}.dat src_re src_im n1_re n1_im rf_in_re rf_in_im rf_out_re rf_out_im
   destroy
 
-  if $label ne reset
+  if $is_reset <> 0
     noise v(rf_out) vsrc dec 10 100e6 1e9
-    setplot previous
+    setplot noise1
     wrdata noise_{$label}.dat inoise_spectrum
     destroy all
   end

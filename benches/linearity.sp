@@ -32,23 +32,30 @@ cload rf_out 0 250f
 xmacro vdd 0 rf_in rf_out iref pd cmp code4 code3 code2 code1 code0 virma_analog
 
 * COMPARATOR START STATE
-.ic v(xmacro.xcomparator.stage1_p)=0 v(xmacro.xcomparator.stage1_n)={vdd}
+* The first stage is set to out high (cmp low), the state that keeps a trial bit.
+.ic v(xmacro.xcomparator.drain_p)={vdd - 0.7} v(xmacro.xcomparator.drain_n)={vdd - 0.2}
 
 .control
 set wr_vecnames
 set wr_singlescale
 option sparse
 
+* The tones are off during the search, so its trials run with long steps.
+alter @vtone1[sin] = [ 0 0 400e6 ]
+alter @vtone2[sin] = [ 0 0 410e6 ]
 .include $ROOT/benches/trim_search.control
 echo "code = $searched"
+alter @vtone1[sin] = [ 0 20m 400e6 ]
+alter @vtone2[sin] = [ 0 20m 410e6 ]
 let code = $searched
 .include $ROOT/benches/set_code.control
 
 * TONES
 * 100 ns to settle, then one 10 MHz beat period for the products.
 save src rf_out
-option reltol=1e-5
-tran 10p 200n 100n 10p
+
+option method=gear
+tran 20p 200n 100n 20p
 linearize src rf_out
 let src = v(src)
 let rf_out = v(rf_out)

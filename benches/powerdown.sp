@@ -7,7 +7,7 @@ vdd vdd 0 {vdd}
 .include $ROOT/benches/bench_reference.inc
 
 * CLOCK AND POWER-DOWN
-vclock clock_source 0 dc 0 pulse(0 {vdd} 5n 200p 200p 9.8n 20n)
+vclock clock_source 0 pulse(0 {vdd} 5n 200p 200p 9.8n 20n)
 rclock clock_source clock 100
 vpd pd_source 0 dc {vdd}
 rpd pd_source pd 1k
@@ -37,7 +37,7 @@ xmacro vdd 0 rf_in rf_out iref pd cmp code4 code3 code2 code1 code0 virma_analog
 .control
 option sparse
 * The logic's own supply current is not in this figure: d_cosim draws none.
-save i(vdd) iref rf_out rf_in done
+save i(vdd) vdd iref rf_out rf_in done
 tran 0.1n 600n
 meas tran supply_current avg i(vdd) from=200n to=600n
 let idd_ua = -supply_current * 1e6

@@ -76,9 +76,14 @@ def ac_figures(table, path="table"):
 
 
 def noise_figure_db(table, path="table"):
-    """NF against the source resistor at 290 K from the input-referred noise density."""
+    """NF against the source resistor at 290 K.
+
+    The deck's source resistor is noiseless, so the input-referred density is the
+    amplifier's own and the source's 4kT0R is added here.
+    """
     density = column(table, "inoise_spectrum", path)
-    return 10 * np.log10(density**2 / (4 * BOLTZMANN * T0 * SOURCE_OHMS))
+    source = 4 * BOLTZMANN * T0 * SOURCE_OHMS
+    return 10 * np.log10(1 + density**2 / source)
 
 
 def stability(table, path="table"):

@@ -11,7 +11,7 @@ vdd vdd 0 {vdd}
 * vsweep carries the code as a number: swept by .dc for the operating points and
 * stepped by its PWL in transient, with the logic's 200 ps edge.
 vpd pd 0 dc 0
-vsweep sweep 0 dc 0 pwl(0 0 20n 0 20.2n 0)
+vsweep sweep 0 pwl(0 0 20n 0 20.2n 0)
 bcode4 code4_source 0 v = {vdd} * floor((v(sweep) + 0.5) / 16)
 bcode3 code3_source 0 v = {vdd} * (floor((v(sweep) + 0.5) / 8) - 2 * floor((v(sweep) + 0.5) / 16))
 bcode2 code2_source 0 v = {vdd} * (floor((v(sweep) + 0.5) / 4) - 2 * floor((v(sweep) + 0.5) / 8))
@@ -37,7 +37,7 @@ xmacro vdd 0 rf_in rf_out iref pd cmp code4 code3 code2 code1 code0 virma_analog
 ibias vdd vbc_test {iref / 2}
 xbias vbc_test vbc_test 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1
 vcm common 0 dc 1.2
-vramp ramp common dc -15m pwl(0 -15m 500n -15m 3.5u 15m 6.5u -15m)
+vramp ramp common pwl(0 -15m 200n -15m 3.2u 15m 6.2u -15m)
 rinp ramp inp 20k
 rinn common inn 20k
 xcomparator_test vdd 0 inp inn vbc_test out_test virma_comparator
@@ -50,39 +50,43 @@ option sparse
 dc vsweep 0 31 1
 let difference = v(xmacro.sense_n) - v(xmacro.sense_p)
 let common_mode = (v(xmacro.sense_n) + v(xmacro.sense_p)) / 2
-let below = difference[0:30]
-let above = difference[1:31]
-let crossing = (below >= 0) * (above < 0)
+let below = difference[0,30]
+let above = difference[1,31]
+let crossing = (below ge 0) * (above lt 0)
 if vecmax(crossing) < 1
   echo "sensor: the comparator input does not change sign over the codes"
   quit 1
 end
 let codes = vector(31)
 let trip = vecmax(codes * crossing)
+let next = trip + 1
 set trip = "$&trip"
-let step = below[$trip] - above[$trip]
-let trip_common_mode = (common_mode[$trip] + common_mode[$trip + 1]) / 2
+set next = "$&next"
+let step = difference[$trip] - difference[$next]
 let step_mv = step * 1e3
+let trip_common_mode = (common_mode[$trip] + common_mode[$next]) / 2
 echo "trip_code = $trip"
 echo "step_mv = $&step_mv"
+echo "common_mode_v = $&trip_common_mode"
 set step = "$&step"
 set cm = "$&trip_common_mode"
-echo "common_mode_v = $cm"
 
 * EIGHT-CODE STEP ACROSS THE TRIP
-let from = $trip - 4
-let to = $trip + 4
+let from = trip - 4
+let to = trip + 4
 if from < 0
   let from = 0
 end
 if to > 31
   let to = 31
 end
-let final = difference[to]
+set from = "$&from"
+set to = "$&to"
+let final = difference[$to]
 set final = "$&final"
-alter @vsweep[pwl] = [ 0 $&from 20n $&from 20.2n $&to ]
-tran 0.1n 300n
-let settled = abs(v(xmacro.sense_n) - v(xmacro.sense_p) - $final) < $step / 4
+alter @vsweep[pwl] = [ 0 $from 20n $from 20.2n $to ]
+tran 1n 300n
+let settled = abs(v(xmacro.sense_n) - v(xmacro.sense_p) - $final) lt $step / 4
 let late = time * (1 - settled)
 let settle_ns = (vecmax(late) - 20.1e-9) * 1e9
 if settle_ns < 0
@@ -92,13 +96,15 @@ echo "settle_ns = $&settle_ns"
 destroy
 
 * HYSTERESIS FROM A SLOW RAMP UP AND DOWN
+* 10 mV/us, so the comparator delay widens the reading by well under 1 mV.
 alter vcm dc = $cm
-tran 1n 6.5u
+tran 2n 6.2u
 let half = v(vdd)[0] / 2
 meas tran rise_time when v(out_test)=$&half rise=1
 meas tran fall_time when v(out_test)=$&half fall=1
-meas tran trip_up find v(inp,inn) at=$&rise_time
-meas tran trip_down find v(inp,inn) at=$&fall_time
+let input = v(inp) - v(inn)
+meas tran trip_up find input at=$&rise_time
+meas tran trip_down find input at=$&fall_time
 let hysteresis = (trip_up - trip_down) * 1e3
 echo "hysteresis_mv = $&hysteresis"
 let ratio = hysteresis / ($step * 1e3)

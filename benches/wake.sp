@@ -8,9 +8,9 @@ vdd vdd 0 {vdd}
 
 * CLOCK AND POWER-DOWN
 * 50 MHz clock and pd with 200 ps edges; pd is released at 100 ns.
-vclock clock_source 0 dc 0 pulse(0 {vdd} 5n 200p 200p 9.8n 20n)
+vclock clock_source 0 pulse(0 {vdd} 5n 200p 200p 9.8n 20n)
 rclock clock_source clock 100
-vpd pd_source 0 dc 0 pwl(0 {vdd} 100n {vdd} 100.2n 0)
+vpd pd_source 0 pwl(0 {vdd} 100n {vdd} 100.2n 0)
 rpd_link pd_source pd 1k
 
 * SEARCH LOGIC
@@ -54,7 +54,8 @@ cload rf_out 0 250f
 xmacro vdd 0 rf_in rf_out iref pd cmp code4 code3 code2 code1 code0 virma_analog
 
 * COMPARATOR START STATE
-.ic v(xmacro.xcomparator.stage1_p)=0 v(xmacro.xcomparator.stage1_n)={vdd}
+* The first stage is set to out high (cmp low), the state that keeps a trial bit.
+.ic v(xmacro.xcomparator.drain_p)={vdd - 0.7} v(xmacro.xcomparator.drain_n)={vdd - 0.2}
 
 .control
 set wr_vecnames
@@ -63,11 +64,11 @@ option sparse
 
 * RELEASE AND SEARCH IN TRANSIENT
 * 1.2 us after the release, so a drift slower than the search shows in the record.
-save rf_in rf_out done code4 code3 code2 code1 code0 iref i(vdd)
+save rf_in rf_out done code4 code3 code2 code1 code0 iref vdd i(vdd)
 tran 104.1666667p 1300n 0 104.1666667p
 let half = v(vdd)[0] / 2
 let last = length(time) - 1
-let logic_code = 16 * (v(code4)[last] > half) + 8 * (v(code3)[last] > half) + 4 * (v(code2)[last] > half) + 2 * (v(code1)[last] > half) + (v(code0)[last] > half)
+let logic_code = 16 * (v(code4)[last] gt half) + 8 * (v(code3)[last] gt half) + 4 * (v(code2)[last] gt half) + 2 * (v(code1)[last] gt half) + (v(code0)[last] gt half)
 meas tran done_time when v(done)=$&half rise=1
 let done_ns = (done_time - 100e-9) * 1e9
 meas tran supply_current avg i(vdd) from=1100n to=1300n
@@ -86,6 +87,7 @@ let rf_in = v(rf_in)
 let rf_out = v(rf_out)
 wrdata wake.dat rf_in rf_out
 destroy all
+save all
 
 * SETTLED GAIN AT THE LOGIC'S CODE
 alter rlink4 r=1e12

@@ -34,7 +34,8 @@ def port_table(frequency, impedance, gain):
 
 
 def noise_table(frequency, factor):
-    density = math.sqrt(factor * 4 * rf.BOLTZMANN * rf.T0 * rf.SOURCE_OHMS)
+    """Input-referred amplifier noise for a noise factor, with a noiseless source."""
+    density = math.sqrt((factor - 1) * 4 * rf.BOLTZMANN * rf.T0 * rf.SOURCE_OHMS)
     return {"frequency": frequency, "inoise_spectrum": density * np.ones_like(frequency)}
 
 
@@ -64,7 +65,7 @@ class SmallSignal(unittest.TestCase):
         self.assertTrue(np.allclose(figures["s11_db"], expected, atol=1e-3))
 
     def test_gain_is_pin_to_load(self):
-        figures = rf.ac_figures(port_table(self.frequency, 50.0, 10 ** 0.5))
+        figures = rf.ac_figures(port_table(self.frequency, 52.0, 10 ** 0.5))
         self.assertTrue(np.allclose(figures["gain_db"], 10.0, atol=1e-6))
 
     def test_noise_figure(self):
@@ -94,8 +95,8 @@ class WorstOfCodes(unittest.TestCase):
             return rf.ac_bench(folder, labels, "reset")
 
     def test_worst_in_both_orders(self):
-        forward = self.run_bench([3.0, 4.0, 5.0], [40.0, 50.0, 80.0], [1.5, 2.0, 3.0])
-        backward = self.run_bench([5.0, 4.0, 3.0], [80.0, 50.0, 40.0], [3.0, 2.0, 1.5])
+        forward = self.run_bench([3.0, 4.0, 5.0], [40.0, 52.0, 80.0], [1.5, 2.0, 3.0])
+        backward = self.run_bench([5.0, 4.0, 3.0], [80.0, 52.0, 40.0], [3.0, 2.0, 1.5])
         for figures in (forward, backward):
             self.assertAlmostEqual(figures["gain_db"], 20 * math.log10(3.0), places=6)
             self.assertAlmostEqual(figures["s11_db"], 20 * math.log10(30 / 130), places=6)

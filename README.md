@@ -1,0 +1,64 @@
+# VIRMA
+
+VIRMA is a wideband low-noise amplifier hard macro for a SKY130 multi-band receiver. It amplifies 50 MHz to 1 GHz from a 50 ohm source into the 250 fF gate of an on-chip mixer, holds its 50 ohm input match with a bias trim that a binary search sets at every power-down release, and draws microamps while powered down.
+
+The core is the two-VCCS topology of "Systematic generation of wide band CMOS low-noise amplifier topologies" (LNA3, Table 6): a common-gate device MB gives the input conductance gb and a source follower MA gives ga, so Zin = 1/gb and the unloaded gain is 1 + gb/ga. A scaled replica of MB is compared with a res_high_po reference resistor, and the search moves a 5-bit bias DAC until the replica's gm meets the target. Because gb tracks the replica, the trim holds both the match and the gain over process, supply and temperature.
+
+```
+                    +----------------------------------------------+
+   rf_in  ---||-----+--> virma_core: MB (gb), MA (ga), sink MS ------+--> rf_out (250 fF mixer gate)
+   (1 nF, off-chip) |     gm replica M1/M2 + R_ref                   |
+                    |        | sense_p/sense_n        ^ vbn, vmaster |
+                    |        v                        |              |
+                    |   virma_comparator --> inv --> cmp             |
+                    |                                  |             |
+   clk, pd ---------+--> virma_search (SystemVerilog) --> code[4:0] -+--> buf --> virma_dac
+                    |                                                |        (iref_int, vbc)
+   iref, pd --------+--> virma_powerdown: iref switch, clamps -------+
+                    +----------------------------------------------+
+```
+
+## Ports
+
+| port | direction | description |
+|---|---|---|
+| vdd, vss | supply | 1.62 V to 1.98 V, -40 C to 85 C |
+| rf_in | input | RF input, about 0.3 V DC; AC-couple with at most 1 nF |
+| rf_out | output | to the mixer gate (250 fF), about 0.5 V DC; held at vss in power-down |
+| iref | input | 20 uA (plus or minus 10 %) sourced into the pin from a supply with compliance |
+| pd | input | power-down, active high; asynchronous reset of the search |
+| clk | input | 50 MHz search clock; may run in power-down |
+| done | output | high once the search has set the code, until the next power-down |
+
+`pd` must be high while the supply rises and until it is valid, because it is the only reset of the search logic. The first trim follows its release. A receiver that runs continuously must still pulse `pd` once after power-up.
+
+The code is held at the reset code (10) until the search runs, so the LNA amplifies, untrimmed, with no clock.
+
+## Results
+
+The table is from `signoff run signoff/virma.toml`, transistor schematics with estimated wire loads (no layout yet). See `doc/results.md` for the run and every corner.
+
+RESULTS_TABLE
+
+## Building and testing
+
+The project needs ngspice 45 (with d_cosim and vlnggen), xschem, Verilator, Python 3 with NumPy, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. Only the last line `SIGNOFF PASS` of `signoff run` is a sign-off. `SIGNOFF OPEN` means that every failing item is on the list of open items in `signoff/pending`.
+
+```
+mkdir -p ~/.xschem
+make
+```
+
+`make` netlists the xschem leaves, builds the search logic for d_cosim and runs every bench at the typical corner. `make test` is the test command. It runs the build, the unit tests of the bench measurements, a lint of the logic, and `signoff run` on each configuration in `signoff/`. `.ci/run` installs what is missing and calls `make test`.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| `xschem/` | leaf schematics: `virma_core`, `virma_dac`, `virma_comparator`, `virma_powerdown` |
+| `spice/` | the hand-written assembly `virma_analog` |
+| `rtl/` | `virma_search` and its d_cosim wrapper |
+| `benches/` | the signoff decks (`ac`, `linearity`, `sensor`, `wake`, `powerdown`), their shared control includes and figure script, and block benches in `benches/blocks/` |
+| `signoff/` | configuration, locked limits and the list of open items |
+| `tests/` | unit tests of the measurements, test cases |
+| `doc/` | design review, design notes, run times |
