@@ -38,6 +38,10 @@ xmacro vdd 0 rf_in rf_out iref pd cmp code4 code3 code2 code1 code0 virma_analog
 option sparse
 * The logic's own supply current is not in this figure: d_cosim draws none.
 save i(vdd) vdd iref rf_out rf_in done
+foreach node iref_int vmaster vbn vbc vgb vga rf_out
+  save @m.xmacro.xpowerdown.xmc_{$node}.msky130_fd_pr__nfet_01v8[id]
+end
+save @m.xmacro.xpowerdown.xmc_vbp.msky130_fd_pr__pfet_01v8[id]
 tran 0.1n 600n
 meas tran supply_current avg i(vdd) from=200n to=600n
 let idd_ua = -supply_current * 1e6
@@ -48,5 +52,15 @@ echo "idd_ua = $&idd_ua"
 echo "iref_v = $&iref_v"
 echo "rf_out_v = $&rf_out_v"
 echo "rf_in_v = $&rf_in_v"
+
+* CLAMP CURRENTS
+foreach node iref_int vmaster vbn vbc vgb vga rf_out
+  meas tran clamp avg @m.xmacro.xpowerdown.xmc_{$node}.msky130_fd_pr__nfet_01v8[id] from=200n to=600n
+  let clamp_na = clamp * 1e9
+  echo "clamp_{$node}_na = $&clamp_na"
+end
+meas tran clamp avg @m.xmacro.xpowerdown.xmc_vbp.msky130_fd_pr__pfet_01v8[id] from=200n to=600n
+let clamp_na = clamp * 1e9
+echo "clamp_vbp_na = $&clamp_na"
 .endc
 .end

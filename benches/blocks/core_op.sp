@@ -1,6 +1,6 @@
 virma_core operating point, gain, match and noise at the searched code
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../../build/work/core/virma_core.spice
+.include build/xschem/virma_core.spice
 .param vdd=1.8 iref=20u
 
 xdut vdd 0 rf_in rf_out vbn vmaster vgb vga sense_p sense_n virma_core
