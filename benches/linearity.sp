@@ -36,6 +36,7 @@ xmacro vdd 0 rf_in rf_out iref pd cmp code4 code3 code2 code1 code0 virma_analog
 .ic v(xmacro.xcomparator.drain_p)={vdd - 0.7} v(xmacro.xcomparator.drain_n)={vdd - 0.2}
 
 .control
+.include $ROOT/benches/well_diodes.control
 set wr_vecnames
 set wr_singlescale
 option sparse

@@ -35,6 +35,7 @@ cload rf_out 0 250f
 xmacro vdd 0 rf_in rf_out iref pd cmp code4 code3 code2 code1 code0 virma_analog
 
 .control
+.include $ROOT/benches/well_diodes.control
 option sparse
 * The logic's own supply current is not in this figure: d_cosim draws none.
 save i(vdd) vdd iref rf_out rf_in done

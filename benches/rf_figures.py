@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Figures of the VIRMA benches from the tables that the decks write with wrdata."""
-
 import argparse
 import math
 import os
@@ -222,7 +220,7 @@ def wake_bench(folder, frequency, release):
 # COMMAND LINE
 
 def main(arguments=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Figures of the VIRMA benches from their wrdata tables.")
     parser.add_argument("bench", choices=["ac", "linearity", "wake"])
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     options = parser.parse_args(arguments)

@@ -44,6 +44,7 @@ xcomparator_test vdd 0 inp inn vbc_test out_test virma_comparator
 xinverter_test out_test 0 0 vdd vdd out_next sky130_fd_sc_hd__inv_2
 
 .control
+.include $ROOT/benches/well_diodes.control
 option sparse
 
 * STEP AT THE TRIP POINT

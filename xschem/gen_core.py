@@ -25,20 +25,19 @@ for i in range(6):
 devs += [dio('DPWA', 'model__parasitic__diode_pw2dn', 80, 36, 'rf_out', 'vdd', 'MA p-well 80 um2 to deep n-well')]
 devs += [dio('DDNA', 'model__parasitic__diode_ps2dn', 200, 60, 'vss', 'vdd', 'deep n-well 200 um2 to substrate')]
 # gate bias replicas from vbn
-for i in range(4):
-    devs += [fet('nfet_01v8', 'MNB%d' % (i+1), 4, 0.5, 1, 'pbias', 'vbn', 'vss', 'vss', 'master unit, 1:1 with the DAC master')]
-devs += [fet('pfet_01v8', 'MPB0', 80, 0.5, 16, 'pbias', 'pbias', 'vdd', 'vdd', 'W 80: weak inversion, low Vdsat for vga')]
-devs += [fet('pfet_01v8', 'MPB1', 80, 0.5, 16, 'vgb', 'pbias', 'vdd', 'vdd', 'matches MPB0: Idac into MB replica')]
-devs += [fet('pfet_01v8', 'MPB2', 80, 0.5, 16, 'vga', 'pbias', 'vdd', 'vdd', 'matches MPB0, W 80: saturated to 0.12 V under vdd')]
-devs += [fet('nfet_01v8', 'MBR', 10, V['lb'], 2, 'vgb', 'vgb', 'sbr', 'vss', 'MB/24, same L and fingers')]
-devs += [res('RBR1', 2, V['ru'], 'sbr', 'sbr1', 'sink unit, 4 in series: 24x RS')]
-devs += [res('RBR2', 2, V['ru'], 'sbr1', 'sbr2', 'sink unit')]
-devs += [res('RBR3', 2, V['ru'], 'sbr2', 'sbr3', 'sink unit')]
-devs += [res('RBR4', 2, V['ru'], 'sbr3', 'vss', 'sink unit')]
-devs += [fet('nfet_01v8', 'MAR', 1.25, V['la'], 1, 'vga', 'vga', 'sar', 'sar', 'MA/24 current density, own p-well')]
-for i in range(8):
-    devs += [res('RAR%d' % (i+1), 2, V['ru'], 'sar' if i == 0 else 'sar%d' % i, 'vss' if i == 7 else 'sar%d' % (i+1), 'sink unit, 8 in series: rf_out at 2x rf_in')]
-devs += [dio('DPWR', 'model__parasitic__diode_pw2dn', 20, 18, 'sar', 'vdd', 'MAR p-well 20 um2 to deep n-well')]
+# Four times Idac in each replica, so that Cdec and Cc charge within the
+# search's bias wait after power-down.
+for i in range(16):
+    devs += [fet('nfet_01v8', 'MNB%d' % (i+1), 4, 0.5, 1, 'pbias', 'vbn', 'vss', 'vss', 'master unit, 16 for 4 Idac')]
+devs += [fet('pfet_01v8', 'MPB0', 320, 0.5, 64, 'pbias', 'pbias', 'vdd', 'vdd', 'W 320: weak inversion at 4 Idac, low Vdsat for vga')]
+devs += [fet('pfet_01v8', 'MPB1', 320, 0.5, 64, 'vgb', 'pbias', 'vdd', 'vdd', 'matches MPB0: 4 Idac into MB replica, charges Cdec')]
+devs += [fet('pfet_01v8', 'MPB2', 320, 0.5, 64, 'vga', 'pbias', 'vdd', 'vdd', 'matches MPB0: saturated to 0.12 V under vdd, charges Cc')]
+devs += [fet('nfet_01v8', 'MBR', 40, V['lb'], 8, 'vgb', 'vgb', 'sbr', 'vss', 'MB/6 at 4 Idac, same L and fingers')]
+devs += [res('RBR1', 2, V['ru'], 'sbr', 'vss', 'sink unit: 6x RS')]
+devs += [fet('nfet_01v8', 'MAR', 5, V['la'], 1, 'vga', 'vga', 'sar', 'sar', 'MA/6 at 4 Idac, MA density, own p-well')]
+for i in range(2):
+    devs += [res('RAR%d' % (i+1), 2, V['ru'], 'sar' if i == 0 else 'sar%d' % i, 'vss' if i == 1 else 'sar%d' % (i+1), 'sink unit, 2 in series: rf_out at 2x rf_in')]
+devs += [dio('DPWR', 'model__parasitic__diode_pw2dn', 40, 26, 'sar', 'vdd', 'MAR p-well 40 um2 to deep n-well')]
 # gm replica from vmaster
 for i in range(4):
     devs += [fet('nfet_01v8', 'MNM%d' % (i+1), 4, 0.5, 1, 'pmas', 'vmaster', 'vss', 'vss', 'master unit, unfiltered vmaster')]

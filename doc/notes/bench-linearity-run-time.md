@@ -1,7 +1,9 @@
-# Run time of the two-tone transient
+# Run time of the transient benches
 
-The first linearity deck ran its 200 ns two-tone transient with 10 ps steps and `reltol=1e-5`, and had not finished after 5 minutes at tt. A 20 ns profile of the same circuit with 20 ps steps took 34 000 Newton iterations for 1 900 time points, about 18 a point.
+The first linearity deck ran its 200 ns two-tone transient with 10 ps steps and `reltol=1e-5`, and had not finished after 5 minutes at tt. At ss_hot and ff_hot it still ran after 8 minutes with 20 ps steps and Gear integration. A 20 ns profile of the tt circuit took 18 000 Newton iterations for 1 450 time points with Sparse 1.3 and 540 000 with KLU.
 
-Cause: the kit's well diodes in the core (`sky130_fd_pr__model__parasitic__diode_ps2dn` from the deep n-well to the substrate, `..._pw2dn` on the replica's p-well) have a series resistance of about 1e-11 ohm once scaled by area. The internal node that it creates is so stiff that the current convergence test rarely passes. Removing those two diodes from a copy of the netlist brought the profile down to 3 300 iterations (2.2 s), and removing MA's own p-well diode alone changed little. The diodes stay in the schematic, because they carry the well capacitance and leakage.
+Cause: the kit's well diodes in the core (`sky130_fd_pr__model__parasitic__diode_pw2dn` on MA's and MAR's p-wells, `..._diode_ps2dn` from the deep n-well to the substrate) have a series resistance that scales to about 1e-11 ohm. The internal node that it creates makes the matrix so stiff that the convergence tests rarely pass. Removing the deep n-well and replica diodes from a copy of the netlist brought the profile to 3 300 iterations, and `altermod ... rs=0` on all three to 2 060 iterations (1.5 s against 9.8 s).
 
-Fix: the two-tone transient uses Gear integration with 20 ps steps and the default tolerances. The linearity bench now takes 50 s at tt (IIP3 -3.2 dBm, IIP2 +5.6 dBm, schematic, `signoff sim signoff/virma.toml linearity --corner tt`). The tones are also switched off during the trim search, whose short transients otherwise run at the tones' step.
+Fix: every bench includes `benches/well_diodes.control`, which sets the three diode models' series resistance to zero. The diodes stay in the schematic with their junction capacitance and leakage. The junctions are reverse biased and carry under a nanoampere, so the resistance stood for a drop below 1e-20 V. The two-tone transient uses Gear integration with 20 ps steps. Linearity now takes 24 s at ss_hot (IIP3 -4.4 dBm, schematic, `signoff sim signoff/virma.toml linearity --corner ss_hot`), and the tones are switched off during the trim search.
+
+A 40 ps step gave the same IIP3 within 0.03 dB at tt but moved IIP2 from +5.6 to +1.3 dBm, so IIP2 needs the 20 ps step.
