@@ -11,7 +11,7 @@ def cap(name, W, L, c0, c1, why):
 def dio(name, model, area, perim, a, k, why):
     return ('dio', model, name, dict(area=area, perim=perim), dict(d0=a, d1=k), why)
 
-V = dict(lb=0.25, wb=240, nfb=48, wa=30, nfa=6, la=0.5, ru=8.25, rref=float(sys.argv[1]) if len(sys.argv) > 1 else 6.8)
+V = dict(lb=0.25, wb=240, nfb=48, wa=30, nfa=6, la=0.5, ru=8.25, rref=float(sys.argv[1]) if len(sys.argv) > 1 else 5.8)
 devs = []
 # signal path
 devs += [fet('nfet_01v8', 'MB', V['wb'], V['lb'], V['nfb'], 'rf_out', 'gb', 'rf_in', 'vss', 'gb: gm+gmb near 20 mS at 1 mA, 5 um fingers, L 0.25 for gds and 1/f')]
@@ -48,7 +48,7 @@ devs += [fet('pfet_01v8', 'MPM3', 10, 1, 2, 'n1', 'pmas', 'vdd', 'vdd', 'matches
 devs += [fet('nfet_01v8', 'M1', 10, V['lb'], 2, 'g1', 'g1', 'vss', 'vss', 'unit of MB: MB/24 at MB density')]
 for i in range(4):
     devs += [fet('nfet_01v8', 'M2%s' % 'ABCD'[i], 10, V['lb'], 2, 'pc', 'g1', 's2', 'vss', 'K=4 unit of M1')]
-devs += [res('RREF', 2, V['rref'], 's2', 'vss', 'R_ref 1.3 k: balance at Re(Zin) 50 ohm, tt')]
+devs += [res('RREF', 2, V['rref'], 's2', 'vss', 'R_ref 1.1 k: balance near 43 ohm at tt, for gain at ss_cold')]
 devs += [fet('pfet_01v8', 'MPC0', 10, 1, 2, 'pc', 'pc', 'vdd', 'vdd', 'pMOS diode for I2, L 1')]
 devs += [fet('pfet_01v8', 'MPC1', 10, 1, 2, 'sense_n', 'pc', 'vdd', 'vdd', 'matches MPC0: I2 up on sense_n')]
 devs += [fet('pfet_01v8', 'MPC2', 10, 1, 2, 'n2', 'pc', 'vdd', 'vdd', 'matches MPC0: I2 into MN2D')]

@@ -840,10 +840,10 @@ C {devices/lab_pin.sym} 1280 1730 0 1 {name=l184 sig_type=std_logic lab=pc}
 C {devices/lab_pin.sym} 1240 1760 0 0 {name=l185 sig_type=std_logic lab=g1}
 C {devices/lab_pin.sym} 1280 1790 0 1 {name=l186 sig_type=std_logic lab=s2}
 C {devices/lab_pin.sym} 1280 1760 0 1 {name=l187 sig_type=std_logic lab=vss}
-T {R_ref 1.3 k: balance at Re(Zin) 50 ohm, tt} 1640 1805 0 0 0.2 0.2 {}
+T {R_ref 1.1 k: balance near 43 ohm at tt, for gain at ss_cold} 1640 1805 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1680 1760 0 0 {name=RREF
 W=2
-L=6.8
+L=5.8
 model=res_high_po
 spiceprefix=X
 mult=1}

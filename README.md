@@ -36,9 +36,30 @@ The code is held at the reset code (10) until the search runs, so the LNA amplif
 
 ## Results
 
-The table is from `signoff run signoff/virma.toml`, transistor schematics with estimated wire loads (no layout yet). See `doc/results.md` for the run and every corner.
+The table is the spec table of `signoff run signoff/virma.toml` on the commit that added it, from transistor schematics with estimated wire loads (nothing is drawn yet). Each worst case is over the five locked corners (tt, ss_hot, ss_cold, ff_cold, ff_hot).
 
-RESULTS_TABLE
+| Row | Limit | Worst | Corner | Status |
+|---|---|---|---|---|
+| Gain, 50 MHz to 1 GHz, after trim | at least 10 dB | 10.5 dB | ss_cold | met, schematic |
+| S11, 50 MHz to 1 GHz, after trim | at most -9 dB | -16.9 dB | ff_cold | met, schematic |
+| S11 after trim, 30 mismatch samples | at most -9 dB | -20.1 dB | tt | met, schematic |
+| S11 at the reset code (printed only) | none | -17.8 dB | ff_cold | schematic |
+| NF, 100 MHz to 1 GHz | at most 5 dB | 7.4 dB | ss_hot | **missed**, schematic |
+| NF at tt (stretch) | at most 3.5 dB | 6.8 dB | tt | missed, schematic |
+| Rollett K, 10 MHz to 10 GHz | above 1 | 2.03 | ff_hot | met, schematic |
+| B1, 10 MHz to 10 GHz | above 0 | 0.26 | ss_hot | met, schematic |
+| IIP3, 400 and 410 MHz | at least -12 dBm | -6.3 dBm | ss_hot | met, schematic |
+| IIP2 at tt (stretch) | at least +15 dBm | +6.8 dBm | tt | missed, schematic |
+| DAC step at the comparator | at least 40 mV | 131 mV | ss_cold | met, schematic |
+| Hysteresis over DAC step | at most 0.25 | 0.061 | ss_hot | met, schematic |
+| Gain at 300 MHz in transient with the logic, tt | at least 10 dB | 13.1 dB | tt | met, schematic |
+| Gain at 300 MHz in transient with the logic | at least 10 dB | 11.8 dB | ss_cold | met, schematic |
+| Wake-up to within 1 dB of the final gain | at most 1000 ns | 680 ns | ss_hot | met, schematic |
+| Active power | at most 16 mW | 4.0 mW | tt | met, schematic |
+| Power-down current, analog part only | at most 5 uA | 0.17 uA | ff_hot | met, schematic |
+| Logic's code against the settled search (own row) | at most 1 | 1 | ss_cold | met, schematic |
+
+The noise figure misses its limit at every corner, because the kit's transistor noise puts this topology's floor near 6 dB (`doc/notes/core-noise-figure.md`). The power-down figure leaves out the search logic, whose gate netlist is not simulated yet. The model, the logic bench, the reset test, the stock flow, the drawn core, the planted faults and the datasheet are not built yet. Every open item is listed in `signoff/pending`.
 
 ## Building and testing
 

@@ -24,7 +24,7 @@ The stack current is 24 Idac, set by the vgb replica through the ratio of MB to 
 
 ## Trim and sense
 
-The deck searches the code as the logic will (set each bit from bit 4 down, clear it while sense_p > sense_n), then interpolates the balance between the code and the next one. R_ref was set so that the balance falls where Re(Zin) = 50 ohm at tt, which is Idac = 43 uA (code 9.2).
+The deck searches the code as the logic will (set each bit from bit 4 down, clear it while sense_p > sense_n), then interpolates the balance between the code and the next one. R_ref was first set so that the balance falls where Re(Zin) = 50 ohm at tt, which is Idac = 43 uA (code 9.2). The tables below are from that setting (L = 6.8 um) and from the first bias replicas. R_ref has since been shortened to L = 5.8 um for gain at ss_cold (see the note on gain at ss_cold).
 
 | corner | balance code | Idac at balance (uA) | step (mV/code) | sense CM (V) |
 |---|---|---|---|---|
