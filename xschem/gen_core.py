@@ -62,7 +62,8 @@ devs += [res('RCM', 0.35, 15, 'vdd', 'vcm', '15 k: sense CM about 0.5 V under vd
 devs += [fet('nfet_01v8', 'MNC1', 4, 0.5, 1, 'vcm', 'vbn', 'vss', 'vss', 'vbn unit: Idac/4 through RCM')]
 devs += [fet('nfet_01v8', 'MNC2', 4, 0.5, 1, 'vcm', 'vbn', 'vss', 'vss', 'vbn unit: Idac/4 through RCM')]
 
-out = ['v {xschem version=3.4.5 file_version=1.2}', 'G {}', 'K {}', 'V {}', 'S {}', 'E {}']
+out = ['v {xschem version=3.4.5 file_version=1.2}', 'G {}', 'K {}', 'V {}', 'S {}', 'E {}',
+       'T {Typed out by xschem/gen_core.py. Edit the script, not this file.} -400 -300 0 0 0.4 0.4 {}']
 ports = ['vdd', 'vss', 'rf_in', 'rf_out', 'vbn', 'vmaster', 'vgb', 'vga', 'sense_p', 'sense_n']
 for i, p in enumerate(ports):
     out.append('C {devices/iopin.sym} -400 %d 0 0 {name=p%d lab=%s}' % (-200 + 30 * i, i + 1, p))

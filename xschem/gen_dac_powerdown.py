@@ -20,7 +20,8 @@ PINS = {
 
 class Schematic:
     def __init__(self, ports):
-        self.lines = ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
+        self.lines = ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}",
+                      "T {Typed out by xschem/gen_dac_powerdown.py. Edit the script, not this file.} -400 -500 0 0 0.4 0.4 {}"]
         self.label_count = 0
         self.slot = 0
         for index, port in enumerate(ports):

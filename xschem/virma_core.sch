@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {Typed out by xschem/gen_core.py. Edit the script, not this file.} -400 -300 0 0 0.4 0.4 {}
 C {devices/iopin.sym} -400 -200 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -400 -170 0 0 {name=p2 lab=vss}
 C {devices/iopin.sym} -400 -140 0 0 {name=p3 lab=rf_in}

@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {Typed out by xschem/gen_dac_powerdown.py. Edit the script, not this file.} -400 -500 0 0 0.4 0.4 {}
 C {devices/iopin.sym} -400 -400 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -400 -380 0 0 {name=p2 lab=vss}
 C {devices/iopin.sym} -400 -360 0 0 {name=p3 lab=pd}
