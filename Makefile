@@ -41,9 +41,13 @@ $(COSIM): rtl/virma_search.sv rtl/virma_search_cosim.sv
 	@test -f $@ || { cat build/cosim/vlnggen.log; exit 1; }
 
 # BENCHES AT THE TYPICAL CORNER
+# A missed row is printed and left to signoff run; a bench that measures nothing stops make.
 sims: build
+	@mkdir -p build/sims
 	@for bench in $(BENCHES); do \
-	  signoff sim signoff/virma.toml $$bench --corner tt --samples 0 || exit 1; \
+	  signoff sim signoff/virma.toml $$bench --corner tt --samples 0 > build/sims/$$bench.txt 2>&1; \
+	  cat build/sims/$$bench.txt; \
+	  ! grep -q 'not measured\|SIGNOFF ERROR' build/sims/$$bench.txt || exit 1; \
 	done
 
 # BLOCK BENCHES AT THE TYPICAL CORNER
