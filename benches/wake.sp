@@ -109,15 +109,8 @@ set logic_high = "$&logic_high"
 let code = $logic_code
 .include $ROOT/benches/set_code.control
 ac lin 1 300e6 300e6
-let src_re = real(v(src))
-let src_im = imag(v(src))
-let n1_re = real(v(n1))
-let n1_im = imag(v(n1))
-let rf_in_re = real(v(rf_in))
-let rf_in_im = imag(v(rf_in))
-let rf_out_re = real(v(rf_out))
-let rf_out_im = imag(v(rf_out))
-wrdata wake_final.dat src_re src_im n1_re n1_im rf_in_re rf_in_im rf_out_re rf_out_im
+set table = wake_final.dat
+.include $ROOT/benches/port_table.control
 destroy all
 
 * SETTLED SEARCH IN THE SAME CIRCUIT

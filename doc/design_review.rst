@@ -74,8 +74,8 @@ pending is on the pending list (``signoff/pending``) with its reason.
      - medium
      - Gain, S11 and NF from .ac and .noise with the input port and the
        250 fF load only; the ports stay open until the separate .sp run.
-     - ``tests/cases/passive_network.sp`` through
-       ``tests/test_rf_figures.py``.
+     - ``tests/cases/passive_network.sp``, which uses the ac bench's own
+       port and two-port includes, run by ``tests/test_rf_figures.py``.
    * - DR8
      - CI time left out faults, the analog configuration and the build.
      - medium

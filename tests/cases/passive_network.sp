@@ -18,28 +18,9 @@ set wr_vecnames
 set wr_singlescale
 
 ac dec 20 50e6 1e9
-let src_re = real(v(src))
-let src_im = imag(v(src))
-let n1_re = real(v(n1))
-let n1_im = imag(v(n1))
-let rf_in_re = real(v(rf_in))
-let rf_in_im = imag(v(rf_in))
-let rf_out_re = real(v(rf_out))
-let rf_out_im = imag(v(rf_out))
-wrdata ac_searched.dat src_re src_im n1_re n1_im rf_in_re rf_in_im rf_out_re rf_out_im
+set table = ac_searched.dat
+.include ../../benches/port_table.control
 
-alter rsrc r=1e12
-alter vport1 z0=50
-alter vport2 z0=50
-sp dec 20 10e6 10e9
-let s11_re = real(s_1_1)
-let s11_im = imag(s_1_1)
-let s12_re = real(s_1_2)
-let s12_im = imag(s_1_2)
-let s21_re = real(s_2_1)
-let s21_im = imag(s_2_1)
-let s22_re = real(s_2_2)
-let s22_im = imag(s_2_2)
-wrdata sp.dat s11_re s11_im s12_re s12_im s21_re s21_im s22_re s22_im
+.include ../../benches/two_port.control
 .endc
 .end
