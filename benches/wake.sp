@@ -70,7 +70,12 @@ tran 104.1666667p 1300n 0 104.1666667p
 let half = v(vdd)[0] / 2
 let last = length(time) - 1
 let logic_code = 16 * (v(code4)[last] gt half) + 8 * (v(code3)[last] gt half) + 4 * (v(code2)[last] gt half) + 2 * (v(code1)[last] gt half) + (v(code0)[last] gt half)
+let done_time = -1
 meas tran done_time when v(done)=$&half rise=1
+if done_time < 0
+  echo "wake: done never rose"
+  quit 1
+end
 let done_ns = (done_time - 100e-9) * 1e9
 meas tran supply_current avg i(vdd) from=1100n to=1300n
 let power_mw = -supply_current * v(vdd)[0] * 1e3
