@@ -68,7 +68,7 @@ lint:
 
 generated:
 	@rm -rf build/generated && mkdir -p build/generated/xschem
-	python3 xschem/gen_core.py 5.8 build/generated/xschem/virma_core.sch
+	python3 xschem/gen_core.py build/generated/xschem/virma_core.sch
 	python3 xschem/gen_dac_powerdown.py build/generated
 	@for cell in virma_core virma_dac virma_powerdown; do \
 	  cmp xschem/$$cell.sch build/generated/xschem/$$cell.sch || { echo "$$cell.sch differs from its script"; exit 1; }; \

@@ -6,25 +6,11 @@ VIRMA powerdown bench: supply current with pd asserted and the clock running
 vdd vdd 0 {vdd}
 .include $ROOT/benches/bench_reference.inc
 
-* CLOCK AND POWER-DOWN
-vclock clock_source 0 pulse(0 {vdd} 5n 200p 200p 9.8n 20n)
-rclock clock_source clock 100
+* POWER-DOWN
 vpd pd_source 0 dc {vdd}
 rpd pd_source pd 1k
 
-* SEARCH LOGIC
-abridge_in [clock pd cmp] [clock_d pd_d cmp_d] bridge_in
-.model bridge_in adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=100p fall_delay=100p)
-asearch [clock_d pd_d cmp_d] [done_d code4_d code3_d code2_d code1_d code0_d] null search
-.model search d_cosim simulation="$ROOT/build/cosim/virma_search_cosim.so"
-abridge_out [done_d code4_d code3_d code2_d code1_d code0_d] [done code4_logic code3_logic code2_logic code1_logic code0_logic] bridge_out
-.model bridge_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} input_load=1f t_rise=100p t_fall=100p)
-cdone done 0 2f
-rlink4 code4_logic code4 1k
-rlink3 code3_logic code3 1k
-rlink2 code2_logic code2 1k
-rlink1 code1_logic code1 1k
-rlink0 code0_logic code0 1k
+.include $ROOT/benches/search_logic.inc
 
 * LNA PORTS
 vsrc src 0 dc 0
@@ -55,11 +41,14 @@ echo "rf_out_v = $&rf_out_v"
 echo "rf_in_v = $&rf_in_v"
 
 * CLAMP CURRENTS
+* A failed meas keeps its old value, so the result is cleared before each one.
 foreach node iref_int vmaster vbn vbc vgb vga rf_out
+  unlet clamp
   meas tran clamp avg @m.xmacro.xpowerdown.xmc_{$node}.msky130_fd_pr__nfet_01v8[id] from=200n to=600n
   let clamp_na = clamp * 1e9
   echo "clamp_{$node}_na = $&clamp_na"
 end
+unlet clamp
 meas tran clamp avg @m.xmacro.xpowerdown.xmc_vbp.msky130_fd_pr__pfet_01v8[id] from=200n to=600n
 let clamp_na = clamp * 1e9
 echo "clamp_vbp_na = $&clamp_na"

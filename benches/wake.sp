@@ -6,32 +6,16 @@ VIRMA wake bench: power-down release with the search logic in d_cosim, -40 dBm t
 vdd vdd 0 {vdd}
 .include $ROOT/benches/bench_reference.inc
 
-* CLOCK AND POWER-DOWN
-* 50 MHz clock and pd with 200 ps edges; pd is released at 100 ns.
-vclock clock_source 0 pulse(0 {vdd} 5n 200p 200p 9.8n 20n)
-rclock clock_source clock 100
+* POWER-DOWN
+* pd with a 200 ps edge, released at 100 ns.
 vpd pd_source 0 pwl(0 {vdd} 100n {vdd} 100.2n 0)
 rpd_link pd_source pd 1k
 
-* SEARCH LOGIC
-* Bridge thresholds at mid-supply; bridge and cosim delays are set to 100 ps,
-* the order of a kit gate.
-abridge_in [clock pd cmp] [clock_d pd_d cmp_d] bridge_in
-.model bridge_in adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=100p fall_delay=100p)
-asearch [clock_d pd_d cmp_d] [done_d code4_d code3_d code2_d code1_d code0_d] null search
-.model search d_cosim simulation="$ROOT/build/cosim/virma_search_cosim.so"
-abridge_out [done_d code4_d code3_d code2_d code1_d code0_d] [done code4_logic code3_logic code2_logic code1_logic code0_logic] bridge_out
-.model bridge_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} input_load=1f t_rise=100p t_fall=100p)
-cdone done 0 2f
+.include $ROOT/benches/search_logic.inc
 
-* CODE PINS
-* The logic drives the pins through 1 kohm. For the settled runs after the
-* transient, the links are opened and vcode4 to vcode0 drive the pins instead.
-rlink4 code4_logic code4 1k
-rlink3 code3_logic code3 1k
-rlink2 code2_logic code2 1k
-rlink1 code1_logic code1 1k
-rlink0 code0_logic code0 1k
+* SETTLED-RUN DRIVERS
+* For the settled runs after the transient, the logic's links are opened and
+* vcode4 to vcode0 drive the pins instead.
 vcode4 code4_source 0 dc 0
 vcode3 code3_source 0 dc 0
 vcode2 code2_source 0 dc 0

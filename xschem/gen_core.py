@@ -11,7 +11,7 @@ def cap(name, W, L, c0, c1, why):
 def dio(name, model, area, perim, a, k, why):
     return ('dio', model, name, dict(area=area, perim=perim), dict(d0=a, d1=k), why)
 
-V = dict(lb=0.25, wb=240, nfb=48, wa=30, nfa=6, la=0.5, ru=8.25, rref=float(sys.argv[1]) if len(sys.argv) > 1 else 5.8)
+V = dict(lb=0.25, wb=240, nfb=48, wa=30, nfa=6, la=0.5, ru=8.25, rref=5.8)
 devs = []
 # signal path
 devs += [fet('nfet_01v8', 'MB', V['wb'], V['lb'], V['nfb'], 'rf_out', 'gb', 'rf_in', 'vss', 'gb: gm+gmb near 20 mS at 1 mA, 5 um fingers, L 0.25 for gds and 1/f')]
@@ -101,4 +101,4 @@ for k, (t, model, name, par, nets, why) in enumerate(devs):
         lab += 1
         px, py = pp[pin]
         out.append('C {devices/lab_pin.sym} %d %d 0 %d {name=l%d sig_type=std_logic lab=%s}' % (x + px, y + py, 1 if px > 0 else 0, lab, net))
-open(sys.argv[2] if len(sys.argv) > 2 else os.path.join(os.path.dirname(os.path.abspath(__file__)), 'virma_core.sch'), 'w').write('\n'.join(out) + '\n')
+open(sys.argv[1] if len(sys.argv) > 1 else os.path.join(os.path.dirname(os.path.abspath(__file__)), 'virma_core.sch'), 'w').write('\n'.join(out) + '\n')
