@@ -7,20 +7,7 @@ vdd vdd 0 {vdd}
 
 .include $ROOT/benches/bench_reference.inc
 
-* CONTROL PINS
-vpd pd_source 0 dc 0
-rpd pd_source pd 1k
-vcode4 code4_source 0 dc 0
-vcode3 code3_source 0 dc 0
-vcode2 code2_source 0 dc 0
-vcode1 code1_source 0 dc 0
-vcode0 code0_source 0 dc 0
-rcode4 code4_source code4 1k
-rcode3 code3_source code3 1k
-rcode2 code2_source code2 1k
-rcode1 code1_source code1 1k
-rcode0 code0_source code0 1k
-ccmp cmp 0 2f
+.include $ROOT/benches/control_pins.inc
 
 * SOURCE AND PORTS
 * The source resistor is noiseless and its 290 K noise is added by the post
