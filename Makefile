@@ -1,7 +1,7 @@
 
 XSCHEM := xschem -q -x -n -s -r --rcfile $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc \
           --tcl 'set undo_type memory; set top_is_subckt 1'
-LEAVES := virma_core virma_dac virma_comparator virma_powerdown
+LEAVES := virma_core virma_bias virma_dac virma_comparator virma_powerdown
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 COSIM := build/cosim/virma_search_cosim.so
 BENCHES := ac linearity sensor wake powerdown
@@ -68,9 +68,9 @@ lint:
 
 generated:
 	@rm -rf build/generated && mkdir -p build/generated/xschem
-	python3 xschem/gen_core.py build/generated/xschem/virma_core.sch
+	python3 xschem/gen_core.py build/generated/xschem
 	python3 xschem/gen_dac_powerdown.py build/generated
-	@for cell in virma_core virma_dac virma_powerdown; do \
+	@for cell in virma_core virma_bias virma_dac virma_powerdown; do \
 	  cmp xschem/$$cell.sch build/generated/xschem/$$cell.sch || { echo "$$cell.sch differs from its script"; exit 1; }; \
 	done
 

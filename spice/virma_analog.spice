@@ -8,6 +8,7 @@ xdac vdd vss iref_int bit4 bit3 bit2 bit1 bit0 vmaster vbn vbp vbc virma_dac
 
 * SIGNAL PATH AND GM REPLICA
 xcore vdd vss rf_in rf_out vbn vmaster vgb vga sense_p sense_n virma_core
+xbias vdd vss vbn vgb vga virma_bias
 
 * TRIM COMPARATOR
 * Inputs are crossed so that cmp is high when the replica gm is above target.

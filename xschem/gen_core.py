@@ -1,7 +1,6 @@
-# types out xschem/virma_core.sch from the device table below
+# types out xschem/virma_core.sch and xschem/virma_bias.sch from the device tables below
 import os
 import sys
-P = {}
 def fet(kind, name, W, L, nf, d, g, s, b, why):
     return ('fet', kind, name, dict(W=W, L=L, nf=nf), dict(D=d, G=g, S=s, B=b), why)
 def res(name, W, L, p, m, why, b='vss'):
@@ -12,93 +11,101 @@ def dio(name, model, area, perim, a, k, why):
     return ('dio', model, name, dict(area=area, perim=perim), dict(d0=a, d1=k), why)
 
 V = dict(lb=0.25, wb=240, nfb=48, wa=30, nfa=6, la=0.5, ru=8.25, rref=5.8)
-devs = []
+core = []
+bias = []
 # signal path
-devs += [fet('nfet_01v8', 'MB', V['wb'], V['lb'], V['nfb'], 'rf_out', 'gb', 'rf_in', 'vss', 'gb: gm+gmb near 20 mS at 1 mA, 5 um fingers, L 0.25 for gds and 1/f')]
-devs += [res('RG', 1, 15, 'vgb', 'gb', 'Rg 5 k: Rg*Cdec 50 ns, noise share 0.006')]
-devs += [cap('CDEC', 70, 70, 'gb', 'vss', 'Cdec 10 pF, over 20x MB input C')]
-devs += [fet('nfet_01v8', 'MA', V['wa'], V['la'], V['nfa'], 'vdd', 'ga', 'rf_out', 'rf_out', 'ga near 5 mS, L 0.5: 1/f against output C, own p-well')]
-devs += [cap('CC', 50, 50, 'rf_in', 'ga', 'Cc 5 pF, bottom plate on MA gate')]
-devs += [res('RA', 0.35, 13.5, 'vga', 'ga', 'RA 14 k: RA*Cc 70 ns')]
+core += [fet('nfet_01v8', 'MB', V['wb'], V['lb'], V['nfb'], 'rf_out', 'gb', 'rf_in', 'vss', 'gb: gm+gmb near 20 mS at 1 mA, 5 um fingers, L 0.25 for gds and 1/f')]
+core += [res('RG', 1, 15, 'vgb', 'gb', 'Rg 5 k: Rg*Cdec 50 ns, noise share 0.006')]
+core += [cap('CDEC', 70, 70, 'gb', 'vss', 'Cdec 10 pF, over 20x MB input C')]
+core += [fet('nfet_01v8', 'MA', V['wa'], V['la'], V['nfa'], 'vdd', 'ga', 'rf_out', 'rf_out', 'ga near 5 mS, L 0.5: 1/f against output C, own p-well')]
+core += [cap('CC', 50, 50, 'rf_in', 'ga', 'Cc 5 pF, bottom plate on MA gate')]
+core += [res('RA', 0.35, 13.5, 'vga', 'ga', 'RA 14 k: RA*Cc 70 ns')]
 for i in range(6):
-    devs += [res('RS%d' % (i+1), 2, V['ru'], 'rf_in', 'vss', 'sink unit 1.5 k, six in parallel: 250 ohm')]
-devs += [dio('DPWA', 'model__parasitic__diode_pw2dn', 80, 36, 'rf_out', 'vdd', 'MA p-well 80 um2 to deep n-well')]
-devs += [dio('DDNA', 'model__parasitic__diode_ps2dn', 200, 60, 'vss', 'vdd', 'deep n-well 200 um2 to substrate')]
+    core += [res('RS%d' % (i+1), 2, V['ru'], 'rf_in', 'vss', 'sink unit 1.5 k, six in parallel: 250 ohm')]
+core += [dio('DPWA', 'model__parasitic__diode_pw2dn', 80, 36, 'rf_out', 'vdd', 'MA p-well 80 um2 to deep n-well')]
+core += [dio('DDNA', 'model__parasitic__diode_ps2dn', 200, 60, 'vss', 'vdd', 'deep n-well 200 um2 to substrate')]
 # gate bias replicas from vbn
 # Four times Idac in each replica, so that Cdec and Cc charge within the
 # search's bias wait after power-down.
 for i in range(16):
-    devs += [fet('nfet_01v8', 'MNB%d' % (i+1), 4, 0.5, 1, 'pbias', 'vbn', 'vss', 'vss', 'master unit, 16 for 4 Idac')]
-devs += [fet('pfet_01v8', 'MPB0', 320, 0.5, 64, 'pbias', 'pbias', 'vdd', 'vdd', 'W 320: weak inversion at 4 Idac, low Vdsat for vga')]
-devs += [fet('pfet_01v8', 'MPB1', 320, 0.5, 64, 'vgb', 'pbias', 'vdd', 'vdd', 'matches MPB0: 4 Idac into MB replica, charges Cdec')]
-devs += [fet('pfet_01v8', 'MPB2', 320, 0.5, 64, 'vga', 'pbias', 'vdd', 'vdd', 'matches MPB0: saturated to 0.12 V under vdd, charges Cc')]
-devs += [fet('nfet_01v8', 'MBR', 40, V['lb'], 8, 'vgb', 'vgb', 'sbr', 'vss', 'MB/6 at 4 Idac, same L and fingers')]
-devs += [res('RBR1', 2, V['ru'], 'sbr', 'vss', 'sink unit: 6x RS')]
-devs += [fet('nfet_01v8', 'MAR', 5, V['la'], 1, 'vga', 'vga', 'sar', 'sar', 'MA/6 at 4 Idac, MA density, own p-well')]
+    bias += [fet('nfet_01v8', 'MNB%d' % (i+1), 4, 0.5, 1, 'pbias', 'vbn', 'vss', 'vss', 'master unit, 16 for 4 Idac')]
+bias += [fet('pfet_01v8', 'MPB0', 320, 0.5, 64, 'pbias', 'pbias', 'vdd', 'vdd', 'W 320: weak inversion at 4 Idac, low Vdsat for vga')]
+bias += [fet('pfet_01v8', 'MPB1', 320, 0.5, 64, 'vgb', 'pbias', 'vdd', 'vdd', 'matches MPB0: 4 Idac into MB replica, charges Cdec')]
+bias += [fet('pfet_01v8', 'MPB2', 320, 0.5, 64, 'vga', 'pbias', 'vdd', 'vdd', 'matches MPB0: saturated to 0.12 V under vdd, charges Cc')]
+bias += [fet('nfet_01v8', 'MBR', 40, V['lb'], 8, 'vgb', 'vgb', 'sbr', 'vss', 'MB/6 at 4 Idac, same L and fingers')]
+bias += [res('RBR1', 2, V['ru'], 'sbr', 'vss', 'sink unit: 6x RS')]
+bias += [fet('nfet_01v8', 'MAR', 5, V['la'], 1, 'vga', 'vga', 'sar', 'sar', 'MA/6 at 4 Idac, MA density, own p-well')]
 for i in range(2):
-    devs += [res('RAR%d' % (i+1), 2, V['ru'], 'sar' if i == 0 else 'sar%d' % i, 'vss' if i == 1 else 'sar%d' % (i+1), 'sink unit, 2 in series: rf_out at 2x rf_in')]
-devs += [dio('DPWR', 'model__parasitic__diode_pw2dn', 40, 26, 'sar', 'vdd', 'MAR p-well 40 um2 to deep n-well')]
+    bias += [res('RAR%d' % (i+1), 2, V['ru'], 'sar' if i == 0 else 'sar%d' % i, 'vss' if i == 1 else 'sar%d' % (i+1), 'sink unit, 2 in series: rf_out at 2x rf_in')]
+bias += [dio('DPWR', 'model__parasitic__diode_pw2dn', 40, 26, 'sar', 'vdd', 'MAR p-well 40 um2 to deep n-well')]
 # gm replica from vmaster
 for i in range(4):
-    devs += [fet('nfet_01v8', 'MNM%d' % (i+1), 4, 0.5, 1, 'pmas', 'vmaster', 'vss', 'vss', 'master unit, unfiltered vmaster')]
-devs += [fet('pfet_01v8', 'MPM0', 10, 1, 2, 'pmas', 'pmas', 'vdd', 'vdd', 'pMOS diode, L 1 for mirror accuracy')]
-devs += [fet('pfet_01v8', 'MPM1', 10, 1, 2, 'g1', 'pmas', 'vdd', 'vdd', 'matches MPM0: Idac into M1')]
-devs += [fet('pfet_01v8', 'MPM2', 10, 1, 2, 'sense_p', 'pmas', 'vdd', 'vdd', 'matches MPM0: I1 up on sense_p')]
-devs += [fet('pfet_01v8', 'MPM3', 10, 1, 2, 'n1', 'pmas', 'vdd', 'vdd', 'matches MPM0: I1 into MN1D')]
-devs += [fet('nfet_01v8', 'M1', 10, V['lb'], 2, 'g1', 'g1', 'vss', 'vss', 'unit of MB: MB/24 at MB density')]
+    core += [fet('nfet_01v8', 'MNM%d' % (i+1), 4, 0.5, 1, 'pmas', 'vmaster', 'vss', 'vss', 'master unit, unfiltered vmaster')]
+core += [fet('pfet_01v8', 'MPM0', 10, 1, 2, 'pmas', 'pmas', 'vdd', 'vdd', 'pMOS diode, L 1 for mirror accuracy')]
+core += [fet('pfet_01v8', 'MPM1', 10, 1, 2, 'g1', 'pmas', 'vdd', 'vdd', 'matches MPM0: Idac into M1')]
+core += [fet('pfet_01v8', 'MPM2', 10, 1, 2, 'sense_p', 'pmas', 'vdd', 'vdd', 'matches MPM0: I1 up on sense_p')]
+core += [fet('pfet_01v8', 'MPM3', 10, 1, 2, 'n1', 'pmas', 'vdd', 'vdd', 'matches MPM0: I1 into MN1D')]
+core += [fet('nfet_01v8', 'M1', 10, V['lb'], 2, 'g1', 'g1', 'vss', 'vss', 'unit of MB: MB/24 at MB density')]
 for i in range(4):
-    devs += [fet('nfet_01v8', 'M2%s' % 'ABCD'[i], 10, V['lb'], 2, 'pc', 'g1', 's2', 'vss', 'K=4 unit of M1')]
-devs += [res('RREF', 2, V['rref'], 's2', 'vss', 'R_ref 1.1 k: balance near 43 ohm at tt, for gain at ss_cold')]
-devs += [fet('pfet_01v8', 'MPC0', 10, 1, 2, 'pc', 'pc', 'vdd', 'vdd', 'pMOS diode for I2, L 1')]
-devs += [fet('pfet_01v8', 'MPC1', 10, 1, 2, 'sense_n', 'pc', 'vdd', 'vdd', 'matches MPC0: I2 up on sense_n')]
-devs += [fet('pfet_01v8', 'MPC2', 10, 1, 2, 'n2', 'pc', 'vdd', 'vdd', 'matches MPC0: I2 into MN2D')]
-devs += [fet('nfet_01v8', 'MN1D', 4, 1, 1, 'n1', 'n1', 'vss', 'vss', 'L 1 for ro')]
-devs += [fet('nfet_01v8', 'MN1O', 4, 1, 1, 'sense_n', 'n1', 'vss', 'vss', 'matches MN1D: I1 down on sense_n')]
-devs += [fet('nfet_01v8', 'MN2D', 4, 1, 1, 'n2', 'n2', 'vss', 'vss', 'L 1 for ro')]
-devs += [fet('nfet_01v8', 'MN2O', 4, 1, 1, 'sense_p', 'n2', 'vss', 'vss', 'matches MN2D: I2 down on sense_p')]
-devs += [res('RLP', 0.35, 100, 'sense_p', 'vcm', 'load 100 k: step over 100 mV')]
-devs += [res('RLN', 0.35, 100, 'sense_n', 'vcm', 'load 100 k, matches RLP')]
-devs += [res('RCM', 0.35, 15, 'vdd', 'vcm', '15 k: sense CM about 0.5 V under vdd, off in power-down')]
-devs += [fet('nfet_01v8', 'MNC1', 4, 0.5, 1, 'vcm', 'vbn', 'vss', 'vss', 'vbn unit: Idac/4 through RCM')]
-devs += [fet('nfet_01v8', 'MNC2', 4, 0.5, 1, 'vcm', 'vbn', 'vss', 'vss', 'vbn unit: Idac/4 through RCM')]
+    core += [fet('nfet_01v8', 'M2%s' % 'ABCD'[i], 10, V['lb'], 2, 'pc', 'g1', 's2', 'vss', 'K=4 unit of M1')]
+core += [res('RREF', 2, V['rref'], 's2', 'vss', 'R_ref 1.1 k: balance near 43 ohm at tt, for gain at ss_cold')]
+core += [fet('pfet_01v8', 'MPC0', 10, 1, 2, 'pc', 'pc', 'vdd', 'vdd', 'pMOS diode for I2, L 1')]
+core += [fet('pfet_01v8', 'MPC1', 10, 1, 2, 'sense_n', 'pc', 'vdd', 'vdd', 'matches MPC0: I2 up on sense_n')]
+core += [fet('pfet_01v8', 'MPC2', 10, 1, 2, 'n2', 'pc', 'vdd', 'vdd', 'matches MPC0: I2 into MN2D')]
+core += [fet('nfet_01v8', 'MN1D', 4, 1, 1, 'n1', 'n1', 'vss', 'vss', 'L 1 for ro')]
+core += [fet('nfet_01v8', 'MN1O', 4, 1, 1, 'sense_n', 'n1', 'vss', 'vss', 'matches MN1D: I1 down on sense_n')]
+core += [fet('nfet_01v8', 'MN2D', 4, 1, 1, 'n2', 'n2', 'vss', 'vss', 'L 1 for ro')]
+core += [fet('nfet_01v8', 'MN2O', 4, 1, 1, 'sense_p', 'n2', 'vss', 'vss', 'matches MN2D: I2 down on sense_p')]
+core += [res('RLP', 0.35, 100, 'sense_p', 'vcm', 'load 100 k: step over 100 mV')]
+core += [res('RLN', 0.35, 100, 'sense_n', 'vcm', 'load 100 k, matches RLP')]
+core += [res('RCM', 0.35, 15, 'vdd', 'vcm', '15 k: sense CM about 0.5 V under vdd, off in power-down')]
+core += [fet('nfet_01v8', 'MNC1', 4, 0.5, 1, 'vcm', 'vbn', 'vss', 'vss', 'vbn unit: Idac/4 through RCM')]
+core += [fet('nfet_01v8', 'MNC2', 4, 0.5, 1, 'vcm', 'vbn', 'vss', 'vss', 'vbn unit: Idac/4 through RCM')]
 
-out = ['v {xschem version=3.4.5 file_version=1.2}', 'G {}', 'K {}', 'V {}', 'S {}', 'E {}',
-       'T {Typed out by xschem/gen_core.py. Edit the script, not this file.} -400 -300 0 0 0.4 0.4 {}']
-ports = ['vdd', 'vss', 'rf_in', 'rf_out', 'vbn', 'vmaster', 'vgb', 'vga', 'sense_p', 'sense_n']
-for i, p in enumerate(ports):
-    out.append('C {devices/iopin.sym} -400 %d 0 0 {name=p%d lab=%s}' % (-200 + 30 * i, i + 1, p))
-pins = {'fet': dict(D=(20, -30), G=(-20, 0), S=(20, 30), B=(20, 0)),
-        'pfet': dict(S=(20, -30), D=(20, 30), G=(-20, 0), B=(20, 0)),
-        'res': dict(P=(0, -30), M=(0, 30), B=(-20, 0)),
-        'cap': dict(c0=(0, -30), c1=(0, 30)),
-        'dio': dict(d0=(0, 30), d1=(0, -30))}
-lab = 0
-for k, (t, model, name, par, nets, why) in enumerate(devs):
-    x = (k % 6) * 420
-    y = (k // 6) * 220
-    out.append('T {%s} %d %d 0 0 0.2 0.2 {}' % (why, x - 40, y + 45))
-    if t == 'fet':
-        pk = 'pfet' if model.startswith('p') else 'fet'
-        attr = ('name=%s\nL=%g\nW=%g\nnf=%d\nmult=1\n'
-                'ad="expr(\'int((@nf + 1)/2) * @W / @nf * 0.29\')"\n'
-                'pd="expr(\'2*int((@nf + 1)/2) * (@W / @nf + 0.29)\')"\n'
-                'as="expr(\'int((@nf + 2)/2) * @W / @nf * 0.29\')"\n'
-                'ps="expr(\'2*int((@nf + 2)/2) * (@W / @nf + 0.29)\')"\n'
-                'nrd="expr(\'0.29 / @W \')" nrs="expr(\'0.29 / @W \')"\n'
-                'sa=0 sb=0 sd=0\nmodel=%s\nspiceprefix=X\n') % (name, par['L'], par['W'], par['nf'], model)
-        out.append('C {sky130_fd_pr/%s.sym} %d %d 0 0 {%s}' % (model, x, y, attr))
-        pp = pins[pk]
-    elif t == 'res':
-        out.append('C {sky130_fd_pr/res_high_po.sym} %d %d 0 0 {name=%s\nW=%g\nL=%g\nmodel=res_high_po\nspiceprefix=X\nmult=1}' % (x, y, name, par['W'], par['L']))
-        pp = pins['res']
-    elif t == 'cap':
-        out.append('C {sky130_fd_pr/cap_mim_m3_1.sym} %d %d 0 0 {name=%s model=cap_mim_m3_1 W=%g L=%g MF=1 spiceprefix=X}' % (x, y, name, par['W'], par['L']))
-        pp = pins['cap']
-    else:
-        out.append('C {sky130_fd_pr/diode.sym} %d %d 0 0 {name=%s\nmodel=%s\narea=%g\nperim=%g\nspiceprefix=X}' % (x, y, name, model, par['area'], par['perim']))
-        pp = pins['dio']
-    for pin, net in nets.items():
-        lab += 1
-        px, py = pp[pin]
-        out.append('C {devices/lab_pin.sym} %d %d 0 %d {name=l%d sig_type=std_logic lab=%s}' % (x + px, y + py, 1 if px > 0 else 0, lab, net))
-open(sys.argv[1] if len(sys.argv) > 1 else os.path.join(os.path.dirname(os.path.abspath(__file__)), 'virma_core.sch'), 'w').write('\n'.join(out) + '\n')
+
+def schematic(ports, devs):
+    out = ['v {xschem version=3.4.5 file_version=1.2}', 'G {}', 'K {}', 'V {}', 'S {}', 'E {}',
+           'T {Typed out by xschem/gen_core.py. Edit the script, not this file.} -400 -300 0 0 0.4 0.4 {}']
+    for i, p in enumerate(ports):
+        out.append('C {devices/iopin.sym} -400 %d 0 0 {name=p%d lab=%s}' % (-200 + 30 * i, i + 1, p))
+    pins = {'fet': dict(D=(20, -30), G=(-20, 0), S=(20, 30), B=(20, 0)),
+            'pfet': dict(S=(20, -30), D=(20, 30), G=(-20, 0), B=(20, 0)),
+            'res': dict(P=(0, -30), M=(0, 30), B=(-20, 0)),
+            'cap': dict(c0=(0, -30), c1=(0, 30)),
+            'dio': dict(d0=(0, 30), d1=(0, -30))}
+    lab = 0
+    for k, (t, model, name, par, nets, why) in enumerate(devs):
+        x = (k % 6) * 420
+        y = (k // 6) * 220
+        out.append('T {%s} %d %d 0 0 0.2 0.2 {}' % (why, x - 40, y + 45))
+        if t == 'fet':
+            pk = 'pfet' if model.startswith('p') else 'fet'
+            attr = ('name=%s\nL=%g\nW=%g\nnf=%d\nmult=1\n'
+                    'ad="expr(\'int((@nf + 1)/2) * @W / @nf * 0.29\')"\n'
+                    'pd="expr(\'2*int((@nf + 1)/2) * (@W / @nf + 0.29)\')"\n'
+                    'as="expr(\'int((@nf + 2)/2) * @W / @nf * 0.29\')"\n'
+                    'ps="expr(\'2*int((@nf + 2)/2) * (@W / @nf + 0.29)\')"\n'
+                    'nrd="expr(\'0.29 / @W \')" nrs="expr(\'0.29 / @W \')"\n'
+                    'sa=0 sb=0 sd=0\nmodel=%s\nspiceprefix=X\n') % (name, par['L'], par['W'], par['nf'], model)
+            out.append('C {sky130_fd_pr/%s.sym} %d %d 0 0 {%s}' % (model, x, y, attr))
+            pp = pins[pk]
+        elif t == 'res':
+            out.append('C {sky130_fd_pr/res_high_po.sym} %d %d 0 0 {name=%s\nW=%g\nL=%g\nmodel=res_high_po\nspiceprefix=X\nmult=1}' % (x, y, name, par['W'], par['L']))
+            pp = pins['res']
+        elif t == 'cap':
+            out.append('C {sky130_fd_pr/cap_mim_m3_1.sym} %d %d 0 0 {name=%s model=cap_mim_m3_1 W=%g L=%g MF=1 spiceprefix=X}' % (x, y, name, par['W'], par['L']))
+            pp = pins['cap']
+        else:
+            out.append('C {sky130_fd_pr/diode.sym} %d %d 0 0 {name=%s\nmodel=%s\narea=%g\nperim=%g\nspiceprefix=X}' % (x, y, name, model, par['area'], par['perim']))
+            pp = pins['dio']
+        for pin, net in nets.items():
+            lab += 1
+            px, py = pp[pin]
+            out.append('C {devices/lab_pin.sym} %d %d 0 %d {name=l%d sig_type=std_logic lab=%s}' % (x + px, y + py, 1 if px > 0 else 0, lab, net))
+    return '\n'.join(out) + '\n'
+
+
+folder = sys.argv[1] if len(sys.argv) > 1 else os.path.dirname(os.path.abspath(__file__))
+open(os.path.join(folder, 'virma_core.sch'), 'w').write(schematic(
+    ['vdd', 'vss', 'rf_in', 'rf_out', 'vbn', 'vmaster', 'vgb', 'vga', 'sense_p', 'sense_n'], core))
+open(os.path.join(folder, 'virma_bias.sch'), 'w').write(schematic(['vdd', 'vss', 'vbn', 'vgb', 'vga'], bias))

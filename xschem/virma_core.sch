@@ -157,8 +157,8 @@ perim=60
 spiceprefix=X}
 C {devices/lab_pin.sym} 420 470 0 0 {name=l39 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 420 410 0 0 {name=l40 sig_type=std_logic lab=vdd}
-T {master unit, 16 for 4 Idac} 800 485 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 440 0 0 {name=MNB1
+T {master unit, unfiltered vmaster} 800 485 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 440 0 0 {name=MNM1
 L=0.5
 W=4
 nf=1
@@ -172,12 +172,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 860 410 0 1 {name=l41 sig_type=std_logic lab=pbias}
-C {devices/lab_pin.sym} 820 440 0 0 {name=l42 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 860 410 0 1 {name=l41 sig_type=std_logic lab=pmas}
+C {devices/lab_pin.sym} 820 440 0 0 {name=l42 sig_type=std_logic lab=vmaster}
 C {devices/lab_pin.sym} 860 470 0 1 {name=l43 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 860 440 0 1 {name=l44 sig_type=std_logic lab=vss}
-T {master unit, 16 for 4 Idac} 1220 485 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 440 0 0 {name=MNB2
+T {master unit, unfiltered vmaster} 1220 485 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 440 0 0 {name=MNM2
 L=0.5
 W=4
 nf=1
@@ -191,12 +191,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1280 410 0 1 {name=l45 sig_type=std_logic lab=pbias}
-C {devices/lab_pin.sym} 1240 440 0 0 {name=l46 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 1280 410 0 1 {name=l45 sig_type=std_logic lab=pmas}
+C {devices/lab_pin.sym} 1240 440 0 0 {name=l46 sig_type=std_logic lab=vmaster}
 C {devices/lab_pin.sym} 1280 470 0 1 {name=l47 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1280 440 0 1 {name=l48 sig_type=std_logic lab=vss}
-T {master unit, 16 for 4 Idac} 1640 485 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 440 0 0 {name=MNB3
+T {master unit, unfiltered vmaster} 1640 485 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 440 0 0 {name=MNM3
 L=0.5
 W=4
 nf=1
@@ -210,12 +210,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1700 410 0 1 {name=l49 sig_type=std_logic lab=pbias}
-C {devices/lab_pin.sym} 1660 440 0 0 {name=l50 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 1700 410 0 1 {name=l49 sig_type=std_logic lab=pmas}
+C {devices/lab_pin.sym} 1660 440 0 0 {name=l50 sig_type=std_logic lab=vmaster}
 C {devices/lab_pin.sym} 1700 470 0 1 {name=l51 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1700 440 0 1 {name=l52 sig_type=std_logic lab=vss}
-T {master unit, 16 for 4 Idac} 2060 485 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 440 0 0 {name=MNB4
+T {master unit, unfiltered vmaster} 2060 485 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 440 0 0 {name=MNM4
 L=0.5
 W=4
 nf=1
@@ -229,15 +229,91 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2120 410 0 1 {name=l53 sig_type=std_logic lab=pbias}
-C {devices/lab_pin.sym} 2080 440 0 0 {name=l54 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 2120 410 0 1 {name=l53 sig_type=std_logic lab=pmas}
+C {devices/lab_pin.sym} 2080 440 0 0 {name=l54 sig_type=std_logic lab=vmaster}
 C {devices/lab_pin.sym} 2120 470 0 1 {name=l55 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2120 440 0 1 {name=l56 sig_type=std_logic lab=vss}
-T {master unit, 16 for 4 Idac} -40 705 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 660 0 0 {name=MNB5
-L=0.5
-W=4
-nf=1
+T {pMOS diode, L 1 for mirror accuracy} -40 705 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 660 0 0 {name=MPM0
+L=1
+W=10
+nf=2
+mult=1
+ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
+pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
+as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
+ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
+nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 690 0 1 {name=l57 sig_type=std_logic lab=pmas}
+C {devices/lab_pin.sym} -20 660 0 0 {name=l58 sig_type=std_logic lab=pmas}
+C {devices/lab_pin.sym} 20 630 0 1 {name=l59 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 660 0 1 {name=l60 sig_type=std_logic lab=vdd}
+T {matches MPM0: Idac into M1} 380 705 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 660 0 0 {name=MPM1
+L=1
+W=10
+nf=2
+mult=1
+ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
+pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
+as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
+ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
+nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 440 690 0 1 {name=l61 sig_type=std_logic lab=g1}
+C {devices/lab_pin.sym} 400 660 0 0 {name=l62 sig_type=std_logic lab=pmas}
+C {devices/lab_pin.sym} 440 630 0 1 {name=l63 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 440 660 0 1 {name=l64 sig_type=std_logic lab=vdd}
+T {matches MPM0: I1 up on sense_p} 800 705 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 840 660 0 0 {name=MPM2
+L=1
+W=10
+nf=2
+mult=1
+ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
+pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
+as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
+ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
+nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 860 690 0 1 {name=l65 sig_type=std_logic lab=sense_p}
+C {devices/lab_pin.sym} 820 660 0 0 {name=l66 sig_type=std_logic lab=pmas}
+C {devices/lab_pin.sym} 860 630 0 1 {name=l67 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 860 660 0 1 {name=l68 sig_type=std_logic lab=vdd}
+T {matches MPM0: I1 into MN1D} 1220 705 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 660 0 0 {name=MPM3
+L=1
+W=10
+nf=2
+mult=1
+ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
+pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
+as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
+ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
+nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1280 690 0 1 {name=l69 sig_type=std_logic lab=n1}
+C {devices/lab_pin.sym} 1240 660 0 0 {name=l70 sig_type=std_logic lab=pmas}
+C {devices/lab_pin.sym} 1280 630 0 1 {name=l71 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1280 660 0 1 {name=l72 sig_type=std_logic lab=vdd}
+T {unit of MB: MB/24 at MB density} 1640 705 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 660 0 0 {name=M1
+L=0.25
+W=10
+nf=2
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
 pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
@@ -248,91 +324,15 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 630 0 1 {name=l57 sig_type=std_logic lab=pbias}
-C {devices/lab_pin.sym} -20 660 0 0 {name=l58 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 20 690 0 1 {name=l59 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 20 660 0 1 {name=l60 sig_type=std_logic lab=vss}
-T {master unit, 16 for 4 Idac} 380 705 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 660 0 0 {name=MNB6
-L=0.5
-W=4
-nf=1
-mult=1
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 440 630 0 1 {name=l61 sig_type=std_logic lab=pbias}
-C {devices/lab_pin.sym} 400 660 0 0 {name=l62 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 440 690 0 1 {name=l63 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 440 660 0 1 {name=l64 sig_type=std_logic lab=vss}
-T {master unit, 16 for 4 Idac} 800 705 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 660 0 0 {name=MNB7
-L=0.5
-W=4
-nf=1
-mult=1
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 860 630 0 1 {name=l65 sig_type=std_logic lab=pbias}
-C {devices/lab_pin.sym} 820 660 0 0 {name=l66 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 860 690 0 1 {name=l67 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 860 660 0 1 {name=l68 sig_type=std_logic lab=vss}
-T {master unit, 16 for 4 Idac} 1220 705 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 660 0 0 {name=MNB8
-L=0.5
-W=4
-nf=1
-mult=1
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1280 630 0 1 {name=l69 sig_type=std_logic lab=pbias}
-C {devices/lab_pin.sym} 1240 660 0 0 {name=l70 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 1280 690 0 1 {name=l71 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1280 660 0 1 {name=l72 sig_type=std_logic lab=vss}
-T {master unit, 16 for 4 Idac} 1640 705 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 660 0 0 {name=MNB9
-L=0.5
-W=4
-nf=1
-mult=1
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1700 630 0 1 {name=l73 sig_type=std_logic lab=pbias}
-C {devices/lab_pin.sym} 1660 660 0 0 {name=l74 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 1700 630 0 1 {name=l73 sig_type=std_logic lab=g1}
+C {devices/lab_pin.sym} 1660 660 0 0 {name=l74 sig_type=std_logic lab=g1}
 C {devices/lab_pin.sym} 1700 690 0 1 {name=l75 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1700 660 0 1 {name=l76 sig_type=std_logic lab=vss}
-T {master unit, 16 for 4 Idac} 2060 705 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 660 0 0 {name=MNB10
-L=0.5
-W=4
-nf=1
+T {K=4 unit of M1} 2060 705 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 660 0 0 {name=M2A
+L=0.25
+W=10
+nf=2
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
 pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
@@ -343,15 +343,15 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2120 630 0 1 {name=l77 sig_type=std_logic lab=pbias}
-C {devices/lab_pin.sym} 2080 660 0 0 {name=l78 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 2120 690 0 1 {name=l79 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2120 630 0 1 {name=l77 sig_type=std_logic lab=pc}
+C {devices/lab_pin.sym} 2080 660 0 0 {name=l78 sig_type=std_logic lab=g1}
+C {devices/lab_pin.sym} 2120 690 0 1 {name=l79 sig_type=std_logic lab=s2}
 C {devices/lab_pin.sym} 2120 660 0 1 {name=l80 sig_type=std_logic lab=vss}
-T {master unit, 16 for 4 Idac} -40 925 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 880 0 0 {name=MNB11
-L=0.5
-W=4
-nf=1
+T {K=4 unit of M1} -40 925 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 880 0 0 {name=M2B
+L=0.25
+W=10
+nf=2
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
 pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
@@ -362,15 +362,15 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 850 0 1 {name=l81 sig_type=std_logic lab=pbias}
-C {devices/lab_pin.sym} -20 880 0 0 {name=l82 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 20 910 0 1 {name=l83 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 850 0 1 {name=l81 sig_type=std_logic lab=pc}
+C {devices/lab_pin.sym} -20 880 0 0 {name=l82 sig_type=std_logic lab=g1}
+C {devices/lab_pin.sym} 20 910 0 1 {name=l83 sig_type=std_logic lab=s2}
 C {devices/lab_pin.sym} 20 880 0 1 {name=l84 sig_type=std_logic lab=vss}
-T {master unit, 16 for 4 Idac} 380 925 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 880 0 0 {name=MNB12
-L=0.5
-W=4
-nf=1
+T {K=4 unit of M1} 380 925 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 880 0 0 {name=M2C
+L=0.25
+W=10
+nf=2
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
 pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
@@ -381,15 +381,15 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 440 850 0 1 {name=l85 sig_type=std_logic lab=pbias}
-C {devices/lab_pin.sym} 400 880 0 0 {name=l86 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 440 910 0 1 {name=l87 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 440 850 0 1 {name=l85 sig_type=std_logic lab=pc}
+C {devices/lab_pin.sym} 400 880 0 0 {name=l86 sig_type=std_logic lab=g1}
+C {devices/lab_pin.sym} 440 910 0 1 {name=l87 sig_type=std_logic lab=s2}
 C {devices/lab_pin.sym} 440 880 0 1 {name=l88 sig_type=std_logic lab=vss}
-T {master unit, 16 for 4 Idac} 800 925 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 880 0 0 {name=MNB13
-L=0.5
-W=4
-nf=1
+T {K=4 unit of M1} 800 925 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 880 0 0 {name=M2D
+L=0.25
+W=10
+nf=2
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
 pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
@@ -400,459 +400,22 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 860 850 0 1 {name=l89 sig_type=std_logic lab=pbias}
-C {devices/lab_pin.sym} 820 880 0 0 {name=l90 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 860 910 0 1 {name=l91 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 860 850 0 1 {name=l89 sig_type=std_logic lab=pc}
+C {devices/lab_pin.sym} 820 880 0 0 {name=l90 sig_type=std_logic lab=g1}
+C {devices/lab_pin.sym} 860 910 0 1 {name=l91 sig_type=std_logic lab=s2}
 C {devices/lab_pin.sym} 860 880 0 1 {name=l92 sig_type=std_logic lab=vss}
-T {master unit, 16 for 4 Idac} 1220 925 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 880 0 0 {name=MNB14
-L=0.5
-W=4
-nf=1
-mult=1
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1280 850 0 1 {name=l93 sig_type=std_logic lab=pbias}
-C {devices/lab_pin.sym} 1240 880 0 0 {name=l94 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 1280 910 0 1 {name=l95 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1280 880 0 1 {name=l96 sig_type=std_logic lab=vss}
-T {master unit, 16 for 4 Idac} 1640 925 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 880 0 0 {name=MNB15
-L=0.5
-W=4
-nf=1
-mult=1
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1700 850 0 1 {name=l97 sig_type=std_logic lab=pbias}
-C {devices/lab_pin.sym} 1660 880 0 0 {name=l98 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 1700 910 0 1 {name=l99 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1700 880 0 1 {name=l100 sig_type=std_logic lab=vss}
-T {master unit, 16 for 4 Idac} 2060 925 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 880 0 0 {name=MNB16
-L=0.5
-W=4
-nf=1
-mult=1
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2120 850 0 1 {name=l101 sig_type=std_logic lab=pbias}
-C {devices/lab_pin.sym} 2080 880 0 0 {name=l102 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 2120 910 0 1 {name=l103 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2120 880 0 1 {name=l104 sig_type=std_logic lab=vss}
-T {W 320: weak inversion at 4 Idac, low Vdsat for vga} -40 1145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1100 0 0 {name=MPB0
-L=0.5
-W=320
-nf=64
-mult=1
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 20 1130 0 1 {name=l105 sig_type=std_logic lab=pbias}
-C {devices/lab_pin.sym} -20 1100 0 0 {name=l106 sig_type=std_logic lab=pbias}
-C {devices/lab_pin.sym} 20 1070 0 1 {name=l107 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 20 1100 0 1 {name=l108 sig_type=std_logic lab=vdd}
-T {matches MPB0: 4 Idac into MB replica, charges Cdec} 380 1145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 1100 0 0 {name=MPB1
-L=0.5
-W=320
-nf=64
-mult=1
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 440 1130 0 1 {name=l109 sig_type=std_logic lab=vgb}
-C {devices/lab_pin.sym} 400 1100 0 0 {name=l110 sig_type=std_logic lab=pbias}
-C {devices/lab_pin.sym} 440 1070 0 1 {name=l111 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 440 1100 0 1 {name=l112 sig_type=std_logic lab=vdd}
-T {matches MPB0: saturated to 0.12 V under vdd, charges Cc} 800 1145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 1100 0 0 {name=MPB2
-L=0.5
-W=320
-nf=64
-mult=1
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 860 1130 0 1 {name=l113 sig_type=std_logic lab=vga}
-C {devices/lab_pin.sym} 820 1100 0 0 {name=l114 sig_type=std_logic lab=pbias}
-C {devices/lab_pin.sym} 860 1070 0 1 {name=l115 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 860 1100 0 1 {name=l116 sig_type=std_logic lab=vdd}
-T {MB/6 at 4 Idac, same L and fingers} 1220 1145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 1100 0 0 {name=MBR
-L=0.25
-W=40
-nf=8
-mult=1
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1280 1070 0 1 {name=l117 sig_type=std_logic lab=vgb}
-C {devices/lab_pin.sym} 1240 1100 0 0 {name=l118 sig_type=std_logic lab=vgb}
-C {devices/lab_pin.sym} 1280 1130 0 1 {name=l119 sig_type=std_logic lab=sbr}
-C {devices/lab_pin.sym} 1280 1100 0 1 {name=l120 sig_type=std_logic lab=vss}
-T {sink unit: 6x RS} 1640 1145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1680 1100 0 0 {name=RBR1
-W=2
-L=8.25
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 1680 1070 0 0 {name=l121 sig_type=std_logic lab=sbr}
-C {devices/lab_pin.sym} 1680 1130 0 0 {name=l122 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1660 1100 0 0 {name=l123 sig_type=std_logic lab=vss}
-T {MA/6 at 4 Idac, MA density, own p-well} 2060 1145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 1100 0 0 {name=MAR
-L=0.5
-W=5
-nf=1
-mult=1
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2120 1070 0 1 {name=l124 sig_type=std_logic lab=vga}
-C {devices/lab_pin.sym} 2080 1100 0 0 {name=l125 sig_type=std_logic lab=vga}
-C {devices/lab_pin.sym} 2120 1130 0 1 {name=l126 sig_type=std_logic lab=sar}
-C {devices/lab_pin.sym} 2120 1100 0 1 {name=l127 sig_type=std_logic lab=sar}
-T {sink unit, 2 in series: rf_out at 2x rf_in} -40 1365 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1320 0 0 {name=RAR1
-W=2
-L=8.25
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 0 1290 0 0 {name=l128 sig_type=std_logic lab=sar}
-C {devices/lab_pin.sym} 0 1350 0 0 {name=l129 sig_type=std_logic lab=sar1}
-C {devices/lab_pin.sym} -20 1320 0 0 {name=l130 sig_type=std_logic lab=vss}
-T {sink unit, 2 in series: rf_out at 2x rf_in} 380 1365 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 420 1320 0 0 {name=RAR2
-W=2
-L=8.25
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 420 1290 0 0 {name=l131 sig_type=std_logic lab=sar1}
-C {devices/lab_pin.sym} 420 1350 0 0 {name=l132 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 400 1320 0 0 {name=l133 sig_type=std_logic lab=vss}
-T {MAR p-well 40 um2 to deep n-well} 800 1365 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 840 1320 0 0 {name=DPWR
-model=model__parasitic__diode_pw2dn
-area=40
-perim=26
-spiceprefix=X}
-C {devices/lab_pin.sym} 840 1350 0 0 {name=l134 sig_type=std_logic lab=sar}
-C {devices/lab_pin.sym} 840 1290 0 0 {name=l135 sig_type=std_logic lab=vdd}
-T {master unit, unfiltered vmaster} 1220 1365 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 1320 0 0 {name=MNM1
-L=0.5
-W=4
-nf=1
-mult=1
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1280 1290 0 1 {name=l136 sig_type=std_logic lab=pmas}
-C {devices/lab_pin.sym} 1240 1320 0 0 {name=l137 sig_type=std_logic lab=vmaster}
-C {devices/lab_pin.sym} 1280 1350 0 1 {name=l138 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1280 1320 0 1 {name=l139 sig_type=std_logic lab=vss}
-T {master unit, unfiltered vmaster} 1640 1365 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 1320 0 0 {name=MNM2
-L=0.5
-W=4
-nf=1
-mult=1
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1700 1290 0 1 {name=l140 sig_type=std_logic lab=pmas}
-C {devices/lab_pin.sym} 1660 1320 0 0 {name=l141 sig_type=std_logic lab=vmaster}
-C {devices/lab_pin.sym} 1700 1350 0 1 {name=l142 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1700 1320 0 1 {name=l143 sig_type=std_logic lab=vss}
-T {master unit, unfiltered vmaster} 2060 1365 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 1320 0 0 {name=MNM3
-L=0.5
-W=4
-nf=1
-mult=1
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2120 1290 0 1 {name=l144 sig_type=std_logic lab=pmas}
-C {devices/lab_pin.sym} 2080 1320 0 0 {name=l145 sig_type=std_logic lab=vmaster}
-C {devices/lab_pin.sym} 2120 1350 0 1 {name=l146 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2120 1320 0 1 {name=l147 sig_type=std_logic lab=vss}
-T {master unit, unfiltered vmaster} -40 1585 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1540 0 0 {name=MNM4
-L=0.5
-W=4
-nf=1
-mult=1
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 20 1510 0 1 {name=l148 sig_type=std_logic lab=pmas}
-C {devices/lab_pin.sym} -20 1540 0 0 {name=l149 sig_type=std_logic lab=vmaster}
-C {devices/lab_pin.sym} 20 1570 0 1 {name=l150 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 20 1540 0 1 {name=l151 sig_type=std_logic lab=vss}
-T {pMOS diode, L 1 for mirror accuracy} 380 1585 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 1540 0 0 {name=MPM0
-L=1
-W=10
-nf=2
-mult=1
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 440 1570 0 1 {name=l152 sig_type=std_logic lab=pmas}
-C {devices/lab_pin.sym} 400 1540 0 0 {name=l153 sig_type=std_logic lab=pmas}
-C {devices/lab_pin.sym} 440 1510 0 1 {name=l154 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 440 1540 0 1 {name=l155 sig_type=std_logic lab=vdd}
-T {matches MPM0: Idac into M1} 800 1585 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 1540 0 0 {name=MPM1
-L=1
-W=10
-nf=2
-mult=1
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 860 1570 0 1 {name=l156 sig_type=std_logic lab=g1}
-C {devices/lab_pin.sym} 820 1540 0 0 {name=l157 sig_type=std_logic lab=pmas}
-C {devices/lab_pin.sym} 860 1510 0 1 {name=l158 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 860 1540 0 1 {name=l159 sig_type=std_logic lab=vdd}
-T {matches MPM0: I1 up on sense_p} 1220 1585 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 1540 0 0 {name=MPM2
-L=1
-W=10
-nf=2
-mult=1
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1280 1570 0 1 {name=l160 sig_type=std_logic lab=sense_p}
-C {devices/lab_pin.sym} 1240 1540 0 0 {name=l161 sig_type=std_logic lab=pmas}
-C {devices/lab_pin.sym} 1280 1510 0 1 {name=l162 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1280 1540 0 1 {name=l163 sig_type=std_logic lab=vdd}
-T {matches MPM0: I1 into MN1D} 1640 1585 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 1540 0 0 {name=MPM3
-L=1
-W=10
-nf=2
-mult=1
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1700 1570 0 1 {name=l164 sig_type=std_logic lab=n1}
-C {devices/lab_pin.sym} 1660 1540 0 0 {name=l165 sig_type=std_logic lab=pmas}
-C {devices/lab_pin.sym} 1700 1510 0 1 {name=l166 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1700 1540 0 1 {name=l167 sig_type=std_logic lab=vdd}
-T {unit of MB: MB/24 at MB density} 2060 1585 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 1540 0 0 {name=M1
-L=0.25
-W=10
-nf=2
-mult=1
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2120 1510 0 1 {name=l168 sig_type=std_logic lab=g1}
-C {devices/lab_pin.sym} 2080 1540 0 0 {name=l169 sig_type=std_logic lab=g1}
-C {devices/lab_pin.sym} 2120 1570 0 1 {name=l170 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2120 1540 0 1 {name=l171 sig_type=std_logic lab=vss}
-T {K=4 unit of M1} -40 1805 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1760 0 0 {name=M2A
-L=0.25
-W=10
-nf=2
-mult=1
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 20 1730 0 1 {name=l172 sig_type=std_logic lab=pc}
-C {devices/lab_pin.sym} -20 1760 0 0 {name=l173 sig_type=std_logic lab=g1}
-C {devices/lab_pin.sym} 20 1790 0 1 {name=l174 sig_type=std_logic lab=s2}
-C {devices/lab_pin.sym} 20 1760 0 1 {name=l175 sig_type=std_logic lab=vss}
-T {K=4 unit of M1} 380 1805 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 1760 0 0 {name=M2B
-L=0.25
-W=10
-nf=2
-mult=1
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 440 1730 0 1 {name=l176 sig_type=std_logic lab=pc}
-C {devices/lab_pin.sym} 400 1760 0 0 {name=l177 sig_type=std_logic lab=g1}
-C {devices/lab_pin.sym} 440 1790 0 1 {name=l178 sig_type=std_logic lab=s2}
-C {devices/lab_pin.sym} 440 1760 0 1 {name=l179 sig_type=std_logic lab=vss}
-T {K=4 unit of M1} 800 1805 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 1760 0 0 {name=M2C
-L=0.25
-W=10
-nf=2
-mult=1
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 860 1730 0 1 {name=l180 sig_type=std_logic lab=pc}
-C {devices/lab_pin.sym} 820 1760 0 0 {name=l181 sig_type=std_logic lab=g1}
-C {devices/lab_pin.sym} 860 1790 0 1 {name=l182 sig_type=std_logic lab=s2}
-C {devices/lab_pin.sym} 860 1760 0 1 {name=l183 sig_type=std_logic lab=vss}
-T {K=4 unit of M1} 1220 1805 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 1760 0 0 {name=M2D
-L=0.25
-W=10
-nf=2
-mult=1
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1280 1730 0 1 {name=l184 sig_type=std_logic lab=pc}
-C {devices/lab_pin.sym} 1240 1760 0 0 {name=l185 sig_type=std_logic lab=g1}
-C {devices/lab_pin.sym} 1280 1790 0 1 {name=l186 sig_type=std_logic lab=s2}
-C {devices/lab_pin.sym} 1280 1760 0 1 {name=l187 sig_type=std_logic lab=vss}
-T {R_ref 1.1 k: balance near 43 ohm at tt, for gain at ss_cold} 1640 1805 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1680 1760 0 0 {name=RREF
+T {R_ref 1.1 k: balance near 43 ohm at tt, for gain at ss_cold} 1220 925 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1260 880 0 0 {name=RREF
 W=2
 L=5.8
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 1680 1730 0 0 {name=l188 sig_type=std_logic lab=s2}
-C {devices/lab_pin.sym} 1680 1790 0 0 {name=l189 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1660 1760 0 0 {name=l190 sig_type=std_logic lab=vss}
-T {pMOS diode for I2, L 1} 2060 1805 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 1760 0 0 {name=MPC0
+C {devices/lab_pin.sym} 1260 850 0 0 {name=l93 sig_type=std_logic lab=s2}
+C {devices/lab_pin.sym} 1260 910 0 0 {name=l94 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1240 880 0 0 {name=l95 sig_type=std_logic lab=vss}
+T {pMOS diode for I2, L 1} 1640 925 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1680 880 0 0 {name=MPC0
 L=1
 W=10
 nf=2
@@ -866,12 +429,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2120 1790 0 1 {name=l191 sig_type=std_logic lab=pc}
-C {devices/lab_pin.sym} 2080 1760 0 0 {name=l192 sig_type=std_logic lab=pc}
-C {devices/lab_pin.sym} 2120 1730 0 1 {name=l193 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2120 1760 0 1 {name=l194 sig_type=std_logic lab=vdd}
-T {matches MPC0: I2 up on sense_n} -40 2025 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1980 0 0 {name=MPC1
+C {devices/lab_pin.sym} 1700 910 0 1 {name=l96 sig_type=std_logic lab=pc}
+C {devices/lab_pin.sym} 1660 880 0 0 {name=l97 sig_type=std_logic lab=pc}
+C {devices/lab_pin.sym} 1700 850 0 1 {name=l98 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1700 880 0 1 {name=l99 sig_type=std_logic lab=vdd}
+T {matches MPC0: I2 up on sense_n} 2060 925 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 880 0 0 {name=MPC1
 L=1
 W=10
 nf=2
@@ -885,12 +448,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 2010 0 1 {name=l195 sig_type=std_logic lab=sense_n}
-C {devices/lab_pin.sym} -20 1980 0 0 {name=l196 sig_type=std_logic lab=pc}
-C {devices/lab_pin.sym} 20 1950 0 1 {name=l197 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 20 1980 0 1 {name=l198 sig_type=std_logic lab=vdd}
-T {matches MPC0: I2 into MN2D} 380 2025 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 1980 0 0 {name=MPC2
+C {devices/lab_pin.sym} 2120 910 0 1 {name=l100 sig_type=std_logic lab=sense_n}
+C {devices/lab_pin.sym} 2080 880 0 0 {name=l101 sig_type=std_logic lab=pc}
+C {devices/lab_pin.sym} 2120 850 0 1 {name=l102 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2120 880 0 1 {name=l103 sig_type=std_logic lab=vdd}
+T {matches MPC0: I2 into MN2D} -40 1145 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1100 0 0 {name=MPC2
 L=1
 W=10
 nf=2
@@ -904,12 +467,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 440 2010 0 1 {name=l199 sig_type=std_logic lab=n2}
-C {devices/lab_pin.sym} 400 1980 0 0 {name=l200 sig_type=std_logic lab=pc}
-C {devices/lab_pin.sym} 440 1950 0 1 {name=l201 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 440 1980 0 1 {name=l202 sig_type=std_logic lab=vdd}
-T {L 1 for ro} 800 2025 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 1980 0 0 {name=MN1D
+C {devices/lab_pin.sym} 20 1130 0 1 {name=l104 sig_type=std_logic lab=n2}
+C {devices/lab_pin.sym} -20 1100 0 0 {name=l105 sig_type=std_logic lab=pc}
+C {devices/lab_pin.sym} 20 1070 0 1 {name=l106 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 1100 0 1 {name=l107 sig_type=std_logic lab=vdd}
+T {L 1 for ro} 380 1145 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 1100 0 0 {name=MN1D
 L=1
 W=4
 nf=1
@@ -923,12 +486,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 860 1950 0 1 {name=l203 sig_type=std_logic lab=n1}
-C {devices/lab_pin.sym} 820 1980 0 0 {name=l204 sig_type=std_logic lab=n1}
-C {devices/lab_pin.sym} 860 2010 0 1 {name=l205 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 860 1980 0 1 {name=l206 sig_type=std_logic lab=vss}
-T {matches MN1D: I1 down on sense_n} 1220 2025 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 1980 0 0 {name=MN1O
+C {devices/lab_pin.sym} 440 1070 0 1 {name=l108 sig_type=std_logic lab=n1}
+C {devices/lab_pin.sym} 400 1100 0 0 {name=l109 sig_type=std_logic lab=n1}
+C {devices/lab_pin.sym} 440 1130 0 1 {name=l110 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 440 1100 0 1 {name=l111 sig_type=std_logic lab=vss}
+T {matches MN1D: I1 down on sense_n} 800 1145 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 1100 0 0 {name=MN1O
 L=1
 W=4
 nf=1
@@ -942,12 +505,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1280 1950 0 1 {name=l207 sig_type=std_logic lab=sense_n}
-C {devices/lab_pin.sym} 1240 1980 0 0 {name=l208 sig_type=std_logic lab=n1}
-C {devices/lab_pin.sym} 1280 2010 0 1 {name=l209 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1280 1980 0 1 {name=l210 sig_type=std_logic lab=vss}
-T {L 1 for ro} 1640 2025 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 1980 0 0 {name=MN2D
+C {devices/lab_pin.sym} 860 1070 0 1 {name=l112 sig_type=std_logic lab=sense_n}
+C {devices/lab_pin.sym} 820 1100 0 0 {name=l113 sig_type=std_logic lab=n1}
+C {devices/lab_pin.sym} 860 1130 0 1 {name=l114 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 860 1100 0 1 {name=l115 sig_type=std_logic lab=vss}
+T {L 1 for ro} 1220 1145 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 1100 0 0 {name=MN2D
 L=1
 W=4
 nf=1
@@ -961,12 +524,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1700 1950 0 1 {name=l211 sig_type=std_logic lab=n2}
-C {devices/lab_pin.sym} 1660 1980 0 0 {name=l212 sig_type=std_logic lab=n2}
-C {devices/lab_pin.sym} 1700 2010 0 1 {name=l213 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1700 1980 0 1 {name=l214 sig_type=std_logic lab=vss}
-T {matches MN2D: I2 down on sense_p} 2060 2025 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 1980 0 0 {name=MN2O
+C {devices/lab_pin.sym} 1280 1070 0 1 {name=l116 sig_type=std_logic lab=n2}
+C {devices/lab_pin.sym} 1240 1100 0 0 {name=l117 sig_type=std_logic lab=n2}
+C {devices/lab_pin.sym} 1280 1130 0 1 {name=l118 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1280 1100 0 1 {name=l119 sig_type=std_logic lab=vss}
+T {matches MN2D: I2 down on sense_p} 1640 1145 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 1100 0 0 {name=MN2O
 L=1
 W=4
 nf=1
@@ -980,42 +543,42 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2120 1950 0 1 {name=l215 sig_type=std_logic lab=sense_p}
-C {devices/lab_pin.sym} 2080 1980 0 0 {name=l216 sig_type=std_logic lab=n2}
-C {devices/lab_pin.sym} 2120 2010 0 1 {name=l217 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2120 1980 0 1 {name=l218 sig_type=std_logic lab=vss}
-T {load 100 k: step over 100 mV} -40 2245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 2200 0 0 {name=RLP
+C {devices/lab_pin.sym} 1700 1070 0 1 {name=l120 sig_type=std_logic lab=sense_p}
+C {devices/lab_pin.sym} 1660 1100 0 0 {name=l121 sig_type=std_logic lab=n2}
+C {devices/lab_pin.sym} 1700 1130 0 1 {name=l122 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1700 1100 0 1 {name=l123 sig_type=std_logic lab=vss}
+T {load 100 k: step over 100 mV} 2060 1145 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2100 1100 0 0 {name=RLP
 W=0.35
 L=100
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 0 2170 0 0 {name=l219 sig_type=std_logic lab=sense_p}
-C {devices/lab_pin.sym} 0 2230 0 0 {name=l220 sig_type=std_logic lab=vcm}
-C {devices/lab_pin.sym} -20 2200 0 0 {name=l221 sig_type=std_logic lab=vss}
-T {load 100 k, matches RLP} 380 2245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 420 2200 0 0 {name=RLN
+C {devices/lab_pin.sym} 2100 1070 0 0 {name=l124 sig_type=std_logic lab=sense_p}
+C {devices/lab_pin.sym} 2100 1130 0 0 {name=l125 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 2080 1100 0 0 {name=l126 sig_type=std_logic lab=vss}
+T {load 100 k, matches RLP} -40 1365 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 1320 0 0 {name=RLN
 W=0.35
 L=100
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 420 2170 0 0 {name=l222 sig_type=std_logic lab=sense_n}
-C {devices/lab_pin.sym} 420 2230 0 0 {name=l223 sig_type=std_logic lab=vcm}
-C {devices/lab_pin.sym} 400 2200 0 0 {name=l224 sig_type=std_logic lab=vss}
-T {15 k: sense CM about 0.5 V under vdd, off in power-down} 800 2245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 840 2200 0 0 {name=RCM
+C {devices/lab_pin.sym} 0 1290 0 0 {name=l127 sig_type=std_logic lab=sense_n}
+C {devices/lab_pin.sym} 0 1350 0 0 {name=l128 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} -20 1320 0 0 {name=l129 sig_type=std_logic lab=vss}
+T {15 k: sense CM about 0.5 V under vdd, off in power-down} 380 1365 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 420 1320 0 0 {name=RCM
 W=0.35
 L=15
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 840 2170 0 0 {name=l225 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 840 2230 0 0 {name=l226 sig_type=std_logic lab=vcm}
-C {devices/lab_pin.sym} 820 2200 0 0 {name=l227 sig_type=std_logic lab=vss}
-T {vbn unit: Idac/4 through RCM} 1220 2245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 2200 0 0 {name=MNC1
+C {devices/lab_pin.sym} 420 1290 0 0 {name=l130 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 420 1350 0 0 {name=l131 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 400 1320 0 0 {name=l132 sig_type=std_logic lab=vss}
+T {vbn unit: Idac/4 through RCM} 800 1365 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 1320 0 0 {name=MNC1
 L=0.5
 W=4
 nf=1
@@ -1029,12 +592,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1280 2170 0 1 {name=l228 sig_type=std_logic lab=vcm}
-C {devices/lab_pin.sym} 1240 2200 0 0 {name=l229 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 1280 2230 0 1 {name=l230 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1280 2200 0 1 {name=l231 sig_type=std_logic lab=vss}
-T {vbn unit: Idac/4 through RCM} 1640 2245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 2200 0 0 {name=MNC2
+C {devices/lab_pin.sym} 860 1290 0 1 {name=l133 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 820 1320 0 0 {name=l134 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 860 1350 0 1 {name=l135 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 860 1320 0 1 {name=l136 sig_type=std_logic lab=vss}
+T {vbn unit: Idac/4 through RCM} 1220 1365 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 1320 0 0 {name=MNC2
 L=0.5
 W=4
 nf=1
@@ -1048,7 +611,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1700 2170 0 1 {name=l232 sig_type=std_logic lab=vcm}
-C {devices/lab_pin.sym} 1660 2200 0 0 {name=l233 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 1700 2230 0 1 {name=l234 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1700 2200 0 1 {name=l235 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1280 1290 0 1 {name=l137 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 1240 1320 0 0 {name=l138 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 1280 1350 0 1 {name=l139 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1280 1320 0 1 {name=l140 sig_type=std_logic lab=vss}

@@ -1,9 +1,11 @@
 virma_core operating point, gain, match and noise at the searched code
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include build/xschem/virma_core.spice
+.include build/xschem/virma_bias.spice
 .param vdd=1.8 iref=20u
 
 xdut vdd 0 rf_in rf_out vbn vmaster vgb vga sense_p sense_n virma_core
+xbias vdd 0 vbn vgb vga virma_bias
 vdd vdd 0 {vdd}
 
 * BENCH DAC: master of four unit diodes, two-section filter to vbn
@@ -114,9 +116,9 @@ let val = @m.xdut.xmb.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmb.msky130_fd_pr_
 echo "headroom_mb = $&val"
 let val = @m.xdut.xma.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xma.msky130_fd_pr__nfet_01v8[vdsat]
 echo "headroom_ma = $&val"
-let val = @m.xdut.xmbr.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmbr.msky130_fd_pr__nfet_01v8[vdsat]
+let val = @m.xbias.xmbr.msky130_fd_pr__nfet_01v8[vds] - @m.xbias.xmbr.msky130_fd_pr__nfet_01v8[vdsat]
 echo "headroom_mbr = $&val"
-let val = @m.xdut.xmar.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmar.msky130_fd_pr__nfet_01v8[vdsat]
+let val = @m.xbias.xmar.msky130_fd_pr__nfet_01v8[vds] - @m.xbias.xmar.msky130_fd_pr__nfet_01v8[vdsat]
 echo "headroom_mar = $&val"
 let val = @m.xdut.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xm1.msky130_fd_pr__nfet_01v8[vdsat]
 echo "headroom_m1 = $&val"
@@ -128,7 +130,7 @@ let val = @m.xdut.xm2c.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xm2c.msky130_fd_p
 echo "headroom_m2c = $&val"
 let val = @m.xdut.xm2d.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xm2d.msky130_fd_pr__nfet_01v8[vdsat]
 echo "headroom_m2d = $&val"
-let val = @m.xdut.xmnb1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmnb1.msky130_fd_pr__nfet_01v8[vdsat]
+let val = @m.xbias.xmnb1.msky130_fd_pr__nfet_01v8[vds] - @m.xbias.xmnb1.msky130_fd_pr__nfet_01v8[vdsat]
 echo "headroom_mnb1 = $&val"
 let val = @m.xdut.xmnm1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmnm1.msky130_fd_pr__nfet_01v8[vdsat]
 echo "headroom_mnm1 = $&val"
@@ -142,11 +144,11 @@ let val = @m.xdut.xmn2o.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmn2o.msky130_fd
 echo "headroom_mn2o = $&val"
 let val = @m.xdut.xmnc1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmnc1.msky130_fd_pr__nfet_01v8[vdsat]
 echo "headroom_mnc1 = $&val"
-let val = abs(@m.xdut.xmpb0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmpb0.msky130_fd_pr__pfet_01v8[vdsat])
+let val = abs(@m.xbias.xmpb0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbias.xmpb0.msky130_fd_pr__pfet_01v8[vdsat])
 echo "headroom_mpb0 = $&val"
-let val = abs(@m.xdut.xmpb1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmpb1.msky130_fd_pr__pfet_01v8[vdsat])
+let val = abs(@m.xbias.xmpb1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbias.xmpb1.msky130_fd_pr__pfet_01v8[vdsat])
 echo "headroom_mpb1 = $&val"
-let val = abs(@m.xdut.xmpb2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmpb2.msky130_fd_pr__pfet_01v8[vdsat])
+let val = abs(@m.xbias.xmpb2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbias.xmpb2.msky130_fd_pr__pfet_01v8[vdsat])
 echo "headroom_mpb2 = $&val"
 let val = abs(@m.xdut.xmpm0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmpm0.msky130_fd_pr__pfet_01v8[vdsat])
 echo "headroom_mpm0 = $&val"
@@ -185,23 +187,23 @@ let val = onoise_total.m.xdut.xmb.msky130_fd_pr__nfet_01v8^2 / ns
 echo "noise_mb = $&val"
 let val = onoise_total.m.xdut.xma.msky130_fd_pr__nfet_01v8^2 / ns
 echo "noise_ma = $&val"
-let val = onoise_total.m.xdut.xmnb1.msky130_fd_pr__nfet_01v8^2 / ns
+let val = onoise_total.m.xbias.xmnb1.msky130_fd_pr__nfet_01v8^2 / ns
 echo "noise_mnb1 = $&val"
-let val = onoise_total.m.xdut.xmnb2.msky130_fd_pr__nfet_01v8^2 / ns
+let val = onoise_total.m.xbias.xmnb2.msky130_fd_pr__nfet_01v8^2 / ns
 echo "noise_mnb2 = $&val"
-let val = onoise_total.m.xdut.xmnb3.msky130_fd_pr__nfet_01v8^2 / ns
+let val = onoise_total.m.xbias.xmnb3.msky130_fd_pr__nfet_01v8^2 / ns
 echo "noise_mnb3 = $&val"
-let val = onoise_total.m.xdut.xmnb4.msky130_fd_pr__nfet_01v8^2 / ns
+let val = onoise_total.m.xbias.xmnb4.msky130_fd_pr__nfet_01v8^2 / ns
 echo "noise_mnb4 = $&val"
-let val = onoise_total.m.xdut.xmpb0.msky130_fd_pr__pfet_01v8^2 / ns
+let val = onoise_total.m.xbias.xmpb0.msky130_fd_pr__pfet_01v8^2 / ns
 echo "noise_mpb0 = $&val"
-let val = onoise_total.m.xdut.xmpb1.msky130_fd_pr__pfet_01v8^2 / ns
+let val = onoise_total.m.xbias.xmpb1.msky130_fd_pr__pfet_01v8^2 / ns
 echo "noise_mpb1 = $&val"
-let val = onoise_total.m.xdut.xmpb2.msky130_fd_pr__pfet_01v8^2 / ns
+let val = onoise_total.m.xbias.xmpb2.msky130_fd_pr__pfet_01v8^2 / ns
 echo "noise_mpb2 = $&val"
-let val = onoise_total.m.xdut.xmbr.msky130_fd_pr__nfet_01v8^2 / ns
+let val = onoise_total.m.xbias.xmbr.msky130_fd_pr__nfet_01v8^2 / ns
 echo "noise_mbr = $&val"
-let val = onoise_total.m.xdut.xmar.msky130_fd_pr__nfet_01v8^2 / ns
+let val = onoise_total.m.xbias.xmar.msky130_fd_pr__nfet_01v8^2 / ns
 echo "noise_mar = $&val"
 let val = onoise_total.m.xdut.xmnm1.msky130_fd_pr__nfet_01v8^2 / ns
 echo "noise_mnm1 = $&val"
@@ -263,29 +265,29 @@ let val = (onoise_total_r.xdut.xrs5.rbody^2 + onoise_total_r.xdut.xrs5.rhead^2) 
 echo "noise_rs5 = $&val"
 let val = (onoise_total_r.xdut.xrs6.rbody^2 + onoise_total_r.xdut.xrs6.rhead^2) / ns
 echo "noise_rs6 = $&val"
-let val = (onoise_total_r.xdut.xrbr1.rbody^2 + onoise_total_r.xdut.xrbr1.rhead^2) / ns
+let val = (onoise_total_r.xbias.xrbr1.rbody^2 + onoise_total_r.xbias.xrbr1.rhead^2) / ns
 echo "noise_rbr1 = $&val"
-let val = (onoise_total_r.xdut.xrbr2.rbody^2 + onoise_total_r.xdut.xrbr2.rhead^2) / ns
+let val = (onoise_total_r.xbias.xrbr2.rbody^2 + onoise_total_r.xbias.xrbr2.rhead^2) / ns
 echo "noise_rbr2 = $&val"
-let val = (onoise_total_r.xdut.xrbr3.rbody^2 + onoise_total_r.xdut.xrbr3.rhead^2) / ns
+let val = (onoise_total_r.xbias.xrbr3.rbody^2 + onoise_total_r.xbias.xrbr3.rhead^2) / ns
 echo "noise_rbr3 = $&val"
-let val = (onoise_total_r.xdut.xrbr4.rbody^2 + onoise_total_r.xdut.xrbr4.rhead^2) / ns
+let val = (onoise_total_r.xbias.xrbr4.rbody^2 + onoise_total_r.xbias.xrbr4.rhead^2) / ns
 echo "noise_rbr4 = $&val"
-let val = (onoise_total_r.xdut.xrar1.rbody^2 + onoise_total_r.xdut.xrar1.rhead^2) / ns
+let val = (onoise_total_r.xbias.xrar1.rbody^2 + onoise_total_r.xbias.xrar1.rhead^2) / ns
 echo "noise_rar1 = $&val"
-let val = (onoise_total_r.xdut.xrar2.rbody^2 + onoise_total_r.xdut.xrar2.rhead^2) / ns
+let val = (onoise_total_r.xbias.xrar2.rbody^2 + onoise_total_r.xbias.xrar2.rhead^2) / ns
 echo "noise_rar2 = $&val"
-let val = (onoise_total_r.xdut.xrar3.rbody^2 + onoise_total_r.xdut.xrar3.rhead^2) / ns
+let val = (onoise_total_r.xbias.xrar3.rbody^2 + onoise_total_r.xbias.xrar3.rhead^2) / ns
 echo "noise_rar3 = $&val"
-let val = (onoise_total_r.xdut.xrar4.rbody^2 + onoise_total_r.xdut.xrar4.rhead^2) / ns
+let val = (onoise_total_r.xbias.xrar4.rbody^2 + onoise_total_r.xbias.xrar4.rhead^2) / ns
 echo "noise_rar4 = $&val"
-let val = (onoise_total_r.xdut.xrar5.rbody^2 + onoise_total_r.xdut.xrar5.rhead^2) / ns
+let val = (onoise_total_r.xbias.xrar5.rbody^2 + onoise_total_r.xbias.xrar5.rhead^2) / ns
 echo "noise_rar5 = $&val"
-let val = (onoise_total_r.xdut.xrar6.rbody^2 + onoise_total_r.xdut.xrar6.rhead^2) / ns
+let val = (onoise_total_r.xbias.xrar6.rbody^2 + onoise_total_r.xbias.xrar6.rhead^2) / ns
 echo "noise_rar6 = $&val"
-let val = (onoise_total_r.xdut.xrar7.rbody^2 + onoise_total_r.xdut.xrar7.rhead^2) / ns
+let val = (onoise_total_r.xbias.xrar7.rbody^2 + onoise_total_r.xbias.xrar7.rhead^2) / ns
 echo "noise_rar7 = $&val"
-let val = (onoise_total_r.xdut.xrar8.rbody^2 + onoise_total_r.xdut.xrar8.rhead^2) / ns
+let val = (onoise_total_r.xbias.xrar8.rbody^2 + onoise_total_r.xbias.xrar8.rhead^2) / ns
 echo "noise_rar8 = $&val"
 let val = (onoise_total_r.xdut.xrref.rbody^2 + onoise_total_r.xdut.xrref.rhead^2) / ns
 echo "noise_rref = $&val"

@@ -1,0 +1,449 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Typed out by xschem/gen_core.py. Edit the script, not this file.} -400 -300 0 0 0.4 0.4 {}
+C {devices/iopin.sym} -400 -200 0 0 {name=p1 lab=vdd}
+C {devices/iopin.sym} -400 -170 0 0 {name=p2 lab=vss}
+C {devices/iopin.sym} -400 -140 0 0 {name=p3 lab=vbn}
+C {devices/iopin.sym} -400 -110 0 0 {name=p4 lab=vgb}
+C {devices/iopin.sym} -400 -80 0 0 {name=p5 lab=vga}
+T {master unit, 16 for 4 Idac} -40 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MNB1
+L=0.5
+W=4
+nf=1
+mult=1
+ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
+pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
+as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
+ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
+nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vss}
+T {master unit, 16 for 4 Idac} 380 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 0 0 0 {name=MNB2
+L=0.5
+W=4
+nf=1
+mult=1
+ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
+pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
+as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
+ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
+nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 440 -30 0 1 {name=l5 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 400 0 0 0 {name=l6 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 440 30 0 1 {name=l7 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 440 0 0 1 {name=l8 sig_type=std_logic lab=vss}
+T {master unit, 16 for 4 Idac} 800 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 0 0 0 {name=MNB3
+L=0.5
+W=4
+nf=1
+mult=1
+ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
+pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
+as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
+ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
+nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 860 -30 0 1 {name=l9 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 820 0 0 0 {name=l10 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 860 30 0 1 {name=l11 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 860 0 0 1 {name=l12 sig_type=std_logic lab=vss}
+T {master unit, 16 for 4 Idac} 1220 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 0 0 0 {name=MNB4
+L=0.5
+W=4
+nf=1
+mult=1
+ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
+pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
+as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
+ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
+nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1280 -30 0 1 {name=l13 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 1240 0 0 0 {name=l14 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 1280 30 0 1 {name=l15 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1280 0 0 1 {name=l16 sig_type=std_logic lab=vss}
+T {master unit, 16 for 4 Idac} 1640 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 0 0 0 {name=MNB5
+L=0.5
+W=4
+nf=1
+mult=1
+ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
+pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
+as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
+ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
+nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1700 -30 0 1 {name=l17 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 1660 0 0 0 {name=l18 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 1700 30 0 1 {name=l19 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1700 0 0 1 {name=l20 sig_type=std_logic lab=vss}
+T {master unit, 16 for 4 Idac} 2060 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 0 0 0 {name=MNB6
+L=0.5
+W=4
+nf=1
+mult=1
+ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
+pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
+as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
+ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
+nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2120 -30 0 1 {name=l21 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 2080 0 0 0 {name=l22 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 2120 30 0 1 {name=l23 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2120 0 0 1 {name=l24 sig_type=std_logic lab=vss}
+T {master unit, 16 for 4 Idac} -40 265 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 220 0 0 {name=MNB7
+L=0.5
+W=4
+nf=1
+mult=1
+ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
+pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
+as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
+ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
+nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 190 0 1 {name=l25 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} -20 220 0 0 {name=l26 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 20 250 0 1 {name=l27 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 220 0 1 {name=l28 sig_type=std_logic lab=vss}
+T {master unit, 16 for 4 Idac} 380 265 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 220 0 0 {name=MNB8
+L=0.5
+W=4
+nf=1
+mult=1
+ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
+pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
+as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
+ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
+nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 440 190 0 1 {name=l29 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 400 220 0 0 {name=l30 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 440 250 0 1 {name=l31 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 440 220 0 1 {name=l32 sig_type=std_logic lab=vss}
+T {master unit, 16 for 4 Idac} 800 265 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 220 0 0 {name=MNB9
+L=0.5
+W=4
+nf=1
+mult=1
+ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
+pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
+as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
+ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
+nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 860 190 0 1 {name=l33 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 820 220 0 0 {name=l34 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 860 250 0 1 {name=l35 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 860 220 0 1 {name=l36 sig_type=std_logic lab=vss}
+T {master unit, 16 for 4 Idac} 1220 265 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 220 0 0 {name=MNB10
+L=0.5
+W=4
+nf=1
+mult=1
+ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
+pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
+as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
+ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
+nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1280 190 0 1 {name=l37 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 1240 220 0 0 {name=l38 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 1280 250 0 1 {name=l39 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1280 220 0 1 {name=l40 sig_type=std_logic lab=vss}
+T {master unit, 16 for 4 Idac} 1640 265 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 220 0 0 {name=MNB11
+L=0.5
+W=4
+nf=1
+mult=1
+ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
+pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
+as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
+ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
+nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1700 190 0 1 {name=l41 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 1660 220 0 0 {name=l42 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 1700 250 0 1 {name=l43 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1700 220 0 1 {name=l44 sig_type=std_logic lab=vss}
+T {master unit, 16 for 4 Idac} 2060 265 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 220 0 0 {name=MNB12
+L=0.5
+W=4
+nf=1
+mult=1
+ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
+pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
+as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
+ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
+nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2120 190 0 1 {name=l45 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 2080 220 0 0 {name=l46 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 2120 250 0 1 {name=l47 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2120 220 0 1 {name=l48 sig_type=std_logic lab=vss}
+T {master unit, 16 for 4 Idac} -40 485 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 440 0 0 {name=MNB13
+L=0.5
+W=4
+nf=1
+mult=1
+ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
+pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
+as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
+ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
+nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 410 0 1 {name=l49 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} -20 440 0 0 {name=l50 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 20 470 0 1 {name=l51 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 440 0 1 {name=l52 sig_type=std_logic lab=vss}
+T {master unit, 16 for 4 Idac} 380 485 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 440 0 0 {name=MNB14
+L=0.5
+W=4
+nf=1
+mult=1
+ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
+pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
+as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
+ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
+nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 440 410 0 1 {name=l53 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 400 440 0 0 {name=l54 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 440 470 0 1 {name=l55 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 440 440 0 1 {name=l56 sig_type=std_logic lab=vss}
+T {master unit, 16 for 4 Idac} 800 485 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 440 0 0 {name=MNB15
+L=0.5
+W=4
+nf=1
+mult=1
+ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
+pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
+as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
+ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
+nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 860 410 0 1 {name=l57 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 820 440 0 0 {name=l58 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 860 470 0 1 {name=l59 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 860 440 0 1 {name=l60 sig_type=std_logic lab=vss}
+T {master unit, 16 for 4 Idac} 1220 485 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 440 0 0 {name=MNB16
+L=0.5
+W=4
+nf=1
+mult=1
+ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
+pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
+as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
+ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
+nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1280 410 0 1 {name=l61 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 1240 440 0 0 {name=l62 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 1280 470 0 1 {name=l63 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1280 440 0 1 {name=l64 sig_type=std_logic lab=vss}
+T {W 320: weak inversion at 4 Idac, low Vdsat for vga} 1640 485 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1680 440 0 0 {name=MPB0
+L=0.5
+W=320
+nf=64
+mult=1
+ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
+pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
+as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
+ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
+nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1700 470 0 1 {name=l65 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 1660 440 0 0 {name=l66 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 1700 410 0 1 {name=l67 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1700 440 0 1 {name=l68 sig_type=std_logic lab=vdd}
+T {matches MPB0: 4 Idac into MB replica, charges Cdec} 2060 485 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 440 0 0 {name=MPB1
+L=0.5
+W=320
+nf=64
+mult=1
+ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
+pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
+as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
+ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
+nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2120 470 0 1 {name=l69 sig_type=std_logic lab=vgb}
+C {devices/lab_pin.sym} 2080 440 0 0 {name=l70 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 2120 410 0 1 {name=l71 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2120 440 0 1 {name=l72 sig_type=std_logic lab=vdd}
+T {matches MPB0: saturated to 0.12 V under vdd, charges Cc} -40 705 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 660 0 0 {name=MPB2
+L=0.5
+W=320
+nf=64
+mult=1
+ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
+pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
+as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
+ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
+nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 690 0 1 {name=l73 sig_type=std_logic lab=vga}
+C {devices/lab_pin.sym} -20 660 0 0 {name=l74 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 20 630 0 1 {name=l75 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 660 0 1 {name=l76 sig_type=std_logic lab=vdd}
+T {MB/6 at 4 Idac, same L and fingers} 380 705 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 660 0 0 {name=MBR
+L=0.25
+W=40
+nf=8
+mult=1
+ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
+pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
+as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
+ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
+nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 440 630 0 1 {name=l77 sig_type=std_logic lab=vgb}
+C {devices/lab_pin.sym} 400 660 0 0 {name=l78 sig_type=std_logic lab=vgb}
+C {devices/lab_pin.sym} 440 690 0 1 {name=l79 sig_type=std_logic lab=sbr}
+C {devices/lab_pin.sym} 440 660 0 1 {name=l80 sig_type=std_logic lab=vss}
+T {sink unit: 6x RS} 800 705 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 840 660 0 0 {name=RBR1
+W=2
+L=8.25
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 840 630 0 0 {name=l81 sig_type=std_logic lab=sbr}
+C {devices/lab_pin.sym} 840 690 0 0 {name=l82 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 820 660 0 0 {name=l83 sig_type=std_logic lab=vss}
+T {MA/6 at 4 Idac, MA density, own p-well} 1220 705 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 660 0 0 {name=MAR
+L=0.5
+W=5
+nf=1
+mult=1
+ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
+pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
+as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
+ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
+nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1280 630 0 1 {name=l84 sig_type=std_logic lab=vga}
+C {devices/lab_pin.sym} 1240 660 0 0 {name=l85 sig_type=std_logic lab=vga}
+C {devices/lab_pin.sym} 1280 690 0 1 {name=l86 sig_type=std_logic lab=sar}
+C {devices/lab_pin.sym} 1280 660 0 1 {name=l87 sig_type=std_logic lab=sar}
+T {sink unit, 2 in series: rf_out at 2x rf_in} 1640 705 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1680 660 0 0 {name=RAR1
+W=2
+L=8.25
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1680 630 0 0 {name=l88 sig_type=std_logic lab=sar}
+C {devices/lab_pin.sym} 1680 690 0 0 {name=l89 sig_type=std_logic lab=sar1}
+C {devices/lab_pin.sym} 1660 660 0 0 {name=l90 sig_type=std_logic lab=vss}
+T {sink unit, 2 in series: rf_out at 2x rf_in} 2060 705 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2100 660 0 0 {name=RAR2
+W=2
+L=8.25
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 2100 630 0 0 {name=l91 sig_type=std_logic lab=sar1}
+C {devices/lab_pin.sym} 2100 690 0 0 {name=l92 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2080 660 0 0 {name=l93 sig_type=std_logic lab=vss}
+T {MAR p-well 40 um2 to deep n-well} -40 925 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 0 880 0 0 {name=DPWR
+model=model__parasitic__diode_pw2dn
+area=40
+perim=26
+spiceprefix=X}
+C {devices/lab_pin.sym} 0 910 0 0 {name=l94 sig_type=std_logic lab=sar}
+C {devices/lab_pin.sym} 0 850 0 0 {name=l95 sig_type=std_logic lab=vdd}

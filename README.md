@@ -76,7 +76,7 @@ make
 
 | folder | contents |
 |---|---|
-| `xschem/` | leaf schematics: `virma_comparator` drawn by hand, and `virma_core`, `virma_dac` and `virma_powerdown` typed out by `gen_core.py` and `gen_dac_powerdown.py` (`make schematics`) |
+| `xschem/` | leaf schematics: `virma_comparator` drawn by hand, and `virma_core`, `virma_bias`, `virma_dac` and `virma_powerdown` typed out by `gen_core.py` and `gen_dac_powerdown.py` (`make schematics`) |
 | `spice/` | the hand-written assembly `virma_analog` |
 | `rtl/` | `virma_search` and its d_cosim wrapper |
 | `benches/` | the signoff decks (`ac`, `linearity`, `sensor`, `wake`, `powerdown`), their shared control includes and figure script, and block benches in `benches/blocks/` |
