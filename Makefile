@@ -7,7 +7,7 @@ COSIM := build/cosim/virma_search_cosim.so
 BENCHES := ac linearity sensor wake powerdown
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build netlists cosim sims blocks schematics test unit lint generated signoff clean
+.PHONY: all build netlists cosim sims blocks schematics test unit lint generated signoff mismatch crossings clean
 
 all: build sims
 
@@ -56,6 +56,38 @@ blocks: netlists
 	@for bench in core_op dac_codes comparator_hysteresis; do \
 	  signoff sim benches/blocks/blocks.toml $$bench --corner tt --samples 0 --schematic || exit 1; \
 	done
+
+# RECORDED RUNS
+# Too long for CI. Each run's output, failures too, goes into its record under doc/.
+CORNERS := tt ss_hot ss_cold ff_cold ff_hot
+CROSSINGS := ss_cold_high_supply ff_hot_low_supply ss_low_rc_hot ss_low_rc_cold ff_high_rc_hot ff_high_rc_cold
+
+mismatch: build
+	@rm -rf build/mismatch && mkdir -p build/mismatch
+	@for corner in $(CORNERS); do \
+	  for bench in ac sensor; do \
+	    echo "$$bench at $$corner, 30 samples"; \
+	    signoff sim signoff/virma.toml $$bench --corner $$corner --samples 30 \
+	      --out build/mismatch/run > build/mismatch/$${bench}_$$corner.txt 2>&1 || true; \
+	  done; \
+	done
+	@for corner in ss_hot ff_cold; do \
+	  echo "wake at $$corner, 10 samples"; \
+	  signoff sim signoff/virma.toml wake --corner $$corner --samples 10 \
+	    --out build/mismatch/run > build/mismatch/wake_$$corner.txt 2>&1 || true; \
+	done
+	python3 benches/run_record.py mismatch build/mismatch > doc/mismatch.rst
+
+crossings: build
+	@rm -rf build/crossings && mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do \
+	  for bench in ac linearity sensor powerdown; do \
+	    echo "$$bench at $$corner"; \
+	    signoff sim benches/crossings/crossings.toml $$bench --corner $$corner --samples 0 \
+	      --out build/crossings/run > build/crossings/$${bench}_$$corner.txt 2>&1 || true; \
+	  done; \
+	done
+	python3 benches/run_record.py crossings build/crossings > doc/crossings.rst
 
 # CHECKS
 test: build unit lint generated signoff
