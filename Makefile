@@ -7,7 +7,7 @@ COSIM := build/cosim/virma_search_cosim.so
 BENCHES := ac linearity sensor wake powerdown
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build netlists cosim sims blocks schematics test unit lint generated signoff clean
+.PHONY: all build netlists cosim sims blocks schematics layout layout-png test unit lint generated signoff clean
 
 all: build sims
 
@@ -39,6 +39,22 @@ $(COSIM): rtl/virma_search.sv rtl/virma_search_cosim.sv
 	cd build/cosim && ngspice vlnggen virma_search_cosim.v ../../rtl/virma_search.sv > vlnggen.log 2>&1 \
 	  || { cat vlnggen.log; exit 1; }
 	@test -f $@ || { cat build/cosim/vlnggen.log; exit 1; }
+
+# DRAWN CORE
+# Magic writes the GDS into its working folder, so it runs in build/layout.
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/virma_core.gds
+
+build/layout/virma_core.gds: layout/virma_core.tcl
+	@rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && $(MAGIC) ../../layout/virma_core.tcl > magic.log 2>&1 || { cat magic.log; exit 1; }
+	@test -s $@ || { cat build/layout/magic.log; exit 1; }
+	@grep '^well' build/layout/magic.log
+
+# The picture in the documents; not part of the checks.
+layout-png: layout
+	$(PYTHON_EXE) layout/render_png.py build/layout/virma_core.gds doc/virma_core_layout.png
 
 # BENCHES AT THE TYPICAL CORNER
 # A missed row is printed and left to signoff run; a bench that measures nothing stops make.
@@ -74,7 +90,7 @@ generated:
 	  cmp xschem/$$cell.sch build/generated/xschem/$$cell.sch || { echo "$$cell.sch differs from its script"; exit 1; }; \
 	done
 
-signoff: build
+signoff: build layout
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do \

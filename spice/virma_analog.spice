@@ -8,6 +8,7 @@ xdac vdd vss iref_int bit4 bit3 bit2 bit1 bit0 vmaster vbn vbp vbc virma_dac
 
 * SIGNAL PATH AND GM REPLICA
 xcore vdd vss rf_in rf_out vbn vmaster vgb vga sense_p sense_n virma_core
+xwells vdd vss rf_out virma_core_wells
 xbias vdd vss vbn vgb vga virma_bias
 
 * TRIM COMPARATOR
@@ -23,14 +24,11 @@ xbuffer1 code1 vss vss vdd vdd bit1 sky130_fd_sc_hd__buf_2
 xbuffer0 code0 vss vss vdd vdd bit0 sky130_fd_sc_hd__buf_2
 
 * ESTIMATED WIRE LOADS
-* Routing before layout, at about 0.1 fF/um over assumed lengths (rf_in 300 um,
-* rf_out 150 um, the bias lines 100 to 200 um).
-cwire_rf_in rf_in vss 30f
-cwire_rf_out rf_out vss 15f
+* Estimates, at about 0.1 fF/um over assumed lengths of the routes between the
+* leaves (the bias lines 100 to 200 um). The core's own wiring, rf_in, rf_out
+* and the sense nodes included, comes from its extraction.
 cwire_vmaster vmaster vss 10f
 cwire_vbn vbn vss 20f
-cwire_sense_p sense_p vss 5f
-cwire_sense_n sense_n vss 5f
 cwire_vbc vbc vss 10f
 cwire_decision decision vss 2f
 cwire_bit4 bit4 vss 5f
@@ -39,4 +37,13 @@ cwire_bit2 bit2 vss 5f
 cwire_bit1 bit1 vss 5f
 cwire_bit0 bit0 vss 5f
 
+.ends
+
+* WELL JUNCTIONS OF THE DRAWN CORE
+* MA's p-well in its deep n-well, and that well on the substrate. Magic does not
+* extract these junctions, so they stand here at the drawn sizes that the core's
+* layout script prints.
+.subckt virma_core_wells vdd vss rf_out
+xdpwa rf_out vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=70.4 perim=33.7
+xddna vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=116.6 perim=43.3
 .ends

@@ -22,8 +22,7 @@ core += [cap('CC', 50, 50, 'rf_in', 'ga', 'Cc 5 pF, bottom plate on MA gate')]
 core += [res('RA', 0.35, 13.5, 'vga', 'ga', 'RA 14 k: RA*Cc 70 ns')]
 for i in range(6):
     core += [res('RS%d' % (i+1), 2, V['ru'], 'rf_in', 'vss', 'sink unit 1.5 k, six in parallel: 250 ohm')]
-core += [dio('DPWA', 'model__parasitic__diode_pw2dn', 80, 36, 'rf_out', 'vdd', 'MA p-well 80 um2 to deep n-well')]
-core += [dio('DDNA', 'model__parasitic__diode_ps2dn', 200, 60, 'vss', 'vdd', 'deep n-well 200 um2 to substrate')]
+# MA's well junctions are in the assembly (virma_core_wells), sized from the drawn wells
 # gate bias replicas from vbn
 # Four times Idac in each replica, so that Cdec and Cc charge within the
 # search's bias wait after power-down.

@@ -141,24 +141,46 @@ mult=1}
 C {devices/lab_pin.sym} 2100 190 0 0 {name=l34 sig_type=std_logic lab=rf_in}
 C {devices/lab_pin.sym} 2100 250 0 0 {name=l35 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2080 220 0 0 {name=l36 sig_type=std_logic lab=vss}
-T {MA p-well 80 um2 to deep n-well} -40 485 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 0 440 0 0 {name=DPWA
-model=model__parasitic__diode_pw2dn
-area=80
-perim=36
-spiceprefix=X}
-C {devices/lab_pin.sym} 0 470 0 0 {name=l37 sig_type=std_logic lab=rf_out}
-C {devices/lab_pin.sym} 0 410 0 0 {name=l38 sig_type=std_logic lab=vdd}
-T {deep n-well 200 um2 to substrate} 380 485 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 420 440 0 0 {name=DDNA
-model=model__parasitic__diode_ps2dn
-area=200
-perim=60
-spiceprefix=X}
-C {devices/lab_pin.sym} 420 470 0 0 {name=l39 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 420 410 0 0 {name=l40 sig_type=std_logic lab=vdd}
+T {master unit, unfiltered vmaster} -40 485 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 440 0 0 {name=MNM1
+L=0.5
+W=4
+nf=1
+mult=1
+ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
+pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
+as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
+ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
+nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 410 0 1 {name=l37 sig_type=std_logic lab=pmas}
+C {devices/lab_pin.sym} -20 440 0 0 {name=l38 sig_type=std_logic lab=vmaster}
+C {devices/lab_pin.sym} 20 470 0 1 {name=l39 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 440 0 1 {name=l40 sig_type=std_logic lab=vss}
+T {master unit, unfiltered vmaster} 380 485 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 440 0 0 {name=MNM2
+L=0.5
+W=4
+nf=1
+mult=1
+ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
+pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
+as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
+ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
+nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 440 410 0 1 {name=l41 sig_type=std_logic lab=pmas}
+C {devices/lab_pin.sym} 400 440 0 0 {name=l42 sig_type=std_logic lab=vmaster}
+C {devices/lab_pin.sym} 440 470 0 1 {name=l43 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 440 440 0 1 {name=l44 sig_type=std_logic lab=vss}
 T {master unit, unfiltered vmaster} 800 485 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 440 0 0 {name=MNM1
+C {sky130_fd_pr/nfet_01v8.sym} 840 440 0 0 {name=MNM3
 L=0.5
 W=4
 nf=1
@@ -172,12 +194,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 860 410 0 1 {name=l41 sig_type=std_logic lab=pmas}
-C {devices/lab_pin.sym} 820 440 0 0 {name=l42 sig_type=std_logic lab=vmaster}
-C {devices/lab_pin.sym} 860 470 0 1 {name=l43 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 860 440 0 1 {name=l44 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 860 410 0 1 {name=l45 sig_type=std_logic lab=pmas}
+C {devices/lab_pin.sym} 820 440 0 0 {name=l46 sig_type=std_logic lab=vmaster}
+C {devices/lab_pin.sym} 860 470 0 1 {name=l47 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 860 440 0 1 {name=l48 sig_type=std_logic lab=vss}
 T {master unit, unfiltered vmaster} 1220 485 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 440 0 0 {name=MNM2
+C {sky130_fd_pr/nfet_01v8.sym} 1260 440 0 0 {name=MNM4
 L=0.5
 W=4
 nf=1
@@ -191,50 +213,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1280 410 0 1 {name=l45 sig_type=std_logic lab=pmas}
-C {devices/lab_pin.sym} 1240 440 0 0 {name=l46 sig_type=std_logic lab=vmaster}
-C {devices/lab_pin.sym} 1280 470 0 1 {name=l47 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1280 440 0 1 {name=l48 sig_type=std_logic lab=vss}
-T {master unit, unfiltered vmaster} 1640 485 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 440 0 0 {name=MNM3
-L=0.5
-W=4
-nf=1
-mult=1
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1700 410 0 1 {name=l49 sig_type=std_logic lab=pmas}
-C {devices/lab_pin.sym} 1660 440 0 0 {name=l50 sig_type=std_logic lab=vmaster}
-C {devices/lab_pin.sym} 1700 470 0 1 {name=l51 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1700 440 0 1 {name=l52 sig_type=std_logic lab=vss}
-T {master unit, unfiltered vmaster} 2060 485 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 440 0 0 {name=MNM4
-L=0.5
-W=4
-nf=1
-mult=1
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2120 410 0 1 {name=l53 sig_type=std_logic lab=pmas}
-C {devices/lab_pin.sym} 2080 440 0 0 {name=l54 sig_type=std_logic lab=vmaster}
-C {devices/lab_pin.sym} 2120 470 0 1 {name=l55 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2120 440 0 1 {name=l56 sig_type=std_logic lab=vss}
-T {pMOS diode, L 1 for mirror accuracy} -40 705 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 660 0 0 {name=MPM0
+C {devices/lab_pin.sym} 1280 410 0 1 {name=l49 sig_type=std_logic lab=pmas}
+C {devices/lab_pin.sym} 1240 440 0 0 {name=l50 sig_type=std_logic lab=vmaster}
+C {devices/lab_pin.sym} 1280 470 0 1 {name=l51 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1280 440 0 1 {name=l52 sig_type=std_logic lab=vss}
+T {pMOS diode, L 1 for mirror accuracy} 1640 485 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1680 440 0 0 {name=MPM0
 L=1
 W=10
 nf=2
@@ -248,12 +232,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 690 0 1 {name=l57 sig_type=std_logic lab=pmas}
-C {devices/lab_pin.sym} -20 660 0 0 {name=l58 sig_type=std_logic lab=pmas}
-C {devices/lab_pin.sym} 20 630 0 1 {name=l59 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 20 660 0 1 {name=l60 sig_type=std_logic lab=vdd}
-T {matches MPM0: Idac into M1} 380 705 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 660 0 0 {name=MPM1
+C {devices/lab_pin.sym} 1700 470 0 1 {name=l53 sig_type=std_logic lab=pmas}
+C {devices/lab_pin.sym} 1660 440 0 0 {name=l54 sig_type=std_logic lab=pmas}
+C {devices/lab_pin.sym} 1700 410 0 1 {name=l55 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1700 440 0 1 {name=l56 sig_type=std_logic lab=vdd}
+T {matches MPM0: Idac into M1} 2060 485 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 440 0 0 {name=MPM1
 L=1
 W=10
 nf=2
@@ -267,12 +251,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 440 690 0 1 {name=l61 sig_type=std_logic lab=g1}
-C {devices/lab_pin.sym} 400 660 0 0 {name=l62 sig_type=std_logic lab=pmas}
-C {devices/lab_pin.sym} 440 630 0 1 {name=l63 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 440 660 0 1 {name=l64 sig_type=std_logic lab=vdd}
-T {matches MPM0: I1 up on sense_p} 800 705 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 660 0 0 {name=MPM2
+C {devices/lab_pin.sym} 2120 470 0 1 {name=l57 sig_type=std_logic lab=g1}
+C {devices/lab_pin.sym} 2080 440 0 0 {name=l58 sig_type=std_logic lab=pmas}
+C {devices/lab_pin.sym} 2120 410 0 1 {name=l59 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2120 440 0 1 {name=l60 sig_type=std_logic lab=vdd}
+T {matches MPM0: I1 up on sense_p} -40 705 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 660 0 0 {name=MPM2
 L=1
 W=10
 nf=2
@@ -286,12 +270,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 860 690 0 1 {name=l65 sig_type=std_logic lab=sense_p}
-C {devices/lab_pin.sym} 820 660 0 0 {name=l66 sig_type=std_logic lab=pmas}
-C {devices/lab_pin.sym} 860 630 0 1 {name=l67 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 860 660 0 1 {name=l68 sig_type=std_logic lab=vdd}
-T {matches MPM0: I1 into MN1D} 1220 705 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 660 0 0 {name=MPM3
+C {devices/lab_pin.sym} 20 690 0 1 {name=l61 sig_type=std_logic lab=sense_p}
+C {devices/lab_pin.sym} -20 660 0 0 {name=l62 sig_type=std_logic lab=pmas}
+C {devices/lab_pin.sym} 20 630 0 1 {name=l63 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 660 0 1 {name=l64 sig_type=std_logic lab=vdd}
+T {matches MPM0: I1 into MN1D} 380 705 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 660 0 0 {name=MPM3
 L=1
 W=10
 nf=2
@@ -305,12 +289,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1280 690 0 1 {name=l69 sig_type=std_logic lab=n1}
-C {devices/lab_pin.sym} 1240 660 0 0 {name=l70 sig_type=std_logic lab=pmas}
-C {devices/lab_pin.sym} 1280 630 0 1 {name=l71 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1280 660 0 1 {name=l72 sig_type=std_logic lab=vdd}
-T {unit of MB: MB/24 at MB density} 1640 705 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 660 0 0 {name=M1
+C {devices/lab_pin.sym} 440 690 0 1 {name=l65 sig_type=std_logic lab=n1}
+C {devices/lab_pin.sym} 400 660 0 0 {name=l66 sig_type=std_logic lab=pmas}
+C {devices/lab_pin.sym} 440 630 0 1 {name=l67 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 440 660 0 1 {name=l68 sig_type=std_logic lab=vdd}
+T {unit of MB: MB/24 at MB density} 800 705 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 660 0 0 {name=M1
 L=0.25
 W=10
 nf=2
@@ -324,12 +308,50 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1700 630 0 1 {name=l73 sig_type=std_logic lab=g1}
-C {devices/lab_pin.sym} 1660 660 0 0 {name=l74 sig_type=std_logic lab=g1}
-C {devices/lab_pin.sym} 1700 690 0 1 {name=l75 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1700 660 0 1 {name=l76 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 860 630 0 1 {name=l69 sig_type=std_logic lab=g1}
+C {devices/lab_pin.sym} 820 660 0 0 {name=l70 sig_type=std_logic lab=g1}
+C {devices/lab_pin.sym} 860 690 0 1 {name=l71 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 860 660 0 1 {name=l72 sig_type=std_logic lab=vss}
+T {K=4 unit of M1} 1220 705 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 660 0 0 {name=M2A
+L=0.25
+W=10
+nf=2
+mult=1
+ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
+pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
+as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
+ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
+nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1280 630 0 1 {name=l73 sig_type=std_logic lab=pc}
+C {devices/lab_pin.sym} 1240 660 0 0 {name=l74 sig_type=std_logic lab=g1}
+C {devices/lab_pin.sym} 1280 690 0 1 {name=l75 sig_type=std_logic lab=s2}
+C {devices/lab_pin.sym} 1280 660 0 1 {name=l76 sig_type=std_logic lab=vss}
+T {K=4 unit of M1} 1640 705 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 660 0 0 {name=M2B
+L=0.25
+W=10
+nf=2
+mult=1
+ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
+pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
+as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
+ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
+nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1700 630 0 1 {name=l77 sig_type=std_logic lab=pc}
+C {devices/lab_pin.sym} 1660 660 0 0 {name=l78 sig_type=std_logic lab=g1}
+C {devices/lab_pin.sym} 1700 690 0 1 {name=l79 sig_type=std_logic lab=s2}
+C {devices/lab_pin.sym} 1700 660 0 1 {name=l80 sig_type=std_logic lab=vss}
 T {K=4 unit of M1} 2060 705 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 660 0 0 {name=M2A
+C {sky130_fd_pr/nfet_01v8.sym} 2100 660 0 0 {name=M2C
 L=0.25
 W=10
 nf=2
@@ -343,12 +365,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2120 630 0 1 {name=l77 sig_type=std_logic lab=pc}
-C {devices/lab_pin.sym} 2080 660 0 0 {name=l78 sig_type=std_logic lab=g1}
-C {devices/lab_pin.sym} 2120 690 0 1 {name=l79 sig_type=std_logic lab=s2}
-C {devices/lab_pin.sym} 2120 660 0 1 {name=l80 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2120 630 0 1 {name=l81 sig_type=std_logic lab=pc}
+C {devices/lab_pin.sym} 2080 660 0 0 {name=l82 sig_type=std_logic lab=g1}
+C {devices/lab_pin.sym} 2120 690 0 1 {name=l83 sig_type=std_logic lab=s2}
+C {devices/lab_pin.sym} 2120 660 0 1 {name=l84 sig_type=std_logic lab=vss}
 T {K=4 unit of M1} -40 925 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 880 0 0 {name=M2B
+C {sky130_fd_pr/nfet_01v8.sym} 0 880 0 0 {name=M2D
 L=0.25
 W=10
 nf=2
@@ -362,60 +384,22 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 850 0 1 {name=l81 sig_type=std_logic lab=pc}
-C {devices/lab_pin.sym} -20 880 0 0 {name=l82 sig_type=std_logic lab=g1}
-C {devices/lab_pin.sym} 20 910 0 1 {name=l83 sig_type=std_logic lab=s2}
-C {devices/lab_pin.sym} 20 880 0 1 {name=l84 sig_type=std_logic lab=vss}
-T {K=4 unit of M1} 380 925 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 880 0 0 {name=M2C
-L=0.25
-W=10
-nf=2
-mult=1
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 440 850 0 1 {name=l85 sig_type=std_logic lab=pc}
-C {devices/lab_pin.sym} 400 880 0 0 {name=l86 sig_type=std_logic lab=g1}
-C {devices/lab_pin.sym} 440 910 0 1 {name=l87 sig_type=std_logic lab=s2}
-C {devices/lab_pin.sym} 440 880 0 1 {name=l88 sig_type=std_logic lab=vss}
-T {K=4 unit of M1} 800 925 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 880 0 0 {name=M2D
-L=0.25
-W=10
-nf=2
-mult=1
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 860 850 0 1 {name=l89 sig_type=std_logic lab=pc}
-C {devices/lab_pin.sym} 820 880 0 0 {name=l90 sig_type=std_logic lab=g1}
-C {devices/lab_pin.sym} 860 910 0 1 {name=l91 sig_type=std_logic lab=s2}
-C {devices/lab_pin.sym} 860 880 0 1 {name=l92 sig_type=std_logic lab=vss}
-T {R_ref 1.1 k: balance near 43 ohm at tt, for gain at ss_cold} 1220 925 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1260 880 0 0 {name=RREF
+C {devices/lab_pin.sym} 20 850 0 1 {name=l85 sig_type=std_logic lab=pc}
+C {devices/lab_pin.sym} -20 880 0 0 {name=l86 sig_type=std_logic lab=g1}
+C {devices/lab_pin.sym} 20 910 0 1 {name=l87 sig_type=std_logic lab=s2}
+C {devices/lab_pin.sym} 20 880 0 1 {name=l88 sig_type=std_logic lab=vss}
+T {R_ref 1.1 k: balance near 43 ohm at tt, for gain at ss_cold} 380 925 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 420 880 0 0 {name=RREF
 W=2
 L=5.8
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 1260 850 0 0 {name=l93 sig_type=std_logic lab=s2}
-C {devices/lab_pin.sym} 1260 910 0 0 {name=l94 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1240 880 0 0 {name=l95 sig_type=std_logic lab=vss}
-T {pMOS diode for I2, L 1} 1640 925 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 880 0 0 {name=MPC0
+C {devices/lab_pin.sym} 420 850 0 0 {name=l89 sig_type=std_logic lab=s2}
+C {devices/lab_pin.sym} 420 910 0 0 {name=l90 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 400 880 0 0 {name=l91 sig_type=std_logic lab=vss}
+T {pMOS diode for I2, L 1} 800 925 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 840 880 0 0 {name=MPC0
 L=1
 W=10
 nf=2
@@ -429,12 +413,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1700 910 0 1 {name=l96 sig_type=std_logic lab=pc}
-C {devices/lab_pin.sym} 1660 880 0 0 {name=l97 sig_type=std_logic lab=pc}
-C {devices/lab_pin.sym} 1700 850 0 1 {name=l98 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1700 880 0 1 {name=l99 sig_type=std_logic lab=vdd}
-T {matches MPC0: I2 up on sense_n} 2060 925 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 880 0 0 {name=MPC1
+C {devices/lab_pin.sym} 860 910 0 1 {name=l92 sig_type=std_logic lab=pc}
+C {devices/lab_pin.sym} 820 880 0 0 {name=l93 sig_type=std_logic lab=pc}
+C {devices/lab_pin.sym} 860 850 0 1 {name=l94 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 860 880 0 1 {name=l95 sig_type=std_logic lab=vdd}
+T {matches MPC0: I2 up on sense_n} 1220 925 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 880 0 0 {name=MPC1
 L=1
 W=10
 nf=2
@@ -448,12 +432,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2120 910 0 1 {name=l100 sig_type=std_logic lab=sense_n}
-C {devices/lab_pin.sym} 2080 880 0 0 {name=l101 sig_type=std_logic lab=pc}
-C {devices/lab_pin.sym} 2120 850 0 1 {name=l102 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2120 880 0 1 {name=l103 sig_type=std_logic lab=vdd}
-T {matches MPC0: I2 into MN2D} -40 1145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1100 0 0 {name=MPC2
+C {devices/lab_pin.sym} 1280 910 0 1 {name=l96 sig_type=std_logic lab=sense_n}
+C {devices/lab_pin.sym} 1240 880 0 0 {name=l97 sig_type=std_logic lab=pc}
+C {devices/lab_pin.sym} 1280 850 0 1 {name=l98 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1280 880 0 1 {name=l99 sig_type=std_logic lab=vdd}
+T {matches MPC0: I2 into MN2D} 1640 925 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1680 880 0 0 {name=MPC2
 L=1
 W=10
 nf=2
@@ -467,12 +451,50 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 1130 0 1 {name=l104 sig_type=std_logic lab=n2}
-C {devices/lab_pin.sym} -20 1100 0 0 {name=l105 sig_type=std_logic lab=pc}
-C {devices/lab_pin.sym} 20 1070 0 1 {name=l106 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 20 1100 0 1 {name=l107 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1700 910 0 1 {name=l100 sig_type=std_logic lab=n2}
+C {devices/lab_pin.sym} 1660 880 0 0 {name=l101 sig_type=std_logic lab=pc}
+C {devices/lab_pin.sym} 1700 850 0 1 {name=l102 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1700 880 0 1 {name=l103 sig_type=std_logic lab=vdd}
+T {L 1 for ro} 2060 925 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 880 0 0 {name=MN1D
+L=1
+W=4
+nf=1
+mult=1
+ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
+pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
+as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
+ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
+nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2120 850 0 1 {name=l104 sig_type=std_logic lab=n1}
+C {devices/lab_pin.sym} 2080 880 0 0 {name=l105 sig_type=std_logic lab=n1}
+C {devices/lab_pin.sym} 2120 910 0 1 {name=l106 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2120 880 0 1 {name=l107 sig_type=std_logic lab=vss}
+T {matches MN1D: I1 down on sense_n} -40 1145 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1100 0 0 {name=MN1O
+L=1
+W=4
+nf=1
+mult=1
+ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
+pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
+as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
+ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
+nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 1070 0 1 {name=l108 sig_type=std_logic lab=sense_n}
+C {devices/lab_pin.sym} -20 1100 0 0 {name=l109 sig_type=std_logic lab=n1}
+C {devices/lab_pin.sym} 20 1130 0 1 {name=l110 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 1100 0 1 {name=l111 sig_type=std_logic lab=vss}
 T {L 1 for ro} 380 1145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 1100 0 0 {name=MN1D
+C {sky130_fd_pr/nfet_01v8.sym} 420 1100 0 0 {name=MN2D
 L=1
 W=4
 nf=1
@@ -486,12 +508,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 440 1070 0 1 {name=l108 sig_type=std_logic lab=n1}
-C {devices/lab_pin.sym} 400 1100 0 0 {name=l109 sig_type=std_logic lab=n1}
-C {devices/lab_pin.sym} 440 1130 0 1 {name=l110 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 440 1100 0 1 {name=l111 sig_type=std_logic lab=vss}
-T {matches MN1D: I1 down on sense_n} 800 1145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 1100 0 0 {name=MN1O
+C {devices/lab_pin.sym} 440 1070 0 1 {name=l112 sig_type=std_logic lab=n2}
+C {devices/lab_pin.sym} 400 1100 0 0 {name=l113 sig_type=std_logic lab=n2}
+C {devices/lab_pin.sym} 440 1130 0 1 {name=l114 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 440 1100 0 1 {name=l115 sig_type=std_logic lab=vss}
+T {matches MN2D: I2 down on sense_p} 800 1145 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 1100 0 0 {name=MN2O
 L=1
 W=4
 nf=1
@@ -505,80 +527,42 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 860 1070 0 1 {name=l112 sig_type=std_logic lab=sense_n}
-C {devices/lab_pin.sym} 820 1100 0 0 {name=l113 sig_type=std_logic lab=n1}
-C {devices/lab_pin.sym} 860 1130 0 1 {name=l114 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 860 1100 0 1 {name=l115 sig_type=std_logic lab=vss}
-T {L 1 for ro} 1220 1145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 1100 0 0 {name=MN2D
-L=1
-W=4
-nf=1
-mult=1
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1280 1070 0 1 {name=l116 sig_type=std_logic lab=n2}
-C {devices/lab_pin.sym} 1240 1100 0 0 {name=l117 sig_type=std_logic lab=n2}
-C {devices/lab_pin.sym} 1280 1130 0 1 {name=l118 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1280 1100 0 1 {name=l119 sig_type=std_logic lab=vss}
-T {matches MN2D: I2 down on sense_p} 1640 1145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 1100 0 0 {name=MN2O
-L=1
-W=4
-nf=1
-mult=1
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1700 1070 0 1 {name=l120 sig_type=std_logic lab=sense_p}
-C {devices/lab_pin.sym} 1660 1100 0 0 {name=l121 sig_type=std_logic lab=n2}
-C {devices/lab_pin.sym} 1700 1130 0 1 {name=l122 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1700 1100 0 1 {name=l123 sig_type=std_logic lab=vss}
-T {load 100 k: step over 100 mV} 2060 1145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2100 1100 0 0 {name=RLP
+C {devices/lab_pin.sym} 860 1070 0 1 {name=l116 sig_type=std_logic lab=sense_p}
+C {devices/lab_pin.sym} 820 1100 0 0 {name=l117 sig_type=std_logic lab=n2}
+C {devices/lab_pin.sym} 860 1130 0 1 {name=l118 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 860 1100 0 1 {name=l119 sig_type=std_logic lab=vss}
+T {load 100 k: step over 100 mV} 1220 1145 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1260 1100 0 0 {name=RLP
 W=0.35
 L=100
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 2100 1070 0 0 {name=l124 sig_type=std_logic lab=sense_p}
-C {devices/lab_pin.sym} 2100 1130 0 0 {name=l125 sig_type=std_logic lab=vcm}
-C {devices/lab_pin.sym} 2080 1100 0 0 {name=l126 sig_type=std_logic lab=vss}
-T {load 100 k, matches RLP} -40 1365 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1320 0 0 {name=RLN
+C {devices/lab_pin.sym} 1260 1070 0 0 {name=l120 sig_type=std_logic lab=sense_p}
+C {devices/lab_pin.sym} 1260 1130 0 0 {name=l121 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 1240 1100 0 0 {name=l122 sig_type=std_logic lab=vss}
+T {load 100 k, matches RLP} 1640 1145 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1680 1100 0 0 {name=RLN
 W=0.35
 L=100
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 0 1290 0 0 {name=l127 sig_type=std_logic lab=sense_n}
-C {devices/lab_pin.sym} 0 1350 0 0 {name=l128 sig_type=std_logic lab=vcm}
-C {devices/lab_pin.sym} -20 1320 0 0 {name=l129 sig_type=std_logic lab=vss}
-T {15 k: sense CM about 0.5 V under vdd, off in power-down} 380 1365 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 420 1320 0 0 {name=RCM
+C {devices/lab_pin.sym} 1680 1070 0 0 {name=l123 sig_type=std_logic lab=sense_n}
+C {devices/lab_pin.sym} 1680 1130 0 0 {name=l124 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 1660 1100 0 0 {name=l125 sig_type=std_logic lab=vss}
+T {15 k: sense CM about 0.5 V under vdd, off in power-down} 2060 1145 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2100 1100 0 0 {name=RCM
 W=0.35
 L=15
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 420 1290 0 0 {name=l130 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 420 1350 0 0 {name=l131 sig_type=std_logic lab=vcm}
-C {devices/lab_pin.sym} 400 1320 0 0 {name=l132 sig_type=std_logic lab=vss}
-T {vbn unit: Idac/4 through RCM} 800 1365 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 1320 0 0 {name=MNC1
+C {devices/lab_pin.sym} 2100 1070 0 0 {name=l126 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2100 1130 0 0 {name=l127 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 2080 1100 0 0 {name=l128 sig_type=std_logic lab=vss}
+T {vbn unit: Idac/4 through RCM} -40 1365 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1320 0 0 {name=MNC1
 L=0.5
 W=4
 nf=1
@@ -592,12 +576,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 860 1290 0 1 {name=l133 sig_type=std_logic lab=vcm}
-C {devices/lab_pin.sym} 820 1320 0 0 {name=l134 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 860 1350 0 1 {name=l135 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 860 1320 0 1 {name=l136 sig_type=std_logic lab=vss}
-T {vbn unit: Idac/4 through RCM} 1220 1365 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 1320 0 0 {name=MNC2
+C {devices/lab_pin.sym} 20 1290 0 1 {name=l129 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} -20 1320 0 0 {name=l130 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 20 1350 0 1 {name=l131 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 1320 0 1 {name=l132 sig_type=std_logic lab=vss}
+T {vbn unit: Idac/4 through RCM} 380 1365 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 1320 0 0 {name=MNC2
 L=0.5
 W=4
 nf=1
@@ -611,7 +595,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1280 1290 0 1 {name=l137 sig_type=std_logic lab=vcm}
-C {devices/lab_pin.sym} 1240 1320 0 0 {name=l138 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 1280 1350 0 1 {name=l139 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1280 1320 0 1 {name=l140 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 440 1290 0 1 {name=l133 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 400 1320 0 0 {name=l134 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 440 1350 0 1 {name=l135 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 440 1320 0 1 {name=l136 sig_type=std_logic lab=vss}

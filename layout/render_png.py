@@ -1,0 +1,16 @@
+import os
+import sys
+
+import klayout.lay as lay
+
+gds, png = sys.argv[1], sys.argv[2]
+view = lay.LayoutView()
+view.load_layout(gds)
+view.load_layer_props(os.path.expandvars("$PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp"))
+view.max_hier()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+box = view.active_cellview().layout().top_cell().dbbox()
+width = 800
+view.zoom_fit()
+view.save_image(png, width, round(width * box.height() / box.width()))

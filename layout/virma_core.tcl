@@ -1,0 +1,577 @@
+# SIZES
+# One line a schematic device, as in the core schematic: W and L in um, fingers,
+# and the drain, gate and source nets. Bodies follow the row that holds the device.
+set mos {
+    MB     nfet 240  0.25 48 {rf_out gb rf_in}
+    M1     nfet 10   0.25 2  {g1 g1 vss}
+    M2A    nfet 10   0.25 2  {pc g1 s2}
+    M2B    nfet 10   0.25 2  {pc g1 s2}
+    M2C    nfet 10   0.25 2  {pc g1 s2}
+    M2D    nfet 10   0.25 2  {pc g1 s2}
+    DUMMY  nfet 10   0.25 2  {vss vss vss}
+    MA     nfet 30   0.5  6  {vdd ga rf_out}
+    MNM1   nfet 4    0.5  1  {pmas vmaster vss}
+    MNM2   nfet 4    0.5  1  {pmas vmaster vss}
+    MNM3   nfet 4    0.5  1  {pmas vmaster vss}
+    MNM4   nfet 4    0.5  1  {pmas vmaster vss}
+    MN1D   nfet 4    1    1  {n1 n1 vss}
+    MN1O   nfet 4    1    1  {sense_n n1 vss}
+    MN2D   nfet 4    1    1  {n2 n2 vss}
+    MN2O   nfet 4    1    1  {sense_p n2 vss}
+    MNC1   nfet 4    0.5  1  {vcm vbn vss}
+    MNC2   nfet 4    0.5  1  {vcm vbn vss}
+    MPM0   pfet 10   1    2  {pmas pmas vdd}
+    MPM1   pfet 10   1    2  {g1 pmas vdd}
+    MPM2   pfet 10   1    2  {sense_p pmas vdd}
+    MPM3   pfet 10   1    2  {n1 pmas vdd}
+    MPC0   pfet 10   1    2  {pc pc vdd}
+    MPC1   pfet 10   1    2  {sense_n pc vdd}
+    MPC2   pfet 10   1    2  {n2 pc vdd}
+}
+
+# res_high_po: W and L in um, the two nets, and the number of series segments
+# that the length is drawn in.
+set resistors {
+    RG     1     15     {vgb gb}        1
+    RA     0.35  13.5   {vga ga}        1
+    RS1    2     8.25   {rf_in vss}     1
+    RS2    2     8.25   {rf_in vss}     1
+    RS3    2     8.25   {rf_in vss}     1
+    RS4    2     8.25   {rf_in vss}     1
+    RS5    2     8.25   {rf_in vss}     1
+    RS6    2     8.25   {rf_in vss}     1
+    RREF   2     5.8    {s2 vss}        1
+    RLP    0.35  100    {sense_p vcm}   7
+    RLN    0.35  100    {sense_n vcm}   7
+    RCM    0.35  15     {vdd vcm}       1
+}
+
+# cap_mim_m3_1: W and L in um, top and bottom plate nets, and the array of
+# equal units that holds the area (the kit's cell stops at 30 um a side).
+set capacitors {
+    CC     50    50     {rf_in ga}      1 3
+    CDEC   70    70     {gb vss}        2 3
+}
+
+# PLACEMENT
+# Rows from the bottom up: name, kind (n, p, or n in its own deep n-well) and
+# devices from left to right. MB:k is the k-th of MB's equal groups; the replica
+# M1 and the K = 4 device M2 sit between the groups, so that all three share one
+# centroid, and the dummies close the row.
+set rows {
+    sense_n    n    {MNM1 MNM2 MN1D MN1O MNC1 MNC2 MN2O MN2D MNM3 MNM4}
+    sense_p    p    {MPM3 MPM2 MPM0 MPM1 MPC0 MPC1 MPC2}
+    loads      n    {RCM RLP RLN}
+    sink       n    {RS1 RS2 RS3 RS4 RS5 RS6 RG RA}
+    replica    n    {DUMMY MB:1 M2A MB:2 M2B M1 M2C MB:3 M2D MB:4 DUMMY RREF}
+    follower   dnw  {MA}
+}
+set ports {vdd vss rf_in rf_out vbn vmaster vgb vga sense_p sense_n}
+
+# Trunks from the rows outwards to the capacitors. rf_out and rf_in are kept at
+# the two ends so that their trunks do not run side by side.
+set spine {rf_out vdd sense_p sense_n vcm n1 n2 pmas pc g1 s2 vbn vmaster vga vgb ga vss gb rf_in}
+
+# The capacitors stand left of the spine, level with this row.
+set cap_row sink
+
+# Track widths in um; 0.5 elsewhere.
+set wide {vdd 1.0 vss 1.0 rf_in 0.8}
+
+# Space beside a trunk in um; 0.6 elsewhere. Wide space keeps rf_out light.
+set clearance {rf_out 2.0}
+
+# GRID AND PRIMITIVES
+set grid 0.005
+
+proc snapped {value} {
+    global grid
+    return [format %.3f [expr {round($value / $grid) * $grid}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    if {!$::drawing} return
+    set xa [snapped [expr {min($x1, $x2)}]]
+    set xb [snapped [expr {max($x1, $x2)}]]
+    set ya [snapped [expr {min($y1, $y2)}]]
+    set yb [snapped [expr {max($y1, $y2)}]]
+    box values ${xa}um ${ya}um ${xb}um ${yb}um
+    paint $layer
+}
+
+# square of a layer centred on a point
+proc square {layer x y size} {
+    set half [expr {$size / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc place {cell name x y} {
+    if {!$::drawing} return
+    box values [snapped $x]um [snapped $y]um [snapped $x]um [snapped $y]um
+    getcell $cell child 0 0
+    identify $name
+}
+
+proc track_width {net} {
+    global wide
+    if {[dict exists $wide $net]} {return [dict get $wide $net]}
+    return 0.5
+}
+
+# CONNECTIONS
+# Every terminal becomes a vertical metal2 stub into the channel above or below
+# its row, where each net has one metal3 track. Tracks run left to the net's
+# metal4 trunk in the spine, and the trunk carries the port label.
+set terminals {}
+
+proc terminal {net side x y} {
+    global terminals
+    lappend terminals [list $net $side $x $y]
+}
+
+# via1 on a point of a device's metal1, long along the wire it lands on
+proc via1_pad {x y {along y}} {
+    square via1 $x $y 0.26
+    if {$along eq "y"} {
+        rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+        rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    } else {
+        rect m1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+        rect m2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    }
+}
+
+# TAP RINGS
+proc ring {kind x1 y1 x2 y2} {
+    if {$kind eq "n"} {
+        set types {plus_diff_type nsd plus_contact_type nsc sub_type nwell}
+    } else {
+        set types {plus_diff_type psd plus_contact_type psc sub_type psub}
+    }
+    if {!$::drawing} return
+    set parameters [dict merge $sky130::ruleset $types {full_metal 1 guard_sub_surround 0}]
+    set gw [expr {$x2 - $x1}]
+    set gh [expr {$y2 - $y1}]
+    box values [snapped [expr {($x1 + $x2) / 2.0}]]um [snapped [expr {($y1 + $y2) / 2.0}]]um \
+        [snapped [expr {($x1 + $x2) / 2.0}]]um [snapped [expr {($y1 + $y2) / 2.0}]]um
+    sky130::guard_ring $gw $gh $parameters
+}
+
+# stack from a ring's local interconnect up to metal2, on the ring's top side
+proc ring_tap {net x y} {
+    square mcon $x $y 0.17
+    rect m1 [expr {$x - 0.17}] [expr {$y - 0.2}] [expr {$x + 0.17}] [expr {$y + 0.2}]
+    via1_pad $x $y
+    terminal $net top $x $y
+}
+
+# DEVICES
+array set device {}
+foreach {name model w l nf nets} $mos {
+    set device($name) [list mos $model $w $l $nf $nets]
+}
+foreach {name w l nets segments} $resistors {
+    set device($name) [list res $w $l $nets $segments]
+}
+
+# KIT CELLS
+# One cell for each size. The kit's MOS cell calls the even strips drains, so
+# viadrn -50 keeps their metal1 on the top half and viasrc +50 keeps the odd
+# strips' on the bottom half, where this script's vias land. Source and drain
+# metal1 then never face each other, which halves MB's rf_in to rf_out coupling.
+array set made {}
+
+proc mos_cell {model finger l nf} {
+    global made
+    if {!$::drawing} return
+    set key [list $model $finger $l $nf]
+    if {![info exists made($key)]} {
+        set made($key) [magic::gencell_makecell sky130::sky130_fd_pr__${model}_01v8 \
+            w $finger l $l nf $nf m 1 guard 0 topc 1 botc 1 full_metal 1 viasrc +50 viadrn -50]
+    }
+    return $made($key)
+}
+
+proc res_cell {w l} {
+    global made
+    if {!$::drawing} return
+    set key [list res $w $l]
+    if {![info exists made($key)]} {
+        set made($key) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 \
+            w $w l $l wmin 0.35 wmax 100 nx 1 m 1 guard 0]
+    }
+    return $made($key)
+}
+
+proc cap_cell {side units} {
+    global made
+    set key [list cap $side $units]
+    if {![info exists made($key)]} {
+        set made($key) [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
+            w $side l $side nx 1 ny $units tconnect 1 bconnect 1]
+    }
+    return $made($key)
+}
+
+# width and half height of one placed item
+proc extent {item} {
+    global device
+    lassign [split $item :] name group
+    set entry $device($name)
+    if {[lindex $entry 0] eq "mos"} {
+        lassign $entry kind model w l nf nets
+        set fingers [fingers_of $name $group]
+        set finger [expr {double($w) / $nf}]
+        set width [expr {$fingers * ($l + 0.29) + 0.29 + 0.6}]
+        return [list $width [expr {$finger / 2.0 + 0.6}]]
+    }
+    lassign $entry kind w l nets segments
+    set piece [expr {double($l) / $segments}]
+    set width [expr {$segments * ($w + 1.2)}]
+    return [list $width [expr {($piece - 0.16) / 2.0 + 2.7}]]
+}
+
+# fingers of one group of a split device
+proc fingers_of {name group} {
+    global device groups
+    set nf [lindex $device($name) 4]
+    if {$group eq ""} {return $nf}
+    return [expr {$nf / $groups($name)}]
+}
+
+# draw a MOS (or one group of it) centred on x, y and record its terminals
+proc draw_mos {item x y} {
+    global device
+    lassign [split $item :] name group
+    lassign $device($name) kind model w l nf nets
+    lassign $nets drain gate source
+    set fingers [fingers_of $name $group]
+    set finger [snapped [expr {double($w) / $nf}]]
+    set cell [mos_cell $model $finger $l $fingers]
+    set pitch [expr {$l + 0.29}]
+    place $cell [string map {: _} $item]_[incr ::serial] $x $y
+    set left [expr {$x - $fingers * $pitch / 2.0}]
+    set top [expr {$y + $finger / 2.0}]
+    set bottom [expr {$y - $finger / 2.0}]
+
+    # source strips up, drain strips down
+    for {set k 0} {$k <= $fingers} {incr k} {
+        set xs [expr {$left + $k * $pitch}]
+        if {$k % 2 == 0} {
+            via1_pad $xs [expr {$top - 0.2}]
+            terminal $source top $xs [expr {$top - 0.2}]
+        } else {
+            via1_pad $xs [expr {$bottom + 0.2}]
+            terminal $drain bottom $xs [expr {$bottom + 0.2}]
+        }
+    }
+
+    # gate straps over the poly contacts; short gates alternate top and bottom
+    if {$model eq "pfet"} {set reach 0.32} else {set reach 0.275}
+    set yt [expr {$top + $reach}]
+    set yb [expr {$bottom - $reach}]
+    set interleaved [expr {$fingers > 1 && $l < 0.26}]
+    set first_top [expr {$interleaved ? 1 : 0}]
+    set xa [expr {$left + ($first_top + 0.5) * $pitch - 0.145}]
+    # the strap also reaches the gate's via over the first drain strip
+    set xb [expr {$left + $pitch + 0.13}]
+    set last [expr {$fingers - 1}]
+    if {$interleaved && $last % 2 == 0} {incr last -1}
+    set xb [expr {max($xb, $left + ($last + 0.5) * $pitch + 0.145)}]
+    rect m1 $xa [expr {$yt - 0.115}] $xb [expr {$yt + 0.115}]
+    via1_pad [expr {$left + $pitch}] $yt x
+    terminal $gate top [expr {$left + $pitch}] $yt
+    if {$interleaved} {
+        set last [expr {$fingers - 1}]
+        if {$last % 2 == 1} {incr last -1}
+        set xa [expr {$left + 0.5 * $pitch - 0.145}]
+        set xb [expr {$left + ($last + 0.5) * $pitch + 0.145}]
+        rect m1 $xa [expr {$yb - 0.115}] $xb [expr {$yb + 0.115}]
+        via1_pad $left $yb x
+        terminal $gate bottom $left $yb
+    }
+}
+
+# draw a resistor as segments in series, joined alternately at the bottom and the top
+proc draw_res {item x y} {
+    global device
+    lassign $device($item) kind w l nets segments
+    lassign $nets first second
+    set piece [snapped [expr {double($l) / $segments}]]
+    set cell [res_cell $w $piece]
+    set pitch [expr {$w + 1.2}]
+    set reach [expr {($piece - 0.16) / 2.0 + 1.08}]
+    set left [expr {$x - ($segments - 1) * $pitch / 2.0}]
+    for {set k 0} {$k < $segments} {incr k} {
+        place $cell ${item}_[incr ::serial] [expr {$left + $k * $pitch}] $y
+    }
+    for {set k 0} {$k < $segments - 1} {incr k} {
+        set ys [expr {$k % 2 == 0 ? $y - $reach : $y + $reach}]
+        rect m1 [expr {$left + $k * $pitch - 0.13}] [expr {$ys - 0.3}] \
+            [expr {$left + ($k + 1) * $pitch + 0.13}] [expr {$ys + 0.3}]
+    }
+    via1_pad $left [expr {$y + $reach}]
+    terminal $first top $left [expr {$y + $reach}]
+    set xe [expr {$left + ($segments - 1) * $pitch}]
+    if {$segments % 2 == 0} {
+        via1_pad $xe [expr {$y + $reach}]
+        terminal $second top $xe [expr {$y + $reach}]
+    } else {
+        via1_pad $xe [expr {$y - $reach}]
+        terminal $second bottom $xe [expr {$y - $reach}]
+    }
+}
+
+# GROUPS OF SPLIT DEVICES
+array set groups {}
+foreach {row kind items} $rows {
+    foreach item $items {
+        lassign [split $item :] name group
+        if {$group ne ""} {
+            if {![info exists groups($name)] || $group > $groups($name)} {set groups($name) $group}
+        }
+    }
+}
+foreach name [array names groups] {
+    if {[lindex $device($name) 4] % $groups($name) != 0} {
+        error "$name: [lindex $device($name) 4] fingers do not split into $groups($name) groups"
+    }
+}
+
+# ROWS
+# Each row is first run without drawing to learn which nets its channels carry.
+cellname create virma_core
+load virma_core
+snap internal
+set serial 0
+set drawing 0
+
+set row_left 0.0
+set y_cursor 0.0
+set gap 1.5
+array set tracks {}
+
+proc channel_nets {side} {
+    global terminals
+    set nets {}
+    foreach t $terminals {
+        lassign $t net where
+        if {$where eq $side && [lsearch $nets $net] < 0} {lappend nets $net}
+    }
+    return $nets
+}
+
+# one metal3 track a net, from the base outwards, with the stubs that reach it;
+# returns the far edge
+proc lay_tracks {side base direction} {
+    global terminals tracks
+    set y $base
+    foreach net [channel_nets $side] {
+        set width [track_width $net]
+        set centre [expr {$y + $direction * $width / 2.0}]
+        set xs {}
+        foreach t $terminals {
+            lassign $t tnet where x ty
+            if {$tnet ne $net || $where ne $side} continue
+            lappend xs $x
+            rect m2 [expr {$x - 0.13}] $ty [expr {$x + 0.13}] $centre
+            square via2 $x $centre 0.28
+            rect m2 [expr {$x - 0.14}] [expr {$centre - 0.185}] [expr {$x + 0.14}] [expr {$centre + 0.185}]
+        }
+        set right [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
+        lappend tracks($net) [list $centre $width $right]
+        set y [expr {$y + $direction * ($width + 0.45)}]
+    }
+    return $y
+}
+
+proc draw_row {kind items yc} {
+    global device row_left terminals
+    set terminals {}
+    set widths {}
+    set height 0.0
+    foreach item $items {
+        lassign [extent $item] width half
+        lappend widths $width
+        set height [expr {max($height, $half)}]
+    }
+    set core_width [::tcl::mathop::+ {*}$widths]
+    if {$kind eq "dnw"} {set margin 3.2} else {set margin 0.0}
+    set ring_x1 [expr {$row_left + $margin}]
+    set x [expr {$ring_x1 + 2.0}]
+    set ring_x2 [expr {$x + $core_width + 0.6}]
+    foreach item $items width $widths {
+        set xc [expr {$x + $width / 2.0}]
+        if {[lindex $device([lindex [split $item :] 0]) 0] eq "mos"} {
+            draw_mos $item $xc $yc
+        } else {
+            draw_res $item $xc $yc
+        }
+        set x [expr {$x + $width}]
+    }
+    set ring_y1 [expr {$yc - $height - 0.4}]
+    set ring_y2 [expr {$yc + $height + 0.4}]
+    switch $kind {
+        n {
+            ring p $ring_x1 $ring_y1 $ring_x2 $ring_y2
+            ring_tap vss [expr {$ring_x1 + 0.8}] $ring_y2
+            set outer 0.6
+        }
+        p {
+            ring n $ring_x1 $ring_y1 $ring_x2 $ring_y2
+            rect nwell [expr {$ring_x1 - 0.4}] [expr {$ring_y1 - 0.4}] [expr {$ring_x2 + 0.4}] [expr {$ring_y2 + 0.4}]
+            ring_tap vdd [expr {$ring_x1 + 0.8}] $ring_y2
+            set outer 1.0
+        }
+        dnw {
+            # MA's own p-well, tied to its source, in a deep n-well ringed by n-well at vdd.
+            # The kit's ring fills its inside with its well, so the n-well is cut
+            # back to a band before the p-well ring goes in.
+            set dx1 [expr {$ring_x1 - 1.6}]
+            set dy1 [expr {$ring_y1 - 1.6}]
+            set dx2 [expr {$ring_x2 + 1.6}]
+            set dy2 [expr {$ring_y2 + 1.6}]
+            rect dnwell $dx1 $dy1 $dx2 $dy2
+            rect nwell [expr {$dx1 - 0.8}] [expr {$dy1 - 0.8}] [expr {$dx2 + 0.8}] [expr {$dy1 + 1.2}]
+            rect nwell [expr {$dx1 - 0.8}] [expr {$dy2 - 1.2}] [expr {$dx2 + 0.8}] [expr {$dy2 + 0.8}]
+            rect nwell [expr {$dx1 - 0.8}] [expr {$dy1 - 0.8}] [expr {$dx1 + 1.2}] [expr {$dy2 + 0.8}]
+            rect nwell [expr {$dx2 - 1.2}] [expr {$dy1 - 0.8}] [expr {$dx2 + 0.8}] [expr {$dy2 + 0.8}]
+            ring n [expr {$dx1 + 0.2}] [expr {$dy1 + 0.2}] [expr {$dx2 - 0.2}] [expr {$dy2 - 0.2}]
+            if {$::drawing} {
+                box values [snapped [expr {$dx1 + 1.2}]]um [snapped [expr {$dy1 + 1.2}]]um \
+                    [snapped [expr {$dx2 - 1.2}]]um [snapped [expr {$dy2 - 1.2}]]um
+                erase nwell
+            }
+            ring_tap vdd [expr {$dx1 + 1.0}] [expr {$dy2 - 0.2}]
+            ring p $ring_x1 $ring_y1 $ring_x2 $ring_y2
+            ring_tap rf_out [expr {$ring_x1 + 0.8}] $ring_y2
+            set ::well [list $dx1 $dy1 $dx2 $dy2]
+            set outer 3.0
+        }
+    }
+    return [list [expr {$height + 0.4 + $outer}] $ring_x2]
+}
+
+array set row_base {}
+foreach {row kind items} $rows {
+    set drawing 0
+    lassign [draw_row $kind $items 0.0] reach
+    set depth 0.0
+    foreach net [channel_nets bottom] {set depth [expr {$depth + [track_width $net] + 0.45}]}
+    set row_base($row) $y_cursor
+    set yc [expr {$y_cursor + $depth + $reach}]
+    set drawing 1
+    draw_row $kind $items $yc
+    lay_tracks bottom [expr {$yc - $reach}] -1
+    set y_cursor [expr {[lay_tracks top [expr {$yc + $reach}] 1] + $gap}]
+}
+
+# SPINE POSITIONS
+# Nets of capacitor plates take via4 and so a wider trunk.
+array set plate {}
+foreach {name w l nets columns units} $capacitors {
+    foreach net $nets {set plate($net) 1}
+}
+foreach net [array names tracks] {
+    if {[lsearch $spine $net] < 0} {lappend spine $net}
+}
+foreach net [array names plate] {
+    if {[lsearch $spine $net] < 0} {lappend spine $net}
+}
+set trunk_x [expr {$row_left - 2.0}]
+array set trunk {}
+foreach net $spine {
+    if {![info exists tracks($net)] && ![info exists plate($net)]} continue
+    if {[info exists plate($net)] || $net in {vdd vss}} {set width 1.6} else {set width 0.8}
+    set trunk_x [expr {$trunk_x - $width / 2.0}]
+    set trunk($net) [list $trunk_x $width]
+    set space [expr {[dict exists $clearance $net] ? [dict get $clearance $net] : 0.6}]
+    set trunk_x [expr {$trunk_x - $width / 2.0 - $space}]
+}
+
+# CAPACITORS
+# Left of the spine, first listed nearest it. Each column holds equal units
+# joined top to top and bottom to bottom by the kit's cell. Top plates leave on
+# metal4 to the left, bottom plates drop on metal3 under the array, and both rise
+# through via4 to metal5 straps that run over the spine to their trunks.
+set strap_pitch 3.4
+set cap_count [expr {[llength $capacitors] / 6}]
+set cap_base [expr {$row_base($cap_row) + $cap_count * $strap_pitch + 1.0}]
+set x [expr {$trunk_x - 3.0}]
+set index 0
+set column_gap 4.0
+array set straps {}
+foreach {name w l nets columns units} $capacitors {
+    lassign $nets top bottom
+    set side [snapped [expr {sqrt(double($w) * $l / ($columns * $units))}]]
+    set cell [cap_cell $side $units]
+    set column_width [expr {$side + 1.86}]
+    set height [expr {$units * ($side + 1.6) - 1.2}]
+    set bottom_y [expr {$cap_base - 1.0 - ($index + 0.5) * $strap_pitch}]
+    set top_y [expr {$cap_base + $height / 2.0 + ($index % $units - ($units - 1) / 2.0) * ($side + 1.6)}]
+    for {set c 0} {$c < $columns} {incr c} {
+        set xc [expr {$x - $column_width / 2.0}]
+        place $cell ${name}_$c $xc [expr {$cap_base + $height / 2.0}]
+        set pad [expr {$xc - $column_width / 2.0 - 1.3}]
+        rect m4 [expr {$pad - 0.8}] [expr {$top_y - 0.8}] [expr {$xc - 0.73}] [expr {$top_y + 0.8}]
+        square via4 $pad $top_y 1.18
+        rect m3 [expr {$xc - 1.0}] [expr {$cap_base + 1.0}] [expr {$xc + 1.0}] [expr {$bottom_y - 0.8}]
+        rect m4 [expr {$xc - 1.0}] [expr {$bottom_y - 0.8}] [expr {$xc + 2.2}] [expr {$bottom_y + 0.8}]
+        square via3 [expr {$xc - 0.4}] $bottom_y 0.32
+        square via4 [expr {$xc + 1.4}] $bottom_y 1.18
+        lappend straps($top) [list $top_y [expr {$pad - 0.8}]]
+        lappend straps($bottom) [list $bottom_y [expr {$xc + 0.6}]]
+        set x [expr {$x - $column_width - $column_gap}]
+    }
+    incr index
+}
+
+# TRUNKS
+foreach net [array names trunk] {
+    lassign $trunk($net) xt wt
+    set ys {}
+    if {![info exists tracks($net)]} {set tracks($net) {}}
+    foreach track $tracks($net) {
+        lassign $track yt width end
+        rect m3 [expr {$xt - $wt / 2.0}] [expr {$yt - $width / 2.0}] $end [expr {$yt + $width / 2.0}]
+        rect via3 [expr {$xt - $wt / 2.0 + 0.1}] [expr {$yt - $width / 2.0 + 0.06}] \
+            [expr {$xt + $wt / 2.0 - 0.1}] [expr {$yt + $width / 2.0 - 0.06}]
+        lappend ys $yt
+    }
+    if {[info exists straps($net)]} {
+        foreach strap $straps($net) {
+            lassign $strap ys5 end
+            rect m5 [expr {$xt + 0.8}] [expr {$ys5 - 0.8}] $end [expr {$ys5 + 0.8}]
+            square via4 $xt $ys5 1.18
+            lappend ys $ys5
+        }
+    }
+    set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.8}]
+    set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.8}]
+    rect m4 [expr {$xt - $wt / 2.0}] $y1 [expr {$xt + $wt / 2.0}] $y2
+    set trunk_end($net) $y2
+}
+
+# PORT LABELS
+# On the top end of each port's trunk.
+foreach net $ports {
+    if {![info exists trunk($net)]} {error "port $net has no wire"}
+    lassign $trunk($net) xt wt
+    set y2 $trunk_end($net)
+    box values [snapped [expr {$xt - $wt / 2.0}]]um [snapped [expr {$y2 - 0.8}]]um \
+        [snapped [expr {$xt + $wt / 2.0}]]um [snapped $y2]um
+    label $net c metal4
+}
+
+# WELL JUNCTIONS
+# The extraction does not see the p-well to deep n-well and deep n-well to
+# substrate junctions, so their sizes are printed for the assembly's diodes.
+lassign $well dx1 dy1 dx2 dy2
+set inner_w [expr {$dx2 - $dx1 - 2.4}]
+set inner_h [expr {$dy2 - $dy1 - 2.4}]
+puts [format "well pw2dn area=%.1f perim=%.1f" [expr {$inner_w * $inner_h}] [expr {2 * ($inner_w + $inner_h)}]]
+puts [format "well ps2dn area=%.1f perim=%.1f" [expr {($dx2 - $dx1) * ($dy2 - $dy1)}] [expr {2 * ($dx2 - $dx1 + $dy2 - $dy1)}]]
+
+select top cell
+gds write virma_core.gds
+quit -noprompt
