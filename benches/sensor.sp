@@ -1,4 +1,4 @@
-VIRMA sensor bench: DAC step at the comparator, settling of an 8-code step, comparator hysteresis
+VIRMA sensor bench: DAC step at the comparator, settling of an 8-code step, comparator hysteresis and delay, decision margin
 
 .include $ROOT/spice/virma_analog.spice
 
@@ -32,16 +32,20 @@ cload rf_out 0 250f
 
 xmacro vdd 0 rf_in rf_out iref pd cmp code4 code3 code2 code1 code0 virma_analog
 
-* COMPARATOR UNDER A SLOW RAMP
-* Driven through the sense nodes' own impedance and loaded by the kit inverter.
+* COMPARATOR UNDER TEST
+* A copy of the macro's comparator at the trip point's common mode, driven
+* symmetrically through the sense nodes' own load resistance and loaded by
+* the kit inverter, as the macro's comparator is.
 ibias vdd vbc_test {iref / 2}
 xbias vbc_test vbc_test 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1
 vcm common 0 dc 1.2
-vramp ramp common pwl(0 -15m 200n -15m 3.2u 15m 6.2u -15m)
-rinp ramp inp 20k
-rinn common inn 20k
+vdrive_p drive_p common pwl(0 -7.5m 200n -7.5m 3.2u 7.5m 6.2u -7.5m)
+vdrive_n drive_n common pwl(0 7.5m 200n 7.5m 3.2u -7.5m 6.2u 7.5m)
+rinp drive_p inp 100k
+rinn drive_n inn 100k
 xcomparator_test vdd 0 inp inn vbc_test out_test virma_comparator
 xinverter_test out_test 0 0 vdd vdd out_next sky130_fd_sc_hd__inv_2
+cnext out_next 0 2f
 
 .control
 .include $ROOT/benches/well_diodes.control
@@ -94,6 +98,7 @@ if settle_ns < 0
   let settle_ns = 0
 end
 echo "settle_ns = $&settle_ns"
+set settle_ns = "$&settle_ns"
 destroy
 
 * HYSTERESIS FROM A SLOW RAMP UP AND DOWN
@@ -103,12 +108,67 @@ tran 2n 6.2u
 let half = v(vdd)[0] / 2
 meas tran rise_time when v(out_test)=$&half rise=1
 meas tran fall_time when v(out_test)=$&half fall=1
-let input = v(inp) - v(inn)
+let input = v(drive_p) - v(drive_n)
 meas tran trip_up find input at=$&rise_time
 meas tran trip_down find input at=$&fall_time
 let hysteresis = (trip_up - trip_down) * 1e3
 echo "hysteresis_mv = $&hysteresis"
 let ratio = hysteresis / ($step * 1e3)
 echo "hysteresis_ratio = $&ratio"
+set trip_up = "$&trip_up"
+set trip_down = "$&trip_down"
+destroy
+
+* COMPARATOR DELAY
+* Each step starts four DAC steps on the far side and ends a quarter step past
+* the comparator's own trip point, the residue that settle_ns allows. The delay
+* runs from the middle of the 200 ps edge to the inverter output at mid-supply.
+let far_low = ($trip_down - 4 * $step) / 2
+let near_high = ($trip_up + $step / 4) / 2
+let far_high = ($trip_up + 4 * $step) / 2
+let near_low = ($trip_down - $step / 4) / 2
+set a = "$&far_low"
+set b = "$&near_high"
+set c = "$&far_high"
+set d = "$&near_low"
+alter @vdrive_p[pwl] = [ 0 $a 100n $a 100.2n $b 200n $b 200.2n $c 300n $c 300.2n $d ]
+let far_low = -far_low
+let near_high = -near_high
+let far_high = -far_high
+let near_low = -near_low
+set a = "$&far_low"
+set b = "$&near_high"
+set c = "$&far_high"
+set d = "$&near_low"
+alter @vdrive_n[pwl] = [ 0 $a 100n $a 100.2n $b 200n $b 200.2n $c 300n $c 300.2n $d ]
+tran 0.5n 400n
+let half = v(vdd)[0] / 2
+let delay_up = -1
+let delay_down = -1
+meas tran delay_up when v(out_next)=$&half fall=1 from=100n
+meas tran delay_down when v(out_next)=$&half rise=1 from=300n
+if delay_up < 0
+  echo "sensor: the comparator never decided on the rising step"
+  quit 1
+end
+if delay_down < 0
+  echo "sensor: the comparator never decided on the falling step"
+  quit 1
+end
+let comparator_delay_up_ns = (delay_up - 100.1e-9) * 1e9
+let comparator_delay_down_ns = (delay_down - 300.1e-9) * 1e9
+let comparator_delay_ns = max(comparator_delay_up_ns, comparator_delay_down_ns)
+echo "comparator_delay_up_ns = $&comparator_delay_up_ns"
+echo "comparator_delay_down_ns = $&comparator_delay_down_ns"
+echo "comparator_delay_ns = $&comparator_delay_ns"
+
+* DECISION MARGIN
+* The decision time runs from a code edge to the clock edge that samples cmp,
+* SETTLE_CYCLES of virma_search (4) at the 50 MHz clock; keep the two equal.
+* The margin is that time less 1.25 times the sum of the sensor's settling and
+* the comparator's delay, and must not be negative.
+set decision_time_ns = 80
+let decision_margin_ns = $decision_time_ns - 1.25 * ($settle_ns + comparator_delay_ns)
+echo "decision_margin_ns = $&decision_margin_ns"
 .endc
 .end

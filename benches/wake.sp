@@ -50,6 +50,7 @@ option sparse
 * RELEASE AND SEARCH IN TRANSIENT
 * 1.2 us after the release, so a drift slower than the search shows in the record.
 save rf_in rf_out done code4 code3 code2 code1 code0 iref vdd i(vdd)
+save xmacro.vmaster xmacro.vbn xmacro.vbp xmacro.vgb xmacro.vga xmacro.xcore.gb xmacro.xcore.ga
 tran 104.1666667p 1300n 0 104.1666667p
 let half = v(vdd)[0] / 2
 let last = length(time) - 1
@@ -72,6 +73,29 @@ echo "power_mw = $&power_mw"
 echo "rf_in_at_done_v = $&rf_in_at_done"
 echo "iref_v = $&iref_v"
 set logic_code = "$&logic_code"
+
+* BIAS SETTLING
+* Time after the release at which each bias node last left a band of 10 mV
+* around its value at the end of the record (gate_gb and gate_ga are MB's and
+* MA's gates behind Rg and Ra).
+wrdata wake_bias.dat xmacro.vmaster xmacro.vbn xmacro.vbp xmacro.vgb xmacro.vga xmacro.xcore.gb xmacro.xcore.ga rf_in
+foreach node vmaster vbn vgb vga
+  let trace = v(xmacro.$node)
+  let outside = abs(trace - trace[last]) gt 10e-3
+  let settled_ns = (vecmax(time * outside) - 100e-9) * 1e9
+  echo "{$node}_settle_ns = $&settled_ns"
+end
+foreach node gb ga
+  let trace = v(xmacro.xcore.$node)
+  let outside = abs(trace - trace[last]) gt 10e-3
+  let settled_ns = (vecmax(time * outside) - 100e-9) * 1e9
+  echo "gate_{$node}_settle_ns = $&settled_ns"
+end
+let trace = v(rf_in)
+let outside = abs(trace - trace[last]) gt 10e-3
+let settled_ns = (vecmax(time * outside) - 100e-9) * 1e9
+echo "rf_in_settle_ns = $&settled_ns"
+
 linearize rf_in rf_out
 let rf_in = v(rf_in)
 let rf_out = v(rf_out)

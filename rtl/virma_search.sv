@@ -4,7 +4,7 @@
 module virma_search #(
   parameter logic [4:0] RESET_CODE = 5'd10,  // nearest the typical trim
   parameter int WAIT_CYCLES = 8,
-  parameter int SETTLE_CYCLES = 3
+  parameter int SETTLE_CYCLES = 4
 ) (
   input  logic       clk,
   input  logic       pd,

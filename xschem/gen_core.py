@@ -59,8 +59,10 @@ core += [fet('nfet_01v8', 'MN2O', 4, 1, 1, 'sense_p', 'n2', 'vss', 'vss', 'match
 core += [res('RLP', 0.35, 100, 'sense_p', 'vcm', 'load 100 k: step over 100 mV')]
 core += [res('RLN', 0.35, 100, 'sense_n', 'vcm', 'load 100 k, matches RLP')]
 core += [res('RCM', 0.35, 15, 'vdd', 'vcm', '15 k: sense CM about 0.5 V under vdd, off in power-down')]
-core += [fet('nfet_01v8', 'MNC1', 4, 0.5, 1, 'vcm', 'vbn', 'vss', 'vss', 'vbn unit: Idac/4 through RCM')]
-core += [fet('nfet_01v8', 'MNC2', 4, 0.5, 1, 'vcm', 'vbn', 'vss', 'vss', 'vbn unit: Idac/4 through RCM')]
+# The common mode follows vmaster, not the filtered vbn: a CM drift after a
+# code step leaks into the difference through the mirrors' Early effect.
+core += [fet('nfet_01v8', 'MNC1', 4, 0.5, 1, 'vcm', 'vmaster', 'vss', 'vss', 'master unit: Idac/4 through RCM')]
+core += [fet('nfet_01v8', 'MNC2', 4, 0.5, 1, 'vcm', 'vmaster', 'vss', 'vss', 'master unit: Idac/4 through RCM')]
 
 
 def schematic(ports, devs):

@@ -102,10 +102,10 @@ def dac(path):
     for i in range(4):
         sch.mos("nfet_01v8", f"MM{i}", "vmaster", "vmaster", "vss", "vss", w=4, l=0.5, note="master unit, same as core mirror unit")
 
-    sch.res("R1", "vmaster", "vfilter", "vss", w=0.35, l=7, note="7.5 kohm, tau 15 ns with C1")
-    sch.cap("C1", "vfilter", "vss", w=31, l=31, note="2 pF, bottom plate on vss")
-    sch.res("R2", "vfilter", "vbn", "vss", w=0.35, l=14, note="15 kohm, higher impedance than section 1 so the poles stay apart")
-    sch.cap("C2", "vbn", "vss", w=15.5, l=15.5, note="0.5 pF, plus about 0.5 pF of MS gate gives tau 15 ns")
+    sch.res("R1", "vmaster", "vfilter", "vss", w=0.35, l=28, note="31 kohm, 15x the master's 1/gm so the filter's charge barely loads vmaster")
+    sch.cap("C1", "vfilter", "vss", w=15.5, l=15.5, note="0.5 pF, tau 15 ns with R1, bottom plate on vss")
+    sch.res("R2", "vfilter", "vbn", "vss", w=0.35, l=14, note="15 kohm, second pole about 11 ns with C2 and the replica gates")
+    sch.cap("C2", "vbn", "vss", w=15.5, l=15.5, note="0.5 pF, bottom plate on vss")
 
     for i in range(4):
         sch.mos("pfet_01v8", f"MPC{i}", "vbc", "vbp", "vdd", "vdd", note="comparator bias unit, 4 x iref/8 = iref/2", **P_UNIT)

@@ -577,7 +577,7 @@ mult=1}
 C {devices/lab_pin.sym} 420 1290 0 0 {name=l130 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 420 1350 0 0 {name=l131 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 400 1320 0 0 {name=l132 sig_type=std_logic lab=vss}
-T {vbn unit: Idac/4 through RCM} 800 1365 0 0 0.2 0.2 {}
+T {master unit: Idac/4 through RCM} 800 1365 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 1320 0 0 {name=MNC1
 L=0.5
 W=4
@@ -593,10 +593,10 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 860 1290 0 1 {name=l133 sig_type=std_logic lab=vcm}
-C {devices/lab_pin.sym} 820 1320 0 0 {name=l134 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 820 1320 0 0 {name=l134 sig_type=std_logic lab=vmaster}
 C {devices/lab_pin.sym} 860 1350 0 1 {name=l135 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 860 1320 0 1 {name=l136 sig_type=std_logic lab=vss}
-T {vbn unit: Idac/4 through RCM} 1220 1365 0 0 0.2 0.2 {}
+T {master unit: Idac/4 through RCM} 1220 1365 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 1320 0 0 {name=MNC2
 L=0.5
 W=4
@@ -612,6 +612,6 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1280 1290 0 1 {name=l137 sig_type=std_logic lab=vcm}
-C {devices/lab_pin.sym} 1240 1320 0 0 {name=l138 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 1240 1320 0 0 {name=l138 sig_type=std_logic lab=vmaster}
 C {devices/lab_pin.sym} 1280 1350 0 1 {name=l139 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1280 1320 0 1 {name=l140 sig_type=std_logic lab=vss}

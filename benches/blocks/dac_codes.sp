@@ -28,9 +28,9 @@ XB4 a4 vss vss vdd vdd code4 sky130_fd_sc_hd__buf_2
 XDUT vdd vss iref_int code4 code3 code2 code1 code0 vmaster vbn vbp vbc virma_dac
 
 * NEXT-STAGE LOADS
-* Gate loads only: MS (29 master units) on vbn, the gm replica on vmaster, two comparator units on vbc.
-XLMS vss vbn vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=116 nf=1 ad=33.6 as=33.6 pd=232.6 ps=232.6 nrd=0.0025 nrs=0.0025 sa=0 sb=0 sd=0 mult=1 m=1
-XLGM vss vmaster vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=20 nf=1 ad=5.8 as=5.8 pd=40.6 ps=40.6 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
+* Gate loads only: the 16 gate bias replica units on vbn, the gm replica and sense common-mode units on vmaster, two comparator units on vbc.
+XLMS vss vbn vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=64 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 nrd=0.0045 nrs=0.0045 sa=0 sb=0 sd=0 mult=1 m=1
+XLGM vss vmaster vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=24 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 nrd=0.0121 nrs=0.0121 sa=0 sb=0 sd=0 mult=1 m=1
 XLBC vss vbc vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
 
 * AC PROBE INTO VMASTER

@@ -80,9 +80,24 @@ Fixed-seed mismatch, 20 samples (`--samples 20`):
 
 With the bias removed (`vbc` at 0 V) at ff_hot, `out` rests at 25 mV and the comparator and inverter draw 0.012 uA together, for inputs at 0 V, 0.9 V and 1.98 V (a 20 us transient from a development deck that is not committed).
 
+## Delay in the sensor bench
+
+The search timing uses the delay measured in the sensor bench (see the sensor notes): a copy of the comparator at the trip point's common mode, driven symmetrically through 100 kohm, loaded by the kit inverter, with each step ending a quarter DAC step past the comparator's own trip point. Referring the step to each sample's own trip point keeps the offset out of the overdrive. From `signoff sim signoff/virma.toml sensor`, schematic:
+
+| corner | delay, nominal (ns) | delay over 30 mismatch samples (ns) | hysteresis over 30 samples (mV) |
+|---|---|---|---|
+| tt | 18.0 | | |
+| ss_hot | 20.7 | 18.9 to 22.7 | 6.9 to 18.0 |
+| ss_cold | 19.5 | 17.5 to 22.7 | 6.0 to 19.3 |
+| ff_cold | 16.5 | | |
+| ff_hot | 17.9 | | |
+
+The hysteresis read there is larger than in this note's testbench (9.6 mV against 6.2 mV nominal at ss_hot) because it is read on the drive side of the 100 kohm resistors. The comparator's gate-drain capacitance works against its own switching through the high source resistance. Two speed-ups were tried at ss_hot in plain ngspice runs of the sensor bench's netlist, with the trip read at the pins and without the project's start-up file, and not kept: a third tail unit gave 20.2 ns against 21.6 ns, and loads of W x 0.75 at L=0.75 gave 18.6 ns but cut the hysteresis from 5.8 to 3.5 mV.
+
 ## Open points
 
 - The hysteresis stays within 2.8 to 7.1 mV over the corners, common modes and crossings, so hysteresis over a 40 mV step is at most 0.18. With mismatch the samples reach 8.7 mV at ss_hot. The crossing at ss_hot and 1.98 V (7.05 mV nominal) was not run with mismatch, and its upper tail may come near 10 mV.
+- Read at the drive side of the sense loads in the sensor bench, the hysteresis reaches 19.3 mV over 30 mismatch samples at ss_cold. The step there is at least 96.9 mV and the ratio at most 0.156, but a step near the 40 mV floor would not cover it.
 - The delay test steps across the nominal trip point with about 17 mV of overdrive. A sample whose offset takes up most of that overdrive is slower, which is why the mismatch runs reach 31.5 ns at ss_cold and 35 ns at ss_hot. Only the nominal ss_cold delay (20.3 ns at the worst common mode) is held to 30 ns here.
 - No layout, no extraction and no run with the DAC's own `vbc` were made. ff_cold was not run with mismatch.
 
