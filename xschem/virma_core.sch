@@ -561,7 +561,7 @@ mult=1}
 C {devices/lab_pin.sym} 2100 1070 0 0 {name=l126 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2100 1130 0 0 {name=l127 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 2080 1100 0 0 {name=l128 sig_type=std_logic lab=vss}
-T {vbn unit: Idac/4 through RCM} -40 1365 0 0 0.2 0.2 {}
+T {master unit: Idac/4 through RCM} -40 1365 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1320 0 0 {name=MNC1
 L=0.5
 W=4
@@ -577,10 +577,10 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 1290 0 1 {name=l129 sig_type=std_logic lab=vcm}
-C {devices/lab_pin.sym} -20 1320 0 0 {name=l130 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} -20 1320 0 0 {name=l130 sig_type=std_logic lab=vmaster}
 C {devices/lab_pin.sym} 20 1350 0 1 {name=l131 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 1320 0 1 {name=l132 sig_type=std_logic lab=vss}
-T {vbn unit: Idac/4 through RCM} 380 1365 0 0 0.2 0.2 {}
+T {master unit: Idac/4 through RCM} 380 1365 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 1320 0 0 {name=MNC2
 L=0.5
 W=4
@@ -596,6 +596,6 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 440 1290 0 1 {name=l133 sig_type=std_logic lab=vcm}
-C {devices/lab_pin.sym} 400 1320 0 0 {name=l134 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 400 1320 0 0 {name=l134 sig_type=std_logic lab=vmaster}
 C {devices/lab_pin.sym} 440 1350 0 1 {name=l135 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 440 1320 0 1 {name=l136 sig_type=std_logic lab=vss}
