@@ -30,6 +30,8 @@ xmacro vdd 0 rf_in rf_out iref pd cmp code4 code3 code2 code1 code0 virma_analog
 
 .control
 .include $ROOT/benches/well_diodes.control
+set nmos_stack = ( xcore.xmb xcore.xma xbias.xmbr xbias.xmar xbias.xmf xbias.xmnb1 xbias.xmnl1 )
+set pmos_stack = ( xbias.xmpb0 xbias.xmpb1 xbias.xmpb2 xbias.xmpl0 xcore.xmpl1 )
 set wr_vecnames
 set wr_singlescale
 option sparse
@@ -38,7 +40,10 @@ option sparse
 echo "code = $searched"
 
 * GAIN, S11 AND NF AT THE SEARCHED CODE AND ITS NEIGHBOURS
+* The stack and its gate bias are also checked for saturation at the three
+* codes: headroom_mv is the least vds - vdsat among them.
 set reset_code = 10
+set headroom_mv = 10000
 foreach label below searched above reset
   strcmp is_below $label below
   strcmp is_above $label above
@@ -65,8 +70,30 @@ foreach label below searched above reset
     setplot noise1
     wrdata noise_{$label}.dat inoise_spectrum
     destroy all
+
+    op
+    foreach device $nmos_stack
+      let margin = 1000 * (@m.xmacro.{$device}.msky130_fd_pr__nfet_01v8[vds] - @m.xmacro.{$device}.msky130_fd_pr__nfet_01v8[vdsat])
+      echo "margin of $device at $label: $&margin mV"
+      if margin < $headroom_mv
+        set headroom_mv = "$&margin"
+        set headroom_device = "$device at $label"
+      end
+    end
+    foreach device $pmos_stack
+      let margin = 1000 * (abs(@m.xmacro.{$device}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xmacro.{$device}.msky130_fd_pr__pfet_01v8[vdsat]))
+      echo "margin of $device at $label: $&margin mV"
+      if margin < $headroom_mv
+        set headroom_mv = "$&margin"
+        set headroom_device = "$device at $label"
+      end
+    end
+    destroy
   end
 end
+
+echo "headroom_mv = $headroom_mv"
+echo "least headroom: $headroom_device"
 
 * K AND B1 AT THE SEARCHED CODE
 let code = $searched

@@ -3,12 +3,12 @@
 .subckt virma_analog vdd vss rf_in rf_out iref pd cmp code4 code3 code2 code1 code0
 
 * BIAS AND POWER-DOWN
-xpowerdown vdd vss pd iref iref_int vmaster vbn vbp vbc vgb vga rf_out virma_powerdown
+xpowerdown vdd vss pd iref iref_int vmaster vbn vbp vbc vgb vga rf_out vbl virma_powerdown
 xdac vdd vss iref_int bit4 bit3 bit2 bit1 bit0 vmaster vbn vbp vbc virma_dac
 
 * SIGNAL PATH AND GM REPLICA
-xcore vdd vss rf_in rf_out vbn vmaster vgb vga sense_p sense_n virma_core
-xbias vdd vss vbn vgb vga virma_bias
+xcore vdd vss rf_in rf_out vbn vmaster vgb vga sense_p sense_n vbl virma_core
+xbias vdd vss vbn vgb vga vbl virma_bias
 
 * TRIM COMPARATOR
 * Inputs are crossed so that cmp is high when the replica gm is above target.

@@ -10,20 +10,31 @@ def cap(name, W, L, c0, c1, why):
 def dio(name, model, area, perim, a, k, why):
     return ('dio', model, name, dict(area=area, perim=perim), dict(d0=a, d1=k), why)
 
-V = dict(lb=0.25, wb=240, nfb=48, wa=30, nfa=6, la=0.5, ru=8.25, rref=5.8)
+V = dict(lb=0.25, wb=240, nfb=48, wa=25, nfa=5, la=0.4, ru=7, rl=12, rref=5.8)
 core = []
 bias = []
 # signal path
 core += [fet('nfet_01v8', 'MB', V['wb'], V['lb'], V['nfb'], 'rf_out', 'gb', 'rf_in', 'vss', 'gb: gm+gmb near 20 mS at 1 mA, 5 um fingers, L 0.25 for gds and 1/f')]
 core += [res('RG', 1, 15, 'vgb', 'gb', 'Rg 5 k: Rg*Cdec 50 ns, noise share 0.006')]
 core += [cap('CDEC', 70, 70, 'gb', 'vss', 'Cdec 10 pF, over 20x MB input C')]
-core += [fet('nfet_01v8', 'MA', V['wa'], V['la'], V['nfa'], 'vdd', 'ga', 'rf_out', 'rf_out', 'ga near 5 mS, L 0.5: 1/f against output C, own p-well')]
+core += [fet('nfet_01v8', 'MA', V['wa'], V['la'], V['nfa'], 'vdd', 'ga', 'rf_out', 'rf_out', 'ga near 4 mS at 10/24 of the stack: VGS for headroom, overdrive for IIP3, Cgs 50 fF')]
 core += [cap('CC', 50, 50, 'rf_in', 'ga', 'Cc 5 pF, bottom plate on MA gate')]
 core += [res('RA', 0.35, 13.5, 'vga', 'ga', 'RA 14 k: RA*Cc 70 ns')]
 for i in range(6):
-    core += [res('RS%d' % (i+1), 2, V['ru'], 'rf_in', 'vss', 'sink unit 1.5 k, six in parallel: 250 ohm')]
-core += [dio('DPWA', 'model__parasitic__diode_pw2dn', 80, 36, 'rf_out', 'vdd', 'MA p-well 80 um2 to deep n-well')]
-core += [dio('DDNA', 'model__parasitic__diode_ps2dn', 200, 60, 'vss', 'vdd', 'deep n-well 200 um2 to substrate')]
+    core += [res('RS%d' % (i+1), 2, V['ru'], 'rf_in', 'vss', 'sink unit 1.3 k, six in parallel: 214 ohm for headroom at 1.62 V')]
+core += [dio('DPWA', 'model__parasitic__diode_pw2dn', 70, 34, 'rf_out', 'vdd', 'MA p-well 70 um2 to deep n-well')]
+core += [dio('DDNA', 'model__parasitic__diode_ps2dn', 250, 64, 'vss', 'vdd', 'deep n-well 250 um2 to substrate')]
+
+# bleed from vdd to rf_out
+# Seven degenerated pMOS units carry 14/24 of MB's current from vdd, so MA
+# runs at a lower VGS. Their gate follows the DAC through the bleed replica
+# in virma_bias and is held at vdd in power-down.
+core += [res('RLF', 0.35, 20, 'vbl', 'blf', 'filter 20 k: tau 40 ns with CLF, replica noise down 28 dB at 100 MHz')]
+core += [cap('CLF', 31, 31, 'blf', 'vdd', 'filter 2 pF to vdd, holds VSG')]
+for i in range(7):
+    core += [fet('pfet_01v8', 'MPL%d' % (i+1), 12, 0.25, 3, 'rf_out', 'blf', 'sl%d' % (i+1), 'vdd', 'bleed unit at 2 Idac, short for VSG at 1.62 V, narrow for rf_out C')]
+    core += [res('RL%d' % (i+1), 2, V['rl'], 'vdd', 'sl%d' % (i+1), 'degeneration 2.2 k: 0.22 V at tt, quieter than the bare pMOS')]
+
 # gate bias replicas from vbn
 # Four times Idac in each replica, so that Cdec and Cc charge within the
 # search's bias wait after power-down.
@@ -31,13 +42,24 @@ for i in range(16):
     bias += [fet('nfet_01v8', 'MNB%d' % (i+1), 4, 0.5, 1, 'pbias', 'vbn', 'vss', 'vss', 'master unit, 16 for 4 Idac')]
 bias += [fet('pfet_01v8', 'MPB0', 320, 0.5, 64, 'pbias', 'pbias', 'vdd', 'vdd', 'W 320: weak inversion at 4 Idac, low Vdsat for vga')]
 bias += [fet('pfet_01v8', 'MPB1', 320, 0.5, 64, 'vgb', 'pbias', 'vdd', 'vdd', 'matches MPB0: 4 Idac into MB replica, charges Cdec')]
-bias += [fet('pfet_01v8', 'MPB2', 320, 0.5, 64, 'vga', 'pbias', 'vdd', 'vdd', 'matches MPB0: saturated to 0.12 V under vdd, charges Cc')]
+bias += [fet('pfet_01v8', 'MPB2', 320, 0.5, 64, 'vga', 'pbias', 'vdd', 'vdd', 'matches MPB0: saturated under vdd, charges Cc')]
 bias += [fet('nfet_01v8', 'MBR', 40, V['lb'], 8, 'vgb', 'vgb', 'sbr', 'vss', 'MB/6 at 4 Idac, same L and fingers')]
 bias += [res('RBR1', 2, V['ru'], 'sbr', 'vss', 'sink unit: 6x RS')]
-bias += [fet('nfet_01v8', 'MAR', 5, V['la'], 1, 'vga', 'vga', 'sar', 'sar', 'MA/6 at 4 Idac, MA density, own p-well')]
-for i in range(2):
-    bias += [res('RAR%d' % (i+1), 2, V['ru'], 'sar' if i == 0 else 'sar%d' % i, 'vss' if i == 1 else 'sar%d' % (i+1), 'sink unit, 2 in series: rf_out at 2x rf_in')]
-bias += [dio('DPWR', 'model__parasitic__diode_pw2dn', 40, 26, 'sar', 'vdd', 'MAR p-well 40 um2 to deep n-well')]
+bias += [fet('nfet_01v8', 'MAR', 10, V['la'], 2, 'vga', 'vga', 'sar', 'sar', 'MA x 2/5 at 4 Idac: MA density at 10 Idac, own p-well')]
+# rf_out at 4/3 rf_in or at the MF floor, whichever is higher
+bias += [res('RAR1', 2, V['ru'], 'sar', 'sar1', 'sink unit')]
+bias += [res('RAR2', 2, V['ru'], 'sar1', 'vss', 'sink unit')]
+bias += [res('RAR3', 2, V['ru'], 'sar1', 'vss', 'sink unit')]
+bias += [res('RAR4', 2, V['ru'], 'sar1', 'vss', 'sink unit')]
+bias += [fet('nfet_01v8', 'MF', 600, V['lb'], 120, 'vdd', 'vgb', 'sar', 'vss', 'vgb less a weak-inversion VGS: keeps MB 80 mV in saturation at low current')]
+bias += [dio('DPWR', 'model__parasitic__diode_pw2dn', 45, 28, 'sar', 'vdd', 'MAR p-well 45 um2 to deep n-well')]
+
+# bleed replica
+for i in range(8):
+    bias += [fet('nfet_01v8', 'MNL%d' % (i+1), 4, 0.5, 1, 'vbl', 'vbn', 'vss', 'vss', 'master unit, 8 for 2 Idac')]
+bias += [fet('pfet_01v8', 'MPL0', 12, 0.25, 3, 'vbl', 'vbl', 'sl0', 'vdd', 'bleed unit as a diode')]
+bias += [res('RL0', 2, V['rl'], 'vdd', 'sl0', 'bleed degeneration unit')]
+
 # gm replica from vmaster
 for i in range(4):
     core += [fet('nfet_01v8', 'MNM%d' % (i+1), 4, 0.5, 1, 'pmas', 'vmaster', 'vss', 'vss', 'master unit, unfiltered vmaster')]
@@ -107,5 +129,5 @@ def schematic(ports, devs):
 
 folder = sys.argv[1] if len(sys.argv) > 1 else os.path.dirname(os.path.abspath(__file__))
 open(os.path.join(folder, 'virma_core.sch'), 'w').write(schematic(
-    ['vdd', 'vss', 'rf_in', 'rf_out', 'vbn', 'vmaster', 'vgb', 'vga', 'sense_p', 'sense_n'], core))
-open(os.path.join(folder, 'virma_bias.sch'), 'w').write(schematic(['vdd', 'vss', 'vbn', 'vgb', 'vga'], bias))
+    ['vdd', 'vss', 'rf_in', 'rf_out', 'vbn', 'vmaster', 'vgb', 'vga', 'sense_p', 'sense_n', 'vbl'], core))
+open(os.path.join(folder, 'virma_bias.sch'), 'w').write(schematic(['vdd', 'vss', 'vbn', 'vgb', 'vga', 'vbl'], bias))

@@ -114,7 +114,7 @@ def dac(path):
 
 
 def powerdown(path):
-    sch = Schematic(["vdd", "vss", "pd", "iref", "iref_int", "vmaster", "vbn", "vbp", "vbc", "vgb", "vga", "rf_out"])
+    sch = Schematic(["vdd", "vss", "pd", "iref", "iref_int", "vmaster", "vbn", "vbp", "vbc", "vgb", "vga", "rf_out", "vbl"])
     sch.mos("pfet_01v8", "MIP", "pdb", "pd", "vdd", "vdd", w=1, l=0.15, note="pd inverter, minimum length")
     sch.mos("nfet_01v8", "MIN", "pdb", "pd", "vss", "vss", w=0.5, l=0.15, note="pd inverter, minimum length")
     sch.mos("nfet_01v8", "MTN", "iref_int", "pdb", "iref", "vss", w=TG_N, l=0.3, note="iref switch, carries iref near 0.7 V, L=0.3 cuts off-state leakage")
@@ -122,6 +122,7 @@ def powerdown(path):
     for net, width in CLAMPS:
         sch.mos("nfet_01v8", f"MC_{net}", net, "pd", "vss", "vss", w=width, l=0.15, note=CLAMP_NOTES[net])
     sch.mos("pfet_01v8", "MC_vbp", "vbp", "pdb", "vdd", "vdd", w=1, l=0.5, note="holds vbp at vdd, L=0.5 to keep its off leakage out of the mirror")
+    sch.mos("pfet_01v8", "MC_vbl", "vbl", "pdb", "vdd", "vdd", w=1, l=0.5, note="holds the bleed gate at vdd, so the bleed is off and rf_out can go to vss")
     sch.write(path)
 
 

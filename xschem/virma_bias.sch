@@ -10,6 +10,7 @@ C {devices/iopin.sym} -400 -170 0 0 {name=p2 lab=vss}
 C {devices/iopin.sym} -400 -140 0 0 {name=p3 lab=vbn}
 C {devices/iopin.sym} -400 -110 0 0 {name=p4 lab=vgb}
 C {devices/iopin.sym} -400 -80 0 0 {name=p5 lab=vga}
+C {devices/iopin.sym} -400 -50 0 0 {name=p6 lab=vbl}
 T {master unit, 16 for 4 Idac} -40 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MNB1
 L=0.5
@@ -352,7 +353,7 @@ C {devices/lab_pin.sym} 2120 470 0 1 {name=l69 sig_type=std_logic lab=vgb}
 C {devices/lab_pin.sym} 2080 440 0 0 {name=l70 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 2120 410 0 1 {name=l71 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2120 440 0 1 {name=l72 sig_type=std_logic lab=vdd}
-T {matches MPB0: saturated to 0.12 V under vdd, charges Cc} -40 705 0 0 0.2 0.2 {}
+T {matches MPB0: saturated under vdd, charges Cc} -40 705 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 660 0 0 {name=MPB2
 L=0.5
 W=320
@@ -393,18 +394,18 @@ C {devices/lab_pin.sym} 440 660 0 1 {name=l80 sig_type=std_logic lab=vss}
 T {sink unit: 6x RS} 800 705 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 840 660 0 0 {name=RBR1
 W=2
-L=8.25
+L=7
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 840 630 0 0 {name=l81 sig_type=std_logic lab=sbr}
 C {devices/lab_pin.sym} 840 690 0 0 {name=l82 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 820 660 0 0 {name=l83 sig_type=std_logic lab=vss}
-T {MA/6 at 4 Idac, MA density, own p-well} 1220 705 0 0 0.2 0.2 {}
+T {MA x 2/5 at 4 Idac: MA density at 10 Idac, own p-well} 1220 705 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 660 0 0 {name=MAR
-L=0.5
-W=5
-nf=1
+L=0.4
+W=10
+nf=2
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
 pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
@@ -419,31 +420,251 @@ C {devices/lab_pin.sym} 1280 630 0 1 {name=l84 sig_type=std_logic lab=vga}
 C {devices/lab_pin.sym} 1240 660 0 0 {name=l85 sig_type=std_logic lab=vga}
 C {devices/lab_pin.sym} 1280 690 0 1 {name=l86 sig_type=std_logic lab=sar}
 C {devices/lab_pin.sym} 1280 660 0 1 {name=l87 sig_type=std_logic lab=sar}
-T {sink unit, 2 in series: rf_out at 2x rf_in} 1640 705 0 0 0.2 0.2 {}
+T {sink unit} 1640 705 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1680 660 0 0 {name=RAR1
 W=2
-L=8.25
+L=7
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1680 630 0 0 {name=l88 sig_type=std_logic lab=sar}
 C {devices/lab_pin.sym} 1680 690 0 0 {name=l89 sig_type=std_logic lab=sar1}
 C {devices/lab_pin.sym} 1660 660 0 0 {name=l90 sig_type=std_logic lab=vss}
-T {sink unit, 2 in series: rf_out at 2x rf_in} 2060 705 0 0 0.2 0.2 {}
+T {sink unit} 2060 705 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2100 660 0 0 {name=RAR2
 W=2
-L=8.25
+L=7
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 2100 630 0 0 {name=l91 sig_type=std_logic lab=sar1}
 C {devices/lab_pin.sym} 2100 690 0 0 {name=l92 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2080 660 0 0 {name=l93 sig_type=std_logic lab=vss}
-T {MAR p-well 40 um2 to deep n-well} -40 925 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 0 880 0 0 {name=DPWR
+T {sink unit} -40 925 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 880 0 0 {name=RAR3
+W=2
+L=7
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 0 850 0 0 {name=l94 sig_type=std_logic lab=sar1}
+C {devices/lab_pin.sym} 0 910 0 0 {name=l95 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -20 880 0 0 {name=l96 sig_type=std_logic lab=vss}
+T {sink unit} 380 925 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 420 880 0 0 {name=RAR4
+W=2
+L=7
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 420 850 0 0 {name=l97 sig_type=std_logic lab=sar1}
+C {devices/lab_pin.sym} 420 910 0 0 {name=l98 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 400 880 0 0 {name=l99 sig_type=std_logic lab=vss}
+T {vgb less a weak-inversion VGS: keeps MB 80 mV in saturation at low current} 800 925 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 880 0 0 {name=MF
+L=0.25
+W=600
+nf=120
+mult=1
+ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
+pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
+as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
+ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
+nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 860 850 0 1 {name=l100 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 820 880 0 0 {name=l101 sig_type=std_logic lab=vgb}
+C {devices/lab_pin.sym} 860 910 0 1 {name=l102 sig_type=std_logic lab=sar}
+C {devices/lab_pin.sym} 860 880 0 1 {name=l103 sig_type=std_logic lab=vss}
+T {MAR p-well 45 um2 to deep n-well} 1220 925 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 1260 880 0 0 {name=DPWR
 model=model__parasitic__diode_pw2dn
-area=40
-perim=26
+area=45
+perim=28
 spiceprefix=X}
-C {devices/lab_pin.sym} 0 910 0 0 {name=l94 sig_type=std_logic lab=sar}
-C {devices/lab_pin.sym} 0 850 0 0 {name=l95 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1260 910 0 0 {name=l104 sig_type=std_logic lab=sar}
+C {devices/lab_pin.sym} 1260 850 0 0 {name=l105 sig_type=std_logic lab=vdd}
+T {master unit, 8 for 2 Idac} 1640 925 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 880 0 0 {name=MNL1
+L=0.5
+W=4
+nf=1
+mult=1
+ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
+pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
+as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
+ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
+nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1700 850 0 1 {name=l106 sig_type=std_logic lab=vbl}
+C {devices/lab_pin.sym} 1660 880 0 0 {name=l107 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 1700 910 0 1 {name=l108 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1700 880 0 1 {name=l109 sig_type=std_logic lab=vss}
+T {master unit, 8 for 2 Idac} 2060 925 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 880 0 0 {name=MNL2
+L=0.5
+W=4
+nf=1
+mult=1
+ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
+pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
+as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
+ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
+nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2120 850 0 1 {name=l110 sig_type=std_logic lab=vbl}
+C {devices/lab_pin.sym} 2080 880 0 0 {name=l111 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 2120 910 0 1 {name=l112 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2120 880 0 1 {name=l113 sig_type=std_logic lab=vss}
+T {master unit, 8 for 2 Idac} -40 1145 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1100 0 0 {name=MNL3
+L=0.5
+W=4
+nf=1
+mult=1
+ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
+pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
+as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
+ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
+nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 1070 0 1 {name=l114 sig_type=std_logic lab=vbl}
+C {devices/lab_pin.sym} -20 1100 0 0 {name=l115 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 20 1130 0 1 {name=l116 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 1100 0 1 {name=l117 sig_type=std_logic lab=vss}
+T {master unit, 8 for 2 Idac} 380 1145 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 1100 0 0 {name=MNL4
+L=0.5
+W=4
+nf=1
+mult=1
+ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
+pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
+as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
+ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
+nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 440 1070 0 1 {name=l118 sig_type=std_logic lab=vbl}
+C {devices/lab_pin.sym} 400 1100 0 0 {name=l119 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 440 1130 0 1 {name=l120 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 440 1100 0 1 {name=l121 sig_type=std_logic lab=vss}
+T {master unit, 8 for 2 Idac} 800 1145 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 1100 0 0 {name=MNL5
+L=0.5
+W=4
+nf=1
+mult=1
+ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
+pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
+as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
+ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
+nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 860 1070 0 1 {name=l122 sig_type=std_logic lab=vbl}
+C {devices/lab_pin.sym} 820 1100 0 0 {name=l123 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 860 1130 0 1 {name=l124 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 860 1100 0 1 {name=l125 sig_type=std_logic lab=vss}
+T {master unit, 8 for 2 Idac} 1220 1145 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 1100 0 0 {name=MNL6
+L=0.5
+W=4
+nf=1
+mult=1
+ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
+pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
+as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
+ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
+nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1280 1070 0 1 {name=l126 sig_type=std_logic lab=vbl}
+C {devices/lab_pin.sym} 1240 1100 0 0 {name=l127 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 1280 1130 0 1 {name=l128 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1280 1100 0 1 {name=l129 sig_type=std_logic lab=vss}
+T {master unit, 8 for 2 Idac} 1640 1145 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 1100 0 0 {name=MNL7
+L=0.5
+W=4
+nf=1
+mult=1
+ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
+pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
+as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
+ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
+nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1700 1070 0 1 {name=l130 sig_type=std_logic lab=vbl}
+C {devices/lab_pin.sym} 1660 1100 0 0 {name=l131 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 1700 1130 0 1 {name=l132 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1700 1100 0 1 {name=l133 sig_type=std_logic lab=vss}
+T {master unit, 8 for 2 Idac} 2060 1145 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 1100 0 0 {name=MNL8
+L=0.5
+W=4
+nf=1
+mult=1
+ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
+pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
+as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
+ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
+nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2120 1070 0 1 {name=l134 sig_type=std_logic lab=vbl}
+C {devices/lab_pin.sym} 2080 1100 0 0 {name=l135 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 2120 1130 0 1 {name=l136 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2120 1100 0 1 {name=l137 sig_type=std_logic lab=vss}
+T {bleed unit as a diode} -40 1365 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1320 0 0 {name=MPL0
+L=0.25
+W=12
+nf=3
+mult=1
+ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
+pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
+as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
+ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
+nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 1350 0 1 {name=l138 sig_type=std_logic lab=vbl}
+C {devices/lab_pin.sym} -20 1320 0 0 {name=l139 sig_type=std_logic lab=vbl}
+C {devices/lab_pin.sym} 20 1290 0 1 {name=l140 sig_type=std_logic lab=sl0}
+C {devices/lab_pin.sym} 20 1320 0 1 {name=l141 sig_type=std_logic lab=vdd}
+T {bleed degeneration unit} 380 1365 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 420 1320 0 0 {name=RL0
+W=2
+L=12
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 420 1290 0 0 {name=l142 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 420 1350 0 0 {name=l143 sig_type=std_logic lab=sl0}
+C {devices/lab_pin.sym} 400 1320 0 0 {name=l144 sig_type=std_logic lab=vss}

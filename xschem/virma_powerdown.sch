@@ -17,6 +17,7 @@ C {devices/iopin.sym} -400 -240 0 0 {name=p9 lab=vbc}
 C {devices/iopin.sym} -400 -220 0 0 {name=p10 lab=vgb}
 C {devices/iopin.sym} -400 -200 0 0 {name=p11 lab=vga}
 C {devices/iopin.sym} -400 -180 0 0 {name=p12 lab=rf_out}
+C {devices/iopin.sym} -400 -160 0 0 {name=p13 lab=vbl}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MIP
 L=0.15
 W=1
@@ -245,3 +246,22 @@ C {devices/lab_pin.sym} 940 200 0 0 {name=l46 sig_type=std_logic lab=pdb}
 C {devices/lab_pin.sym} 980 170 0 0 {name=l47 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 980 200 0 0 {name=l48 sig_type=std_logic lab=vdd}
 T {holds vbp at vdd, L=0.5 to keep its off leakage out of the mirror} 1000 130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 200 0 0 {name=MC_vbl
+L=0.5
+W=1
+nf=1
+mult=1
+ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
+pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
+as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
+ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
+nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1300 230 0 0 {name=l49 sig_type=std_logic lab=vbl}
+C {devices/lab_pin.sym} 1260 200 0 0 {name=l50 sig_type=std_logic lab=pdb}
+C {devices/lab_pin.sym} 1300 170 0 0 {name=l51 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1300 200 0 0 {name=l52 sig_type=std_logic lab=vdd}
+T {holds the bleed gate at vdd, so the bleed is off and rf_out can go to vss} 1320 130 0 0 0.2 0.2 {}

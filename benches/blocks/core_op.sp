@@ -4,8 +4,8 @@ virma_core operating point, gain, match and noise at the searched code
 .include build/xschem/virma_bias.spice
 .param vdd=1.8 iref=20u
 
-xdut vdd 0 rf_in rf_out vbn vmaster vgb vga sense_p sense_n virma_core
-xbias vdd 0 vbn vgb vga virma_bias
+xdut vdd 0 rf_in rf_out vbn vmaster vgb vga sense_p sense_n vbl virma_core
+xbias vdd 0 vbn vgb vga vbl virma_bias
 vdd vdd 0 {vdd}
 
 * BENCH DAC: master of four unit diodes, two-section filter to vbn
@@ -112,58 +112,21 @@ let val = abs(@m.xdut.xma.msky130_fd_pr__nfet_01v8[cgd])
 echo "ma_cgd = $&val"
 
 * HEADROOM: vds - vdsat of every transistor
-let val = @m.xdut.xmb.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmb.msky130_fd_pr__nfet_01v8[vdsat]
-echo "headroom_mb = $&val"
-let val = @m.xdut.xma.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xma.msky130_fd_pr__nfet_01v8[vdsat]
-echo "headroom_ma = $&val"
-let val = @m.xbias.xmbr.msky130_fd_pr__nfet_01v8[vds] - @m.xbias.xmbr.msky130_fd_pr__nfet_01v8[vdsat]
-echo "headroom_mbr = $&val"
-let val = @m.xbias.xmar.msky130_fd_pr__nfet_01v8[vds] - @m.xbias.xmar.msky130_fd_pr__nfet_01v8[vdsat]
-echo "headroom_mar = $&val"
-let val = @m.xdut.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xm1.msky130_fd_pr__nfet_01v8[vdsat]
-echo "headroom_m1 = $&val"
-let val = @m.xdut.xm2a.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xm2a.msky130_fd_pr__nfet_01v8[vdsat]
-echo "headroom_m2a = $&val"
-let val = @m.xdut.xm2b.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xm2b.msky130_fd_pr__nfet_01v8[vdsat]
-echo "headroom_m2b = $&val"
-let val = @m.xdut.xm2c.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xm2c.msky130_fd_pr__nfet_01v8[vdsat]
-echo "headroom_m2c = $&val"
-let val = @m.xdut.xm2d.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xm2d.msky130_fd_pr__nfet_01v8[vdsat]
-echo "headroom_m2d = $&val"
-let val = @m.xbias.xmnb1.msky130_fd_pr__nfet_01v8[vds] - @m.xbias.xmnb1.msky130_fd_pr__nfet_01v8[vdsat]
-echo "headroom_mnb1 = $&val"
-let val = @m.xdut.xmnm1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmnm1.msky130_fd_pr__nfet_01v8[vdsat]
-echo "headroom_mnm1 = $&val"
-let val = @m.xdut.xmn1d.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmn1d.msky130_fd_pr__nfet_01v8[vdsat]
-echo "headroom_mn1d = $&val"
-let val = @m.xdut.xmn1o.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmn1o.msky130_fd_pr__nfet_01v8[vdsat]
-echo "headroom_mn1o = $&val"
-let val = @m.xdut.xmn2d.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmn2d.msky130_fd_pr__nfet_01v8[vdsat]
-echo "headroom_mn2d = $&val"
-let val = @m.xdut.xmn2o.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmn2o.msky130_fd_pr__nfet_01v8[vdsat]
-echo "headroom_mn2o = $&val"
-let val = @m.xdut.xmnc1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmnc1.msky130_fd_pr__nfet_01v8[vdsat]
-echo "headroom_mnc1 = $&val"
-let val = abs(@m.xbias.xmpb0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbias.xmpb0.msky130_fd_pr__pfet_01v8[vdsat])
-echo "headroom_mpb0 = $&val"
-let val = abs(@m.xbias.xmpb1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbias.xmpb1.msky130_fd_pr__pfet_01v8[vdsat])
-echo "headroom_mpb1 = $&val"
-let val = abs(@m.xbias.xmpb2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbias.xmpb2.msky130_fd_pr__pfet_01v8[vdsat])
-echo "headroom_mpb2 = $&val"
-let val = abs(@m.xdut.xmpm0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmpm0.msky130_fd_pr__pfet_01v8[vdsat])
-echo "headroom_mpm0 = $&val"
-let val = abs(@m.xdut.xmpm1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmpm1.msky130_fd_pr__pfet_01v8[vdsat])
-echo "headroom_mpm1 = $&val"
-let val = abs(@m.xdut.xmpm2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmpm2.msky130_fd_pr__pfet_01v8[vdsat])
-echo "headroom_mpm2 = $&val"
-let val = abs(@m.xdut.xmpm3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmpm3.msky130_fd_pr__pfet_01v8[vdsat])
-echo "headroom_mpm3 = $&val"
-let val = abs(@m.xdut.xmpc0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmpc0.msky130_fd_pr__pfet_01v8[vdsat])
-echo "headroom_mpc0 = $&val"
-let val = abs(@m.xdut.xmpc1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmpc1.msky130_fd_pr__pfet_01v8[vdsat])
-echo "headroom_mpc1 = $&val"
-let val = abs(@m.xdut.xmpc2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmpc2.msky130_fd_pr__pfet_01v8[vdsat])
-echo "headroom_mpc2 = $&val"
+foreach device xdut.xmb xdut.xma xbias.xmbr xbias.xmar xbias.xmf xbias.xmnb1 xbias.xmnl1 xdut.xm1 xdut.xm2a xdut.xm2b xdut.xm2c xdut.xm2d xdut.xmnm1 xdut.xmn1d xdut.xmn1o xdut.xmn2d xdut.xmn2o xdut.xmnc1
+  let val = @m.{$device}.msky130_fd_pr__nfet_01v8[vds] - @m.{$device}.msky130_fd_pr__nfet_01v8[vdsat]
+  echo "headroom_{$device} = $&val"
+end
+foreach device xbias.xmpb0 xbias.xmpb1 xbias.xmpb2 xbias.xmpl0 xdut.xmpl1 xdut.xmpl7 xdut.xmpm0 xdut.xmpm1 xdut.xmpm2 xdut.xmpm3 xdut.xmpc0 xdut.xmpc1 xdut.xmpc2
+  let val = abs(@m.{$device}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.{$device}.msky130_fd_pr__pfet_01v8[vdsat])
+  echo "headroom_{$device} = $&val"
+end
+let ma_ma = 1000 * @m.xdut.xma.msky130_fd_pr__nfet_01v8[id]
+echo "ma_ma = $&ma_ma"
+let bleed_ma = 7000 * abs(@m.xdut.xmpl1.msky130_fd_pr__pfet_01v8[id])
+echo "bleed_ma = $&bleed_ma"
+echo "v_vbl = $&v(vbl)"
+let val = @m.xdut.xmpl1.msky130_fd_pr__pfet_01v8[gm]
+echo "mpl_gm = $&val"
 
 * GAIN AND MATCH
 ac dec 20 10e6 2e9
@@ -183,122 +146,27 @@ noise v(rf_out) vs lin 2 99.5e6 100.5e6 1
 let ns = ksrc * 1e6 * (onoise_total / inoise_total)^2
 let nf_100m_db = 10 * log10(1 + inoise_total^2 / (ksrc * 1e6))
 echo "nf_100m_db = $&nf_100m_db"
-let val = onoise_total.m.xdut.xmb.msky130_fd_pr__nfet_01v8^2 / ns
-echo "noise_mb = $&val"
-let val = onoise_total.m.xdut.xma.msky130_fd_pr__nfet_01v8^2 / ns
-echo "noise_ma = $&val"
-let val = onoise_total.m.xbias.xmnb1.msky130_fd_pr__nfet_01v8^2 / ns
-echo "noise_mnb1 = $&val"
-let val = onoise_total.m.xbias.xmnb2.msky130_fd_pr__nfet_01v8^2 / ns
-echo "noise_mnb2 = $&val"
-let val = onoise_total.m.xbias.xmnb3.msky130_fd_pr__nfet_01v8^2 / ns
-echo "noise_mnb3 = $&val"
-let val = onoise_total.m.xbias.xmnb4.msky130_fd_pr__nfet_01v8^2 / ns
-echo "noise_mnb4 = $&val"
-let val = onoise_total.m.xbias.xmpb0.msky130_fd_pr__pfet_01v8^2 / ns
-echo "noise_mpb0 = $&val"
-let val = onoise_total.m.xbias.xmpb1.msky130_fd_pr__pfet_01v8^2 / ns
-echo "noise_mpb1 = $&val"
-let val = onoise_total.m.xbias.xmpb2.msky130_fd_pr__pfet_01v8^2 / ns
-echo "noise_mpb2 = $&val"
-let val = onoise_total.m.xbias.xmbr.msky130_fd_pr__nfet_01v8^2 / ns
-echo "noise_mbr = $&val"
-let val = onoise_total.m.xbias.xmar.msky130_fd_pr__nfet_01v8^2 / ns
-echo "noise_mar = $&val"
-let val = onoise_total.m.xdut.xmnm1.msky130_fd_pr__nfet_01v8^2 / ns
-echo "noise_mnm1 = $&val"
-let val = onoise_total.m.xdut.xmnm2.msky130_fd_pr__nfet_01v8^2 / ns
-echo "noise_mnm2 = $&val"
-let val = onoise_total.m.xdut.xmnm3.msky130_fd_pr__nfet_01v8^2 / ns
-echo "noise_mnm3 = $&val"
-let val = onoise_total.m.xdut.xmnm4.msky130_fd_pr__nfet_01v8^2 / ns
-echo "noise_mnm4 = $&val"
-let val = onoise_total.m.xdut.xmpm0.msky130_fd_pr__pfet_01v8^2 / ns
-echo "noise_mpm0 = $&val"
-let val = onoise_total.m.xdut.xmpm1.msky130_fd_pr__pfet_01v8^2 / ns
-echo "noise_mpm1 = $&val"
-let val = onoise_total.m.xdut.xmpm2.msky130_fd_pr__pfet_01v8^2 / ns
-echo "noise_mpm2 = $&val"
-let val = onoise_total.m.xdut.xmpm3.msky130_fd_pr__pfet_01v8^2 / ns
-echo "noise_mpm3 = $&val"
-let val = onoise_total.m.xdut.xm1.msky130_fd_pr__nfet_01v8^2 / ns
-echo "noise_m1 = $&val"
-let val = onoise_total.m.xdut.xm2a.msky130_fd_pr__nfet_01v8^2 / ns
-echo "noise_m2a = $&val"
-let val = onoise_total.m.xdut.xm2b.msky130_fd_pr__nfet_01v8^2 / ns
-echo "noise_m2b = $&val"
-let val = onoise_total.m.xdut.xm2c.msky130_fd_pr__nfet_01v8^2 / ns
-echo "noise_m2c = $&val"
-let val = onoise_total.m.xdut.xm2d.msky130_fd_pr__nfet_01v8^2 / ns
-echo "noise_m2d = $&val"
-let val = onoise_total.m.xdut.xmpc0.msky130_fd_pr__pfet_01v8^2 / ns
-echo "noise_mpc0 = $&val"
-let val = onoise_total.m.xdut.xmpc1.msky130_fd_pr__pfet_01v8^2 / ns
-echo "noise_mpc1 = $&val"
-let val = onoise_total.m.xdut.xmpc2.msky130_fd_pr__pfet_01v8^2 / ns
-echo "noise_mpc2 = $&val"
-let val = onoise_total.m.xdut.xmn1d.msky130_fd_pr__nfet_01v8^2 / ns
-echo "noise_mn1d = $&val"
-let val = onoise_total.m.xdut.xmn1o.msky130_fd_pr__nfet_01v8^2 / ns
-echo "noise_mn1o = $&val"
-let val = onoise_total.m.xdut.xmn2d.msky130_fd_pr__nfet_01v8^2 / ns
-echo "noise_mn2d = $&val"
-let val = onoise_total.m.xdut.xmn2o.msky130_fd_pr__nfet_01v8^2 / ns
-echo "noise_mn2o = $&val"
-let val = onoise_total.m.xdut.xmnc1.msky130_fd_pr__nfet_01v8^2 / ns
-echo "noise_mnc1 = $&val"
-let val = onoise_total.m.xdut.xmnc2.msky130_fd_pr__nfet_01v8^2 / ns
-echo "noise_mnc2 = $&val"
-let val = (onoise_total_r.xdut.xrg.rbody^2 + onoise_total_r.xdut.xrg.rhead^2) / ns
-echo "noise_rg = $&val"
-let val = (onoise_total_r.xdut.xra.rbody^2 + onoise_total_r.xdut.xra.rhead^2) / ns
-echo "noise_ra = $&val"
-let val = (onoise_total_r.xdut.xrs1.rbody^2 + onoise_total_r.xdut.xrs1.rhead^2) / ns
-echo "noise_rs1 = $&val"
-let val = (onoise_total_r.xdut.xrs2.rbody^2 + onoise_total_r.xdut.xrs2.rhead^2) / ns
-echo "noise_rs2 = $&val"
-let val = (onoise_total_r.xdut.xrs3.rbody^2 + onoise_total_r.xdut.xrs3.rhead^2) / ns
-echo "noise_rs3 = $&val"
-let val = (onoise_total_r.xdut.xrs4.rbody^2 + onoise_total_r.xdut.xrs4.rhead^2) / ns
-echo "noise_rs4 = $&val"
-let val = (onoise_total_r.xdut.xrs5.rbody^2 + onoise_total_r.xdut.xrs5.rhead^2) / ns
-echo "noise_rs5 = $&val"
-let val = (onoise_total_r.xdut.xrs6.rbody^2 + onoise_total_r.xdut.xrs6.rhead^2) / ns
-echo "noise_rs6 = $&val"
-let val = (onoise_total_r.xbias.xrbr1.rbody^2 + onoise_total_r.xbias.xrbr1.rhead^2) / ns
-echo "noise_rbr1 = $&val"
-let val = (onoise_total_r.xbias.xrbr2.rbody^2 + onoise_total_r.xbias.xrbr2.rhead^2) / ns
-echo "noise_rbr2 = $&val"
-let val = (onoise_total_r.xbias.xrbr3.rbody^2 + onoise_total_r.xbias.xrbr3.rhead^2) / ns
-echo "noise_rbr3 = $&val"
-let val = (onoise_total_r.xbias.xrbr4.rbody^2 + onoise_total_r.xbias.xrbr4.rhead^2) / ns
-echo "noise_rbr4 = $&val"
-let val = (onoise_total_r.xbias.xrar1.rbody^2 + onoise_total_r.xbias.xrar1.rhead^2) / ns
-echo "noise_rar1 = $&val"
-let val = (onoise_total_r.xbias.xrar2.rbody^2 + onoise_total_r.xbias.xrar2.rhead^2) / ns
-echo "noise_rar2 = $&val"
-let val = (onoise_total_r.xbias.xrar3.rbody^2 + onoise_total_r.xbias.xrar3.rhead^2) / ns
-echo "noise_rar3 = $&val"
-let val = (onoise_total_r.xbias.xrar4.rbody^2 + onoise_total_r.xbias.xrar4.rhead^2) / ns
-echo "noise_rar4 = $&val"
-let val = (onoise_total_r.xbias.xrar5.rbody^2 + onoise_total_r.xbias.xrar5.rhead^2) / ns
-echo "noise_rar5 = $&val"
-let val = (onoise_total_r.xbias.xrar6.rbody^2 + onoise_total_r.xbias.xrar6.rhead^2) / ns
-echo "noise_rar6 = $&val"
-let val = (onoise_total_r.xbias.xrar7.rbody^2 + onoise_total_r.xbias.xrar7.rhead^2) / ns
-echo "noise_rar7 = $&val"
-let val = (onoise_total_r.xbias.xrar8.rbody^2 + onoise_total_r.xbias.xrar8.rhead^2) / ns
-echo "noise_rar8 = $&val"
-let val = (onoise_total_r.xdut.xrref.rbody^2 + onoise_total_r.xdut.xrref.rhead^2) / ns
-echo "noise_rref = $&val"
-let val = (onoise_total_r.xdut.xrlp.rbody^2 + onoise_total_r.xdut.xrlp.rhead^2) / ns
-echo "noise_rlp = $&val"
-let val = (onoise_total_r.xdut.xrln.rbody^2 + onoise_total_r.xdut.xrln.rhead^2) / ns
-echo "noise_rln = $&val"
-let val = (onoise_total_r.xdut.xrcm.rbody^2 + onoise_total_r.xdut.xrcm.rhead^2) / ns
-echo "noise_rcm = $&val"
+foreach device xdut.xmb xdut.xma xbias.xmbr xbias.xmar xbias.xmnb1 xbias.xmnl1 xdut.xm1 xdut.xm2a xdut.xmnm1 xdut.xmn1d xdut.xmn1o xdut.xmn2d xdut.xmn2o xdut.xmnc1
+  let val = onoise_total.m.{$device}.msky130_fd_pr__nfet_01v8^2 / ns
+  echo "noise_{$device} = $&val"
+end
+foreach device xbias.xmpb0 xbias.xmpb1 xbias.xmpb2 xbias.xmpl0 xdut.xmpl1 xdut.xmpm0 xdut.xmpm2 xdut.xmpc0 xdut.xmpc1
+  let val = onoise_total.m.{$device}.msky130_fd_pr__pfet_01v8^2 / ns
+  echo "noise_{$device} = $&val"
+end
+foreach device xdut.xrg xdut.xra xdut.xrs1 xdut.xrlf xdut.xrl1 xbias.xrbr1 xbias.xrar1 xbias.xrar2 xbias.xrl0 xdut.xrref xdut.xrlp xdut.xrln xdut.xrcm
+  let val = (onoise_total_r.{$device}.rbody^2 + onoise_total_r.{$device}.rhead^2) / ns
+  echo "noise_{$device} = $&val"
+end
+
+* GROUPS
+* Equal units in parallel contribute equally, so a group is its first unit times the count.
 let val = 6 * (onoise_total_r.xdut.xrs1.rbody^2 + onoise_total_r.xdut.xrs1.rhead^2) / ns
 echo "noise_sink = $&val"
+let val = 7 * (onoise_total.m.xdut.xmpl1.msky130_fd_pr__pfet_01v8^2 + onoise_total_r.xdut.xrl1.rbody^2 + onoise_total_r.xdut.xrl1.rhead^2) / ns
+echo "noise_bleed = $&val"
+let val = (8 * onoise_total.m.xbias.xmnl1.msky130_fd_pr__nfet_01v8^2 + onoise_total.m.xbias.xmpl0.msky130_fd_pr__pfet_01v8^2 + onoise_total_r.xbias.xrl0.rbody^2 + onoise_total_r.xbias.xrl0.rhead^2 + onoise_total_r.xdut.xrlf.rbody^2 + onoise_total_r.xdut.xrlf.rhead^2) / ns
+echo "noise_bleed_replica = $&val"
 let val = onoise_total.m.xdut.xma.msky130_fd_pr__nfet_01v8.1overf^2 / ns
 echo "noise_ma_flicker = $&val"
 let val = onoise_total.m.xdut.xmb.msky130_fd_pr__nfet_01v8.1overf^2 / ns

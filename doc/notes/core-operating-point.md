@@ -7,20 +7,27 @@ The core (`virma_core`, schematic in `xschem/virma_core.sch`) is the two-VCCS am
 | device | size | role |
 |---|---|---|
 | MB | W=240 L=0.25 nf=48 | gb, common gate, gate on Cdec through Rg |
-| MA | W=30 L=0.5 nf=6 | ga, source follower, body tied to its source in a p-well on deep n-well |
-| RS1..RS6 | res_high_po W=2 L=8.25, in parallel (250 ohm) | stack current sink |
+| MA | W=25 L=0.4 nf=5 | ga, source follower on 10/24 of the stack, body tied to its source in a p-well on deep n-well |
+| MPL1..7, RL1..7 | pfet W=12 L=0.25 nf=3, res_high_po W=2 L=12 (2.2 k) each | bleed from vdd to rf_out, 2 Idac a unit, 14/24 of the stack |
+| RLF, CLF | res_high_po W=0.35 L=20 (20 k), cap_mim_m3_1 31x31 (2 pF) to vdd | bleed gate filter |
+| RS1..RS6 | res_high_po W=2 L=7, in parallel (214 ohm) | stack current sink |
 | Cdec, Rg | cap_mim_m3_1 70x70 (10 pF), res_high_po W=1 L=15 (5 k) | MB gate decoupling |
 | Cc, RA | cap_mim_m3_1 50x50 (5 pF), res_high_po W=0.35 L=13.5 (14 k) | MA gate coupling and bias, 70 ns |
-| DPWA, DPWR, DDNA | kit pw2dn and ps2dn parasitic diodes | MA and MAR wells |
-| MNB1..4, MPB0..2 | W=4 L=0.5 units on vbn, pMOS W=80 L=0.5 | Idac copies into the bias replicas |
-| MBR, RBR1..4 | W=10 L=0.25 nf=2 (MB/24), four sink units in series | vgb replica: MB carries 24 Idac |
-| MAR, RAR1..8 | W=1.25 L=0.5 (MA/24), eight sink units in series | vga replica: rf_out at twice rf_in |
-| MNM1..4, MPM0..3 | W=4 L=0.5 units on vmaster, pMOS W=10 L=1 | Idac copies into the gm replica |
-| M1, M2A..M2D, RREF | W=10 L=0.25 nf=2 each, res_high_po W=2 L=6.8 | gm replica, K = 4, N = 24 |
-| MPC0..2, MN1D/O, MN2D/O | pMOS W=10 L=1, nMOS W=4 L=1 | cross-wired sense mirrors |
-| RLP, RLN, RCM, MNC1..2 | res_high_po W=0.35 L=100, L=15, two vbn units | sense loads and their common mode |
+| DPWA, DPWR, DDNA | kit pw2dn (70 and 45 um2) and ps2dn (250 um2) parasitic diodes | MA and MAR wells |
 
-The stack current is 24 Idac, set by the vgb replica through the ratio of MB to MBR and of RBR to RS. MA sits at the current density of MAR, so rf_out follows twice the rf_in voltage. The sink is a resistor rather than an nMOS mirror because its share of the noise factor at 100 MHz is 0.20 at tt, against 0.40 to 0.47 for an nMOS sink with the same current and 0.25 to 0.33 V across it (same deck, sink swapped).
+The gate bias replicas are in `virma_bias`:
+
+| device | size | role |
+|---|---|---|
+| MNB1..16, MPB0..2 | W=4 L=0.5 units on vbn, pMOS W=320 L=0.5 nf=64 | 4 Idac into each replica |
+| MBR, RBR1 | W=40 L=0.25 nf=8 (MB/6), one sink unit | vgb replica: MB carries 24 Idac |
+| MAR, RAR1..4 | W=10 L=0.4 nf=2 (MA x 2/5), one unit and three in parallel | vga replica: MA's density at 10 Idac, rf_out at 4/3 rf_in |
+| MF | W=600 L=0.25 nf=120, gate on vgb | floor for the rf_out replica, MB 70 to 100 mV in saturation |
+| MNL1..8, MPL0, RL0 | W=4 L=0.5 units on vbn, one bleed unit as a diode | bleed gate, 2 Idac |
+
+In power-down the bleed gate (`vbl`, the last port of `virma_core` and `virma_bias`) is held at vdd by MC_vbl in `virma_powerdown`, so the bleed is off and rf_out can be clamped to vss.
+
+The stack current is 24 Idac, set by the vgb replica through the ratio of MB to MBR and of RBR to RS. The bleed carries 14 Idac through seven copies of the bleed replica, and MA the other 10 Idac at the current density of MAR. Both follow the code and die in power-down. MA keeps 59 % of its tt current at ss_cold. The sink is a resistor rather than an nMOS mirror because its share of the noise factor at 100 MHz is 0.2 against 0.40 to 0.47 for an nMOS sink.
 
 ## Trim and sense
 
@@ -38,55 +45,44 @@ Idac at balance is (8 + code) iref / 8 with iref at its corner value. The balanc
 
 ## Figures at the searched code
 
-| corner | code | gain 50 MHz (dB) | gain 1 GHz (dB) | Re(Zin) 100 MHz (ohm) | S11 max (dB) | NF max (dB) | NF 1 GHz (dB) | stack (mA) | core supply (mA) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 9 | 12.89 | 11.64 | 49.6 | -27.3 | 6.92 | 5.87 | 0.96 | 1.40 |
-| ss_cold | 5 | 11.82 | 10.32 | 59.3 | -19.5 | 6.30 | 5.24 | 0.61 | 0.89 |
-| ss_hot | 10 | 12.79 | 11.02 | 59.4 | -19.5 | 7.51 | 6.72 | 0.90 | 1.31 |
-| ff_cold | 8 | 12.68 | 11.89 | 41.2 | -20.3 | 6.31 | 4.90 | 1.00 | 1.46 |
-| ff_hot | 13 | 13.53 | 12.51 | 43.7 | -22.3 | 7.46 | 6.36 | 1.39 | 2.00 |
+From the ac and linearity benches (`signoff sim signoff/virma.toml BENCH --corner X --samples 0`, schematic). Gain, S11 and NF are the worst of the searched code and its two neighbours, and headroom is the least vds - vdsat of the stack and its gate bias over the same three codes.
 
-Core supply is the deck's I(vdd) less the bench DAC current, so it holds the stack, the replicas and the sense branches. Gain is from the rf_in pin to the 250 fF load, S11 is taken from Zin at the pin over 50 MHz to 1 GHz, and NF is from .noise with the 50 ohm source referred to 290 K. NF is above the specification's 5 dB at every corner (see the core noise figure note).
+| corner | code | gain (dB) | S11 (dB) | NF (dB) | K min | B1 min | IIP3 (dBm) | headroom (mV) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 12 | 12.61 | -19.5 | 7.12 | 2.79 | 0.239 | -6.3 | 92 |
+| ss_hot | 13 | 11.77 | -18.4 | 7.78 | 2.78 | 0.224 | -5.6 | 84 |
+| ss_cold | 8 | 11.55 | -18.7 | 6.39 | 2.83 | 0.230 | -11.5 | 88 |
+| ff_cold | 10 | 13.17 | -16.8 | 6.45 | 2.90 | 0.267 | -8.8 | 98 |
+| ff_hot | 16 | 13.27 | -17.4 | 7.75 | 2.77 | 0.254 | -2.5 | 92 |
 
-## Small-signal parameters
+NF is above the specification's 5 dB at every corner (see the core noise figure note).
 
-| corner | MB gm | MB gmb | MB gds | MB Cgs | MB Cgd | MA gm | MA gds | MA Cgs | MA Cgd |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 16.2 mS | 3.21 mS | 0.60 mS | 242 fF | 2.3 fF | 4.89 mS | 0.055 mS | 81 fF | 0.1 fF |
-| ss_cold | 12.7 mS | 2.69 mS | 0.48 mS | 248 fF | 4.9 fF | 4.72 mS | 0.038 mS | 80 fF | 0.1 fF |
-| ss_hot | 13.5 mS | 2.66 mS | 0.58 mS | 237 fF | 4.9 fF | 4.08 mS | 0.055 mS | 81 fF | 0.1 fF |
-| ff_cold | 19.5 mS | 3.94 mS | 0.72 mS | 251 fF | 2.1 fF | 6.14 mS | 0.061 mS | 82 fF | 0.2 fF |
-| ff_hot | 19.3 mS | 3.65 mS | 0.79 mS | 240 fF | 2.2 fF | 5.06 mS | 0.076 mS | 83 fF | 0.2 fF |
+## Operating point
 
-MA's gmb is printed by the deck but does not act, because its body is its source.
+From `benches/blocks/core_op.sp` (schematic, bench DAC, searched code).
 
-## Headroom
+| quantity | tt | ss_hot | ss_cold |
+|---|---|---|---|
+| stack current (mA) | 1.12 | 1.04 | 0.69 |
+| MA current (mA) | 0.45 | 0.43 | 0.26 |
+| bleed current (mA) | 0.67 | 0.61 | 0.43 |
+| rf_in, rf_out (V) | 0.249, 0.438 | 0.270, 0.467 | 0.169, 0.323 |
+| vgb, vga, vbl (V) | 1.058, 1.294, 0.430 | 1.066, 1.330, 0.296 | 0.988, 1.164, 0.240 |
+| MB gm, gmb, gds (mS) | 17.7, 3.49, 1.02 | 14.8, 2.91, 0.90 | 13.9, 2.94, 0.73 |
+| MB Cgs (fF) | 243 | 238 | 249 |
+| MA gm, gds (mS) | 3.57, 0.039 | 3.06, 0.037 | 3.12, 0.029 |
+| MA Cgs (fF) | 50 | 50 | 50 |
+| margin of MB, MPB2, MNL1 (mV) | 90, 402, 322 | 82, 176, 170 | 87, 379, 166 |
 
-The deck prints vds - vdsat for every transistor. The smallest margins are MB (0.13 V at ss_cold and ss_hot, 0.16 V elsewhere) and MPB2, the pMOS that feeds the vga replica, which is only 9 mV inside saturation at ss_hot (vga = 1.50 V on a 1.62 V supply). At that corner vga is at its ceiling, so a further rise of current lowers MB's drain margin rather than MA's bias. The gm replica's M2 units and the vmaster mirror keep at least 0.17 V at ss_cold.
+## Noise shares at 100 MHz
 
-| node | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|
-| rf_in (V) | 0.247 | 0.171 | 0.270 | 0.216 | 0.316 |
-| rf_out (V) | 0.496 | 0.362 | 0.504 | 0.447 | 0.594 |
-| vgb (V) | 1.044 | 0.983 | 1.054 | 1.032 | 1.108 |
-| vga (V) | 1.477 | 1.289 | 1.504 | 1.405 | 1.650 |
-
-## Noise shares at 100 MHz, tt
-
-| source | share of F |
-|---|---|
-| MA (channel 1.48, flicker 0.87) | 2.35 |
-| MB (channel 0.97, flicker 0.26) | 1.23 |
-| sink RS1..RS6 | 0.20 |
-| MPB1 (vgb replica pMOS) | 0.04 |
-| RA, Rg, replica resistors | 0.02 |
+| source | tt | ss_hot |
+|---|---|---|
+| MA (flicker) | 1.81 (0.65) | 2.05 (0.58) |
+| MB (flicker) | 1.51 (0.32) | 2.04 (0.32) |
+| bleed units | 0.36 | 0.43 |
+| sink RS1..RS6 | 0.23 | 0.24 |
+| bleed replica and filter | 0.04 | 0.02 |
+| Rg, RA, MPB1 | 0.08 | 0.06 |
 
 The poly resistors make thermal noise in .noise (each res_high_po shows its own body and head contributions).
-
-## Other checks
-
-Outside the deck, from the same schematic netlist and bench DAC, we ran the following.
-
-- Two-port stability with 1 nF at both ports and code 9 held: K min 2.01 and B1 min 0.27 at tt, 2.28 and 0.33 at ff_cold, 2.16 and 0.29 at ss_cold, 10 MHz to 10 GHz.
-- Power-down with vbn, vmaster, vgb, vga and rf_out held at vss, ff_hot: the core draws 3.6 nA from vdd and each clamp sinks about 0.1 nA. Nothing in the core drives these nodes once vbn and vmaster are low, so the clamps never fight the core. rf_in then sits at vss through the sink.
-- Two tones at 400 and 410 MHz, -30 dBm each from the 50 ohm source, code held at the searched value, 100 ns window after 700 ns of settling, tones read by a direct Fourier sum. At tt the third-order products sit 53 dB under the tones (IIP3 about -3.6 dBm), at ss_cold 55 dB under (about -2.5 dBm) and at ss_hot 52 dB under (about -3.9 dBm). The same run at -40 dBm put the products no lower, so they are at the transient's numerical floor and these IIP3 values are lower bounds.
