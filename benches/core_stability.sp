@@ -25,9 +25,9 @@ xfilter2 vfilter vbn 0 sky130_fd_pr__res_high_po w=0.35 l=14 mult=1
 xcfilter2 vbn 0 sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 mf=1
 
 * CORE, ITS WELLS AND ITS GATE BIAS
-xcore vdd 0 rf_in rf_out vbn vmaster vgb vga sense_p sense_n virma_core
+xcore vdd 0 rf_in rf_out vmaster vgb vga sense_p sense_n vbl virma_core
 xwells vdd 0 rf_out virma_core_wells
-xbias vdd 0 vbn vgb vga virma_bias
+xbias vdd 0 vbn vgb vga vbl virma_bias
 
 * PORTS
 * 50 ohm on both, each behind 1 nF, with the 250 fF load on rf_out.

@@ -18,8 +18,8 @@ set mos {
     MN1O   nfet 4    1    1  {sense_n n1 vss}
     MN2D   nfet 4    1    1  {n2 n2 vss}
     MN2O   nfet 4    1    1  {sense_p n2 vss}
-    MNC1   nfet 4    0.5  1  {vcm vbn vss}
-    MNC2   nfet 4    0.5  1  {vcm vbn vss}
+    MNC1   nfet 4    0.5  1  {vcm vmaster vss}
+    MNC2   nfet 4    0.5  1  {vcm vmaster vss}
     MPM0   pfet 10   1    2  {pmas pmas vdd}
     MPM1   pfet 10   1    2  {g1 pmas vdd}
     MPM2   pfet 10   1    2  {sense_p pmas vdd}
