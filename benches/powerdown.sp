@@ -28,7 +28,9 @@ save i(vdd) vdd iref rf_out rf_in done
 foreach node iref_int vmaster vbn vbc vgb vga rf_out
   save @m.xmacro.xpowerdown.xmc_{$node}.msky130_fd_pr__nfet_01v8[id]
 end
-save @m.xmacro.xpowerdown.xmc_vbp.msky130_fd_pr__pfet_01v8[id]
+foreach node vbp vbl
+  save @m.xmacro.xpowerdown.xmc_{$node}.msky130_fd_pr__pfet_01v8[id]
+end
 tran 0.1n 600n
 meas tran supply_current avg i(vdd) from=200n to=600n
 let idd_ua = -supply_current * 1e6
@@ -48,9 +50,11 @@ foreach node iref_int vmaster vbn vbc vgb vga rf_out
   let clamp_na = clamp * 1e9
   echo "clamp_{$node}_na = $&clamp_na"
 end
-unlet clamp
-meas tran clamp avg @m.xmacro.xpowerdown.xmc_vbp.msky130_fd_pr__pfet_01v8[id] from=200n to=600n
-let clamp_na = clamp * 1e9
-echo "clamp_vbp_na = $&clamp_na"
+foreach node vbp vbl
+  unlet clamp
+  meas tran clamp avg @m.xmacro.xpowerdown.xmc_{$node}.msky130_fd_pr__pfet_01v8[id] from=200n to=600n
+  let clamp_na = clamp * 1e9
+  echo "clamp_{$node}_na = $&clamp_na"
+end
 .endc
 .end
