@@ -9,7 +9,7 @@ set mos {
     M2C    nfet 10   0.25 2  {pc g1 s2}
     M2D    nfet 10   0.25 2  {pc g1 s2}
     DUMMY  nfet 10   0.25 2  {vss vss vss}
-    MA     nfet 30   0.5  6  {vdd ga rf_out}
+    MA     nfet 25   0.4  5  {vdd ga rf_out}
     MNM1   nfet 4    0.5  1  {pmas vmaster vss}
     MNM2   nfet 4    0.5  1  {pmas vmaster vss}
     MNM3   nfet 4    0.5  1  {pmas vmaster vss}
@@ -27,6 +27,13 @@ set mos {
     MPC0   pfet 10   1    2  {pc pc vdd}
     MPC1   pfet 10   1    2  {sense_n pc vdd}
     MPC2   pfet 10   1    2  {n2 pc vdd}
+    MPL1   pfet 12   0.25 3  {rf_out blf sl}
+    MPL2   pfet 12   0.25 3  {rf_out blf sl}
+    MPL3   pfet 12   0.25 3  {rf_out blf sl}
+    MPL4   pfet 12   0.25 3  {rf_out blf sl}
+    MPL5   pfet 12   0.25 3  {rf_out blf sl}
+    MPL6   pfet 12   0.25 3  {rf_out blf sl}
+    MPL7   pfet 12   0.25 3  {rf_out blf sl}
 }
 
 # res_high_po: W and L in um, the two nets, and the number of series segments
@@ -34,16 +41,24 @@ set mos {
 set resistors {
     RG     1     15     {vgb gb}        1
     RA     0.35  13.5   {vga ga}        1
-    RS1    2     8.25   {rf_in vss}     1
-    RS2    2     8.25   {rf_in vss}     1
-    RS3    2     8.25   {rf_in vss}     1
-    RS4    2     8.25   {rf_in vss}     1
-    RS5    2     8.25   {rf_in vss}     1
-    RS6    2     8.25   {rf_in vss}     1
+    RS1    2     7      {rf_in vss}     1
+    RS2    2     7      {rf_in vss}     1
+    RS3    2     7      {rf_in vss}     1
+    RS4    2     7      {rf_in vss}     1
+    RS5    2     7      {rf_in vss}     1
+    RS6    2     7      {rf_in vss}     1
     RREF   2     5.8    {s2 vss}        1
     RLP    0.35  100    {sense_p vcm}   7
     RLN    0.35  100    {sense_n vcm}   7
     RCM    0.35  15     {vdd vcm}       1
+    RLF    0.35  20     {vbl blf}       2
+    RL1    2     12     {vdd sl}        1
+    RL2    2     12     {vdd sl}        1
+    RL3    2     12     {vdd sl}        1
+    RL4    2     12     {vdd sl}        1
+    RL5    2     12     {vdd sl}        1
+    RL6    2     12     {vdd sl}        1
+    RL7    2     12     {vdd sl}        1
 }
 
 # cap_mim_m3_1: W and L in um, top and bottom plate nets, and the array of
@@ -51,6 +66,7 @@ set resistors {
 set capacitors {
     CC     50    50     {rf_in ga}      1 3
     CDEC   70    70     {gb vss}        2 3
+    CLF    31    31     {blf vdd}       1 2
 }
 
 # PLACEMENT
@@ -65,12 +81,14 @@ set rows {
     sink       n    {RS1 RS2 RS3 RS4 RS5 RS6 RG RA}
     replica    n    {DUMMY MB:1 M2A MB:2 M2B M1 M2C MB:3 M2D MB:4 DUMMY RREF}
     follower   dnw  {MA}
+    bleed      p    {MPL1 MPL2 MPL3 MPL4 MPL5 MPL6 MPL7}
+    bleed_load n    {RL1 RL2 RL3 RL4 RL5 RL6 RL7 RLF}
 }
-set ports {vdd vss rf_in rf_out vbn vmaster vgb vga sense_p sense_n}
+set ports {vdd vss rf_in rf_out vmaster vgb vga sense_p sense_n vbl}
 
 # Trunks from the rows outwards to the capacitors. rf_out and rf_in are kept at
 # the two ends so that their trunks do not run side by side.
-set spine {rf_out vdd sense_p sense_n vcm n1 n2 pmas pc g1 s2 vbn vmaster vga vgb ga vss gb rf_in}
+set spine {rf_out vdd sl sense_p sense_n vcm n1 n2 pmas pc g1 s2 vmaster vga vgb ga vss gb blf vbl rf_in}
 
 # The capacitors stand left of the spine, level with this row.
 set cap_row sink
@@ -289,6 +307,12 @@ proc draw_mos {item x y} {
         rect m1 $xa [expr {$yb - 0.115}] $xb [expr {$yb + 0.115}]
         via1_pad $left $yb x
         terminal $gate bottom $left $yb
+    } elseif {$fingers > 1} {
+        # Unused bottom contacts are joined, because one alone on a gate under
+        # 0.45 um long is below the metal1 area rule.
+        set xa [expr {$left + 0.5 * $pitch - 0.145}]
+        set xb [expr {$left + ($fingers - 0.5) * $pitch + 0.145}]
+        rect m1 $xa [expr {$yb - 0.115}] $xb [expr {$yb + 0.115}]
     }
 }
 

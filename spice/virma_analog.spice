@@ -44,6 +44,6 @@ cwire_bit0 bit0 vss 5f
 * extract these junctions, so they stand here at the drawn sizes that the core's
 * layout script prints.
 .subckt virma_core_wells vdd vss rf_out
-xdpwa rf_out vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=70.4 perim=33.7
-xddna vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=116.6 perim=43.3
+xdpwa rf_out vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=60.4 perim=31.1
+xddna vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=103.4 perim=40.7
 .ends

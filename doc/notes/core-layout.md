@@ -4,7 +4,7 @@
 
 The core is drawn by `layout/virma_core.tcl` with the kit's Magic generators (nfet_01v8, pfet_01v8, res_high_po, cap_mim_m3_1 and the kit's guard ring). `make layout` writes `build/layout/virma_core.gds`, and `make layout-png` redraws the picture `doc/virma_core_layout.png`. The script holds every size in three tables at its top, one line a schematic device, so a new core is drawn by editing the tables and rerunning `make layout`.
 
-The devices stand in six rows, from the bottom up:
+The devices stand in eight rows, from the bottom up:
 
 | row | kind | contents |
 |---|---|---|
@@ -14,8 +14,10 @@ The devices stand in six rows, from the bottom up:
 | sink | n, vss ring | RS1 to RS6, RG, RA |
 | replica | n, vss ring | MB in four groups with M1 and M2A to M2D, dummies, RREF |
 | follower | MA's own p-well in a deep n-well | MA |
+| bleed | p, n-well with vdd ring | MPL1 to MPL7 |
+| bleed_load | n, vss ring | RL1 to RL7, RLF |
 
-Each row has a channel above and below it with one metal3 track a net. Every source, drain and gate reaches its track on a metal2 stub: sources and top gate straps go up, drains and bottom gate straps go down. The tracks run left to a spine of metal4 trunks, one a net, which carry the port labels at their top ends. rf_out's trunk is nearest the rows and rf_in's farthest, so the two never run side by side. The capacitors stand left of the spine as columns of equal kit units (the kit's cell stops at 30 um a side), and both plates reach their trunks on metal5 straps.
+Each row has a channel above and below it with one metal3 track a net. Every source, drain and gate reaches its track on a metal2 stub: sources and top gate straps go up, drains and bottom gate straps go down. The tracks run left to a spine of metal4 trunks, one a net, which carry the port labels at their top ends. rf_out's trunk is nearest the rows and rf_in's farthest, so the two never run side by side. The capacitors stand left of the spine as columns of equal kit units (the kit's cell stops at 30 um a side), and both plates reach their trunks on metal5 straps. CLF (31 um by 31 um in the schematic) is two units of 21.9 um, left of CC and CDEC.
 
 The replica row is a one-dimensional common centroid:
 
@@ -25,7 +27,9 @@ All devices in the row have MB's finger (5 um) and length, so M1 and M2 see the 
 
 MA sits in a deep n-well ringed by an n-well band with an n-tap ring at vdd. Its p-well is tapped by a p-tap ring that is strapped to rf_out, MA's source, as in the schematic.
 
-The core measures 188 um by 168 um (31,650 um2, `virma_core.area_um2` of `signoff run signoff/core.toml`). The capacitors take about a third of it. The space under them is empty, and the sense rows could move there at a later pass.
+The bleed row is placed directly above MA, so its drains reach rf_out in the channel next to MA's own rf_out track and the rf_out trunk grows by one row only. The degeneration resistors RL1 to RL7 stand in the row above the bleed, which keeps the shared source node sl short, and RLF sits at the end of that row.
+
+The core measures 219 um by 185 um (40,518 um2, `virma_core.area_um2` of `signoff run signoff/core.toml`). The capacitors take about half of the width. The space under them is empty, and CLF or the sense rows could move there at a later pass.
 
 ## Sizes for a new core
 
@@ -34,45 +38,60 @@ The core measures 188 um by 168 um (31,650 um2, `virma_core.area_um2` of `signof
 | mos | name, model, W, L, nf, drain gate source | every MOS of `virma_core`; W and nf as in the schematic |
 | mos | DUMMY | the row-end dummies of the replica row, same finger and L as MB |
 | resistors | name, W, L, two nets, segments | every res_high_po; L is split in equal series segments |
-| capacitors | name, W, L, top and bottom net, columns, units | CC and CDEC; the area W x L is shared by columns x units squares |
+| capacitors | name, W, L, top and bottom net, columns, units | CC, CDEC and CLF; the area W x L is shared by columns x units squares; the top plate is the schematic's c0 |
 | rows | row name, kind, device list | placement; MB:k is the k-th group of MB |
 | ports | port list | the subcircuit's ports in order, each must have a wire |
 
-A new device, such as a pMOS bleed from vdd to rf_out, is one line in `mos` and its name in a row (a p row for a pMOS). A new port is appended to `ports`. MB's fingers must divide by its number of groups. A resistor is best kept near 15 um a segment, because each segment is a kit device with its own two heads (see below).
+A new device is one line in `mos` and its name in a row (a p row for a pMOS, an n row for a resistor, whose body is vss). A new port is appended to `ports`. MB's fingers must divide by its number of groups. A resistor is best kept near 15 um a segment, because each segment is a kit device with its own two heads (see below).
 
 ## Well junctions
 
-Magic does not extract the p-well to deep n-well junction (pw2dn) at all, and extracts ps2dn only under the photodiode marker. LVS then found DPWA and DDNA in the schematic and not in the layout. The two diodes were moved out of `virma_core` into the assembly as the subcircuit `virma_core_wells`, at the drawn sizes that the script prints (`well pw2dn area=70.4 perim=33.7`, `well ps2dn area=116.6 perim=43.3`, in um2 and um). They were estimated at 80/36 and 200/60 before. The junctions stay in every bench that simulates the macro, and the core stability bench instantiates them beside the core.
+Magic does not extract the p-well to deep n-well junction (pw2dn) at all, and extracts ps2dn only under the photodiode marker. LVS then found DPWA and DDNA in the schematic and not in the layout. The two diodes were moved out of `virma_core` into the assembly as the subcircuit `virma_core_wells`, at the drawn sizes that the script prints. With MA at W=25 L=0.4 and five fingers they are `well pw2dn area=60.4 perim=31.1` and `well ps2dn area=103.4 perim=40.7` (um2 and um). MA at W=30 L=0.5 gave 70.4/33.7 and 116.6/43.3, and the first estimate was 80/36 and 200/60. The junctions stay in every bench that simulates the macro, and the core stability bench instantiates them beside the core.
 
 ## Results
 
-All figures are from the layout extracted by signoff (`signoff run signoff/core.toml`, and `signoff sim signoff/virma.toml ac --samples 0` with the other leaves as schematics). Magic's DRC and the kit's KLayout deck find no violation, and LVS matches 38 devices and 10 ports.
+All figures are from the layout extracted by signoff, with the other leaves as schematics. Magic's DRC and the kit's KLayout deck find no violation, and LVS matches 40 devices (after netgen merges parallel ones) and 10 ports (`signoff run signoff/core.toml -j 3`).
 
-Least Rollett K of the core alone, 10 MHz to 10 GHz, 50 ohm ports and 250 fF load, over DAC codes 0 to 31 (`core.k_min`):
+Least Rollett K of the core alone, 10 MHz to 10 GHz, 50 ohm ports and 250 fF load, over DAC codes 0 to 31 (`core.k_min`, same run):
 
 | | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| k_min | 1.207 | 1.051 | 1.140 | 1.450 | 1.295 |
-| at code | 0 | 2 | 0 | 0 | 2 |
-| b1_min | 0.164 | 0.141 | 0.166 | 0.207 | 0.171 |
+| k_min | 0.973 | 0.796 | 0.853 | 1.197 | 1.088 |
+| at code | 0 | 0 | 0 | 0 | 0 |
+| b1_min | 0.085 | 0.073 | 0.077 | 0.104 | 0.095 |
 
-The least K is always at 10 GHz.
+The row misses its limit of 1 at tt, ss_hot and ss_cold (see stability of the core alone below). The least K is always at 10 GHz. On the schematic the same bench gives 1.79 at ss_hot, at code 31 (`signoff sim signoff/core.toml core --corner ss_hot --samples 0 --schematic`).
 
-The ac bench on the extracted core against the schematic core:
+The ac bench, `signoff sim signoff/virma.toml ac --corner C --samples 0`, at the searched code:
 
 | corner | netlist | code | gain (dB) | S11 (dB) | NF (dB) | K | B1 |
 |---|---|---|---|---|---|---|---|
-| tt | extracted | 12 | 11.65 | -21.5 | 6.86 | 1.44 | 0.19 |
-| tt | schematic | 12 | 11.93 | -23.3 | 6.82 | 2.06 | 0.28 |
-| ss_cold | extracted | 7 | 10.03 | -17.8 | 6.31 | 1.33 | 0.19 |
-| ss_cold | schematic | 8 | 10.60 | -21.0 | 6.21 | 2.16 | 0.29 |
-| ss_hot | extracted | 13 | 10.56 | -17.1 | 7.44 | 1.33 | 0.17 |
+| tt | extracted | 12 | 12.32 | -18.1 | 7.13 | 1.58 | 0.14 |
+| tt | schematic | 12 | 12.71 | -20.1 | 7.12 | 2.79 | 0.25 |
+| ss_hot | extracted | 13 | 11.43 | -17.1 | 7.80 | 1.37 | 0.12 |
+| ss_cold | extracted | 7 | 10.94 | -16.7 | 6.49 | 1.31 | 0.12 |
+| ss_cold | schematic | 8 | 11.68 | -19.0 | 6.39 | 2.83 | 0.24 |
+| ff_cold | extracted | 10 | 12.91 | -16.0 | 6.45 | 1.86 | 0.18 |
+| ff_hot | extracted | 16 | 13.02 | -16.4 | 7.75 | 1.77 | 0.17 |
 
-The sensor bench at tt gives a 153 mV step and 49.4 ns of settling on the extracted core (147 mV and 46.7 ns on the schematic).
+Over 30 mismatch samples at ss_cold on the extracted core (`--samples 30`), the least gain is 10.48 dB (the search lands at code 6), the worst S11 -15.7 dB and the least K 1.21. The searched codes run from 6 to 13.
 
-Of the 0.57 dB of gain lost at ss_cold, about 0.35 dB comes from the way MB is simulated, not from wiring. Magic extracts MB as 48 devices of one finger (W=5, nf=1), and the kit's model gives a one-finger device 6.5 % less drain current than a finger of any device with nf of 2 or more at the same bias. With MB put back as one W=240 nf=48 device in the extracted netlist, the gain at ss_cold is 10.37 dB and K 1.84. The same holds for K of the core alone at ss_hot and code 0: with every wire removed from the extracted netlist it is 1.14, and with MB also put back as one device it is 2.35, as on the schematic.
+The ac bench reads the headroom of MB, MA and MPL1 by instance name (`xcore.xmb` and so on). The extracted core has no such names, so ngspice reports an error in every extracted run and signoff marks each row of the bench as not measured. The figures above for the extracted core were read from each run's own tables with the bench's post script (`benches/rf_figures.py ac` in the run folder), and the headroom figure is missing for them.
 
-The wiring adds about 63 fF on rf_out (15 fF was estimated), 17 fF of it to rf_in, 13 fF to gb, 14 fF to vdd and 13 fF to vss. Most of it is MB's and MA's own strips and gates.
+The wiring and the devices' own strips add 79 fF on rf_out (Magic's coupling capacitances, without the junctions that the device models carry): 17 fF to rf_in, 15 fF to vdd, 14 fF to vss, 13 fF to gb, 7 fF to blf, 7 fF to sl and 5 fF to other nets. The bleed rows add 18 fF of it, mostly the bleed units' own strips and gate straps (blf and sl). Most of the rest is MB's and MA's own strips and gates, as on the older core.
+
+## Stability of the core alone
+
+K of the extracted core falls with the number of kit instances that MB is written as. The kit's nfet_01v8 has rbodymod = 1 with fixed body resistors (rbdb, rbsb and rbpb of 50 ohm) in every instance, whatever its width. The extraction writes MB as 48 one-finger instances, so MB's drain junctions see 48 of these networks in parallel and lose almost nothing at 10 GHz. rf_out is then close to lossless there, and |S22| nears 1. We changed only MB in the extracted netlist, at ss_hot and code 0:
+
+| MB in the extracted netlist | K at 10 GHz |
+|---|---|
+| 48 instances, W=5 nf=1 (as extracted) | 0.76 |
+| 24 instances, W=10 nf=2 | 0.91 |
+| 2 instances, W=120 nf=24 | 1.50 |
+| 1 instance, W=240 nf=48 (as in the schematic) | 2.12 |
+
+MA and the bleed units written back as single instances change K by under 0.02. Removing every coupling capacitance on rf_out from the extracted netlist, with MB as extracted, gives 1.09 at ss_hot, 1.34 at tt and 1.38 at ss_cold. Wiring alone can therefore not bring ss_hot over 1. The older core, in which MA carried the whole stack, passed with 1.05 at ss_hot; it was not rerun. These were single-code ngspice runs of the decks that signoff wrote, not signoff rows, and they read 0.76 where the signoff row reads 0.80, so only their differences count.
 
 ## Failures met
 
@@ -83,8 +102,11 @@ The wiring adds about 63 fF on rf_out (15 fF was estimated), 17 fF of it to rf_i
 - MB's rf_in to rf_out coupling was 33 fF with full-length metal1 on every strip. Source metal1 now covers only the top half of its strip and drain metal1 the bottom half, which gives 17 fF. Most of the rest is the local interconnect of the strips.
 - LVS found DPWA and DDNA missing from the layout (see well junctions).
 - The first core stability run gave the same K at every code. The kit's MOS ignores `mult`, so the bench's mirror uses `m` for its 8 and 8 + code units.
+- MA at L=0.4 broke the metal1 area rule at its bottom poly contacts, which were left unstrapped (0.36 um by 0.23 um each). Unused bottom contacts of a multi-finger gate are now joined by a metal1 strap.
 
 ## Open points
 
+- core_stability misses its limit on the extracted core at tt, ss_hot and ss_cold (least K 0.796 at ss_hot, code 0). The loss is set by how MB's body network is modelled, not by the wiring (see above), so it needs a decision on the circuit or on the model of a split device.
+- The ac bench probes devices by instance name, so none of its rows can be judged on the extracted core.
+- CLF's metal5 straps cross CDEC and CC on their way to the spine. In a trial extraction with CLF listed first (nearest the spine), blf's coupling fell from 19 to 6 fF to gb and from 11 to 6 fF to rf_in, but LVS then lost one of CDEC's bottom plates, so the order was kept. CLF below the other capacitors would avoid the crossings and shrink the core.
 - RLP and RLN are drawn as seven segments of 14.3 um. The kit model adds each segment's heads, so the drawn load is 106 kohm against 100 kohm for one 100 um device. Fewer, longer segments lower the error at the cost of a taller row.
-- The gain at ss_cold is 10.03 dB on the extracted core, 0.03 dB above the limit. The core's next sizes must be budgeted on this netlist.
