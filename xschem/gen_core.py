@@ -5,6 +5,8 @@ def fet(kind, name, W, L, nf, d, g, s, b, why):
     return ('fet', kind, name, dict(W=W, L=L, nf=nf), dict(D=d, G=g, S=s, B=b), why)
 def res(name, W, L, p, m, why, b='vss'):
     return ('res', 'res_high_po', name, dict(W=W, L=L), dict(P=p, M=m, B=b), why)
+def poly(name, W, L, p, m, why):
+    return ('poly', 'res_generic_po', name, dict(W=W, L=L), dict(P=p, M=m), why)
 def cap(name, W, L, c0, c1, why):
     return ('cap', 'cap_mim_m3_1', name, dict(W=W, L=L), dict(c0=c0, c1=c1), why)
 def dio(name, model, area, perim, a, k, why):
@@ -14,14 +16,19 @@ V = dict(lb=0.25, wb=240, nfb=48, wa=25, nfa=5, la=0.4, ru=7, rl=12, rref=5.8)
 core = []
 bias = []
 # signal path
-core += [fet('nfet_01v8', 'MB', V['wb'], V['lb'], V['nfb'], 'rf_out', 'gb', 'rf_in', 'vss', 'gb: gm+gmb near 20 mS at 1 mA, 5 um fingers, L 0.25 for gds and 1/f')]
+core += [fet('nfet_01v8', 'MB', V['wb'], V['lb'], V['nfb'], 'core_out', 'gb', 'rf_in', 'vss', 'gb: gm+gmb near 20 mS at 1 mA, 5 um fingers, L 0.25 for gds and 1/f')]
 core += [res('RG', 1, 15, 'vgb', 'gb', 'Rg 5 k: Rg*Cdec 50 ns, noise share 0.006')]
 core += [cap('CDEC', 70, 70, 'gb', 'vss', 'Cdec 10 pF, over 20x MB input C')]
-core += [fet('nfet_01v8', 'MA', V['wa'], V['la'], V['nfa'], 'vdd', 'ga', 'rf_out', 'rf_out', 'ga near 4 mS at 10/24 of the stack: VGS for headroom, overdrive for IIP3, Cgs 50 fF')]
+core += [fet('nfet_01v8', 'MA', V['wa'], V['la'], V['nfa'], 'vdd', 'ga', 'core_out', 'core_out', 'ga near 4 mS at 10/24 of the stack: VGS for headroom, overdrive for IIP3, Cgs 50 fF')]
 core += [cap('CC', 50, 50, 'rf_in', 'ga', 'Cc 5 pF, bottom plate on MA gate')]
 core += [res('RA', 0.35, 13.5, 'vga', 'ga', 'RA 14 k: RA*Cc 70 ns')]
 for i in range(6):
     core += [res('RS%d' % (i+1), 2, V['ru'], 'rf_in', 'vss', 'sink unit 1.3 k, six in parallel: 214 ohm for headroom at 1.62 V')]
+# Series output resistor. The core's own node is almost lossless near 10 GHz,
+# where the 250 fF load and the port reflect nearly all, so K of the drawn core
+# fell to 0.8 at code 0. 16 ohm against the 637 ohm of the load at 1 GHz costs
+# no gain in the band.
+core += [poly('RO', 5, 1.65, 'core_out', 'rf_out', 'res_generic_po 16 ohm: damps rf_out near 10 GHz, 10 ps with the load')]
 # MA's well junctions are in the assembly (virma_core_wells), sized from the drawn wells
 
 # bleed from vdd to rf_out
@@ -33,7 +40,7 @@ core += [cap('CLF', 31, 31, 'blf', 'vdd', 'filter 2 pF to vdd, holds VSG')]
 # The units share one source node, so the seven resistors act as one 310 ohm
 # degeneration.
 for i in range(7):
-    core += [fet('pfet_01v8', 'MPL%d' % (i+1), 12, 0.25, 3, 'rf_out', 'blf', 'sl', 'vdd', 'bleed unit at 2 Idac, short for VSG at 1.62 V, narrow for rf_out C')]
+    core += [fet('pfet_01v8', 'MPL%d' % (i+1), 12, 0.25, 3, 'core_out', 'blf', 'sl', 'vdd', 'bleed unit at 2 Idac, short for VSG at 1.62 V, narrow for rf_out C')]
     core += [res('RL%d' % (i+1), 2, V['rl'], 'vdd', 'sl', 'degeneration unit 2.2 k: 0.22 V at tt, quieter than the bare pMOS')]
 
 # gate bias replicas from vbn
@@ -96,6 +103,7 @@ def schematic(ports, devs):
     pins = {'fet': dict(D=(20, -30), G=(-20, 0), S=(20, 30), B=(20, 0)),
             'pfet': dict(S=(20, -30), D=(20, 30), G=(-20, 0), B=(20, 0)),
             'res': dict(P=(0, -30), M=(0, 30), B=(-20, 0)),
+            'poly': dict(P=(0, -30), M=(0, 30)),
             'cap': dict(c0=(0, -30), c1=(0, 30)),
             'dio': dict(d0=(0, 30), d1=(0, -30))}
     lab = 0
@@ -117,6 +125,9 @@ def schematic(ports, devs):
         elif t == 'res':
             out.append('C {sky130_fd_pr/res_high_po.sym} %d %d 0 0 {name=%s\nW=%g\nL=%g\nmodel=res_high_po\nspiceprefix=X\nmult=1}' % (x, y, name, par['W'], par['L']))
             pp = pins['res']
+        elif t == 'poly':
+            out.append('C {sky130_fd_pr/res_generic_po.sym} %d %d 0 0 {name=%s\nW=%g\nL=%g\nmodel=res_generic_po\nspiceprefix=X\nmult=1}' % (x, y, name, par['W'], par['L']))
+            pp = pins['poly']
         elif t == 'cap':
             out.append('C {sky130_fd_pr/cap_mim_m3_1.sym} %d %d 0 0 {name=%s model=cap_mim_m3_1 W=%g L=%g MF=1 spiceprefix=X}' % (x, y, name, par['W'], par['L']))
             pp = pins['cap']
