@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before design work by hand calculation (rows DR1 to DR8,
 and R2-1 to R2-4 from a second reading), and rows S1 and S2 come from the first
-simulations of the circuit. The table keeps each failing case that held, its
+simulations of the circuit. The first circuit was then reviewed by reading and
+simulation (R1 to R6), and its revised plan by hand (RR1 to RR5). Rows S3 to S5
+come from the revision, its layout and its planted faults. The table keeps each failing case that held, its
 severity, the fix taken, and the test or run that covers it. A run listed as
 pending is on the pending list (``signoff/pending``) with its reason.
 
@@ -128,3 +130,118 @@ pending is on the pending list (``signoff/pending``) with its reason.
      - medium
      - Each replica carries four Idac.
      - ``wake`` bench at every corner.
+   * - R1
+     - NF 6.8 dB at tt and 7.4 dB at ss_hot against 5 dB, with MA in strong
+       inversion carrying three quarters of the noise weight.
+     - high
+     - Three budgeted attempts (a DAC-following pMOS bleed with MA in
+       moderate inversion, a larger gb/ga, a larger sink) all stayed above
+       6.6 dB at tt and 7.4 dB at ss_hot. The kept design takes the bleed for
+       headroom and IIP3 and stays unmet (pending, with its best figure).
+     - ``ac`` bench ``nf_db`` at five corners for each attempt and the
+       shares of ``benches/blocks/core_op.sp``, in the core noise note.
+   * - R2
+     - Mismatch sample 29 at ss_hot landed one code high and lost gain
+       (8.8 dB) when MA's gate-bias pMOS left saturation.
+     - high
+     - The bleed carries 14/24 of the stack, MA runs at a lower VGS, the sink
+       is 214 ohm, and a floor device in ``virma_bias`` keeps MB in
+       saturation. Every stack and bias device keeps 69 mV or more at the
+       searched code and its neighbours over 30 samples at ss_hot and ss_cold
+       (schematic).
+     - Own rows ``gain_mismatch_corners`` and ``s11_mismatch_corners``
+       (30 samples at ss_hot, ss_cold, ff_cold); ``ac`` prints
+       ``headroom_mv``; ``make mismatch``.
+   * - R3
+     - At the ss-MOS, low-resistor crossing (85 C, 1.62 V) the search lands
+       at code 22 and the gain fell to 6.9 dB.
+     - high
+     - The headroom of R2 holds up to that code: 12.5 dB and -17.8 dB at
+       code 22 on the schematic.
+     - ``make crossings``, recorded in ``doc/crossings.rst``.
+   * - R4
+     - Decisions came 60 ns after a code edge while the sensor settled in
+       61 to 63 ns at the ss corners.
+     - medium
+     - The sense common mode follows ``vmaster``, the DAC's first filter
+       section draws less from the master diode, and the search waits four
+       cycles a bit. The sensor settles in 11 to 14 ns at the corners and in
+       at most 26 ns over 30 samples at ss_cold.
+     - Own row ``decision_margin`` (``sensor.decision_margin_ns``, at least
+       0); ``tests/test_search_timing.py`` ties the bench's decision time to
+       the logic.
+   * - R5
+     - The gain overshot by 2.5 dB after ``done`` at ss_hot and settled with
+       a 200 ns tail.
+     - medium
+     - The slow node was MA's gate ``ga``, pushed by the recharge of
+       ``rf_in`` through Cc while MB had 0.19 V from drain to source. With
+       MB's drain floor of R2 the schematic gain at ss_hot is within 0.1 dB
+       of its final value 700 ns after the release, and wake-up is 570 ns.
+       Bypass switches on Rg and Ra were tried and not built, because they
+       need a logic output held past ``done``.
+     - ``wake`` bench at five corners, which records the bias nodes' settle
+       times.
+   * - R6
+     - Mismatch was judged at tt alone.
+     - medium
+     - Own rows with 30 samples at ss_hot, ss_cold and ff_cold.
+     - ``gain_mismatch_corners``, ``s11_mismatch_corners``.
+   * - RR1
+     - A resistor bleed from VDD would hold ``rf_out`` near 1.5 V and draw
+       0.28 mA in power-down.
+     - high
+     - The bleed is a pMOS mirror of a replica fed from ``vbn``, and
+       power-down clamps its gate ``vbl`` to VDD.
+     - ``powerdown`` bench at ff_hot (``idd_ua``, ``clamp_vbl_na``,
+       ``rf_out_v``).
+   * - RR2
+     - MA's current as an untrimmed difference could collapse IIP3 where a
+       resistor bleed takes most of the stack.
+     - high
+     - The bleed follows the DAC (14/24 of the stack at every code), so MA
+       keeps 59 % of its tt current at ss_cold.
+     - ``linearity`` bench at five corners and at the crossings.
+   * - RR3
+     - The noise levers reach about 5.6 to 6.4 dB at tt, not 4.8 dB.
+     - high
+     - Each attempt was budgeted first. The runs agreed with the budgets
+       within 0.2 dB, and the row stays unmet.
+     - Core noise note (budgets, sizes, five-corner figures).
+   * - RR4
+     - Safe decision times from more wait cycles alone push wake-up past
+       1 us.
+     - high
+     - The sensor got faster instead, so four cycles a bit serve and
+       ``done`` comes 586 ns after the release.
+     - ``decision_margin`` and ``wakeup`` rows.
+   * - RR5
+     - MA's gate area has no output capacitance left at ss_hot.
+     - medium
+     - MA shrank to W=25 L=0.4 (Cgs about 50 fF).
+     - ``ac`` bench on the extracted core at five corners.
+   * - S3
+     - The drawn core's least Rollett K fell to 0.80 at 10 GHz at code 0
+       (ss_hot). The extraction splits MB into 48 one-finger devices, each
+       with the kit model's own body network, which leaves ``rf_out`` almost
+       lossless near 10 GHz.
+     - high
+     - A 16 ohm res_generic_po in series with the output (RO) damps the
+       node and costs no gain in the band.
+     - ``core_stability`` of ``signoff/core.toml`` on the extracted core.
+   * - S4
+     - The settled trim search took a valid low comparator output of
+       -70 pV for a missing decision and voided mismatch samples.
+     - low
+     - A decision is missing only when ``cmp`` keeps its -1 marker.
+     - ``ac`` with 30 samples at ss_cold.
+   * - S5
+     - The trim measures M1, not the gate-bias path, so an error in the
+       ratio of MB to its gate-bias replica MBR moves the stack current
+       unseen by the search.
+     - medium
+     - None in the circuit: MBR and MB share L, finger width and current
+       density, and MBR sits in the schematic leaf beside its mirror. The
+       gain row covers a slip there.
+     - Planted fault ``tests/faults/bias_replica_width.patch``, caught by
+       ``gain``.
