@@ -2,14 +2,14 @@
 # One line a schematic device, as in the core schematic: W and L in um, fingers,
 # and the drain, gate and source nets. Bodies follow the row that holds the device.
 set mos {
-    MB     nfet 240  0.25 48 {rf_out gb rf_in}
+    MB     nfet 240  0.25 48 {core_out gb rf_in}
     M1     nfet 10   0.25 2  {g1 g1 vss}
     M2A    nfet 10   0.25 2  {pc g1 s2}
     M2B    nfet 10   0.25 2  {pc g1 s2}
     M2C    nfet 10   0.25 2  {pc g1 s2}
     M2D    nfet 10   0.25 2  {pc g1 s2}
     DUMMY  nfet 10   0.25 2  {vss vss vss}
-    MA     nfet 25   0.4  5  {vdd ga rf_out}
+    MA     nfet 25   0.4  5  {vdd ga core_out}
     MNM1   nfet 4    0.5  1  {pmas vmaster vss}
     MNM2   nfet 4    0.5  1  {pmas vmaster vss}
     MNM3   nfet 4    0.5  1  {pmas vmaster vss}
@@ -27,38 +27,39 @@ set mos {
     MPC0   pfet 10   1    2  {pc pc vdd}
     MPC1   pfet 10   1    2  {sense_n pc vdd}
     MPC2   pfet 10   1    2  {n2 pc vdd}
-    MPL1   pfet 12   0.25 3  {rf_out blf sl}
-    MPL2   pfet 12   0.25 3  {rf_out blf sl}
-    MPL3   pfet 12   0.25 3  {rf_out blf sl}
-    MPL4   pfet 12   0.25 3  {rf_out blf sl}
-    MPL5   pfet 12   0.25 3  {rf_out blf sl}
-    MPL6   pfet 12   0.25 3  {rf_out blf sl}
-    MPL7   pfet 12   0.25 3  {rf_out blf sl}
+    MPL1   pfet 12   0.25 3  {core_out blf sl}
+    MPL2   pfet 12   0.25 3  {core_out blf sl}
+    MPL3   pfet 12   0.25 3  {core_out blf sl}
+    MPL4   pfet 12   0.25 3  {core_out blf sl}
+    MPL5   pfet 12   0.25 3  {core_out blf sl}
+    MPL6   pfet 12   0.25 3  {core_out blf sl}
+    MPL7   pfet 12   0.25 3  {core_out blf sl}
 }
 
-# res_high_po: W and L in um, the two nets, and the number of series segments
-# that the length is drawn in.
+# Poly resistors: kind (high_po or generic_po), W and L in um, the two nets,
+# and the number of series segments that the length is drawn in.
 set resistors {
-    RG     1     15     {vgb gb}        1
-    RA     0.35  13.5   {vga ga}        1
-    RS1    2     7      {rf_in vss}     1
-    RS2    2     7      {rf_in vss}     1
-    RS3    2     7      {rf_in vss}     1
-    RS4    2     7      {rf_in vss}     1
-    RS5    2     7      {rf_in vss}     1
-    RS6    2     7      {rf_in vss}     1
-    RREF   2     5.8    {s2 vss}        1
-    RLP    0.35  100    {sense_p vcm}   7
-    RLN    0.35  100    {sense_n vcm}   7
-    RCM    0.35  15     {vdd vcm}       1
-    RLF    0.35  20     {vbl blf}       2
-    RL1    2     12     {vdd sl}        1
-    RL2    2     12     {vdd sl}        1
-    RL3    2     12     {vdd sl}        1
-    RL4    2     12     {vdd sl}        1
-    RL5    2     12     {vdd sl}        1
-    RL6    2     12     {vdd sl}        1
-    RL7    2     12     {vdd sl}        1
+    RG     high_po    1     15     {vgb gb}          1
+    RA     high_po    0.35  13.5   {vga ga}          1
+    RS1    high_po    2     7      {rf_in vss}       1
+    RS2    high_po    2     7      {rf_in vss}       1
+    RS3    high_po    2     7      {rf_in vss}       1
+    RS4    high_po    2     7      {rf_in vss}       1
+    RS5    high_po    2     7      {rf_in vss}       1
+    RS6    high_po    2     7      {rf_in vss}       1
+    RREF   high_po    2     5.8    {s2 vss}          1
+    RLP    high_po    0.35  100    {sense_p vcm}     7
+    RLN    high_po    0.35  100    {sense_n vcm}     7
+    RCM    high_po    0.35  15     {vdd vcm}         1
+    RLF    high_po    0.35  20     {vbl blf}         2
+    RL1    high_po    2     12     {vdd sl}          1
+    RL2    high_po    2     12     {vdd sl}          1
+    RL3    high_po    2     12     {vdd sl}          1
+    RL4    high_po    2     12     {vdd sl}          1
+    RL5    high_po    2     12     {vdd sl}          1
+    RL6    high_po    2     12     {vdd sl}          1
+    RL7    high_po    2     12     {vdd sl}          1
+    RO     generic_po 5     1.65   {rf_out core_out} 1
 }
 
 # cap_mim_m3_1: W and L in um, top and bottom plate nets, and the array of
@@ -81,14 +82,14 @@ set rows {
     sink       n    {RS1 RS2 RS3 RS4 RS5 RS6 RG RA}
     replica    n    {DUMMY MB:1 M2A MB:2 M2B M1 M2C MB:3 M2D MB:4 DUMMY RREF}
     follower   dnw  {MA}
-    bleed      p    {MPL1 MPL2 MPL3 MPL4 MPL5 MPL6 MPL7}
+    bleed      p    {RO MPL1 MPL2 MPL3 MPL4 MPL5 MPL6 MPL7}
     bleed_load n    {RL1 RL2 RL3 RL4 RL5 RL6 RL7 RLF}
 }
 set ports {vdd vss rf_in rf_out vmaster vgb vga sense_p sense_n vbl}
 
-# Trunks from the rows outwards to the capacitors. rf_out and rf_in are kept at
-# the two ends so that their trunks do not run side by side.
-set spine {rf_out vdd sl sense_p sense_n vcm n1 n2 pmas pc g1 s2 vmaster vga vgb ga vss gb blf vbl rf_in}
+# Trunks from the rows outwards to the capacitors. The output pair and rf_in are
+# kept at the two ends so that their trunks do not run side by side.
+set spine {core_out rf_out vdd sl sense_p sense_n vcm n1 n2 pmas pc g1 s2 vmaster vga vgb ga vss gb blf vbl rf_in}
 
 # The capacitors stand left of the spine, level with this row.
 set cap_row sink
@@ -96,8 +97,8 @@ set cap_row sink
 # Track widths in um; 0.5 elsewhere.
 set wide {vdd 1.0 vss 1.0 rf_in 0.8}
 
-# Space beside a trunk in um; 0.6 elsewhere. Wide space keeps rf_out light.
-set clearance {rf_out 2.0}
+# Space beside a trunk in um; 0.6 elsewhere. Wide space keeps the output light.
+set clearance {core_out 2.0 rf_out 2.0}
 
 # GRID AND PRIMITIVES
 set grid 0.005
@@ -188,8 +189,8 @@ array set device {}
 foreach {name model w l nf nets} $mos {
     set device($name) [list mos $model $w $l $nf $nets]
 }
-foreach {name w l nets segments} $resistors {
-    set device($name) [list res $w $l $nets $segments]
+foreach {name model w l nets segments} $resistors {
+    set device($name) [list res $w $l $nets $segments $model]
 }
 
 # KIT CELLS
@@ -210,15 +211,32 @@ proc mos_cell {model finger l nf} {
     return $made($key)
 }
 
-proc res_cell {w l} {
-    global made
+# The generic poly's heads are plain poly of the same sheet resistance, and the
+# extraction sees only the body. Its contacts are therefore drawn 0.48 um from the
+# body instead of the kit's 1.9 um, which would add 37 ohm to RO's 16 ohm.
+set generic_head 0.565
+
+proc res_cell {model w l} {
+    global made generic_head
     if {!$::drawing} return
-    set key [list res $w $l]
+    set key [list $model $w $l]
     if {![info exists made($key)]} {
-        set made($key) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 \
-            w $w l $l wmin 0.35 wmax 100 nx 1 m 1 guard 0]
+        if {$model eq "generic_po"} {
+            set made($key) [magic::gencell_makecell sky130::sky130_fd_pr__res_generic_po \
+                w $w l $l nx 1 m 1 guard 0 res_to_endcont $generic_head]
+        } else {
+            set made($key) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 \
+                w $w l $l wmin 0.35 wmax 100 nx 1 m 1 guard 0]
+        }
     }
     return $made($key)
+}
+
+# distance from a segment's centre to the centre of its end contacts
+proc res_head {model piece} {
+    global generic_head
+    if {$model eq "generic_po"} {return [expr {$piece / 2.0 + $generic_head}]}
+    return [expr {($piece - 0.16) / 2.0 + 1.08}]
 }
 
 proc cap_cell {side units} {
@@ -243,10 +261,10 @@ proc extent {item} {
         set width [expr {$fingers * ($l + 0.29) + 0.29 + 0.6}]
         return [list $width [expr {$finger / 2.0 + 0.6}]]
     }
-    lassign $entry kind w l nets segments
+    lassign $entry kind w l nets segments model
     set piece [expr {double($l) / $segments}]
     set width [expr {$segments * ($w + 1.2)}]
-    return [list $width [expr {($piece - 0.16) / 2.0 + 2.7}]]
+    return [list $width [expr {[res_head $model $piece] + 1.62}]]
 }
 
 # fingers of one group of a split device
@@ -319,12 +337,12 @@ proc draw_mos {item x y} {
 # draw a resistor as segments in series, joined alternately at the bottom and the top
 proc draw_res {item x y} {
     global device
-    lassign $device($item) kind w l nets segments
+    lassign $device($item) kind w l nets segments model
     lassign $nets first second
     set piece [snapped [expr {double($l) / $segments}]]
-    set cell [res_cell $w $piece]
+    set cell [res_cell $model $w $piece]
     set pitch [expr {$w + 1.2}]
-    set reach [expr {($piece - 0.16) / 2.0 + 1.08}]
+    set reach [res_head $model $piece]
     set left [expr {$x - ($segments - 1) * $pitch / 2.0}]
     for {set k 0} {$k < $segments} {incr k} {
         place $cell ${item}_[incr ::serial] [expr {$left + $k * $pitch}] $y
@@ -468,7 +486,7 @@ proc draw_row {kind items yc} {
             }
             ring_tap vdd [expr {$dx1 + 1.0}] [expr {$dy2 - 0.2}]
             ring p $ring_x1 $ring_y1 $ring_x2 $ring_y2
-            ring_tap rf_out [expr {$ring_x1 + 0.8}] $ring_y2
+            ring_tap core_out [expr {$ring_x1 + 0.8}] $ring_y2
             set ::well [list $dx1 $dy1 $dx2 $dy2]
             set outer 3.0
         }
