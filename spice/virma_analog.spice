@@ -42,7 +42,10 @@ cwire_bit0 bit0 vss 5f
 * WELL JUNCTIONS OF THE DRAWN CORE
 * MA's p-well in its deep n-well, and that well on the substrate. Magic does not
 * extract these junctions, so they stand here at the drawn sizes that the core's
-* layout script prints.
+* layout script prints. The p-well sits on MA's source core_out, inside the core,
+* and is placed on rf_out here, on the far side of RO. That is the pessimistic
+* side for stability: K of the core alone at ss_hot, code 0, is 3.84 here and
+* 4.22 with the junction on core_out.
 .subckt virma_core_wells vdd vss rf_out
 xdpwa rf_out vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=60.4 perim=31.1
 xddna vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=103.4 perim=40.7
