@@ -30,8 +30,8 @@ xmacro vdd 0 rf_in rf_out iref pd cmp code4 code3 code2 code1 code0 virma_analog
 
 .control
 .include $ROOT/benches/well_diodes.control
-set nmos_stack = ( xbias.xmbr xbias.xmar xbias.xmf xbias.xmnb1 xbias.xmnl1 )
-set pmos_stack = ( xbias.xmpb0 xbias.xmpb1 xbias.xmpb2 xbias.xmpl0 )
+set nmos_stack = ( xbias.xmbr1 xbias.xmar1 xbias.xmf xbias.xmnb1 xbias.xmnl1 )
+set pmos_stack = ( xbias.xmpb0 xbias.xmpb1 xbias.xmpb2 xbias.xmplr1 )
 set wr_vecnames
 set wr_singlescale
 option sparse
@@ -92,9 +92,9 @@ foreach label below searched above reset
     * The drawn core's devices are renumbered by its extraction, so MB, MA and
     * the bleed take their vdsat from their replicas in virma_bias, which run at
     * the same current density and VGS, and their vds from the core's nodes.
-    let margin_mb = 1000 * (v(xmacro.xcore.core_out) - v(rf_in) - @m.xmacro.xbias.xmbr.msky130_fd_pr__nfet_01v8[vdsat])
-    let margin_ma = 1000 * (v(vdd) - v(xmacro.xcore.core_out) - @m.xmacro.xbias.xmar.msky130_fd_pr__nfet_01v8[vdsat])
-    let margin_mpl = 1000 * (v(xmacro.xcore.sl) - v(xmacro.xcore.core_out) - abs(@m.xmacro.xbias.xmpl0.msky130_fd_pr__pfet_01v8[vdsat]))
+    let margin_mb = 1000 * (v(xmacro.xcore.core_out) - v(rf_in) - @m.xmacro.xbias.xmbr1.msky130_fd_pr__nfet_01v8[vdsat])
+    let margin_ma = 1000 * (v(vdd) - v(xmacro.xcore.core_out) - @m.xmacro.xbias.xmar1.msky130_fd_pr__nfet_01v8[vdsat])
+    let margin_mpl = 1000 * (v(xmacro.xcore.sl) - v(xmacro.xcore.core_out) - abs(@m.xmacro.xbias.xmplr1.msky130_fd_pr__pfet_01v8[vdsat]))
     foreach device mb ma mpl
       let margin = margin_{$device}
       echo "margin of xcore.$device at $label: $&margin mV"

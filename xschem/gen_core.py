@@ -12,7 +12,7 @@ def cap(name, W, L, c0, c1, why):
 def dio(name, model, area, perim, a, k, why):
     return ('dio', model, name, dict(area=area, perim=perim), dict(d0=a, d1=k), why)
 
-V = dict(lb=0.25, wb=240, nfb=48, wa=25, nfa=5, la=0.4, ru=7, rl=12, rref=5.8)
+V = dict(lb=0.25, wb=240, nfb=48, wa=25, nfa=5, la=0.4, ru=7, rl=12, rref=5.4)
 core = []
 bias = []
 # signal path
@@ -51,9 +51,15 @@ for i in range(16):
 bias += [fet('pfet_01v8', 'MPB0', 320, 0.5, 64, 'pbias', 'pbias', 'vdd', 'vdd', 'W 320: weak inversion at 4 Idac, low Vdsat for vga')]
 bias += [fet('pfet_01v8', 'MPB1', 320, 0.5, 64, 'vgb', 'pbias', 'vdd', 'vdd', 'matches MPB0: 4 Idac into MB replica, charges Cdec')]
 bias += [fet('pfet_01v8', 'MPB2', 320, 0.5, 64, 'vga', 'pbias', 'vdd', 'vdd', 'matches MPB0: saturated under vdd, charges Cc')]
-bias += [fet('nfet_01v8', 'MBR', 40, V['lb'], 8, 'vgb', 'vgb', 'sbr', 'vss', 'MB/6 at 4 Idac, same L and fingers')]
+# The replicas of drawn devices are written finger by finger, as the drawn
+# devices extract. The kit model gives a one-finger device 6.5 % less current
+# than a finger of a multi-finger device at the same bias, which the trim
+# cannot see in the gate bias path.
+for i in range(8):
+    bias += [fet('nfet_01v8', 'MBR%d' % (i+1), 5, V['lb'], 1, 'vgb', 'vgb', 'sbr', 'vss', 'MB/6 at 4 Idac, one finger of MB')]
 bias += [res('RBR1', 2, V['ru'], 'sbr', 'vss', 'sink unit: 6x RS')]
-bias += [fet('nfet_01v8', 'MAR', 10, V['la'], 2, 'vga', 'vga', 'sar', 'sar', 'MA x 2/5 at 4 Idac: MA density at 10 Idac, own p-well')]
+for i in range(2):
+    bias += [fet('nfet_01v8', 'MAR%d' % (i+1), 5, V['la'], 1, 'vga', 'vga', 'sar', 'sar', 'MA x 2/5 at 4 Idac: MA density at 10 Idac, one finger of MA, own p-well')]
 # rf_out at 4/3 rf_in or at the MF floor, whichever is higher
 bias += [res('RAR1', 2, V['ru'], 'sar', 'sar1', 'sink unit')]
 bias += [res('RAR2', 2, V['ru'], 'sar1', 'vss', 'sink unit')]
@@ -65,7 +71,8 @@ bias += [dio('DPWR', 'model__parasitic__diode_pw2dn', 45, 28, 'sar', 'vdd', 'MAR
 # bleed replica
 for i in range(8):
     bias += [fet('nfet_01v8', 'MNL%d' % (i+1), 4, 0.5, 1, 'vbl', 'vbn', 'vss', 'vss', 'master unit, 8 for 2 Idac')]
-bias += [fet('pfet_01v8', 'MPL0', 12, 0.25, 3, 'vbl', 'vbl', 'sl0', 'vdd', 'bleed unit as a diode')]
+for i in range(3):
+    bias += [fet('pfet_01v8', 'MPLR%d' % (i+1), 4, 0.25, 1, 'vbl', 'vbl', 'sl0', 'vdd', 'one finger of a bleed unit, as a diode')]
 bias += [res('RL0', 2, V['rl'], 'vdd', 'sl0', 'bleed degeneration unit')]
 
 # gm replica from vmaster
@@ -78,7 +85,7 @@ core += [fet('pfet_01v8', 'MPM3', 10, 1, 2, 'n1', 'pmas', 'vdd', 'vdd', 'matches
 core += [fet('nfet_01v8', 'M1', 10, V['lb'], 2, 'g1', 'g1', 'vss', 'vss', 'unit of MB: MB/24 at MB density')]
 for i in range(4):
     core += [fet('nfet_01v8', 'M2%s' % 'ABCD'[i], 10, V['lb'], 2, 'pc', 'g1', 's2', 'vss', 'K=4 unit of M1')]
-core += [res('RREF', 2, V['rref'], 's2', 'vss', 'R_ref 1.1 k: balance near 43 ohm at tt, for gain at ss_cold')]
+core += [res('RREF', 2, V['rref'], 's2', 'vss', 'R_ref near 1 k: trim target raised for gain at ss_cold under mismatch')]
 core += [fet('pfet_01v8', 'MPC0', 10, 1, 2, 'pc', 'pc', 'vdd', 'vdd', 'pMOS diode for I2, L 1')]
 core += [fet('pfet_01v8', 'MPC1', 10, 1, 2, 'sense_n', 'pc', 'vdd', 'vdd', 'matches MPC0: I2 up on sense_n')]
 core += [fet('pfet_01v8', 'MPC2', 10, 1, 2, 'n2', 'pc', 'vdd', 'vdd', 'matches MPC0: I2 into MN2D')]

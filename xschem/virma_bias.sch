@@ -372,11 +372,11 @@ C {devices/lab_pin.sym} 20 690 0 1 {name=l73 sig_type=std_logic lab=vga}
 C {devices/lab_pin.sym} -20 660 0 0 {name=l74 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 20 630 0 1 {name=l75 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 660 0 1 {name=l76 sig_type=std_logic lab=vdd}
-T {MB/6 at 4 Idac, same L and fingers} 380 705 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 660 0 0 {name=MBR
+T {MB/6 at 4 Idac, one finger of MB} 380 705 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 660 0 0 {name=MBR1
 L=0.25
-W=40
-nf=8
+W=5
+nf=1
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
 pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
@@ -391,21 +391,11 @@ C {devices/lab_pin.sym} 440 630 0 1 {name=l77 sig_type=std_logic lab=vgb}
 C {devices/lab_pin.sym} 400 660 0 0 {name=l78 sig_type=std_logic lab=vgb}
 C {devices/lab_pin.sym} 440 690 0 1 {name=l79 sig_type=std_logic lab=sbr}
 C {devices/lab_pin.sym} 440 660 0 1 {name=l80 sig_type=std_logic lab=vss}
-T {sink unit: 6x RS} 800 705 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 840 660 0 0 {name=RBR1
-W=2
-L=7
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 840 630 0 0 {name=l81 sig_type=std_logic lab=sbr}
-C {devices/lab_pin.sym} 840 690 0 0 {name=l82 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 820 660 0 0 {name=l83 sig_type=std_logic lab=vss}
-T {MA x 2/5 at 4 Idac: MA density at 10 Idac, own p-well} 1220 705 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 660 0 0 {name=MAR
-L=0.4
-W=10
-nf=2
+T {MB/6 at 4 Idac, one finger of MB} 800 705 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 660 0 0 {name=MBR2
+L=0.25
+W=5
+nf=1
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
 pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
@@ -416,52 +406,214 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1280 630 0 1 {name=l84 sig_type=std_logic lab=vga}
-C {devices/lab_pin.sym} 1240 660 0 0 {name=l85 sig_type=std_logic lab=vga}
-C {devices/lab_pin.sym} 1280 690 0 1 {name=l86 sig_type=std_logic lab=sar}
-C {devices/lab_pin.sym} 1280 660 0 1 {name=l87 sig_type=std_logic lab=sar}
-T {sink unit} 1640 705 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1680 660 0 0 {name=RAR1
+C {devices/lab_pin.sym} 860 630 0 1 {name=l81 sig_type=std_logic lab=vgb}
+C {devices/lab_pin.sym} 820 660 0 0 {name=l82 sig_type=std_logic lab=vgb}
+C {devices/lab_pin.sym} 860 690 0 1 {name=l83 sig_type=std_logic lab=sbr}
+C {devices/lab_pin.sym} 860 660 0 1 {name=l84 sig_type=std_logic lab=vss}
+T {MB/6 at 4 Idac, one finger of MB} 1220 705 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 660 0 0 {name=MBR3
+L=0.25
+W=5
+nf=1
+mult=1
+ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
+pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
+as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
+ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
+nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1280 630 0 1 {name=l85 sig_type=std_logic lab=vgb}
+C {devices/lab_pin.sym} 1240 660 0 0 {name=l86 sig_type=std_logic lab=vgb}
+C {devices/lab_pin.sym} 1280 690 0 1 {name=l87 sig_type=std_logic lab=sbr}
+C {devices/lab_pin.sym} 1280 660 0 1 {name=l88 sig_type=std_logic lab=vss}
+T {MB/6 at 4 Idac, one finger of MB} 1640 705 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 660 0 0 {name=MBR4
+L=0.25
+W=5
+nf=1
+mult=1
+ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
+pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
+as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
+ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
+nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1700 630 0 1 {name=l89 sig_type=std_logic lab=vgb}
+C {devices/lab_pin.sym} 1660 660 0 0 {name=l90 sig_type=std_logic lab=vgb}
+C {devices/lab_pin.sym} 1700 690 0 1 {name=l91 sig_type=std_logic lab=sbr}
+C {devices/lab_pin.sym} 1700 660 0 1 {name=l92 sig_type=std_logic lab=vss}
+T {MB/6 at 4 Idac, one finger of MB} 2060 705 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 660 0 0 {name=MBR5
+L=0.25
+W=5
+nf=1
+mult=1
+ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
+pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
+as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
+ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
+nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2120 630 0 1 {name=l93 sig_type=std_logic lab=vgb}
+C {devices/lab_pin.sym} 2080 660 0 0 {name=l94 sig_type=std_logic lab=vgb}
+C {devices/lab_pin.sym} 2120 690 0 1 {name=l95 sig_type=std_logic lab=sbr}
+C {devices/lab_pin.sym} 2120 660 0 1 {name=l96 sig_type=std_logic lab=vss}
+T {MB/6 at 4 Idac, one finger of MB} -40 925 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 880 0 0 {name=MBR6
+L=0.25
+W=5
+nf=1
+mult=1
+ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
+pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
+as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
+ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
+nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 850 0 1 {name=l97 sig_type=std_logic lab=vgb}
+C {devices/lab_pin.sym} -20 880 0 0 {name=l98 sig_type=std_logic lab=vgb}
+C {devices/lab_pin.sym} 20 910 0 1 {name=l99 sig_type=std_logic lab=sbr}
+C {devices/lab_pin.sym} 20 880 0 1 {name=l100 sig_type=std_logic lab=vss}
+T {MB/6 at 4 Idac, one finger of MB} 380 925 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 880 0 0 {name=MBR7
+L=0.25
+W=5
+nf=1
+mult=1
+ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
+pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
+as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
+ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
+nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 440 850 0 1 {name=l101 sig_type=std_logic lab=vgb}
+C {devices/lab_pin.sym} 400 880 0 0 {name=l102 sig_type=std_logic lab=vgb}
+C {devices/lab_pin.sym} 440 910 0 1 {name=l103 sig_type=std_logic lab=sbr}
+C {devices/lab_pin.sym} 440 880 0 1 {name=l104 sig_type=std_logic lab=vss}
+T {MB/6 at 4 Idac, one finger of MB} 800 925 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 880 0 0 {name=MBR8
+L=0.25
+W=5
+nf=1
+mult=1
+ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
+pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
+as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
+ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
+nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 860 850 0 1 {name=l105 sig_type=std_logic lab=vgb}
+C {devices/lab_pin.sym} 820 880 0 0 {name=l106 sig_type=std_logic lab=vgb}
+C {devices/lab_pin.sym} 860 910 0 1 {name=l107 sig_type=std_logic lab=sbr}
+C {devices/lab_pin.sym} 860 880 0 1 {name=l108 sig_type=std_logic lab=vss}
+T {sink unit: 6x RS} 1220 925 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1260 880 0 0 {name=RBR1
 W=2
 L=7
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 1680 630 0 0 {name=l88 sig_type=std_logic lab=sar}
-C {devices/lab_pin.sym} 1680 690 0 0 {name=l89 sig_type=std_logic lab=sar1}
-C {devices/lab_pin.sym} 1660 660 0 0 {name=l90 sig_type=std_logic lab=vss}
-T {sink unit} 2060 705 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2100 660 0 0 {name=RAR2
+C {devices/lab_pin.sym} 1260 850 0 0 {name=l109 sig_type=std_logic lab=sbr}
+C {devices/lab_pin.sym} 1260 910 0 0 {name=l110 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1240 880 0 0 {name=l111 sig_type=std_logic lab=vss}
+T {MA x 2/5 at 4 Idac: MA density at 10 Idac, one finger of MA, own p-well} 1640 925 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 880 0 0 {name=MAR1
+L=0.4
+W=5
+nf=1
+mult=1
+ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
+pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
+as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
+ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
+nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1700 850 0 1 {name=l112 sig_type=std_logic lab=vga}
+C {devices/lab_pin.sym} 1660 880 0 0 {name=l113 sig_type=std_logic lab=vga}
+C {devices/lab_pin.sym} 1700 910 0 1 {name=l114 sig_type=std_logic lab=sar}
+C {devices/lab_pin.sym} 1700 880 0 1 {name=l115 sig_type=std_logic lab=sar}
+T {MA x 2/5 at 4 Idac: MA density at 10 Idac, one finger of MA, own p-well} 2060 925 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 880 0 0 {name=MAR2
+L=0.4
+W=5
+nf=1
+mult=1
+ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
+pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
+as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
+ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
+nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2120 850 0 1 {name=l116 sig_type=std_logic lab=vga}
+C {devices/lab_pin.sym} 2080 880 0 0 {name=l117 sig_type=std_logic lab=vga}
+C {devices/lab_pin.sym} 2120 910 0 1 {name=l118 sig_type=std_logic lab=sar}
+C {devices/lab_pin.sym} 2120 880 0 1 {name=l119 sig_type=std_logic lab=sar}
+T {sink unit} -40 1145 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 1100 0 0 {name=RAR1
 W=2
 L=7
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 2100 630 0 0 {name=l91 sig_type=std_logic lab=sar1}
-C {devices/lab_pin.sym} 2100 690 0 0 {name=l92 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2080 660 0 0 {name=l93 sig_type=std_logic lab=vss}
-T {sink unit} -40 925 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 880 0 0 {name=RAR3
+C {devices/lab_pin.sym} 0 1070 0 0 {name=l120 sig_type=std_logic lab=sar}
+C {devices/lab_pin.sym} 0 1130 0 0 {name=l121 sig_type=std_logic lab=sar1}
+C {devices/lab_pin.sym} -20 1100 0 0 {name=l122 sig_type=std_logic lab=vss}
+T {sink unit} 380 1145 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 420 1100 0 0 {name=RAR2
 W=2
 L=7
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 0 850 0 0 {name=l94 sig_type=std_logic lab=sar1}
-C {devices/lab_pin.sym} 0 910 0 0 {name=l95 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} -20 880 0 0 {name=l96 sig_type=std_logic lab=vss}
-T {sink unit} 380 925 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 420 880 0 0 {name=RAR4
+C {devices/lab_pin.sym} 420 1070 0 0 {name=l123 sig_type=std_logic lab=sar1}
+C {devices/lab_pin.sym} 420 1130 0 0 {name=l124 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 400 1100 0 0 {name=l125 sig_type=std_logic lab=vss}
+T {sink unit} 800 1145 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 840 1100 0 0 {name=RAR3
 W=2
 L=7
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 420 850 0 0 {name=l97 sig_type=std_logic lab=sar1}
-C {devices/lab_pin.sym} 420 910 0 0 {name=l98 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 400 880 0 0 {name=l99 sig_type=std_logic lab=vss}
-T {vgb less a weak-inversion VGS: keeps MB 80 mV in saturation at low current} 800 925 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 880 0 0 {name=MF
+C {devices/lab_pin.sym} 840 1070 0 0 {name=l126 sig_type=std_logic lab=sar1}
+C {devices/lab_pin.sym} 840 1130 0 0 {name=l127 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 820 1100 0 0 {name=l128 sig_type=std_logic lab=vss}
+T {sink unit} 1220 1145 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1260 1100 0 0 {name=RAR4
+W=2
+L=7
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1260 1070 0 0 {name=l129 sig_type=std_logic lab=sar1}
+C {devices/lab_pin.sym} 1260 1130 0 0 {name=l130 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1240 1100 0 0 {name=l131 sig_type=std_logic lab=vss}
+T {vgb less a weak-inversion VGS: keeps MB 80 mV in saturation at low current} 1640 1145 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 1100 0 0 {name=MF
 L=0.25
 W=600
 nf=120
@@ -475,20 +627,20 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 860 850 0 1 {name=l100 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 820 880 0 0 {name=l101 sig_type=std_logic lab=vgb}
-C {devices/lab_pin.sym} 860 910 0 1 {name=l102 sig_type=std_logic lab=sar}
-C {devices/lab_pin.sym} 860 880 0 1 {name=l103 sig_type=std_logic lab=vss}
-T {MAR p-well 45 um2 to deep n-well} 1220 925 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 1260 880 0 0 {name=DPWR
+C {devices/lab_pin.sym} 1700 1070 0 1 {name=l132 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1660 1100 0 0 {name=l133 sig_type=std_logic lab=vgb}
+C {devices/lab_pin.sym} 1700 1130 0 1 {name=l134 sig_type=std_logic lab=sar}
+C {devices/lab_pin.sym} 1700 1100 0 1 {name=l135 sig_type=std_logic lab=vss}
+T {MAR p-well 45 um2 to deep n-well} 2060 1145 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 2100 1100 0 0 {name=DPWR
 model=model__parasitic__diode_pw2dn
 area=45
 perim=28
 spiceprefix=X}
-C {devices/lab_pin.sym} 1260 910 0 0 {name=l104 sig_type=std_logic lab=sar}
-C {devices/lab_pin.sym} 1260 850 0 0 {name=l105 sig_type=std_logic lab=vdd}
-T {master unit, 8 for 2 Idac} 1640 925 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 880 0 0 {name=MNL1
+C {devices/lab_pin.sym} 2100 1130 0 0 {name=l136 sig_type=std_logic lab=sar}
+C {devices/lab_pin.sym} 2100 1070 0 0 {name=l137 sig_type=std_logic lab=vdd}
+T {master unit, 8 for 2 Idac} -40 1365 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1320 0 0 {name=MNL1
 L=0.5
 W=4
 nf=1
@@ -502,12 +654,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1700 850 0 1 {name=l106 sig_type=std_logic lab=vbl}
-C {devices/lab_pin.sym} 1660 880 0 0 {name=l107 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 1700 910 0 1 {name=l108 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1700 880 0 1 {name=l109 sig_type=std_logic lab=vss}
-T {master unit, 8 for 2 Idac} 2060 925 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 880 0 0 {name=MNL2
+C {devices/lab_pin.sym} 20 1290 0 1 {name=l138 sig_type=std_logic lab=vbl}
+C {devices/lab_pin.sym} -20 1320 0 0 {name=l139 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 20 1350 0 1 {name=l140 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 1320 0 1 {name=l141 sig_type=std_logic lab=vss}
+T {master unit, 8 for 2 Idac} 380 1365 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 1320 0 0 {name=MNL2
 L=0.5
 W=4
 nf=1
@@ -521,12 +673,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2120 850 0 1 {name=l110 sig_type=std_logic lab=vbl}
-C {devices/lab_pin.sym} 2080 880 0 0 {name=l111 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 2120 910 0 1 {name=l112 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2120 880 0 1 {name=l113 sig_type=std_logic lab=vss}
-T {master unit, 8 for 2 Idac} -40 1145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1100 0 0 {name=MNL3
+C {devices/lab_pin.sym} 440 1290 0 1 {name=l142 sig_type=std_logic lab=vbl}
+C {devices/lab_pin.sym} 400 1320 0 0 {name=l143 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 440 1350 0 1 {name=l144 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 440 1320 0 1 {name=l145 sig_type=std_logic lab=vss}
+T {master unit, 8 for 2 Idac} 800 1365 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 1320 0 0 {name=MNL3
 L=0.5
 W=4
 nf=1
@@ -540,12 +692,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 1070 0 1 {name=l114 sig_type=std_logic lab=vbl}
-C {devices/lab_pin.sym} -20 1100 0 0 {name=l115 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 20 1130 0 1 {name=l116 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 20 1100 0 1 {name=l117 sig_type=std_logic lab=vss}
-T {master unit, 8 for 2 Idac} 380 1145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 1100 0 0 {name=MNL4
+C {devices/lab_pin.sym} 860 1290 0 1 {name=l146 sig_type=std_logic lab=vbl}
+C {devices/lab_pin.sym} 820 1320 0 0 {name=l147 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 860 1350 0 1 {name=l148 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 860 1320 0 1 {name=l149 sig_type=std_logic lab=vss}
+T {master unit, 8 for 2 Idac} 1220 1365 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 1320 0 0 {name=MNL4
 L=0.5
 W=4
 nf=1
@@ -559,12 +711,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 440 1070 0 1 {name=l118 sig_type=std_logic lab=vbl}
-C {devices/lab_pin.sym} 400 1100 0 0 {name=l119 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 440 1130 0 1 {name=l120 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 440 1100 0 1 {name=l121 sig_type=std_logic lab=vss}
-T {master unit, 8 for 2 Idac} 800 1145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 1100 0 0 {name=MNL5
+C {devices/lab_pin.sym} 1280 1290 0 1 {name=l150 sig_type=std_logic lab=vbl}
+C {devices/lab_pin.sym} 1240 1320 0 0 {name=l151 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 1280 1350 0 1 {name=l152 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1280 1320 0 1 {name=l153 sig_type=std_logic lab=vss}
+T {master unit, 8 for 2 Idac} 1640 1365 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 1320 0 0 {name=MNL5
 L=0.5
 W=4
 nf=1
@@ -578,12 +730,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 860 1070 0 1 {name=l122 sig_type=std_logic lab=vbl}
-C {devices/lab_pin.sym} 820 1100 0 0 {name=l123 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 860 1130 0 1 {name=l124 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 860 1100 0 1 {name=l125 sig_type=std_logic lab=vss}
-T {master unit, 8 for 2 Idac} 1220 1145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 1100 0 0 {name=MNL6
+C {devices/lab_pin.sym} 1700 1290 0 1 {name=l154 sig_type=std_logic lab=vbl}
+C {devices/lab_pin.sym} 1660 1320 0 0 {name=l155 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 1700 1350 0 1 {name=l156 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1700 1320 0 1 {name=l157 sig_type=std_logic lab=vss}
+T {master unit, 8 for 2 Idac} 2060 1365 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 1320 0 0 {name=MNL6
 L=0.5
 W=4
 nf=1
@@ -597,12 +749,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1280 1070 0 1 {name=l126 sig_type=std_logic lab=vbl}
-C {devices/lab_pin.sym} 1240 1100 0 0 {name=l127 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 1280 1130 0 1 {name=l128 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1280 1100 0 1 {name=l129 sig_type=std_logic lab=vss}
-T {master unit, 8 for 2 Idac} 1640 1145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 1100 0 0 {name=MNL7
+C {devices/lab_pin.sym} 2120 1290 0 1 {name=l158 sig_type=std_logic lab=vbl}
+C {devices/lab_pin.sym} 2080 1320 0 0 {name=l159 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 2120 1350 0 1 {name=l160 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2120 1320 0 1 {name=l161 sig_type=std_logic lab=vss}
+T {master unit, 8 for 2 Idac} -40 1585 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1540 0 0 {name=MNL7
 L=0.5
 W=4
 nf=1
@@ -616,12 +768,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1700 1070 0 1 {name=l130 sig_type=std_logic lab=vbl}
-C {devices/lab_pin.sym} 1660 1100 0 0 {name=l131 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 1700 1130 0 1 {name=l132 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1700 1100 0 1 {name=l133 sig_type=std_logic lab=vss}
-T {master unit, 8 for 2 Idac} 2060 1145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 1100 0 0 {name=MNL8
+C {devices/lab_pin.sym} 20 1510 0 1 {name=l162 sig_type=std_logic lab=vbl}
+C {devices/lab_pin.sym} -20 1540 0 0 {name=l163 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 20 1570 0 1 {name=l164 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 1540 0 1 {name=l165 sig_type=std_logic lab=vss}
+T {master unit, 8 for 2 Idac} 380 1585 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 1540 0 0 {name=MNL8
 L=0.5
 W=4
 nf=1
@@ -635,15 +787,15 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2120 1070 0 1 {name=l134 sig_type=std_logic lab=vbl}
-C {devices/lab_pin.sym} 2080 1100 0 0 {name=l135 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 2120 1130 0 1 {name=l136 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2120 1100 0 1 {name=l137 sig_type=std_logic lab=vss}
-T {bleed unit as a diode} -40 1365 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1320 0 0 {name=MPL0
+C {devices/lab_pin.sym} 440 1510 0 1 {name=l166 sig_type=std_logic lab=vbl}
+C {devices/lab_pin.sym} 400 1540 0 0 {name=l167 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 440 1570 0 1 {name=l168 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 440 1540 0 1 {name=l169 sig_type=std_logic lab=vss}
+T {one finger of a bleed unit, as a diode} 800 1585 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 840 1540 0 0 {name=MPLR1
 L=0.25
-W=12
-nf=3
+W=4
+nf=1
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
 pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
@@ -654,17 +806,55 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 1350 0 1 {name=l138 sig_type=std_logic lab=vbl}
-C {devices/lab_pin.sym} -20 1320 0 0 {name=l139 sig_type=std_logic lab=vbl}
-C {devices/lab_pin.sym} 20 1290 0 1 {name=l140 sig_type=std_logic lab=sl0}
-C {devices/lab_pin.sym} 20 1320 0 1 {name=l141 sig_type=std_logic lab=vdd}
-T {bleed degeneration unit} 380 1365 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 420 1320 0 0 {name=RL0
+C {devices/lab_pin.sym} 860 1570 0 1 {name=l170 sig_type=std_logic lab=vbl}
+C {devices/lab_pin.sym} 820 1540 0 0 {name=l171 sig_type=std_logic lab=vbl}
+C {devices/lab_pin.sym} 860 1510 0 1 {name=l172 sig_type=std_logic lab=sl0}
+C {devices/lab_pin.sym} 860 1540 0 1 {name=l173 sig_type=std_logic lab=vdd}
+T {one finger of a bleed unit, as a diode} 1220 1585 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 1540 0 0 {name=MPLR2
+L=0.25
+W=4
+nf=1
+mult=1
+ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
+pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
+as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
+ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
+nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1280 1570 0 1 {name=l174 sig_type=std_logic lab=vbl}
+C {devices/lab_pin.sym} 1240 1540 0 0 {name=l175 sig_type=std_logic lab=vbl}
+C {devices/lab_pin.sym} 1280 1510 0 1 {name=l176 sig_type=std_logic lab=sl0}
+C {devices/lab_pin.sym} 1280 1540 0 1 {name=l177 sig_type=std_logic lab=vdd}
+T {one finger of a bleed unit, as a diode} 1640 1585 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1680 1540 0 0 {name=MPLR3
+L=0.25
+W=4
+nf=1
+mult=1
+ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
+pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
+as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
+ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
+nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1700 1570 0 1 {name=l178 sig_type=std_logic lab=vbl}
+C {devices/lab_pin.sym} 1660 1540 0 0 {name=l179 sig_type=std_logic lab=vbl}
+C {devices/lab_pin.sym} 1700 1510 0 1 {name=l180 sig_type=std_logic lab=sl0}
+C {devices/lab_pin.sym} 1700 1540 0 1 {name=l181 sig_type=std_logic lab=vdd}
+T {bleed degeneration unit} 2060 1585 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2100 1540 0 0 {name=RL0
 W=2
 L=12
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 420 1290 0 0 {name=l142 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 420 1350 0 0 {name=l143 sig_type=std_logic lab=sl0}
-C {devices/lab_pin.sym} 400 1320 0 0 {name=l144 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2100 1510 0 0 {name=l182 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2100 1570 0 0 {name=l183 sig_type=std_logic lab=sl0}
+C {devices/lab_pin.sym} 2080 1540 0 0 {name=l184 sig_type=std_logic lab=vss}

@@ -614,10 +614,10 @@ C {devices/lab_pin.sym} 2120 1290 0 1 {name=l141 sig_type=std_logic lab=pc}
 C {devices/lab_pin.sym} 2080 1320 0 0 {name=l142 sig_type=std_logic lab=g1}
 C {devices/lab_pin.sym} 2120 1350 0 1 {name=l143 sig_type=std_logic lab=s2}
 C {devices/lab_pin.sym} 2120 1320 0 1 {name=l144 sig_type=std_logic lab=vss}
-T {R_ref 1.1 k: balance near 43 ohm at tt, for gain at ss_cold} -40 1585 0 0 0.2 0.2 {}
+T {R_ref near 1 k: trim target raised for gain at ss_cold under mismatch} -40 1585 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 1540 0 0 {name=RREF
 W=2
-L=5.8
+L=5.4
 model=res_high_po
 spiceprefix=X
 mult=1}

@@ -114,11 +114,11 @@ let val = abs(@m.xdut.xma.msky130_fd_pr__nfet_01v8[cgd])
 echo "ma_cgd = $&val"
 
 * HEADROOM: vds - vdsat of every transistor
-foreach device xdut.xmb xdut.xma xbias.xmbr xbias.xmar xbias.xmf xbias.xmnb1 xbias.xmnl1 xdut.xm1 xdut.xm2a xdut.xm2b xdut.xm2c xdut.xm2d xdut.xmnm1 xdut.xmn1d xdut.xmn1o xdut.xmn2d xdut.xmn2o xdut.xmnc1
+foreach device xdut.xmb xdut.xma xbias.xmbr1 xbias.xmar1 xbias.xmf xbias.xmnb1 xbias.xmnl1 xdut.xm1 xdut.xm2a xdut.xm2b xdut.xm2c xdut.xm2d xdut.xmnm1 xdut.xmn1d xdut.xmn1o xdut.xmn2d xdut.xmn2o xdut.xmnc1
   let val = @m.{$device}.msky130_fd_pr__nfet_01v8[vds] - @m.{$device}.msky130_fd_pr__nfet_01v8[vdsat]
   echo "headroom_{$device} = $&val"
 end
-foreach device xbias.xmpb0 xbias.xmpb1 xbias.xmpb2 xbias.xmpl0 xdut.xmpl1 xdut.xmpl7 xdut.xmpm0 xdut.xmpm1 xdut.xmpm2 xdut.xmpm3 xdut.xmpc0 xdut.xmpc1 xdut.xmpc2
+foreach device xbias.xmpb0 xbias.xmpb1 xbias.xmpb2 xbias.xmplr1 xdut.xmpl1 xdut.xmpl7 xdut.xmpm0 xdut.xmpm1 xdut.xmpm2 xdut.xmpm3 xdut.xmpc0 xdut.xmpc1 xdut.xmpc2
   let val = abs(@m.{$device}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.{$device}.msky130_fd_pr__pfet_01v8[vdsat])
   echo "headroom_{$device} = $&val"
 end
@@ -148,11 +148,11 @@ noise v(rf_out) vs lin 2 99.5e6 100.5e6 1
 let ns = ksrc * 1e6 * (onoise_total / inoise_total)^2
 let nf_100m_db = 10 * log10(1 + inoise_total^2 / (ksrc * 1e6))
 echo "nf_100m_db = $&nf_100m_db"
-foreach device xdut.xmb xdut.xma xbias.xmbr xbias.xmar xbias.xmnb1 xbias.xmnl1 xdut.xm1 xdut.xm2a xdut.xmnm1 xdut.xmn1d xdut.xmn1o xdut.xmn2d xdut.xmn2o xdut.xmnc1
+foreach device xdut.xmb xdut.xma xbias.xmbr1 xbias.xmar1 xbias.xmnb1 xbias.xmnl1 xdut.xm1 xdut.xm2a xdut.xmnm1 xdut.xmn1d xdut.xmn1o xdut.xmn2d xdut.xmn2o xdut.xmnc1
   let val = onoise_total.m.{$device}.msky130_fd_pr__nfet_01v8^2 / ns
   echo "noise_{$device} = $&val"
 end
-foreach device xbias.xmpb0 xbias.xmpb1 xbias.xmpb2 xbias.xmpl0 xdut.xmpl1 xdut.xmpm0 xdut.xmpm2 xdut.xmpc0 xdut.xmpc1
+foreach device xbias.xmpb0 xbias.xmpb1 xbias.xmpb2 xbias.xmplr1 xdut.xmpl1 xdut.xmpm0 xdut.xmpm2 xdut.xmpc0 xdut.xmpc1
   let val = onoise_total.m.{$device}.msky130_fd_pr__pfet_01v8^2 / ns
   echo "noise_{$device} = $&val"
 end
@@ -167,7 +167,7 @@ let val = 6 * (onoise_total_r.xdut.xrs1.rbody^2 + onoise_total_r.xdut.xrs1.rhead
 echo "noise_sink = $&val"
 let val = 7 * (onoise_total.m.xdut.xmpl1.msky130_fd_pr__pfet_01v8^2 + onoise_total_r.xdut.xrl1.rbody^2 + onoise_total_r.xdut.xrl1.rhead^2) / ns
 echo "noise_bleed = $&val"
-let val = (8 * onoise_total.m.xbias.xmnl1.msky130_fd_pr__nfet_01v8^2 + onoise_total.m.xbias.xmpl0.msky130_fd_pr__pfet_01v8^2 + onoise_total_r.xbias.xrl0.rbody^2 + onoise_total_r.xbias.xrl0.rhead^2 + onoise_total_r.xdut.xrlf.rbody^2 + onoise_total_r.xdut.xrlf.rhead^2) / ns
+let val = (8 * onoise_total.m.xbias.xmnl1.msky130_fd_pr__nfet_01v8^2 + 3 * onoise_total.m.xbias.xmplr1.msky130_fd_pr__pfet_01v8^2 + onoise_total_r.xbias.xrl0.rbody^2 + onoise_total_r.xbias.xrl0.rhead^2 + onoise_total_r.xdut.xrlf.rbody^2 + onoise_total_r.xdut.xrlf.rhead^2) / ns
 echo "noise_bleed_replica = $&val"
 let val = onoise_total.m.xdut.xma.msky130_fd_pr__nfet_01v8.1overf^2 / ns
 echo "noise_ma_flicker = $&val"
