@@ -4,10 +4,12 @@ VIRMA is a wideband low-noise amplifier hard macro for a SKY130 multi-band recei
 
 The core is the two-VCCS topology of "Systematic generation of wide band CMOS low-noise amplifier topologies" (LNA3, Table 6): a common-gate device MB gives the input conductance gb and a source follower MA gives ga, so Zin = 1/gb and the unloaded gain is 1 + gb/ga. A scaled replica of MB is compared with a res_high_po reference resistor, and the search moves a 5-bit bias DAC until the replica's gm meets the target. Because gb tracks the replica, the trim holds both the match and the gain over process, supply and temperature.
 
+A pMOS bleed from VDD to the output carries 14/24 of MB's current, so MA runs at a lower gate-source voltage and the stack keeps its saturation margin at 1.62 V. The bleed, MB and MA take their gate bias from replicas in the schematic leaf `virma_bias`, which all follow the DAC, so the whole stack scales with the trimmed current. A 16 ohm poly resistor in series with the output damps the core near 10 GHz.
+
 ```
                     +----------------------------------------------+
-   rf_in  ---||-----+--> virma_core: MB (gb), MA (ga), sink MS ------+--> rf_out (250 fF mixer gate)
-   (1 nF, off-chip) |     gm replica M1/M2 + R_ref                   |
+   rf_in  ---||-----+--> virma_core: MB (gb), MA (ga), sink, bleed, RO -+--> rf_out (250 fF mixer gate)
+   (1 nF, off-chip) |     gm replica M1/M2 + R_ref  <-- virma_bias    |
                     |        | sense_p/sense_n        ^ vbn, vmaster |
                     |        v                        |              |
                     |   virma_comparator --> inv --> cmp             |
@@ -36,30 +38,34 @@ The code is held at the reset code (10) until the search runs, so the LNA amplif
 
 ## Results
 
-The table is the spec table of `signoff run signoff/virma.toml` on the commit that added it, from transistor schematics with estimated wire loads (nothing is drawn yet). Each worst case is over the five locked corners (tt, ss_hot, ss_cold, ff_cold, ff_hot).
+The table is the spec table of `signoff run signoff/virma.toml`, run on the commit that added it. `virma_core` is the drawn core as Magic extracts it (capacitance only), and the other leaves are transistor schematics with estimated wire loads between them. signoff labels every row "on the schematic" because not every leaf is drawn. The rows on the core alone are from `signoff run signoff/core.toml`. Each worst case is over the five locked corners (tt, ss_hot, ss_cold, ff_cold, ff_hot).
 
 | Row | Limit | Worst | Corner | Status |
 |---|---|---|---|---|
-| Gain, 50 MHz to 1 GHz, after trim | at least 10 dB | 10.5 dB | ss_cold | met, schematic |
-| S11, 50 MHz to 1 GHz, after trim | at most -9 dB | -16.9 dB | ff_cold | met, schematic |
-| S11 after trim, 30 mismatch samples | at most -9 dB | -20.1 dB | tt | met, schematic |
-| S11 at the reset code (printed only) | none | -17.8 dB | ff_cold | schematic |
-| NF, 100 MHz to 1 GHz | at most 5 dB | 7.4 dB | ss_hot | **missed**, schematic |
-| NF at tt (stretch) | at most 3.5 dB | 6.8 dB | tt | missed, schematic |
-| Rollett K, 10 MHz to 10 GHz | above 1 | 2.03 | ff_hot | met, schematic |
-| B1, 10 MHz to 10 GHz | above 0 | 0.26 | ss_hot | met, schematic |
-| IIP3, 400 and 410 MHz | at least -12 dBm | -6.3 dBm | ss_hot | met, schematic |
-| IIP2 at tt (stretch) | at least +15 dBm | +6.8 dBm | tt | missed, schematic |
-| DAC step at the comparator | at least 40 mV | 131 mV | ss_cold | met, schematic |
-| Hysteresis over DAC step | at most 0.25 | 0.061 | ss_hot | met, schematic |
-| Gain at 300 MHz in transient with the logic, tt | at least 10 dB | 13.1 dB | tt | met, schematic |
-| Gain at 300 MHz in transient with the logic | at least 10 dB | 11.8 dB | ss_cold | met, schematic |
-| Wake-up to within 1 dB of the final gain | at most 1000 ns | 680 ns | ss_hot | met, schematic |
-| Active power | at most 16 mW | 4.0 mW | tt | met, schematic |
-| Power-down current, analog part only | at most 5 uA | 0.17 uA | ff_hot | met, schematic |
-| Logic's code against the settled search (own row) | at most 1 | 1 | ss_cold | met, schematic |
+| Gain, 50 MHz to 1 GHz, after trim | at least 10 dB | 11.3 dB | ss_cold | met |
+| Gain over 30 mismatch samples at ss_hot, ss_cold, ff_cold (own row) | at least 10 dB | 10.4 dB | ss_cold | met |
+| S11, 50 MHz to 1 GHz, after trim | at most -9 dB | -15.1 dB | ff_cold | met |
+| S11 after trim, 30 mismatch samples | at most -9 dB | -16.8 dB | tt | met |
+| S11 over 30 mismatch samples at ss_hot, ss_cold, ff_cold (own row) | at most -9 dB | -13.8 dB | ff_cold | met |
+| S11 at the reset code (printed only) | none | -16.5 dB | ss_hot | |
+| NF, 100 MHz to 1 GHz | at most 5 dB | 7.8 dB | ss_hot | **missed** |
+| NF at tt (stretch) | at most 3.5 dB | 7.1 dB | tt | missed |
+| Rollett K, 10 MHz to 10 GHz | above 1 | 3.43 | ff_cold | met |
+| B1, 10 MHz to 10 GHz | above 0 | 0.39 | ff_cold | met |
+| Rollett K of the core alone, codes 0 to 31 | above 1 | 2.06 | ss_hot | met |
+| IIP3, 400 and 410 MHz | at least -12 dBm | -10.9 dBm | ss_cold | met |
+| IIP2 at tt (stretch) | at least +15 dBm | -5.7 dBm | tt | missed |
+| DAC step at the comparator | at least 40 mV | 132 mV | ss_hot | met |
+| Hysteresis over DAC step | at most 0.25 | 0.073 | ss_hot | met |
+| Decision margin of the search (own row) | at least 0 ns | 22.7 ns | ss_cold | met |
+| Gain at 300 MHz in transient with the logic, tt | at least 10 dB | 14.3 dB | tt | met |
+| Gain at 300 MHz in transient with the logic | at least 10 dB | 13.9 dB | ss_cold | met |
+| Wake-up to within 1 dB of the final gain | at most 1000 ns | 540 ns | ff_hot | met |
+| Active power | at most 16 mW | 4.4 mW | tt | met |
+| Power-down current, analog part only | at most 5 uA | 0.18 uA | ff_hot | met |
+| Logic's code against the settled search (own row) | at most 1 | 1 | ss_cold | met |
 
-The noise figure misses its limit at every corner, because the kit's transistor noise puts this topology's floor near 6 dB (`doc/notes/core-noise-figure.md`). The power-down figure leaves out the search logic, whose gate netlist is not simulated yet. The model, the logic bench, the reset test, the stock flow, the drawn core, the planted faults and the datasheet are not built yet. Every open item is listed in `signoff/pending`.
+The specification asks for IIP3 on schematic transistors. The linearity bench runs on the same netlists as the other benches, so the figure above is from the extracted core. The noise figure misses its limit at every corner. Three budgeted design changes are recorded in `doc/notes/core-noise-figure.md`, and none came below 6.6 dB at tt, because the kit's transistor noise puts this topology's floor near 6.5 dB. The power-down figure leaves out the search logic, whose gate netlist is not simulated yet. The drawn core passes DRC in Magic and KLayout and matches its schematic in LVS. The model, the logic bench, the reset test, the stock flow, two of the four planted faults and the datasheet are not built yet. Every open item is listed in `signoff/pending`. Mismatch and crossing runs beyond CI are recorded in `doc/mismatch.rst` and `doc/crossings.rst`.
 
 ## Building and testing
 
