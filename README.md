@@ -8,8 +8,8 @@ A pMOS bleed from VDD to the output carries 14/24 of MB's current, so MA runs at
 
 ```
                     +----------------------------------------------+
-   rf_in  ---||-----+--> virma_core: MB (gb), MA (ga), sink, bleed, RO -+--> rf_out (250 fF mixer gate)
-   (1 nF, off-chip) |     gm replica M1/M2 + R_ref  <-- virma_bias    |
+   rf_in  ---||-----+--> virma_core: MB, MA, sink, bleed, RO --------+--> rf_out (250 fF mixer gate)
+   (1 nF, off-chip) |     gm replica M1/M2 + R_ref, virma_bias       |
                     |        | sense_p/sense_n        ^ vbn, vmaster |
                     |        v                        |              |
                     |   virma_comparator --> inv --> cmp             |
