@@ -80,6 +80,16 @@ The bleed's share is its four to seven pMOS units with their degeneration resist
 
 The budgets and the runs agree within 0.2 dB: the bleed's noise current and the larger weight on MB take back what moderate inversion saves in MA, and a larger x trades MA for an equally noisy MB. The lowest figure of the three attempts is 6.69 dB at tt and 7.43 dB at ss_hot (3d), which misses IIP3 at ss_cold. The kept design trades 0.4 dB of NF at tt for IIP3 (-11.5 dBm at ss_cold), gain at the lowest searched codes and headroom. The NF row stays unmet with that figure. Closing it needs a change of architecture (a noise-cancelling variant or a quieter device class), which must go through design review first.
 
+## On the drawn core
+
+The kept design was then drawn with a 16 ohm series output resistor (see the core layout note), its bias replicas were written finger by finger, and R_ref was shortened from L = 5.8 to 5.4 um for gain at ss_cold under mismatch. `signoff run signoff/virma.toml` on the extracted core gives:
+
+| | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| NF (dB) | 7.12 | 7.78 | 6.38 | 6.42 | 7.72 |
+
+The best of the three attempts stays 6.69 dB at tt and 7.43 dB at ss_hot (3d, schematic). The row is unmet after these three attempts.
+
 ## Bench note
 
 The deck makes the source resistor noiseless and adds its 290 K noise in the control block, for the reason given in the note "Source resistor noise in .noise".
