@@ -13,7 +13,7 @@ The core (`virma_core`, schematic in `xschem/virma_core.sch`) is the two-VCCS am
 | RS1..RS6 | res_high_po W=2 L=7, in parallel (214 ohm) | stack current sink |
 | Cdec, Rg | cap_mim_m3_1 70x70 (10 pF), res_high_po W=1 L=15 (5 k) | MB gate decoupling |
 | Cc, RA | cap_mim_m3_1 50x50 (5 pF), res_high_po W=0.35 L=13.5 (14 k) | MA gate coupling and bias, 70 ns |
-| DPWA, DPWR, DDNA | kit pw2dn (70 and 45 um2) and ps2dn (250 um2) parasitic diodes | MA and MAR wells |
+| DPWR | kit pw2dn (45 um2) parasitic diode | MAR's well; MA's well junctions are in the assembly at their drawn sizes (see the core layout note) |
 
 The gate bias replicas are in `virma_bias`:
 
