@@ -74,7 +74,9 @@ def record(kind, folder):
     title, command, intro = TITLES[kind]
     lines = [title, "=" * len(title), "",
              f"Written by ``benches/run_record.py`` from the outputs of ``{command}``; "
-             "edit neither by hand.", "", intro, ""]
+             "do not edit it by hand.", "", intro, "",
+             "The line under each heading is signoff's list of the leaves that ran from "
+             "their schematics. A leaf that it does not name ran from its extracted layout.", ""]
     outputs = sorted(Path(folder).glob("*.txt"))
     if not outputs:
         raise ValueError(f"{folder}: no outputs")
