@@ -146,9 +146,9 @@ pending is on the pending list (``signoff/pending``) with its reason.
      - high
      - The bleed carries 14/24 of the stack, MA runs at a lower VGS, the sink
        is 214 ohm, and a floor device in ``virma_bias`` keeps MB in
-       saturation. Every stack and bias device keeps 69 mV or more at the
+       saturation. Every stack and bias device keeps 56 mV or more at the
        searched code and its neighbours over 30 samples at ss_hot and ss_cold
-       (schematic).
+       (extracted core).
      - Own rows ``gain_mismatch_corners`` and ``s11_mismatch_corners``
        (30 samples at ss_hot, ss_cold, ff_cold); ``ac`` prints
        ``headroom_mv``; ``make mismatch``.
@@ -156,8 +156,8 @@ pending is on the pending list (``signoff/pending``) with its reason.
      - At the ss-MOS, low-resistor crossing (85 C, 1.62 V) the search lands
        at code 22 and the gain fell to 6.9 dB.
      - high
-     - The headroom of R2 holds up to that code: 12.5 dB and -17.8 dB at
-       code 22 on the schematic.
+     - The headroom of R2 holds up to that code: the search lands at code
+       23 with 12.3 dB, -16.5 dB and 56 mV of margin (extracted core).
      - ``make crossings``, recorded in ``doc/crossings.rst``.
    * - R4
      - Decisions came 60 ns after a code edge while the sensor settled in
