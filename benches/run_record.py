@@ -45,7 +45,10 @@ def read_run(path):
     run = {"nominal": {}, "samples": {}, "rows": [], "errors": [], "netlists": ""}
     for line in Path(path).read_text().splitlines():
         if m := SAMPLES.match(line):
-            run["samples"] = {name: spread(value) for name, value in figures(m.group(3)).items()}
+            try:
+                run["samples"] = {name: spread(value) for name, value in figures(m.group(3)).items()}
+            except ValueError:
+                run["errors"].append(line)
         elif line.startswith("row "):
             run["rows"].append(line[4:])
         elif m := NETLISTS.match(line):

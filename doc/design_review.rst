@@ -165,8 +165,9 @@ pending is on the pending list (``signoff/pending``) with its reason.
      - medium
      - The sense common mode follows ``vmaster``, the DAC's first filter
        section draws less from the master diode, and the search waits four
-       cycles a bit. The sensor settles in 11 to 14 ns at the corners and in
-       at most 26 ns over 30 samples at ss_cold.
+       cycles a bit. On the drawn core the sensor settles in at most 32 ns
+       over 30 samples at ss_cold, where the decision margin is still
+       15.7 ns (``make mismatch``).
      - Own row ``decision_margin`` (``sensor.decision_margin_ns``, at least
        0); ``tests/test_search_timing.py`` ties the bench's decision time to
        the logic.
@@ -177,7 +178,9 @@ pending is on the pending list (``signoff/pending``) with its reason.
      - The slow node was MA's gate ``ga``, pushed by the recharge of
        ``rf_in`` through Cc while MB had 0.19 V from drain to source. With
        MB's drain floor of R2 the schematic gain at ss_hot is within 0.1 dB
-       of its final value 700 ns after the release, and wake-up is 570 ns.
+       of its final value 700 ns after the release. On the drawn core the
+       wake-up is at most 540 ns at the corners and 610 ns over 10 samples
+       at ss_hot and ff_cold.
        Bypass switches on Rg and Ra were tried and not built, because they
        need a logic output held past ``done``.
      - ``wake`` bench at five corners, which records the bias nodes' settle

@@ -39,6 +39,14 @@ class Record(unittest.TestCase):
             text = run_record.record("crossings", folder)
         self.assertIn("- Failed: ``ac tt: ngspice: Error: RHS invalid; see run.log``", text)
 
+    def test_failed_samples_are_recorded(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.write(folder, "sensor_ss_hot.txt", OUTPUT.splitlines()[0] + "\n"
+                       "sensor ss_hot mismatch: 1 of 30 runs failed: the measure fall_time found nothing\n")
+            text = run_record.record("mismatch", folder)
+        self.assertIn("- Failed: ``sensor ss_hot mismatch: 1 of 30 runs failed", text)
+        self.assertIn("     - 131.13\n", text)
+
     def test_garbled_figures_fail(self):
         with self.assertRaises(ValueError):
             run_record.figures("step_mv=131, settle_ns")

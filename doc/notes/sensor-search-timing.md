@@ -69,3 +69,8 @@ The fix keeps the loads and the replica currents, so the trim target and the sea
 These attempts ran as plain ngspice decks on the sensor bench's netlist at ss_hot, without the project's ngspice start-up file, so their numbers differ slightly from the signoff runs (60.6 ns before and 13.7 ns after the fix at ss_hot).
 
 **Settling at low codes under mismatch.** With the 31 kohm section and three cycles a bit, the 30-sample run at ss_cold had samples whose trip code fell to 4 or 5. There Idac is small, the master's 1/gm is larger and the filter tail is relatively longer: `settle_ns` reached 26.1 ns and the worst decision margin was 1.8 ns. The same step from code 0 to 8 at ss_cold settles in 28.2 ns with the 31 kohm section and in 7.2 ns with 62 kohm and 0.25 pF (plain ngspice runs, as above). The 62 kohm section slows `vbn` after power-down, though, and the wake bench's wake-up went from 710 to 800 ns at ss_hot, 650 to 740 ns at ss_cold and 580 to 650 ns at tt. We kept 31 kohm and moved SETTLE_CYCLES from 3 to 4, which puts `done` 100 ns later (586 ns after the release) and gives every sample at least 20 ns more margin. Wake-up stays at or under 720 ns (see the wake-up notes).
+
+## Under mismatch on the drawn core
+
+`make mismatch` (30 samples at each corner, extracted core, recorded in the mismatch record) gives settle times up to 32 ns and a least decision margin of 15.7 ns, both at ss_cold. One sample at ss_hot has a comparator offset beyond the 15 mV reach of the hysteresis ramp, so its hysteresis was not measured and the run lists it as failed. The ramp is centred on zero because the CI rows judge only the nominal comparator.
+
