@@ -92,7 +92,8 @@ mismatch: build layout
 	  signoff sim signoff/virma.toml wake --corner $$corner --samples 10 \
 	    --out build/mismatch/run > build/mismatch/wake_$$corner.txt 2>&1 || true; \
 	done
-	python3 benches/run_record.py mismatch build/mismatch > doc/mismatch.rst
+	python3 benches/run_record.py mismatch build/mismatch > build/mismatch.rst
+	mv build/mismatch.rst doc/mismatch.rst
 
 crossings: build layout
 	@rm -rf build/crossings && mkdir -p build/crossings
@@ -103,7 +104,8 @@ crossings: build layout
 	      --out build/crossings/run > build/crossings/$${bench}_$$corner.txt 2>&1 || true; \
 	  done; \
 	done
-	python3 benches/run_record.py crossings build/crossings > doc/crossings.rst
+	python3 benches/run_record.py crossings build/crossings > build/crossings.rst
+	mv build/crossings.rst doc/crossings.rst
 
 # CHECKS
 test: build unit lint generated signoff

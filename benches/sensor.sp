@@ -40,7 +40,7 @@ ibias vdd vbc_test {iref / 2}
 xbias vbc_test vbc_test 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1
 vcm common 0 dc 1.2
 vdrive_p drive_p common pwl(0 -7.5m 200n -7.5m 3.2u 7.5m 6.2u -7.5m)
-vdrive_n drive_n common pwl(0 7.5m 200n 7.5m 3.2u -7.5m 6.2u 7.5m)
+edrive_n drive_n common drive_p common -1
 rinp drive_p inp 100k
 rinn drive_n inn 100k
 xcomparator_test vdd 0 inp inn vbc_test out_test virma_comparator
@@ -132,15 +132,6 @@ set b = "$&near_high"
 set c = "$&far_high"
 set d = "$&near_low"
 alter @vdrive_p[pwl] = [ 0 $a 100n $a 100.2n $b 200n $b 200.2n $c 300n $c 300.2n $d ]
-let far_low = -far_low
-let near_high = -near_high
-let far_high = -far_high
-let near_low = -near_low
-set a = "$&far_low"
-set b = "$&near_high"
-set c = "$&far_high"
-set d = "$&near_low"
-alter @vdrive_n[pwl] = [ 0 $a 100n $a 100.2n $b 200n $b 200.2n $c 300n $c 300.2n $d ]
 tran 0.5n 400n
 let half = v(vdd)[0] / 2
 let delay_up = -1
