@@ -7,7 +7,7 @@ COSIM := build/cosim/virma_search_cosim.so
 BENCHES := ac linearity sensor wake powerdown
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build netlists cosim sims blocks schematics layout layout-png test unit lint generated signoff mismatch crossings clean
+.PHONY: all build netlists cosim sims blocks schematics layout layout-png plots test unit lint generated signoff mismatch crossings clean
 
 all: build sims
 
@@ -54,6 +54,25 @@ build/layout/virma_core.gds: layout/virma_core.tcl
 
 # The picture in the documents; not part of the checks.
 layout-png: layout
+	$(PYTHON_EXE) layout/render_png.py build/layout/virma_core.gds doc/virma_core_layout.png
+
+# DATASHEET PLOTS
+# Not part of the checks. matplotlib goes into a virtual environment under build/.
+# A missed row (NF) makes signoff sim exit 1, so its status is not used; the
+# plot script fails on any missing table instead.
+PLOT_PYTHON := build/plotenv/bin/python
+
+$(PLOT_PYTHON):
+	python3 -m venv build/plotenv
+	build/plotenv/bin/pip install --quiet matplotlib numpy
+
+plots: build layout $(PLOT_PYTHON)
+	@rm -rf build/plots && mkdir -p build/plots doc/plots
+	signoff sim signoff/virma.toml ac --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0 -j 3 \
+	  --out build/plots/ac > build/plots/ac.txt 2>&1 || true
+	signoff sim signoff/virma.toml wake --corner tt --samples 0 \
+	  --out build/plots/wake > build/plots/wake.txt 2>&1 || true
+	$(PLOT_PYTHON) benches/datasheet_plots.py build/plots/ac build/plots/wake doc/plots
 	$(PYTHON_EXE) layout/render_png.py build/layout/virma_core.gds doc/virma_core_layout.png
 
 # BENCHES AT THE TYPICAL CORNER

@@ -74,6 +74,9 @@ echo "rf_in_at_done_v = $&rf_in_at_done"
 echo "iref_v = $&iref_v"
 set logic_code = "$&logic_code"
 
+* CODE PINS FOR THE DATASHEET PLOT
+wrdata wake_code.dat done code4 code3 code2 code1 code0
+
 * BIAS SETTLING
 * Time after the release at which each bias node last left a band of 10 mV
 * around its value at the end of the record (gate_gb and gate_ga are MB's and
