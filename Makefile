@@ -7,7 +7,7 @@ COSIM := build/cosim/virma_search_cosim.so
 BENCHES := ac linearity sensor wake powerdown
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build netlists cosim sims blocks schematics layout layout-png test unit lint generated signoff mismatch crossings clean
+.PHONY: all build netlists cosim sims blocks logic reset schematics layout layout-png test unit lint generated signoff mismatch crossings clean
 
 all: build sims
 
@@ -72,6 +72,33 @@ blocks: netlists
 	@for bench in core_op dac_codes comparator_hysteresis; do \
 	  signoff sim benches/blocks/blocks.toml $$bench --corner tt --samples 0 --schematic || exit 1; \
 	done
+
+# SEARCH LOGIC IN ICARUS
+# The logic and reset commands of signoff/virma.toml. Each bench prints its
+# figure as the last step of its sequence, so a failed compile or a run that
+# stops early prints no figure and exits non-zero. Under signoff the run
+# folder is its own $SIGNOFF_DIR.
+MODEL ?= model/virma_model.sv
+LOGIC_RUN = $(or $(SIGNOFF_DIR),build/logic)
+IVERILOG := iverilog -g2012 -Wall
+
+logic:
+	@mkdir -p $(LOGIC_RUN)
+	@$(IVERILOG) -s virma_search_bench -o $(LOGIC_RUN)/logic.vvp \
+	  benches/logic/virma_search_bench.sv rtl/virma_search.sv $(MODEL)
+	@vvp -n $(LOGIC_RUN)/logic.vvp > $(LOGIC_RUN)/logic.log 2>&1 \
+	  && grep -q '^failures = ' $(LOGIC_RUN)/logic.log \
+	  || { grep -v '^failures = ' $(LOGIC_RUN)/logic.log; exit 1; }
+	@cat $(LOGIC_RUN)/logic.log
+
+reset:
+	@mkdir -p $(LOGIC_RUN)
+	@$(IVERILOG) -s virma_search_reset_test -o $(LOGIC_RUN)/reset.vvp \
+	  benches/logic/virma_search_reset_test.sv rtl/virma_search.sv
+	@vvp -n $(LOGIC_RUN)/reset.vvp > $(LOGIC_RUN)/reset.log 2>&1 \
+	  && grep -q '^unknown_outputs = ' $(LOGIC_RUN)/reset.log \
+	  || { grep -v '^unknown_outputs = ' $(LOGIC_RUN)/reset.log; exit 1; }
+	@cat $(LOGIC_RUN)/reset.log
 
 # RECORDED RUNS
 # Too long for CI. Each run's output, failures too, goes into its record under doc/.
