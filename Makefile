@@ -7,7 +7,7 @@ COSIM := build/cosim/virma_search_cosim.so
 BENCHES := ac linearity sensor wake powerdown
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build netlists cosim sims blocks schematics layout layout-png test unit lint generated signoff mismatch crossings clean
+.PHONY: all build netlists cosim sims blocks schematics layout layout-png test unit lint generated signoff mismatch crossings sweeps clean
 
 all: build sims
 
@@ -106,6 +106,17 @@ crossings: build layout
 	done
 	python3 benches/run_record.py crossings build/crossings > build/crossings.rst
 	mv build/crossings.rst doc/crossings.rst
+
+# Each corner fits the model from a fresh model bench run, then sweeps it in Icarus.
+sweeps: build layout
+	@rm -rf build/sweeps && mkdir -p build/sweeps
+	@for corner in $(CORNERS); do \
+	  echo "model at $$corner"; \
+	  signoff sim signoff/virma.toml model --corner $$corner --samples 0 \
+	    --out build/sweeps/run_$$corner > build/sweeps/model_$$corner.txt 2>&1 || true; \
+	done
+	python3 benches/model_sweeps.py build/sweeps > build/sweeps.rst
+	mv build/sweeps.rst doc/sweeps.rst
 
 # CHECKS
 test: build unit lint generated signoff
