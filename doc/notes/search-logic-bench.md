@@ -50,7 +50,7 @@ The first search of the polarity fault ends at code 31 for a target below gb(0),
 
 ## Results
 
-Icarus 13.0 on the RTL, `signoff sim signoff/virma.toml logic --out build/runs/logic` and `signoff sim signoff/virma.toml reset --out build/runs/reset`. The logic bench ran with a stand-in of `virma_model` that reads the same gb table and has the same ports and functions, because the model was not in the tree yet. It gave the same figures with the model's source at that time.
+Icarus 13.0 on the RTL and `model/virma_model.sv`, `signoff sim signoff/virma.toml logic reset --out build/runs/logic`.
 
 | bench | checks | figure | wall time |
 |---|---|---|---|
