@@ -7,11 +7,11 @@ COSIM := build/cosim/virma_search_cosim.so
 BENCHES := ac linearity sensor wake powerdown
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build netlists cosim sims blocks schematics layout layout-png test unit lint generated signoff mismatch crossings clean
+.PHONY: all build netlists cosim flow sims blocks schematics layout layout-png test unit lint generated signoff mismatch crossings clean
 
 all: build sims
 
-build: netlists cosim
+build: netlists cosim flow
 
 netlists: $(NETLISTS)
 
@@ -39,6 +39,23 @@ $(COSIM): rtl/virma_search.sv rtl/virma_search_cosim.sv
 	cd build/cosim && ngspice vlnggen virma_search_cosim.v ../../rtl/virma_search.sv > vlnggen.log 2>&1 \
 	  || { cat vlnggen.log; exit 1; }
 	@test -f $@ || { cat build/cosim/vlnggen.log; exit 1; }
+
+# STOCK FLOW OF THE SEARCH LOGIC
+# ORFS writes under build/flow only. The power-down bench simulates the routed
+# gate netlist in kit transistors, and the converter stops the build if a buffer
+# stands ahead of the clock gate.
+FLOW_SOURCES := rtl/virma_search.sv flow/run.sh flow/config.mk flow/virma_search.sdc \
+                flow/keep_clock_gate.tcl flow/post_cts.tcl
+
+flow: build/flow/virma_search.spice
+
+build/flow/virma_search.v: $(FLOW_SOURCES)
+	flow/run.sh build/flow
+
+build/flow/virma_search.spice: build/flow/virma_search.v flow/netlist_to_spice.py
+	python3 flow/netlist_to_spice.py $< --clock clk \
+	  --ports "clk pd cmp code4 code3 code2 code1 code0 done" > $@.tmp || { rm -f $@.tmp; exit 1; }
+	mv $@.tmp $@
 
 # DRAWN CORE
 # Magic writes the GDS into its working folder, so it runs in build/layout.

@@ -10,7 +10,16 @@ vdd vdd 0 {vdd}
 vpd pd_source 0 dc {vdd}
 rpd pd_source pd 1k
 
-.include $ROOT/benches/search_logic.inc
+* CLOCK
+* 50 MHz with 200 ps edges, running through power-down.
+vclock clock_source 0 pulse(0 {vdd} 5n 200p 200p 9.8n 20n)
+rclock clock_source clock 100
+
+* SEARCH LOGIC
+* The flow's routed gate netlist in kit transistors, on the macro's supply.
+.include $ROOT/build/flow/virma_search.spice
+xsearch vdd 0 clock pd cmp code4 code3 code2 code1 code0 done virma_search
+cdone done 0 2f
 
 * LNA PORTS
 vsrc src 0 dc 0
@@ -23,7 +32,6 @@ xmacro vdd 0 rf_in rf_out iref pd cmp code4 code3 code2 code1 code0 virma_analog
 .control
 .include $ROOT/benches/well_diodes.control
 option sparse
-* The logic's own supply current is not in this figure: d_cosim draws none.
 save i(vdd) vdd iref rf_out rf_in done
 foreach node iref_int vmaster vbn vbc vgb vga rf_out
   save @m.xmacro.xpowerdown.xmc_{$node}.msky130_fd_pr__nfet_01v8[id]

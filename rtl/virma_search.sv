@@ -29,7 +29,13 @@ module virma_search #(
   // Static and-gate ahead of every flop, so the clock tree stops in power-down.
   // A release of pd while clk is high gives a short first pulse; only the
   // synchroniser's first flop can take anything from it.
+`ifdef SYNTHESIS
+  // Synthesis is given the kit's cell, because it maps the gate freely and can
+  // put an inverter on clk, which would toggle in power-down.
+  sky130_fd_sc_hd__and2b_1 clock_gate (.A_N(pd), .B(clk), .X(gated_clock));
+`else
   assign gated_clock = clk & ~pd;
+`endif
 
   // RELEASE SYNCHRONISER
   always_ff @(posedge gated_clock or posedge pd) begin

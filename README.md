@@ -69,14 +69,14 @@ The specification asks for IIP3 on schematic transistors. The linearity bench ru
 
 ## Building and testing
 
-The project needs ngspice 45 (with d_cosim and vlnggen), xschem, Verilator, Magic, Netgen and KLayout, Python 3 with NumPy, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. The layout picture needs the Python of `$PYTHON_EXE`, which has the klayout module. Only the last line `SIGNOFF PASS` of `signoff run` is a sign-off. `SIGNOFF OPEN` means that every failing item is on the list of open items in `signoff/pending`.
+The project needs ngspice 45 (with d_cosim and vlnggen), xschem, Verilator, Magic, Netgen and KLayout, OpenROAD and Yosys (with read_slang) with the OpenROAD flow scripts under `$FLOW_HOME`, Python 3 with NumPy, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. The layout picture needs the Python of `$PYTHON_EXE`, which has the klayout module. Only the last line `SIGNOFF PASS` of `signoff run` is a sign-off. `SIGNOFF OPEN` means that every failing item is on the list of open items in `signoff/pending`.
 
 ```
 mkdir -p ~/.xschem
 make
 ```
 
-`make` netlists the xschem leaves, builds the search logic for d_cosim, draws the core and runs every bench at the typical corner. `make test` is the test command. It runs the build, the unit tests of the bench measurements, a lint of the logic, and `signoff run` on each configuration in `signoff/`. `.ci/run` installs what is missing and calls `make test`.
+`make` netlists the xschem leaves, builds the search logic for d_cosim and through the stock OpenROAD flow, draws the core and runs every bench at the typical corner. `make test` is the test command. It runs the build, the unit tests of the bench measurements, a lint of the logic, and `signoff run` on each configuration in `signoff/`. `.ci/run` installs what is missing and calls `make test`.
 
 Runs too long for CI are make targets that rewrite their records: `make mismatch` (ac and sensor with 30 samples at every corner, wake with 10 at ss_hot and ff_cold, into `doc/mismatch.rst`) and `make crossings` (ac, linearity, sensor and powerdown at the crossings of the supply, temperature and process ranges in `benches/crossings/crossings.toml`, into `doc/crossings.rst`). `make layout-png` redraws `doc/virma_core_layout.png`.
 
@@ -88,6 +88,7 @@ Runs too long for CI are make targets that rewrite their records: `make mismatch
 | `layout/` | `virma_core.tcl`, the Magic script that draws the core (`make layout`), and the script of its picture |
 | `spice/` | the hand-written assembly `virma_analog` |
 | `rtl/` | `virma_search` and its d_cosim wrapper |
+| `flow/` | the stock OpenROAD flow of `virma_search` on sky130hd (`make flow`), the converter of its gate netlist for the powerdown bench, and the figures of the `flow` bench |
 | `benches/` | the signoff decks (`ac`, `linearity`, `sensor`, `wake`, `powerdown`), their shared control includes and figure script, and block benches in `benches/blocks/` |
 | `signoff/` | configurations (`virma.toml` for the macro, `core.toml` for the drawn core), locked limits and the list of open items |
 | `tests/` | unit tests of the measurements and records, test cases, planted faults |
