@@ -10,10 +10,8 @@ vdd vdd 0 {vdd}
 vpd pd_source 0 dc {vdd}
 rpd pd_source pd 1k
 
-* CLOCK
-* 50 MHz with 200 ps edges, running through power-down.
-vclock clock_source 0 pulse(0 {vdd} 5n 200p 200p 9.8n 20n)
-rclock clock_source clock 100
+* The clock runs through power-down.
+.include $ROOT/benches/clock.inc
 
 * SEARCH LOGIC
 * The flow's routed gate netlist in kit transistors, on the macro's supply.

@@ -1,7 +1,4 @@
-* CLOCK
-* 50 MHz with 200 ps edges.
-vclock clock_source 0 pulse(0 {vdd} 5n 200p 200p 9.8n 20n)
-rclock clock_source clock 100
+.include $ROOT/benches/clock.inc
 
 * SEARCH LOGIC
 * Bridge thresholds at mid-supply; bridge and cosim delays are set to 100 ps,

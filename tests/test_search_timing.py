@@ -13,7 +13,7 @@ def read(path):
 class DecisionTime(unittest.TestCase):
     def test_sensor_bench_uses_the_logic_decision_time(self):
         cycles = re.search(r"parameter int SETTLE_CYCLES = (\d+)", read("rtl/virma_search.sv"))
-        period = re.search(r"pulse\(0 \{vdd\} \S+ \S+ \S+ \S+ (\d+)n\)", read("benches/search_logic.inc"))
+        period = re.search(r"pulse\(0 \{vdd\} \S+ \S+ \S+ \S+ (\d+)n\)", read("benches/clock.inc"))
         bench = re.search(r"set decision_time_ns = (\d+)", read("benches/sensor.sp"))
         self.assertIsNotNone(cycles)
         self.assertIsNotNone(period)
