@@ -34,12 +34,26 @@ other leaves as schematics). Each time includes the core's extraction.
      - 64
      - five corners
    * - ``powerdown``
-     - 22
-     - ff_hot only
+     - 171 (at ff_hot)
+     - ff_hot only; the search logic runs as its routed gate netlist in
+       kit transistors
+   * - ``model``
+     - 13
+     - five corners
+   * - ``logic``, ``reset``
+     - 1 each
+     - once
+   * - ``flow``
+     - 3
+     - once; it times the build's routed database
    * - ``core`` (``signoff/core.toml``)
      - 7
      - five corners, codes 0 to 31 in each
 
-That is about 31 CPU-minutes a run, well inside the 30-minute aim of wall
-time. The model, the logic bench, the reset test, the stock flow and two of
-the planted faults are not built yet, so their share is not measured.
+The build now also runs the stock flow of the search logic (``make flow``),
+which took 101 s of wall time and 131 s of CPU time. With the model, the logic
+benches and the flow, ``signoff sim signoff/virma.toml`` of every bench at its
+rows' corners and samples, side by side on seven cores, took 4 min 38 s of
+wall time and 31 CPU-minutes. The four planted faults of ``signoff/virma.toml``
+rerun the gain row at five corners twice and the two logic rows once, and
+were not in that run.

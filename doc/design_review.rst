@@ -5,7 +5,8 @@ The plan was reviewed before design work by hand calculation (rows DR1 to DR8,
 and R2-1 to R2-4 from a second reading), and rows S1 and S2 come from the first
 simulations of the circuit. The first circuit was then reviewed by reading and
 simulation (R1 to R6), and its revised plan by hand (RR1 to RR5). Rows S3 to S5
-come from the revision, its layout and its planted faults. The table keeps each failing case that held, its
+come from the revision, its layout and its planted faults, and rows S6 to S12
+from the model, the logic benches and the stock flow. The table keeps each failing case that held, its
 severity, the fix taken, and the test or run that covers it. A run listed as
 pending is on the pending list (``signoff/pending``) with its reason.
 
@@ -68,8 +69,9 @@ pending is on the pending list (``signoff/pending``) with its reason.
      - medium
      - Static and2 clock gate as the first cell on the clock, in
        ``virma_search``.
-     - ``powerdown`` bench with the logic's gate netlist: pending until the
-       logic goes through the flow.
+     - ``powerdown`` bench at every corner with the routed gate netlist of
+       ``virma_search`` in kit transistors and the clock running
+       (``powerdown_current``, 0.195 uA at ff_hot).
    * - DR7
      - Port sources load ``rf_out`` with 50 ohm in every analysis, so S11
        reads 13 dB better than under the 250 fF load.
@@ -248,3 +250,67 @@ pending is on the pending list (``signoff/pending``) with its reason.
        gain row covers a slip there.
      - Planted fault ``tests/faults/bias_replica_width.patch``, caught by
        ``gain``.
+   * - S6
+     - The model's first fit took the input conductance from Re y11, which
+       holds the output shorted: 25.6 mS where the loaded core has 20.5 mS
+       at tt, because MB's gds feeds the gain back to the input.
+     - medium
+     - The fit takes g_in from Re(y11 - y12 y21 / y22) with the 250 fF
+       load, and gb as MB's share of the forward conductance, which rises
+       with code where g_in does not.
+     - ``model`` bench (``gain_error_db``) at every corner; known-answer
+       tests of the fit in ``tests/test_model_fit.py``.
+   * - S7
+     - At ss_hot MB leaves saturation above code 24, so the least gain falls
+       to 7.1 dB and S11 to -7.0 dB (model). The search lands there only
+       when R_ref and gb are together about 20 % low.
+     - medium
+     - None in this release. The locked slow corners pair the process with
+       high resistors, the crossing with low resistors at ss_hot meets every
+       row but NF and IIP2, and the 30-sample rows at ss_hot are met.
+     - ``make sweeps`` landing grid at ss_hot (model sweeps record);
+       ``make crossings`` (crossing record).
+   * - S8
+     - Icarus takes an unknown condition as false, so a flop that only
+       steers the search (state, count, bit index) and is left out of the
+       reset shows no unknown output.
+     - low
+     - The reset test also fails when a search does not finish, and the
+       logic bench follows every search edge by edge.
+     - ``reset`` and ``logic`` benches; planted fault
+       ``tests/faults/search_done_reset.patch``, caught by ``reset_test``.
+   * - S9
+     - A clamp on ``rf_out`` sized in the wrong unit adds its drain to the
+       output pole. The model follows the circuit, so its own row cannot
+       see the slip.
+     - medium
+     - None in the circuit. The gain row at the slow corners catches it.
+     - Planted fault ``tests/faults/powerdown_clamp_width.patch``, caught
+       by ``gain``.
+   * - S10
+     - ``cmp`` read with the wrong polarity sends every search to code 0 or
+       31.
+     - high
+     - The logic bench derives the expected code from the model's gb, not
+       from the RTL.
+     - Planted fault ``tests/faults/search_cmp_polarity.patch``, caught by
+       ``logic_bench``.
+   * - S11
+     - Left to synthesis, the clock gate ``clk & ~pd`` was mapped to
+       nor2b_1 with ``clk`` on its inverted input, so an inverter inside
+       the gate switched at 50 MHz in power-down (191 nA of logic current
+       at ff_hot against 16 nA).
+     - medium
+     - The RTL names and2b_1 for synthesis, the flow keeps the gate and the
+       ``clk`` net untouched, and the gate netlist's converter stops the
+       build unless ``clk`` drives one and2 or and2b pin alone.
+     - ``make flow`` (converter check); ``powerdown`` bench at ff_hot with
+       the gate netlist.
+   * - S12
+     - The budget of DR6 took the logic's leakage from the ff Liberty file,
+       0.66 uA for the 96 cells, while the kit's transistor models give the
+       whole logic 16 nA at ff_hot.
+     - low
+     - None needed: the simulated figure stands, and the Liberty figure
+       still fits the limit.
+     - ``powerdown`` bench at ff_hot with the gate netlist.

@@ -68,7 +68,7 @@ At ff_cold the searched code is characterised, so only the frequency fit is comp
 | ff_cold | 13.08 | 11.65 |
 | ff_hot | 13.11 | 11.65 |
 
-The clean column is `signoff sim signoff/virma.toml ac --corner X --samples 0`. The fault column is from `signoff run signoff/virma.toml --only faults`, whose planted copy failed the gain row at ss_hot and ss_cold. That run was stopped in its clean pass, which simulates every row of the ac bench with its mismatch samples on one core, so the faults check itself has not been run to its end.
+The clean column is `signoff sim signoff/virma.toml ac --corner X --samples 0`. The fault column is from `signoff run signoff/virma.toml --only faults`, whose planted copy failed the gain row at ss_hot and ss_cold. That run was stopped in its clean pass, which simulates every row of the ac bench with its mismatch samples on one core. The whole fault check runs in every `signoff run`.
 
 ## Design failures
 
