@@ -4,7 +4,7 @@ XSCHEM := xschem -q -x -n -s -r --rcfile $(PDK_ROOT)/sky130A/libs.tech/xschem/xs
 LEAVES := virma_core virma_bias virma_dac virma_comparator virma_powerdown
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 COSIM := build/cosim/virma_search_cosim.so
-BENCHES := ac linearity sensor wake powerdown
+BENCHES := ac linearity sensor wake powerdown model logic reset flow
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all build netlists cosim flow sims blocks logic reset schematics layout layout-png plots test unit lint generated signoff mismatch crossings sweeps clean
@@ -83,14 +83,13 @@ $(PLOT_PYTHON):
 	python3 -m venv build/plotenv
 	build/plotenv/bin/pip install --quiet matplotlib numpy
 
-plots: build layout $(PLOT_PYTHON)
+plots: build layout-png $(PLOT_PYTHON)
 	@rm -rf build/plots && mkdir -p build/plots doc/plots
 	signoff sim signoff/virma.toml ac --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0 -j 3 \
 	  --out build/plots/ac > build/plots/ac.txt 2>&1 || true
 	signoff sim signoff/virma.toml wake --corner tt --samples 0 \
 	  --out build/plots/wake > build/plots/wake.txt 2>&1 || true
 	$(PLOT_PYTHON) benches/datasheet_plots.py build/plots/ac build/plots/wake doc/plots
-	$(PYTHON_EXE) layout/render_png.py build/layout/virma_core.gds doc/virma_core_layout.png
 
 # BENCHES AT THE TYPICAL CORNER
 # A missed row is printed and left to signoff run; a bench that measures nothing stops make.

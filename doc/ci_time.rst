@@ -2,15 +2,15 @@ CI run time
 ===========
 
 We timed one whole CI run, ``CI=true HOME=$(mktemp -d) bash .ci/run`` in a
-fresh clone on the 8-core workstation, with the core drawn and extracted. It
-took 4 min 34 s of wall time and 31 min of CPU time. ``signoff run
-signoff/virma.toml`` spent 232 s in its spec check, which runs the benches
-side by side, and 13 s in its planted fault. ``signoff run signoff/core.toml``
-(DRC, LVS, extraction, the stability row at five corners and the layout fault)
-took about 30 s. The build (xschem netlists, the Verilator library for
-d_cosim and the Magic layout) and the unit tests take about 15 s.
+fresh clone on the 8-core workstation, with the core drawn and extracted, the
+model, the logic benches and the stock flow in. It took 7 min 29 s of wall
+time and 37 min of CPU time. ``signoff run signoff/virma.toml`` spent 286 s in
+its spec check, which runs the benches side by side, and 33 s in its four
+planted faults. The build, now with the stock flow of the search logic
+(about 100 s of wall time), the unit tests and ``signoff run
+signoff/core.toml`` take the rest.
 
-Each bench was then timed alone at tt with ``signoff sim signoff/virma.toml
+Each bench was timed alone at tt with ``signoff sim signoff/virma.toml
 BENCH --corner tt --samples 0`` (one ngspice thread, extracted core, the
 other leaves as schematics). Each time includes the core's extraction.
 
@@ -23,7 +23,7 @@ other leaves as schematics). Each time includes the core's extraction.
    * - ``ac``
      - 13
      - five corners, 30 mismatch samples at tt, ss_hot, ss_cold and ff_cold,
-       and the gate bias fault at five corners
+       and the two circuit faults at five corners
    * - ``linearity``
      - 32
      - five corners
@@ -50,10 +50,5 @@ other leaves as schematics). Each time includes the core's extraction.
      - 7
      - five corners, codes 0 to 31 in each
 
-The build now also runs the stock flow of the search logic (``make flow``),
-which took 101 s of wall time and 131 s of CPU time. With the model, the logic
-benches and the flow, ``signoff sim signoff/virma.toml`` of every bench at its
-rows' corners and samples, side by side on seven cores, took 4 min 38 s of
-wall time and 31 CPU-minutes. The four planted faults of ``signoff/virma.toml``
-rerun the gain row at five corners twice and the two logic rows once, and
-were not in that run.
+The stock flow alone (``make flow``) took 101 s of wall time and 131 s of
+CPU time.

@@ -38,7 +38,7 @@ The code is held at the reset code (10) until the search runs, so the LNA amplif
 
 ## Results
 
-The datasheet (`doc/datasheet.md`) holds the electrical table, the modes, the search timing and the plots. Every bench runs on the drawn core as Magic extracts it, with the other analog leaves as transistor schematics. From the run of every bench that the datasheet names, at the worst of the five locked corners:
+The datasheet (`doc/datasheet.md`) holds the electrical table, the modes, the search timing and the plots. Every bench runs on the drawn core as Magic extracts it, with the other analog leaves as transistor schematics. From the CI `signoff run` that the datasheet names, at the worst of the five locked corners:
 
 - gain 11.3 dB (ss_cold), S11 -15.1 dB (ff_cold), K 3.43, IIP3 -10.9 dBm (ss_cold), wake-up 540 ns (ff_hot), active power 4.4 mW, and power-down current 0.195 uA at ff_hot with the logic's routed gate netlist in kit transistors;
 - the real-number model within 0.027 dB of the transistors at 300 MHz (ss_hot);

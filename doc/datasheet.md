@@ -52,7 +52,7 @@ No block is self-biased. Every bias current comes from `iref` through the DAC, s
 
 ## Electrical characteristics
 
-The figures are the worst over the five locked corners of `signoff sim signoff/virma.toml` run on every bench at its rows' corners and samples, on the commit that added this table (the same benches and rows as `signoff run`). "Extracted" means the drawn core as Magic extracts it (capacitance only) with the other analog leaves as transistor schematics and estimated wire loads. signoff prints these rows "on the schematic" because not every leaf is drawn. The corners are tt (1.80 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 85 C), with `iref` 10 % low at ss and 10 % high at ff.
+The figures are the worst over the five locked corners of `signoff run signoff/virma.toml` in CI on the commit that added this table. A `signoff sim` of every bench at its rows' corners and samples on the same design gave the same values to the last digit. "Extracted" means the drawn core as Magic extracts it (capacitance only) with the other analog leaves as transistor schematics and estimated wire loads. signoff prints these rows "on the schematic" because not every leaf is drawn. The corners are tt (1.80 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 85 C), with `iref` 10 % low at ss and 10 % high at ff.
 
 | Parameter | Condition | Limit | Worst | Corner | From |
 |---|---|---|---|---|---|
