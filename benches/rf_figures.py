@@ -219,6 +219,12 @@ def wake_bench(folder, frequency, release):
 
 # COMMAND LINE
 
+def print_figures(figures):
+    """One 'name = value' line per figure, the form the bench commands print."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="Figures of the VIRMA benches from their wrdata tables.")
     parser.add_argument("bench", choices=["ac", "linearity", "wake"])
@@ -235,8 +241,7 @@ def main(arguments=None):
     except FigureError as error:
         print(f"{options.bench}: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 
