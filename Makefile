@@ -57,21 +57,27 @@ build/flow/virma_search.spice: build/flow/virma_search.v flow/netlist_to_spice.p
 	  --ports "clk pd cmp code4 code3 code2 code1 code0 done" > $@.tmp || { rm -f $@.tmp; exit 1; }
 	mv $@.tmp $@
 
-# DRAWN CORE
-# Magic writes the GDS into its working folder, so it runs in build/layout.
+# DRAWN LEAVES
+# Each leaf's script draws it in its own working folder, where Magic writes the
+# GDS, and prints the sizes of any well junction that the extraction does not see.
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN := $(patsubst layout/%.tcl,%,$(wildcard layout/virma_*.tcl))
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 
-layout: build/layout/virma_core.gds
+layout: $(LAYOUTS)
 
-build/layout/virma_core.gds: layout/virma_core.tcl
-	@rm -rf build/layout && mkdir -p build/layout
-	cd build/layout && $(MAGIC) ../../layout/virma_core.tcl > magic.log 2>&1 || { cat magic.log; exit 1; }
-	@test -s $@ || { cat build/layout/magic.log; exit 1; }
-	@grep '^well' build/layout/magic.log
+build/layout/%.gds: layout/%.tcl
+	@rm -rf build/layout/$* && mkdir -p build/layout/$*
+	cd build/layout/$* && $(MAGIC) ../../../layout/$*.tcl > magic.log 2>&1 || { cat magic.log; exit 1; }
+	@test -s build/layout/$*/$*.gds || { cat build/layout/$*/magic.log; exit 1; }
+	mv build/layout/$*/$*.gds $@
+	@grep '^well' build/layout/$*/magic.log || true
 
-# The picture in the documents; not part of the checks.
+# The pictures in the documents; not part of the checks.
 layout-png: layout
-	$(PYTHON_EXE) layout/render_png.py build/layout/virma_core.gds doc/virma_core_layout.png
+	@for cell in $(DRAWN); do \
+	  $(PYTHON_EXE) layout/render_png.py build/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; \
+	done
 
 # DATASHEET PLOTS
 # Not part of the checks. matplotlib goes into a virtual environment under build/.
