@@ -23,6 +23,7 @@ vport2 p2 0 dc 0 ac 0 portnum 2 z0=1e12
 cload rf_out 0 250f
 
 xmacro vdd 0 rf_in rf_out iref pd cmp code4 code3 code2 code1 code0 virma_analog
+.include $ROOT/benches/macro_loads.inc
 
 * COMPARATOR START STATE
 * The first stage is set to out high (cmp low), the state that keeps a trial bit.
@@ -92,9 +93,9 @@ foreach label below searched above reset
     * The drawn core's devices are renumbered by its extraction, so MB, MA and
     * the bleed take their vdsat from their replicas in virma_bias, which run at
     * the same current density and VGS, and their vds from the core's nodes.
-    let margin_mb = 1000 * (v(xmacro.xcore.core_out) - v(rf_in) - @m.xmacro.xbias.xmbr1.msky130_fd_pr__nfet_01v8[vdsat])
-    let margin_ma = 1000 * (v(vdd) - v(xmacro.xcore.core_out) - @m.xmacro.xbias.xmar1.msky130_fd_pr__nfet_01v8[vdsat])
-    let margin_mpl = 1000 * (v(xmacro.xcore.sl) - v(xmacro.xcore.core_out) - abs(@m.xmacro.xbias.xmplr1.msky130_fd_pr__pfet_01v8[vdsat]))
+    let margin_mb = 1000 * (v(xmacro.core_out) - v(rf_in) - @m.xmacro.xbias.xmbr1.msky130_fd_pr__nfet_01v8[vdsat])
+    let margin_ma = 1000 * (v(vdd) - v(xmacro.core_out) - @m.xmacro.xbias.xmar1.msky130_fd_pr__nfet_01v8[vdsat])
+    let margin_mpl = 1000 * (v(xmacro.xcore.sl) - v(xmacro.core_out) - abs(@m.xmacro.xbias.xmplr1.msky130_fd_pr__pfet_01v8[vdsat]))
     foreach device mb ma mpl
       let margin = margin_{$device}
       echo "margin of xcore.$device at $label: $&margin mV"

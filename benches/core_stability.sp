@@ -1,6 +1,6 @@
 VIRMA core stability bench: least Rollett K of the core alone, 10 MHz to 10 GHz, at every DAC code
 
-.include $ROOT/spice/virma_analog.spice
+.include $ROOT/spice/virma_loads.spice
 .include $ROOT/build/xschem/virma_bias.spice
 
 .param code = 0
@@ -24,10 +24,11 @@ xcfilter1 vfilter 0 sky130_fd_pr__cap_mim_m3_1 w=31 l=31 mf=1
 xfilter2 vfilter vbn 0 sky130_fd_pr__res_high_po w=0.35 l=14 mult=1
 xcfilter2 vbn 0 sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 mf=1
 
-* CORE, ITS WELLS AND ITS GATE BIAS
-xcore vdd 0 rf_in rf_out vmaster vgb vga sense_p sense_n vbl virma_core
-xwells vdd 0 rf_out virma_core_wells
-xbias vdd 0 vbn vgb vga vbl virma_bias
+* CORE, ITS GATE BIAS AND THEIR WELLS
+* The loads on nets that this bench does not have go to ground.
+xcore vdd 0 rf_in rf_out vmaster vgb vga sense_p sense_n vbl core_out virma_core
+xbias vdd 0 vbn vgb vga vbl sar virma_bias
+xloads vdd 0 core_out sar vmaster vbn 0 0 0 0 0 0 0 virma_loads
 
 * PORTS
 * 50 ohm on both, each behind 1 nF, with the 250 fF load on rf_out.

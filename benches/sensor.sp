@@ -31,6 +31,7 @@ ccouple rf_in_ac rf_in 1n
 cload rf_out 0 250f
 
 xmacro vdd 0 rf_in rf_out iref pd cmp code4 code3 code2 code1 code0 virma_analog
+.include $ROOT/benches/macro_loads.inc
 
 * COMPARATOR UNDER TEST
 * A copy of the macro's comparator at the trip point's common mode, driven

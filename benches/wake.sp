@@ -36,6 +36,7 @@ ccouple n1 rf_in 1n
 cload rf_out 0 250f
 
 xmacro vdd 0 rf_in rf_out iref pd cmp code4 code3 code2 code1 code0 virma_analog
+.include $ROOT/benches/macro_loads.inc
 
 * COMPARATOR START STATE
 * The first stage is set to out high (cmp low), the state that keeps a trial bit.

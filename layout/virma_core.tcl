@@ -85,7 +85,7 @@ set rows {
     bleed      p    {RO MPL1 MPL2 MPL3 MPL4 MPL5 MPL6 MPL7}
     bleed_load n    {RL1 RL2 RL3 RL4 RL5 RL6 RL7 RLF}
 }
-set ports {vdd vss rf_in rf_out vmaster vgb vga sense_p sense_n vbl}
+set ports {vdd vss rf_in rf_out vmaster vgb vga sense_p sense_n vbl core_out}
 
 # Trunks from the rows outwards to the capacitors. The output pair and rf_in are
 # kept at the two ends so that their trunks do not run side by side.

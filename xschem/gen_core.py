@@ -66,7 +66,6 @@ bias += [res('RAR2', 2, V['ru'], 'sar1', 'vss', 'sink unit')]
 bias += [res('RAR3', 2, V['ru'], 'sar1', 'vss', 'sink unit')]
 bias += [res('RAR4', 2, V['ru'], 'sar1', 'vss', 'sink unit')]
 bias += [fet('nfet_01v8', 'MF', 600, V['lb'], 120, 'vdd', 'vgb', 'sar', 'vss', 'vgb less a weak-inversion VGS: keeps MB 80 mV in saturation at low current')]
-bias += [dio('DPWR', 'model__parasitic__diode_pw2dn', 45, 28, 'sar', 'vdd', 'MAR p-well 45 um2 to deep n-well')]
 
 # bleed replica
 for i in range(8):
@@ -150,5 +149,5 @@ def schematic(ports, devs):
 
 folder = sys.argv[1] if len(sys.argv) > 1 else os.path.dirname(os.path.abspath(__file__))
 open(os.path.join(folder, 'virma_core.sch'), 'w').write(schematic(
-    ['vdd', 'vss', 'rf_in', 'rf_out', 'vmaster', 'vgb', 'vga', 'sense_p', 'sense_n', 'vbl'], core))
-open(os.path.join(folder, 'virma_bias.sch'), 'w').write(schematic(['vdd', 'vss', 'vbn', 'vgb', 'vga', 'vbl'], bias))
+    ['vdd', 'vss', 'rf_in', 'rf_out', 'vmaster', 'vgb', 'vga', 'sense_p', 'sense_n', 'vbl', 'core_out'], core))
+open(os.path.join(folder, 'virma_bias.sch'), 'w').write(schematic(['vdd', 'vss', 'vbn', 'vgb', 'vga', 'vbl', 'sar'], bias))

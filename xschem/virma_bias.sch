@@ -11,6 +11,7 @@ C {devices/iopin.sym} -400 -140 0 0 {name=p3 lab=vbn}
 C {devices/iopin.sym} -400 -110 0 0 {name=p4 lab=vgb}
 C {devices/iopin.sym} -400 -80 0 0 {name=p5 lab=vga}
 C {devices/iopin.sym} -400 -50 0 0 {name=p6 lab=vbl}
+C {devices/iopin.sym} -400 -20 0 0 {name=p7 lab=sar}
 T {master unit, 16 for 4 Idac} -40 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MNB1
 L=0.5
@@ -631,16 +632,27 @@ C {devices/lab_pin.sym} 1700 1070 0 1 {name=l132 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1660 1100 0 0 {name=l133 sig_type=std_logic lab=vgb}
 C {devices/lab_pin.sym} 1700 1130 0 1 {name=l134 sig_type=std_logic lab=sar}
 C {devices/lab_pin.sym} 1700 1100 0 1 {name=l135 sig_type=std_logic lab=vss}
-T {MAR p-well 45 um2 to deep n-well} 2060 1145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 2100 1100 0 0 {name=DPWR
-model=model__parasitic__diode_pw2dn
-area=45
-perim=28
-spiceprefix=X}
-C {devices/lab_pin.sym} 2100 1130 0 0 {name=l136 sig_type=std_logic lab=sar}
-C {devices/lab_pin.sym} 2100 1070 0 0 {name=l137 sig_type=std_logic lab=vdd}
+T {master unit, 8 for 2 Idac} 2060 1145 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 1100 0 0 {name=MNL1
+L=0.5
+W=4
+nf=1
+mult=1
+ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
+pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
+as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
+ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
+nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2120 1070 0 1 {name=l136 sig_type=std_logic lab=vbl}
+C {devices/lab_pin.sym} 2080 1100 0 0 {name=l137 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 2120 1130 0 1 {name=l138 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2120 1100 0 1 {name=l139 sig_type=std_logic lab=vss}
 T {master unit, 8 for 2 Idac} -40 1365 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1320 0 0 {name=MNL1
+C {sky130_fd_pr/nfet_01v8.sym} 0 1320 0 0 {name=MNL2
 L=0.5
 W=4
 nf=1
@@ -654,12 +666,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 1290 0 1 {name=l138 sig_type=std_logic lab=vbl}
-C {devices/lab_pin.sym} -20 1320 0 0 {name=l139 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 20 1350 0 1 {name=l140 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 20 1320 0 1 {name=l141 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 1290 0 1 {name=l140 sig_type=std_logic lab=vbl}
+C {devices/lab_pin.sym} -20 1320 0 0 {name=l141 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 20 1350 0 1 {name=l142 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 1320 0 1 {name=l143 sig_type=std_logic lab=vss}
 T {master unit, 8 for 2 Idac} 380 1365 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 1320 0 0 {name=MNL2
+C {sky130_fd_pr/nfet_01v8.sym} 420 1320 0 0 {name=MNL3
 L=0.5
 W=4
 nf=1
@@ -673,12 +685,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 440 1290 0 1 {name=l142 sig_type=std_logic lab=vbl}
-C {devices/lab_pin.sym} 400 1320 0 0 {name=l143 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 440 1350 0 1 {name=l144 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 440 1320 0 1 {name=l145 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 440 1290 0 1 {name=l144 sig_type=std_logic lab=vbl}
+C {devices/lab_pin.sym} 400 1320 0 0 {name=l145 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 440 1350 0 1 {name=l146 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 440 1320 0 1 {name=l147 sig_type=std_logic lab=vss}
 T {master unit, 8 for 2 Idac} 800 1365 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 1320 0 0 {name=MNL3
+C {sky130_fd_pr/nfet_01v8.sym} 840 1320 0 0 {name=MNL4
 L=0.5
 W=4
 nf=1
@@ -692,12 +704,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 860 1290 0 1 {name=l146 sig_type=std_logic lab=vbl}
-C {devices/lab_pin.sym} 820 1320 0 0 {name=l147 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 860 1350 0 1 {name=l148 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 860 1320 0 1 {name=l149 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 860 1290 0 1 {name=l148 sig_type=std_logic lab=vbl}
+C {devices/lab_pin.sym} 820 1320 0 0 {name=l149 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 860 1350 0 1 {name=l150 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 860 1320 0 1 {name=l151 sig_type=std_logic lab=vss}
 T {master unit, 8 for 2 Idac} 1220 1365 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 1320 0 0 {name=MNL4
+C {sky130_fd_pr/nfet_01v8.sym} 1260 1320 0 0 {name=MNL5
 L=0.5
 W=4
 nf=1
@@ -711,12 +723,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1280 1290 0 1 {name=l150 sig_type=std_logic lab=vbl}
-C {devices/lab_pin.sym} 1240 1320 0 0 {name=l151 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 1280 1350 0 1 {name=l152 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1280 1320 0 1 {name=l153 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1280 1290 0 1 {name=l152 sig_type=std_logic lab=vbl}
+C {devices/lab_pin.sym} 1240 1320 0 0 {name=l153 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 1280 1350 0 1 {name=l154 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1280 1320 0 1 {name=l155 sig_type=std_logic lab=vss}
 T {master unit, 8 for 2 Idac} 1640 1365 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 1320 0 0 {name=MNL5
+C {sky130_fd_pr/nfet_01v8.sym} 1680 1320 0 0 {name=MNL6
 L=0.5
 W=4
 nf=1
@@ -730,12 +742,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1700 1290 0 1 {name=l154 sig_type=std_logic lab=vbl}
-C {devices/lab_pin.sym} 1660 1320 0 0 {name=l155 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 1700 1350 0 1 {name=l156 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1700 1320 0 1 {name=l157 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1700 1290 0 1 {name=l156 sig_type=std_logic lab=vbl}
+C {devices/lab_pin.sym} 1660 1320 0 0 {name=l157 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 1700 1350 0 1 {name=l158 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1700 1320 0 1 {name=l159 sig_type=std_logic lab=vss}
 T {master unit, 8 for 2 Idac} 2060 1365 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 1320 0 0 {name=MNL6
+C {sky130_fd_pr/nfet_01v8.sym} 2100 1320 0 0 {name=MNL7
 L=0.5
 W=4
 nf=1
@@ -749,12 +761,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2120 1290 0 1 {name=l158 sig_type=std_logic lab=vbl}
-C {devices/lab_pin.sym} 2080 1320 0 0 {name=l159 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 2120 1350 0 1 {name=l160 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2120 1320 0 1 {name=l161 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2120 1290 0 1 {name=l160 sig_type=std_logic lab=vbl}
+C {devices/lab_pin.sym} 2080 1320 0 0 {name=l161 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 2120 1350 0 1 {name=l162 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2120 1320 0 1 {name=l163 sig_type=std_logic lab=vss}
 T {master unit, 8 for 2 Idac} -40 1585 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1540 0 0 {name=MNL7
+C {sky130_fd_pr/nfet_01v8.sym} 0 1540 0 0 {name=MNL8
 L=0.5
 W=4
 nf=1
@@ -768,13 +780,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 1510 0 1 {name=l162 sig_type=std_logic lab=vbl}
-C {devices/lab_pin.sym} -20 1540 0 0 {name=l163 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 20 1570 0 1 {name=l164 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 20 1540 0 1 {name=l165 sig_type=std_logic lab=vss}
-T {master unit, 8 for 2 Idac} 380 1585 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 1540 0 0 {name=MNL8
-L=0.5
+C {devices/lab_pin.sym} 20 1510 0 1 {name=l164 sig_type=std_logic lab=vbl}
+C {devices/lab_pin.sym} -20 1540 0 0 {name=l165 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 20 1570 0 1 {name=l166 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 1540 0 1 {name=l167 sig_type=std_logic lab=vss}
+T {one finger of a bleed unit, as a diode} 380 1585 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 1540 0 0 {name=MPLR1
+L=0.25
 W=4
 nf=1
 mult=1
@@ -784,15 +796,15 @@ as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
 ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
 nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 440 1510 0 1 {name=l166 sig_type=std_logic lab=vbl}
-C {devices/lab_pin.sym} 400 1540 0 0 {name=l167 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 440 1570 0 1 {name=l168 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 440 1540 0 1 {name=l169 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 440 1570 0 1 {name=l168 sig_type=std_logic lab=vbl}
+C {devices/lab_pin.sym} 400 1540 0 0 {name=l169 sig_type=std_logic lab=vbl}
+C {devices/lab_pin.sym} 440 1510 0 1 {name=l170 sig_type=std_logic lab=sl0}
+C {devices/lab_pin.sym} 440 1540 0 1 {name=l171 sig_type=std_logic lab=vdd}
 T {one finger of a bleed unit, as a diode} 800 1585 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 1540 0 0 {name=MPLR1
+C {sky130_fd_pr/pfet_01v8.sym} 840 1540 0 0 {name=MPLR2
 L=0.25
 W=4
 nf=1
@@ -806,12 +818,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 860 1570 0 1 {name=l170 sig_type=std_logic lab=vbl}
-C {devices/lab_pin.sym} 820 1540 0 0 {name=l171 sig_type=std_logic lab=vbl}
-C {devices/lab_pin.sym} 860 1510 0 1 {name=l172 sig_type=std_logic lab=sl0}
-C {devices/lab_pin.sym} 860 1540 0 1 {name=l173 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 860 1570 0 1 {name=l172 sig_type=std_logic lab=vbl}
+C {devices/lab_pin.sym} 820 1540 0 0 {name=l173 sig_type=std_logic lab=vbl}
+C {devices/lab_pin.sym} 860 1510 0 1 {name=l174 sig_type=std_logic lab=sl0}
+C {devices/lab_pin.sym} 860 1540 0 1 {name=l175 sig_type=std_logic lab=vdd}
 T {one finger of a bleed unit, as a diode} 1220 1585 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 1540 0 0 {name=MPLR2
+C {sky130_fd_pr/pfet_01v8.sym} 1260 1540 0 0 {name=MPLR3
 L=0.25
 W=4
 nf=1
@@ -825,36 +837,17 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1280 1570 0 1 {name=l174 sig_type=std_logic lab=vbl}
-C {devices/lab_pin.sym} 1240 1540 0 0 {name=l175 sig_type=std_logic lab=vbl}
-C {devices/lab_pin.sym} 1280 1510 0 1 {name=l176 sig_type=std_logic lab=sl0}
-C {devices/lab_pin.sym} 1280 1540 0 1 {name=l177 sig_type=std_logic lab=vdd}
-T {one finger of a bleed unit, as a diode} 1640 1585 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 1540 0 0 {name=MPLR3
-L=0.25
-W=4
-nf=1
-mult=1
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1700 1570 0 1 {name=l178 sig_type=std_logic lab=vbl}
-C {devices/lab_pin.sym} 1660 1540 0 0 {name=l179 sig_type=std_logic lab=vbl}
-C {devices/lab_pin.sym} 1700 1510 0 1 {name=l180 sig_type=std_logic lab=sl0}
-C {devices/lab_pin.sym} 1700 1540 0 1 {name=l181 sig_type=std_logic lab=vdd}
-T {bleed degeneration unit} 2060 1585 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2100 1540 0 0 {name=RL0
+C {devices/lab_pin.sym} 1280 1570 0 1 {name=l176 sig_type=std_logic lab=vbl}
+C {devices/lab_pin.sym} 1240 1540 0 0 {name=l177 sig_type=std_logic lab=vbl}
+C {devices/lab_pin.sym} 1280 1510 0 1 {name=l178 sig_type=std_logic lab=sl0}
+C {devices/lab_pin.sym} 1280 1540 0 1 {name=l179 sig_type=std_logic lab=vdd}
+T {bleed degeneration unit} 1640 1585 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1680 1540 0 0 {name=RL0
 W=2
 L=12
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 2100 1510 0 0 {name=l182 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2100 1570 0 0 {name=l183 sig_type=std_logic lab=sl0}
-C {devices/lab_pin.sym} 2080 1540 0 0 {name=l184 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1680 1510 0 0 {name=l180 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1680 1570 0 0 {name=l181 sig_type=std_logic lab=sl0}
+C {devices/lab_pin.sym} 1660 1540 0 0 {name=l182 sig_type=std_logic lab=vss}

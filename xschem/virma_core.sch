@@ -15,6 +15,7 @@ C {devices/iopin.sym} -400 -20 0 0 {name=p7 lab=vga}
 C {devices/iopin.sym} -400 10 0 0 {name=p8 lab=sense_p}
 C {devices/iopin.sym} -400 40 0 0 {name=p9 lab=sense_n}
 C {devices/iopin.sym} -400 70 0 0 {name=p10 lab=vbl}
+C {devices/iopin.sym} -400 100 0 0 {name=p11 lab=core_out}
 T {gb: gm+gmb near 20 mS at 1 mA, 5 um fingers, L 0.25 for gds and 1/f} -40 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MB
 L=0.25

@@ -2,12 +2,12 @@ virma_core operating point, gain, match and noise at the searched code
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include build/xschem/virma_core.spice
 .include build/xschem/virma_bias.spice
-.include spice/virma_analog.spice
+.include spice/virma_loads.spice
 .param vdd=1.8 iref=20u
 
-xdut vdd 0 rf_in rf_out vmaster vgb vga sense_p sense_n vbl virma_core
-xbias vdd 0 vbn vgb vga vbl virma_bias
-xwells vdd 0 rf_out virma_core_wells
+xdut vdd 0 rf_in rf_out vmaster vgb vga sense_p sense_n vbl core_out virma_core
+xbias vdd 0 vbn vgb vga vbl sar virma_bias
+xloads vdd 0 core_out sar vmaster vbn 0 0 0 0 0 0 0 virma_loads
 vdd vdd 0 {vdd}
 
 * BENCH DAC: master of four unit diodes, two-section filter to vbn
