@@ -17,21 +17,11 @@ We measured the 100 MHz ratio S_id/(4kT gm) of MA alone (single device, tt, Vds 
 
 Moderate inversion cuts MA's flicker share but barely its channel noise, and Cgs caps the area (about 145 fF).
 
-Each budget below is F - 1 from these ratios, scaled from the measured shares of the circuit before it, so it carries the first circuit's ratio of simulated to ideal excess (1.29).
+Three design changes were budgeted from these ratios, built and run at the five corners, each recorded with its budget, sizes, figures and device shares at 100 MHz:
 
-## Attempt 1: bleed from vdd, MA in moderate inversion
-
-Budget before the build: MA's share falls from 2.29 to 2.29 x 2.43/3.02 = 1.83. A degenerated pMOS bleed of 0.9 mA adds its noise current at rf_out with MA's weight, about 0.76 x 1.6 mS/4.5 mS = 0.27. F - 1 = 3.76 - 2.29 + 1.83 + 0.27 = 3.57, or 6.6 dB at tt.
-
-Built as 1a: six pMOS units W=48 L=0.35 with 1.8 k degeneration carry 18/24 of the stack, MA W=75 L=0.4 carries 6/24, 250 ohm sink, rf_out at 2 rf_in. Then 1b: four units W=64 L=0.35 with 1.1 k carry 16/24, MA W=60 L=0.4 carries 8/24, which brings K back from 1.11 to 1.36 at ss_cold. Both put every device at 54 mV or more of saturation margin at the five corners and at the ss-MOS, low-resistor crossing.
-
-## Attempt 2: larger gb/ga
-
-Budget: from 1b, MA narrowed to W=40 (ga 4.8 to 4.1 mS, x 3.9 to 4.5). MA's channel share scales with w_a (1.43 to 1.30), its flicker share with w_a gm/(W L) (0.40 to 0.55), the bleed with w_a/ga (0.37 to 0.39), MB with w_b (1.22 to 1.43). F - 1 = 4.10, or 7.1 dB at tt: worse, because MB's effective NEF is no lower than MA's. Built as budgeted: the gain rose 0.6 dB, NF rose 0.1 dB, and MA's higher VGS left the vga replica pMOS 29 mV of margin at the crossing.
-
-## Attempt 3: larger sink
-
-Budget: from 1b, the sink from 250 to 300 ohm (unit L 8.25 to 10 um) lowers its share from 0.20 to 0.17, so F - 1 = 3.81, -0.03 dB, at the cost of 20 % more rf_in and rf_out. Built on 1b it gave -0.14 dB but left MPB2 -5 mV at the crossing. With rf_out at 1.6 rf_in and the 3/4 bleed of 1a (3d: six units W=48 L=0.35 at 3 Idac with 1.5 k, MA W=60 L=0.4 at 6/24) every margin held (65 mV or more over 30 samples at ss_hot), but IIP3 fell to -15.3 dBm at tt and -17.0 dBm at ss_cold.
+- "Noise figure, attempt 1: bleed from vdd with MA in moderate inversion" (1a and 1b below),
+- "Noise figure, attempt 2: a larger gb/ga" (2),
+- "Noise figure, attempt 3: a larger sink" (3 on 1b, and 3d).
 
 ## Figures
 
@@ -56,25 +46,7 @@ NF is the ac bench's nf_db (`signoff sim signoff/virma.toml ac --corner X --samp
 | 3d | 11.91 / 10.83 / 10.79 | -16.3 | 1.25 |
 | kept | 12.61 / 11.77 / 11.55 | -16.8 | 2.77 |
 
-Shares of F at 100 MHz from `benches/blocks/core_op.sp` (schematic, bench DAC, searched code):
-
-| design | corner | NF 100 MHz (dB) | MB | MA (flicker) | bleed | sink |
-|---|---|---|---|---|---|---|
-| first circuit | tt | 6.78 | 1.13 | 2.29 (0.88) | | 0.20 |
-| 1a | tt | 6.68 | 1.36 | 1.52 | 0.39 | 0.20 |
-| 1a | ss_hot | 7.40 | 1.85 | 1.84 | 0.47 | 0.21 |
-| 1b | tt | 6.81 | 1.22 | 1.83 (0.40) | 0.37 | 0.20 |
-| 1b | ss_hot | 7.50 | 1.69 | 2.16 | 0.44 | 0.21 |
-| 2 | tt | 6.89 | 1.38 | 1.73 | 0.39 | 0.20 |
-| 2 | ss_hot | 7.57 | 1.89 | 2.01 | 0.47 | 0.21 |
-| 3 (on 1b) | tt | 6.68 | 1.16 | 1.79 | 0.36 | 0.17 |
-| 3 (on 1b) | ss_hot | 7.37 | 1.62 | 2.10 | 0.43 | 0.17 |
-| 3d | tt | 6.63 | 1.35 | 1.41 | 0.46 | 0.17 |
-| 3d | ss_hot | 7.33 | 1.85 | 1.67 | 0.55 | 0.17 |
-| kept | tt | 7.06 | 1.51 | 1.81 (0.65) | 0.36 | 0.23 |
-| kept | ss_hot | 7.69 | 2.04 | 2.05 (0.58) | 0.43 | 0.24 |
-
-The bleed's share is its four to seven pMOS units with their degeneration resistors; its replica and filter add 0.02 to 0.04 more. Every other source is under 0.04.
+The device shares at 100 MHz of each attempt are in its own note. On the kept design (`benches/blocks/core_op.sp`, schematic, bench DAC, searched code), MB carries 1.51 of F at tt and 2.04 at ss_hot, MA 1.81 (0.65 of it flicker) and 2.05, the bleed 0.36 and 0.43, and the sink 0.23 and 0.24.
 
 ## Status
 
