@@ -24,6 +24,7 @@ cload rf_out 0 250f
 
 xmacro vdd 0 rf_in rf_out iref pd cmp code4 code3 code2 code1 code0 virma_analog
 .include $ROOT/benches/macro_loads.inc
+.include $ROOT/benches/stack_probes.inc
 
 * COMPARATOR START STATE
 * The first stage is set to out high (cmp low), the state that keeps a trial bit.
@@ -31,8 +32,8 @@ xmacro vdd 0 rf_in rf_out iref pd cmp code4 code3 code2 code1 code0 virma_analog
 
 .control
 .include $ROOT/benches/well_diodes.control
-set nmos_stack = ( xbias.xmbr1 xbias.xmar1 xbias.xmf xbias.xmnb1 xbias.xmnl1 )
-set pmos_stack = ( xbias.xmpb0 xbias.xmpb1 xbias.xmpb2 xbias.xmplr1 )
+set nmos_stack = ( mbr mar mf mnb mnl )
+set pmos_stack = ( mpb0 mpb1 mpb2 mplr )
 set wr_vecnames
 set wr_singlescale
 option sparse
@@ -74,7 +75,7 @@ foreach label below searched above reset
 
     op
     foreach device $nmos_stack
-      let margin = 1000 * (@m.xmacro.{$device}.msky130_fd_pr__nfet_01v8[vds] - @m.xmacro.{$device}.msky130_fd_pr__nfet_01v8[vdsat])
+      let margin = 1000 * (@m.xprobe_{$device}.msky130_fd_pr__nfet_01v8[vds] - @m.xprobe_{$device}.msky130_fd_pr__nfet_01v8[vdsat])
       echo "margin of $device at $label: $&margin mV"
       if margin < $headroom_mv
         set headroom_mv = "$&margin"
@@ -82,7 +83,7 @@ foreach label below searched above reset
       end
     end
     foreach device $pmos_stack
-      let margin = 1000 * (abs(@m.xmacro.{$device}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xmacro.{$device}.msky130_fd_pr__pfet_01v8[vdsat]))
+      let margin = 1000 * (abs(@m.xprobe_{$device}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xprobe_{$device}.msky130_fd_pr__pfet_01v8[vdsat]))
       echo "margin of $device at $label: $&margin mV"
       if margin < $headroom_mv
         set headroom_mv = "$&margin"
@@ -90,12 +91,12 @@ foreach label below searched above reset
       end
     end
 
-    * The drawn core's devices are renumbered by its extraction, so MB, MA and
-    * the bleed take their vdsat from their replicas in virma_bias, which run at
-    * the same current density and VGS, and their vds from the core's nodes.
-    let margin_mb = 1000 * (v(xmacro.core_out) - v(rf_in) - @m.xmacro.xbias.xmbr1.msky130_fd_pr__nfet_01v8[vdsat])
-    let margin_ma = 1000 * (v(vdd) - v(xmacro.core_out) - @m.xmacro.xbias.xmar1.msky130_fd_pr__nfet_01v8[vdsat])
-    let margin_mpl = 1000 * (v(xmacro.xcore.sl) - v(xmacro.core_out) - abs(@m.xmacro.xbias.xmplr1.msky130_fd_pr__pfet_01v8[vdsat]))
+    * MB, MA and the bleed take their vdsat from the copies of their replicas,
+    * which run at the same current density and VGS, and their vds from the
+    * core's nodes.
+    let margin_mb = 1000 * (v(xmacro.core_out) - v(rf_in) - @m.xprobe_mbr.msky130_fd_pr__nfet_01v8[vdsat])
+    let margin_ma = 1000 * (v(vdd) - v(xmacro.core_out) - @m.xprobe_mar.msky130_fd_pr__nfet_01v8[vdsat])
+    let margin_mpl = 1000 * (v(xmacro.xcore.sl) - v(xmacro.core_out) - abs(@m.xprobe_mplr.msky130_fd_pr__pfet_01v8[vdsat]))
     foreach device mb ma mpl
       let margin = margin_{$device}
       echo "margin of xcore.$device at $label: $&margin mV"

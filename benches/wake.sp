@@ -28,6 +28,22 @@ rforce1 code1_source code1 1e12
 rforce0 code0_source code0 1e12
 rforce_pd pd 0 1e12
 
+* REPLAY DRIVERS
+* For the quiet run, vreplay4 to vreplay0 play back the code pins of the toned
+* run. ngspice keeps the logic's event states from one run to the next, so a
+* second run of the logic itself starts with the wrong code on the pins whose
+* bits did not change.
+vreplay4 replay4 0 pwl(0 0)
+vreplay3 replay3 0 pwl(0 0)
+vreplay2 replay2 0 pwl(0 0)
+vreplay1 replay1 0 pwl(0 0)
+vreplay0 replay0 0 pwl(0 0)
+rreplay4 replay4 code4 1e12
+rreplay3 replay3 code3 1e12
+rreplay2 replay2 code2 1e12
+rreplay1 replay1 code1 1e12
+rreplay0 replay0 code0 1e12
+
 * TONE
 * 2 mV EMF behind 50 ohm is -40 dBm of available power.
 vsrc src 0 dc 0 sin(0 2m 300e6) ac 1
@@ -100,12 +116,55 @@ let outside = abs(trace - trace[last]) gt 10e-3
 let settled_ns = (vecmax(time * outside) - 100e-9) * 1e9
 echo "rf_in_settle_ns = $&settled_ns"
 
+* QUIET REPLAY
+* The same release without the tone, with the code pins played back from the
+* toned run, which changes them 1.2 ns after each rising clock edge. The quiet
+* run's rf_in and rf_out are subtracted from the toned run's, so the recharge of
+* rf_in and the bias transients cancel and the gain track holds the tone alone.
+set half = "$&half"
+linearize rf_in rf_out code4 code3 code2 code1 code0
+set toned_plot = $curplot
+let step = time[1] - time[0]
+foreach bit 4 3 2 1 0
+  let level = v(code$bit)[0]
+  set points = ( 0 $&level )
+  let cycle = 0
+  while cycle < 65
+    let edge = 5.1e-9 + 20e-9 * cycle + 1.2e-9
+    let index = floor((edge + 10e-9) / step + 0.5)
+    if index > length(time) - 1
+      let index = length(time) - 1
+    end
+    let before = edge - 0.1e-9
+    let after = edge + 0.1e-9
+    set points = ( $points $&before $&level )
+    let level = v(code$bit)[index]
+    set points = ( $points $&after $&level )
+    let cycle = cycle + 1
+  end
+  alter @vreplay{$bit}[pwl] = [ $points ]
+  alter rreplay$bit r=1k
+  alter rlink$bit r=1e12
+end
+alter @vsrc[sin] = [ 0 0 300e6 ]
+save rf_in rf_out code4 code3 code2 code1 code0
+tran 104.1666667p 1300n 0 104.1666667p
+let half = $half
+let last = length(time) - 1
+let replay_code = 16 * (v(code4)[last] gt half) + 8 * (v(code3)[last] gt half) + 4 * (v(code2)[last] gt half) + 2 * (v(code1)[last] gt half) + (v(code0)[last] gt half)
+if replay_code <> $logic_code
+  echo "wake: the replay ends at code $&replay_code, the logic at $logic_code"
+  quit 1
+end
 linearize rf_in rf_out
-let rf_in = v(rf_in)
-let rf_out = v(rf_out)
+let rf_in = {$toned_plot}.rf_in - v(rf_in)
+let rf_out = {$toned_plot}.rf_out - v(rf_out)
 wrdata wake.dat rf_in rf_out
 destroy all
 save all
+foreach bit 4 3 2 1 0
+  alter rreplay$bit r=1e12
+end
 
 * SETTLED GAIN AT THE LOGIC'S CODE
 alter rlink4 r=1e12
