@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Types out xschem/virma_dac.sch and xschem/virma_powerdown.sch from device lists."""
+"""Types out xschem/virma_powerdown.sch from its device list."""
 import sys
 from pathlib import Path
 
@@ -13,8 +13,6 @@ sa=0 sb=0 sd=0"""
 PINS = {
     "nfet_01v8": {"D": (20, -30), "G": (-20, 0), "S": (20, 30), "B": (20, 0)},
     "pfet_01v8": {"S": (20, -30), "D": (20, 30), "G": (-20, 0), "B": (20, 0)},
-    "res_high_po": {"P": (0, -30), "M": (0, 30), "B": (-20, 0)},
-    "cap_mim_m3_1": {"c0": (0, -30), "c1": (0, 30)},
 }
 
 
@@ -50,67 +48,8 @@ class Schematic:
         self._labels(kind, x, y, {"D": d, "G": g, "S": s, "B": b})
         self._note(x, y, note)
 
-    def res(self, name, p, m, b, w, l, note):
-        x, y = self._place()
-        self.lines.append(f"C {{sky130_fd_pr/res_high_po.sym}} {x} {y} 0 0 {{name={name}\nW={w}\nL={l}\n"
-                          f"model=res_high_po\nspiceprefix=X\nmult=1}}")
-        self._labels("res_high_po", x, y, {"P": p, "M": m, "B": b})
-        self._note(x, y, note)
-
-    def cap(self, name, top, bottom, w, l, note):
-        x, y = self._place()
-        self.lines.append(f"C {{sky130_fd_pr/cap_mim_m3_1.sym}} {x} {y} 0 0 {{name={name} model=cap_mim_m3_1 "
-                          f"W={w} L={l} MF=1 spiceprefix=X}}")
-        self._labels("cap_mim_m3_1", x, y, {"c0": top, "c1": bottom})
-        self._note(x, y, note)
-
     def write(self, path):
         Path(path).write_text("\n".join(self.lines) + "\n")
-
-
-# sizes
-N_IN = dict(w=8, l=2)        # iref input diode and its copy into the pMOS diode
-P_UNIT = dict(w=4, l=2)      # iref/8 unit source
-P_SWITCH = dict(w=1, l=0.15) # steering switch
-
-
-def dac(path):
-    sch = Schematic(["vdd", "vss", "iref_int", "code4", "code3", "code2", "code1", "code0",
-                     "vmaster", "vbn", "vbp", "vbc"])
-
-    for i in range(4):
-        sch.mos("nfet_01v8", f"MIN{i}", "iref_int", "iref_int", "vss", "vss", note="iref input diode unit, L=2, small gate area for wake-up", **N_IN)
-    for i in range(8):
-        sch.mos("nfet_01v8", f"MIP{i}", "vbp", "iref_int", "vss", "vss", note="2 x iref into the pMOS diode, slews vbp at wake-up", **N_IN)
-    for i in range(16):
-        sch.mos("pfet_01v8", f"MPD{i}", f"diode{i}", "vbp", "vdd", "vdd", note="pMOS diode unit, iref/8 each", **P_UNIT)
-        sch.mos("pfet_01v8", f"MSP{i}", "vbp", "vss", f"diode{i}", "vdd", note="copy of the steering switch, puts the diode unit at the output units' drain bias", **P_SWITCH)
-
-    for i in range(8):
-        sch.mos("pfet_01v8", f"MPB{i}", f"base{i}", "vbp", "vdd", "vdd", note="base unit iref/8, L=2 for rout, area kept small for wake-up", **P_UNIT)
-        sch.mos("pfet_01v8", f"MSB{i}", "vmaster", "vss", f"base{i}", "vdd", note="always-on copy of the steering switch, same drain bias as bit units", **P_SWITCH)
-
-    for bit in range(5):
-        sch.mos("pfet_01v8", f"MIVP{bit}", f"codeb{bit}", f"code{bit}", "vdd", "vdd", w=1, l=0.15, note="code inverter, minimum length")
-        sch.mos("nfet_01v8", f"MIVN{bit}", f"codeb{bit}", f"code{bit}", "vss", "vss", w=0.5, l=0.15, note="code inverter, minimum length")
-        for unit in range(2 ** bit):
-            cell = f"cell{bit}_{unit}"
-            sch.mos("pfet_01v8", f"MPU{bit}_{unit}", cell, "vbp", "vdd", "vdd", note=f"bit {bit} unit iref/8, same as base unit", **P_UNIT)
-            sch.mos("pfet_01v8", f"MSM{bit}_{unit}", "vmaster", f"codeb{bit}", cell, "vdd", note="steering switch, small, carries only 2.5 uA", **P_SWITCH)
-            sch.mos("pfet_01v8", f"MSD{bit}_{unit}", "vss", f"code{bit}", cell, "vdd", note="dump switch, same size so the cell node stays put", **P_SWITCH)
-
-    for i in range(4):
-        sch.mos("nfet_01v8", f"MM{i}", "vmaster", "vmaster", "vss", "vss", w=4, l=0.5, note="master unit, same as core mirror unit")
-
-    sch.res("R1", "vmaster", "vfilter", "vss", w=0.35, l=28, note="31 kohm, 15x the master's 1/gm so the filter's charge barely loads vmaster")
-    sch.cap("C1", "vfilter", "vss", w=15.5, l=15.5, note="0.5 pF, tau 15 ns with R1, bottom plate on vss")
-    sch.res("R2", "vfilter", "vbn", "vss", w=0.35, l=14, note="15 kohm, second pole about 11 ns with C2 and the replica gates")
-    sch.cap("C2", "vbn", "vss", w=15.5, l=15.5, note="0.5 pF, bottom plate on vss")
-
-    for i in range(4):
-        sch.mos("pfet_01v8", f"MPC{i}", "vbc", "vbp", "vdd", "vdd", note="comparator bias unit, 4 x iref/8 = iref/2", **P_UNIT)
-    sch.mos("nfet_01v8", "MC", "vbc", "vbc", "vss", "vss", w=2, l=1, note="comparator bias diode, mirrored by W=2 L=1 units")
-    sch.write(path)
 
 
 def powerdown(path):
@@ -141,5 +80,4 @@ CLAMP_NOTES = {
 
 if __name__ == "__main__":
     root = Path(sys.argv[1] if len(sys.argv) > 1 else ".")
-    dac(root / "xschem/virma_dac.sch")
     powerdown(root / "xschem/virma_powerdown.sch")
