@@ -72,9 +72,9 @@ proc dummy_row {} {
     return $items
 }
 
-# NMOS ROWS
+# NMOS ROW
 # Input diode units (N) and their copies into the pMOS diode (P) interdigitated
-# with one centroid; the four master units side by side; dummies at the row ends.
+# with one centroid, then the four master units, each group between dummies.
 proc input_row {pattern} {
     set items [list [mos DN1 input vss vss vss]]
     foreach kind [split $pattern ""] {
@@ -88,16 +88,19 @@ proc input_row {pattern} {
     return $items
 }
 
-set master_row [list [mos DM1 master vss vss vss]]
-foreach k {0 1 2 3} {lappend master_row [mos MM$k master vmaster vmaster vss]}
-lappend master_row [mos DM2 master vss vss vss] gap [mos MC bias vbc vbc vss] gap
-foreach k {0 1 2 3 4} {lappend master_row [mos MIVN$k inv_n codeb$k code$k vss]}
+set mirror_row [input_row PPNPNPPNPNPP]
+lappend mirror_row gap [mos DM1 master vss vss vss]
+foreach k {0 1 2 3} {lappend mirror_row [mos MM$k master vmaster vmaster vss]}
+lappend mirror_row [mos DM2 master vss vss vss] gap [mos MC bias vbc vbc vss] gap
+foreach k {0 1 2 3 4} {lappend mirror_row [mos MIVN$k inv_n codeb$k code$k vss]}
 
-set inverter_row {}
-foreach k {0 1 2 3 4} {lappend inverter_row [mos MIVP$k inv_p codeb$k code$k vdd]}
+# Poly resistors: W and L in um, the two nets, and series segments of 7 um,
+# which keep them no taller than the input units.
+lappend mirror_row gap [res R1 0.35 28 {vmaster vfilter} 4] [res R2 0.35 14 {vfilter vbn} 2]
 
-# Poly resistors: W and L in um, the two nets, series segments.
-set filter_row [list [res R1 0.35 28 {vmaster vfilter} 2] [res R2 0.35 14 {vfilter vbn} 1]]
+# The inverters' pMOS close the lower dummy row, beyond its end dummy.
+set lower_row [dummy_row]
+foreach k {0 1 2 3 4} {lappend lower_row [mos MIVP$k inv_p codeb$k code$k vdd]}
 
 # cap_mim_m3_1: W and L in um, top and bottom plate nets, columns and units.
 set capacitors {
@@ -107,21 +110,16 @@ set capacitors {
 
 # PLACEMENT
 # Rows from the bottom up: name, kind (n or p) and items from left to right.
-set rows [list \
-    filter   n $filter_row \
-    master   n $master_row \
-    input    n [input_row PPNPNPPNPNPP] \
-    inverter p $inverter_row \
-    bottom   p [dummy_row]]
+set rows [list mirror n $mirror_row lower p $lower_row]
 set index 0
 foreach pattern $slots {lappend rows array[incr index] p [array_row $pattern]}
-lappend rows top p [dummy_row]
+lappend rows upper p [dummy_row]
 
 set ports {vdd vss iref_int code4 code3 code2 code1 code0 vmaster vbn vbp vbc}
 
 # Trunk order from the rows outwards.
 set spine {vbp vdd vmaster vss vbc iref_int code0 codeb0 code1 codeb1 code2 codeb2 code3 codeb3 code4 codeb4 vfilter vbn}
-set cap_row filter
+set cap_row mirror
 
 # Track widths in um; 0.5 elsewhere.
 set wide {vdd 0.8 vss 0.8}
@@ -464,10 +462,12 @@ proc draw_row {kind items yc} {
         ring_tap vdd [expr {$ring_x1 + 0.8}] $ring_y2
         set outer 1.0
     }
+    set ::row_right $ring_x2
     return [expr {$height + 0.4 + $outer}]
 }
 
 array set row_base {}
+array set row_end {}
 foreach {row kind items} $rows {
     set drawing 0
     set reach [draw_row $kind $items 0.0]
@@ -476,6 +476,7 @@ foreach {row kind items} $rows {
     set yc [expr {$y_cursor + $depth + $reach}]
     set drawing 1
     draw_row $kind $items $yc
+    set row_end($row) $row_right
     lay_tracks bottom [expr {$yc - $reach}] -1
     set y_cursor [expr {[lay_tracks top [expr {$yc + $reach}] 1] + $gap}]
 }
@@ -500,14 +501,14 @@ foreach net $spine {
 }
 
 # CAPACITORS
-# Left of the spine, as in the core: top plates leave on metal4 to the left,
-# bottom plates drop on metal3 under the array, and both rise through via4 to
-# metal5 straps that run over the spine to their trunks. The top straps of
-# the two units are staggered, because they cross each other's column.
+# Right of the n row, where no track reaches. As in the core, top plates leave
+# on metal4 to the left, bottom plates drop on metal3 under the unit, and both
+# rise through via4 to metal5 straps that run over the row to their trunks. The
+# top straps are staggered, because one crosses the other unit.
 set strap_pitch 3.4
 set cap_count [expr {[llength $capacitors] / 6}]
 set cap_base [expr {$row_base($cap_row) + $cap_count * $strap_pitch + 1.0}]
-set x [expr {$trunk_x - 3.0}]
+set x [expr {$row_end($cap_row) + 3.0}]
 set index 0
 array set straps {}
 foreach {name w l nets columns units} $capacitors {
@@ -519,7 +520,7 @@ foreach {name w l nets columns units} $capacitors {
     set bottom_y [expr {$cap_base - 1.0 - ($index + 0.5) * $strap_pitch}]
     set top_y [expr {$cap_base + $height / 2.0 + ($index - ($cap_count - 1) / 2.0) * $strap_pitch}]
     for {set c 0} {$c < $columns} {incr c} {
-        set xc [expr {$x - $column_width / 2.0}]
+        set xc [expr {$x + $column_width / 2.0}]
         place $cell ${name}_$c $xc [expr {$cap_base + $height / 2.0}]
         set pad [expr {$xc - $column_width / 2.0 - 1.3}]
         rect m4 [expr {$pad - 0.8}] [expr {$top_y - 0.8}] [expr {$xc - 0.73}] [expr {$top_y + 0.8}]
@@ -528,9 +529,9 @@ foreach {name w l nets columns units} $capacitors {
         rect m4 [expr {$xc - 1.0}] [expr {$bottom_y - 0.8}] [expr {$xc + 2.2}] [expr {$bottom_y + 0.8}]
         square via3 [expr {$xc - 0.4}] $bottom_y 0.32
         square via4 [expr {$xc + 1.4}] $bottom_y 1.18
-        lappend straps($top) [list $top_y [expr {$pad - 0.8}]]
-        lappend straps($bottom) [list $bottom_y [expr {$xc + 0.6}]]
-        set x [expr {$x - $column_width - 4.0}]
+        lappend straps($top) [list $top_y $pad]
+        lappend straps($bottom) [list $bottom_y [expr {$xc + 1.4}]]
+        set x [expr {$x + $column_width + 4.0}]
     }
     incr index
 }
@@ -549,8 +550,8 @@ foreach net [array names trunk] {
     }
     if {[info exists straps($net)]} {
         foreach strap $straps($net) {
-            lassign $strap ys5 end
-            rect m5 [expr {$xt + 0.8}] [expr {$ys5 - 0.8}] $end [expr {$ys5 + 0.8}]
+            lassign $strap ys5 xv
+            rect m5 [expr {$xt - 0.8}] [expr {$ys5 - 0.8}] [expr {$xv + 0.8}] [expr {$ys5 + 0.8}]
             square via4 $xt $ys5 1.18
             lappend ys $ys5
         }
