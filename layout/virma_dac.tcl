@@ -209,7 +209,7 @@ proc ring_tap {net x y} {
 array set made {}
 
 proc mos_cell {size} {
-    global made sizes
+    global made
     if {!$::drawing} return
     if {![info exists made($size)]} {
         lassign [dict get [size_table] $size] model w l nf
