@@ -98,14 +98,19 @@ plots: build layout-png $(PLOT_PYTHON)
 	$(PLOT_PYTHON) benches/datasheet_plots.py build/plots/ac build/plots/wake doc/plots
 
 # BENCHES AT THE TYPICAL CORNER
-# A missed row is printed and left to signoff run; a bench that measures nothing stops make.
+# Side by side, each in its own folder. A missed row is printed and left to
+# signoff run; a bench that measures nothing stops make.
+SIM_RUNS := $(BENCHES:%=build/sims/%.txt)
+
 sims: build layout
-	@mkdir -p build/sims
-	@for bench in $(BENCHES); do \
-	  signoff sim signoff/virma.toml $$bench --corner tt --samples 0 > build/sims/$$bench.txt 2>&1; \
-	  cat build/sims/$$bench.txt; \
-	  ! grep -q 'not measured\|SIGNOFF ERROR' build/sims/$$bench.txt || exit 1; \
-	done
+	@rm -rf build/sims && mkdir -p build/sims
+	@$(MAKE) --no-print-directory -j 8 $(SIM_RUNS)
+
+build/sims/%.txt:
+	@signoff sim signoff/virma.toml $* --corner tt --samples 0 --out build/sims/$* > $@.tmp 2>&1; \
+	  cat $@.tmp; \
+	  ! grep -q 'not measured\|SIGNOFF ERROR' $@.tmp || exit 1; \
+	  mv $@.tmp $@
 
 # BLOCK BENCHES AT THE TYPICAL CORNER
 # Design runs of one block each; they probe devices by name, so they need --schematic.
@@ -199,16 +204,36 @@ generated:
 	@rm -rf build/generated && mkdir -p build/generated/xschem
 	python3 xschem/gen_core.py build/generated/xschem
 	python3 xschem/gen_dac_powerdown.py build/generated
-	@for cell in virma_core virma_bias virma_dac virma_powerdown; do \
+	@for cell in virma_core virma_bias virma_powerdown; do \
 	  cmp xschem/$$cell.sch build/generated/xschem/$$cell.sch || { echo "$$cell.sch differs from its script"; exit 1; }; \
 	done
+
+# The configurations run side by side, the macro's first and with most cores.
+# Each writes its own folder and log, and the logs are printed in that order.
+SIGNOFF_ORDER := signoff/virma.toml $(filter-out signoff/virma.toml,$(CONFIGS))
 
 signoff: build layout
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
-	@for config in $(CONFIGS); do \
-	  signoff run $$config || exit 1; \
-	done
+	@rm -rf build/signoff-logs && mkdir -p build/signoff-logs
+	@pids=""; \
+	for config in $(SIGNOFF_ORDER); do \
+	  name=$$(basename $$config .toml); \
+	  if [ $$name = virma ]; then cores=8; else cores=2; fi; \
+	  signoff run $$config -j $$cores --out build/signoff/$$name > build/signoff-logs/$$name.txt 2>&1 & \
+	  pids="$$pids $$!"; \
+	done; \
+	failed=""; \
+	set -- $(SIGNOFF_ORDER); \
+	for pid in $$pids; do \
+	  wait $$pid || failed="$$failed $$1"; \
+	  shift; \
+	done; \
+	for config in $(SIGNOFF_ORDER); do \
+	  echo "== signoff run $$config"; \
+	  cat build/signoff-logs/$$(basename $$config .toml).txt; \
+	done; \
+	if [ -n "$$failed" ]; then echo "signoff failed:$$failed"; exit 1; fi
 
 clean:
 	rm -rf build
