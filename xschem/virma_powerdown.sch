@@ -4,21 +4,154 @@ K {}
 V {}
 S {}
 E {}
-T {Typed out by xschem/gen_dac_powerdown.py. Edit the script, not this file.} -400 -500 0 0 0.4 0.4 {}
-C {devices/iopin.sym} -400 -400 0 0 {name=p1 lab=vdd}
-C {devices/iopin.sym} -400 -380 0 0 {name=p2 lab=vss}
-C {devices/iopin.sym} -400 -360 0 0 {name=p3 lab=pd}
-C {devices/iopin.sym} -400 -340 0 0 {name=p4 lab=iref}
-C {devices/iopin.sym} -400 -320 0 0 {name=p5 lab=iref_int}
-C {devices/iopin.sym} -400 -300 0 0 {name=p6 lab=vmaster}
-C {devices/iopin.sym} -400 -280 0 0 {name=p7 lab=vbn}
-C {devices/iopin.sym} -400 -260 0 0 {name=p8 lab=vbp}
-C {devices/iopin.sym} -400 -240 0 0 {name=p9 lab=vbc}
-C {devices/iopin.sym} -400 -220 0 0 {name=p10 lab=vgb}
-C {devices/iopin.sym} -400 -200 0 0 {name=p11 lab=vga}
-C {devices/iopin.sym} -400 -180 0 0 {name=p12 lab=rf_out}
-C {devices/iopin.sym} -400 -160 0 0 {name=p13 lab=vbl}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MIP
+T {PD INVERTER} -40 -400 0 0 0.3 0.3 {}
+T {IREF SWITCH} 280 -400 0 0 0.3 0.3 {}
+T {CLAMPS TO VSS} 580 -400 0 0 0.3 0.3 {}
+T {CLAMPS TO VDD} 1680 -400 0 0 0.3 0.3 {}
+T {minimum length} 60 -175 0 0 0.2 0.2 {}
+T {minimum length} 60 125 0 0 0.2 0.2 {}
+T {pMOS half, helps
+only at ff, narrow
+for leakage} 400 -150 0 0 0.2 0.2 {}
+T {carries iref near
+0.7 V, L 0.3 cuts
+off-state leakage} 400 70 0 0 0.2 0.2 {}
+T {sinks the open
+switch's leakage,
+so the copy into
+vbp stays off} 660 180 0 0 0.2 0.2 {}
+T {holds the
+master gate} 820 180 0 0 0.2 0.2 {}
+T {holds the
+filter output} 980 180 0 0 0.2 0.2 {}
+T {holds the
+comparator
+bias} 1140 180 0 0 0.2 0.2 {}
+T {W 2 discharges
+Cdec through Rg} 1300 180 0 0 0.2 0.2 {}
+T {holds MA's
+gate bias} 1460 180 0 0 0.2 0.2 {}
+T {minimum width,
+under 1 fF on
+rf_out when off} 1620 180 0 0 0.2 0.2 {}
+T {holds vbp at vdd,
+L 0.5 keeps its off
+leakage out of the
+mirror} 1520 -240 0 0 0.2 0.2 {}
+T {holds the bleed gate
+at vdd, so the bleed
+is off and rf_out can
+go to vss} 1920 -240 0 0 0.2 0.2 {}
+N -240 -300 1920 -300 {}
+N -240 300 1720 300 {}
+N 20 -180 20 -300 {}
+N 20 -150 40 -150 {}
+N 40 -150 40 -300 {}
+N 20 -120 20 0 {}
+N 20 0 20 120 {}
+N 20 180 20 300 {}
+N 20 150 40 150 {}
+N 40 150 40 300 {}
+N -240 0 -60 0 {}
+N -60 0 -60 -150 {}
+N -60 -150 -20 -150 {}
+N -60 0 -60 150 {}
+N -60 150 -20 150 {}
+N -60 -150 -60 -240 {}
+N -60 -240 240 -240 {}
+N 240 -240 240 -100 {}
+N 240 -100 280 -100 {}
+N -60 150 -60 260 {}
+N -60 260 1540 260 {}
+N 20 0 200 0 {}
+N 200 0 200 100 {}
+N 200 100 280 100 {}
+N 200 0 200 -270 {}
+N 200 -270 1840 -270 {}
+N -240 -210 320 -210 {}
+N 320 -210 320 -130 {}
+N 320 -210 380 -210 {}
+N 380 -210 380 180 {}
+N 380 180 320 180 {}
+N 320 180 320 130 {}
+N 320 -100 340 -100 {}
+N 340 -100 340 -300 {}
+N 320 100 340 100 {}
+N 340 100 340 300 {}
+N 320 -70 320 0 {}
+N 320 0 320 70 {}
+N 320 0 420 0 {}
+N 420 0 420 -60 {}
+N 420 -60 620 -60 {}
+N 620 -60 2100 -60 {}
+N 620 170 620 -60 {}
+N 620 230 620 300 {}
+N 620 200 640 200 {}
+N 640 200 640 300 {}
+N 580 200 580 260 {}
+N 780 170 780 -30 {}
+N 780 -30 2100 -30 {}
+N 780 230 780 300 {}
+N 780 200 800 200 {}
+N 800 200 800 300 {}
+N 740 200 740 260 {}
+N 940 170 940 0 {}
+N 940 0 2100 0 {}
+N 940 230 940 300 {}
+N 940 200 960 200 {}
+N 960 200 960 300 {}
+N 900 200 900 260 {}
+N 1100 170 1100 30 {}
+N 1100 30 2100 30 {}
+N 1100 230 1100 300 {}
+N 1100 200 1120 200 {}
+N 1120 200 1120 300 {}
+N 1060 200 1060 260 {}
+N 1260 170 1260 60 {}
+N 1260 60 2100 60 {}
+N 1260 230 1260 300 {}
+N 1260 200 1280 200 {}
+N 1280 200 1280 300 {}
+N 1220 200 1220 260 {}
+N 1420 170 1420 90 {}
+N 1420 90 2100 90 {}
+N 1420 230 1420 300 {}
+N 1420 200 1440 200 {}
+N 1440 200 1440 300 {}
+N 1380 200 1380 260 {}
+N 1580 170 1580 120 {}
+N 1580 120 2100 120 {}
+N 1580 230 1580 300 {}
+N 1580 200 1600 200 {}
+N 1600 200 1600 300 {}
+N 1540 200 1540 260 {}
+N 1720 -180 1720 -300 {}
+N 1720 -150 1740 -150 {}
+N 1740 -150 1740 -300 {}
+N 1680 -270 1680 -150 {}
+N 1720 -120 1720 -80 {}
+N 1720 -80 2100 -80 {}
+N 1880 -180 1880 -300 {}
+N 1880 -150 1900 -150 {}
+N 1900 -150 1900 -300 {}
+N 1840 -270 1840 -150 {}
+N 1880 -120 1880 -100 {}
+N 1880 -100 2100 -100 {}
+C {devices/iopin.sym} -240 -300 2 0 {name=p1 lab=vdd}
+C {devices/iopin.sym} -240 300 2 0 {name=p2 lab=vss}
+C {devices/ipin.sym} -240 0 0 0 {name=p3 lab=pd}
+C {devices/ipin.sym} -240 -210 0 0 {name=p4 lab=iref}
+C {devices/iopin.sym} 2100 -60 0 0 {name=p5 lab=iref_int}
+C {devices/iopin.sym} 2100 -30 0 0 {name=p6 lab=vmaster}
+C {devices/iopin.sym} 2100 0 0 0 {name=p7 lab=vbn}
+C {devices/iopin.sym} 2100 -80 0 0 {name=p8 lab=vbp}
+C {devices/iopin.sym} 2100 30 0 0 {name=p9 lab=vbc}
+C {devices/iopin.sym} 2100 60 0 0 {name=p10 lab=vgb}
+C {devices/iopin.sym} 2100 90 0 0 {name=p11 lab=vga}
+C {devices/iopin.sym} 2100 120 0 0 {name=p12 lab=rf_out}
+C {devices/iopin.sym} 2100 -100 0 0 {name=p13 lab=vbl}
+C {devices/lab_wire.sym} 200 0 0 0 {name=l1 sig_type=std_logic lab=pdb}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -150 0 0 {name=MIP
 L=0.15
 W=1
 nf=1
@@ -32,12 +165,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=pdb}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=pd}
-C {devices/lab_pin.sym} 20 -30 0 0 {name=l3 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vdd}
-T {pd inverter, minimum length} 40 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 320 0 0 0 {name=MIN
+C {sky130_fd_pr/nfet_01v8.sym} 0 150 0 0 {name=MIN
 L=0.15
 W=0.5
 nf=1
@@ -51,12 +179,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 340 -30 0 0 {name=l5 sig_type=std_logic lab=pdb}
-C {devices/lab_pin.sym} 300 0 0 0 {name=l6 sig_type=std_logic lab=pd}
-C {devices/lab_pin.sym} 340 30 0 0 {name=l7 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 340 0 0 0 {name=l8 sig_type=std_logic lab=vss}
-T {pd inverter, minimum length} 360 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 0 0 0 {name=MTN
+C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 0 {name=MTN
 L=0.3
 W=8
 nf=1
@@ -70,12 +193,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 660 -30 0 0 {name=l9 sig_type=std_logic lab=iref_int}
-C {devices/lab_pin.sym} 620 0 0 0 {name=l10 sig_type=std_logic lab=pdb}
-C {devices/lab_pin.sym} 660 30 0 0 {name=l11 sig_type=std_logic lab=iref}
-C {devices/lab_pin.sym} 660 0 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {iref switch, carries iref near 0.7 V, L=0.3 cuts off-state leakage} 680 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 960 0 0 0 {name=MTP
+C {sky130_fd_pr/pfet_01v8.sym} 300 -100 0 0 {name=MTP
 L=0.3
 W=2
 nf=1
@@ -89,12 +207,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 980 30 0 0 {name=l13 sig_type=std_logic lab=iref_int}
-C {devices/lab_pin.sym} 940 0 0 0 {name=l14 sig_type=std_logic lab=pd}
-C {devices/lab_pin.sym} 980 -30 0 0 {name=l15 sig_type=std_logic lab=iref}
-C {devices/lab_pin.sym} 980 0 0 0 {name=l16 sig_type=std_logic lab=vdd}
-T {pMOS half, helps only at ff, kept narrow for leakage} 1000 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 0 0 0 {name=MC_iref_int
+C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=MC_iref_int
 L=0.15
 W=0.42
 nf=1
@@ -108,12 +221,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1300 -30 0 0 {name=l17 sig_type=std_logic lab=iref_int}
-C {devices/lab_pin.sym} 1260 0 0 0 {name=l18 sig_type=std_logic lab=pd}
-C {devices/lab_pin.sym} 1300 30 0 0 {name=l19 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1300 0 0 0 {name=l20 sig_type=std_logic lab=vss}
-T {sinks the open switch leakage so the copy into vbp stays off} 1320 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=MC_vmaster
+C {sky130_fd_pr/nfet_01v8.sym} 760 200 0 0 {name=MC_vmaster
 L=0.15
 W=1
 nf=1
@@ -127,12 +235,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1620 -30 0 0 {name=l21 sig_type=std_logic lab=vmaster}
-C {devices/lab_pin.sym} 1580 0 0 0 {name=l22 sig_type=std_logic lab=pd}
-C {devices/lab_pin.sym} 1620 30 0 0 {name=l23 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1620 0 0 0 {name=l24 sig_type=std_logic lab=vss}
-T {master gate clamp, holds only} 1640 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1920 0 0 0 {name=MC_vbn
+C {sky130_fd_pr/nfet_01v8.sym} 920 200 0 0 {name=MC_vbn
 L=0.15
 W=1
 nf=1
@@ -146,12 +249,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1940 -30 0 0 {name=l25 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 1900 0 0 0 {name=l26 sig_type=std_logic lab=pd}
-C {devices/lab_pin.sym} 1940 30 0 0 {name=l27 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1940 0 0 0 {name=l28 sig_type=std_logic lab=vss}
-T {filter output clamp} 1960 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2240 0 0 0 {name=MC_vbc
+C {sky130_fd_pr/nfet_01v8.sym} 1080 200 0 0 {name=MC_vbc
 L=0.15
 W=1
 nf=1
@@ -165,12 +263,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2260 -30 0 0 {name=l29 sig_type=std_logic lab=vbc}
-C {devices/lab_pin.sym} 2220 0 0 0 {name=l30 sig_type=std_logic lab=pd}
-C {devices/lab_pin.sym} 2260 30 0 0 {name=l31 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2260 0 0 0 {name=l32 sig_type=std_logic lab=vss}
-T {comparator bias clamp} 2280 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MC_vgb
+C {sky130_fd_pr/nfet_01v8.sym} 1240 200 0 0 {name=MC_vgb
 L=0.15
 W=2
 nf=1
@@ -184,12 +277,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 170 0 0 {name=l33 sig_type=std_logic lab=vgb}
-C {devices/lab_pin.sym} -20 200 0 0 {name=l34 sig_type=std_logic lab=pd}
-C {devices/lab_pin.sym} 20 230 0 0 {name=l35 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 20 200 0 0 {name=l36 sig_type=std_logic lab=vss}
-T {W=2 to discharge Cdec through Rg} 40 130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 320 200 0 0 {name=MC_vga
+C {sky130_fd_pr/nfet_01v8.sym} 1400 200 0 0 {name=MC_vga
 L=0.15
 W=1
 nf=1
@@ -203,12 +291,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 340 170 0 0 {name=l37 sig_type=std_logic lab=vga}
-C {devices/lab_pin.sym} 300 200 0 0 {name=l38 sig_type=std_logic lab=pd}
-C {devices/lab_pin.sym} 340 230 0 0 {name=l39 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 340 200 0 0 {name=l40 sig_type=std_logic lab=vss}
-T {MA gate bias clamp} 360 130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 200 0 0 {name=MC_rf_out
+C {sky130_fd_pr/nfet_01v8.sym} 1560 200 0 0 {name=MC_rf_out
 L=0.15
 W=0.42
 nf=1
@@ -222,12 +305,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 660 170 0 0 {name=l41 sig_type=std_logic lab=rf_out}
-C {devices/lab_pin.sym} 620 200 0 0 {name=l42 sig_type=std_logic lab=pd}
-C {devices/lab_pin.sym} 660 230 0 0 {name=l43 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 660 200 0 0 {name=l44 sig_type=std_logic lab=vss}
-T {minimum width, off-state C on rf_out under 1 fF} 680 130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 960 200 0 0 {name=MC_vbp
+C {sky130_fd_pr/pfet_01v8.sym} 1700 -150 0 0 {name=MC_vbp
 L=0.5
 W=1
 nf=1
@@ -241,12 +319,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 980 230 0 0 {name=l45 sig_type=std_logic lab=vbp}
-C {devices/lab_pin.sym} 940 200 0 0 {name=l46 sig_type=std_logic lab=pdb}
-C {devices/lab_pin.sym} 980 170 0 0 {name=l47 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 980 200 0 0 {name=l48 sig_type=std_logic lab=vdd}
-T {holds vbp at vdd, L=0.5 to keep its off leakage out of the mirror} 1000 130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1280 200 0 0 {name=MC_vbl
+C {sky130_fd_pr/pfet_01v8.sym} 1860 -150 0 0 {name=MC_vbl
 L=0.5
 W=1
 nf=1
@@ -260,8 +333,3 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1300 230 0 0 {name=l49 sig_type=std_logic lab=vbl}
-C {devices/lab_pin.sym} 1260 200 0 0 {name=l50 sig_type=std_logic lab=pdb}
-C {devices/lab_pin.sym} 1300 170 0 0 {name=l51 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1300 200 0 0 {name=l52 sig_type=std_logic lab=vdd}
-T {holds the bleed gate at vdd, so the bleed is off and rf_out can go to vss} 1320 130 0 0 0.2 0.2 {}
