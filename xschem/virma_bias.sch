@@ -18,26 +18,26 @@ leaves room for vga} 360 -380 0 0 0.2 0.2 {}
 T {master units, 16 give 4 Idac,
 so Cdec and Cc charge within
 the search's bias wait} 360 240 0 0 0.2 0.2 {}
-T {same as MPB0: 4 Idac into
-the MB replica, charges Cdec} 660 -380 0 0 0.2 0.2 {}
+T {same as MPB0, 4 Idac into
+the MB replica charges Cdec} 660 -380 0 0 0.2 0.2 {}
 T {one MB finger each, 8 give MB/6
 at 4 Idac} 660 -20 0 0 0.2 0.2 {}
 T {Replicas are single fingers, as the
-drawn devices extract: the kit gives a
+drawn devices extract. The kit gives a
 one-finger device 6.5 % less current
 than one finger of a wide device.} 560 470 0 0 0.2 0.2 {}
 T {one sink unit, 6 x RS} 660 170 0 0 0.2 0.2 {}
-T {floor on sar at vgb less a
-weak-inversion VGS: keeps MB
+T {holds sar a weak-inversion VGS
+under vgb at least, which keeps MB
 80 mV in saturation at low current} 860 40 0 0 0.2 0.2 {}
-T {same as MPB0: saturated under
+T {same as MPB0, saturated under
 vdd, charges Cc} 1160 -380 0 0 0.2 0.2 {}
 T {one MA finger each, 2/5 of MA
 at 4 Idac gives MA's density at
 10 Idac, in its own p-well on sar} 1160 -40 0 0 0.2 0.2 {}
-T {sink units, 4/3 of RBR1: sar sits
-at 4/3 of sbr or on the MF floor,
-whichever is higher} 1160 170 0 0 0.2 0.2 {}
+T {sink units at 4/3 of RBR1, so sar
+sits at 4/3 of sbr or on the MF
+floor, whichever is higher} 1160 170 0 0 0.2 0.2 {}
 N -240 -440 1200 -440 {}
 N -240 440 1200 440 {}
 N 20 -350 20 -440 {}
