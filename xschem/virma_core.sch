@@ -4,19 +4,71 @@ K {}
 V {}
 S {}
 E {}
-T {Typed out by xschem/gen_core.py. Edit the script, not this file.} -400 -300 0 0 0.4 0.4 {}
-C {devices/iopin.sym} -400 -200 0 0 {name=p1 lab=vdd}
-C {devices/iopin.sym} -400 -170 0 0 {name=p2 lab=vss}
-C {devices/iopin.sym} -400 -140 0 0 {name=p3 lab=rf_in}
-C {devices/iopin.sym} -400 -110 0 0 {name=p4 lab=rf_out}
-C {devices/iopin.sym} -400 -80 0 0 {name=p5 lab=vmaster}
-C {devices/iopin.sym} -400 -50 0 0 {name=p6 lab=vgb}
-C {devices/iopin.sym} -400 -20 0 0 {name=p7 lab=vga}
-C {devices/iopin.sym} -400 10 0 0 {name=p8 lab=sense_p}
-C {devices/iopin.sym} -400 40 0 0 {name=p9 lab=sense_n}
-C {devices/iopin.sym} -400 70 0 0 {name=p10 lab=vbl}
-C {devices/iopin.sym} -400 100 0 0 {name=p11 lab=core_out}
-T {gb: gm+gmb near 20 mS at 1 mA, 5 um fingers, L 0.25 for gds and 1/f} -40 45 0 0 0.2 0.2 {}
+T {SIGNAL PATH} -680 -1000 0 0 0.5 0.5 {}
+T {GM REPLICA AND SENSE OUTPUTS} 1060 -1000 0 0 0.5 0.5 {}
+T {W 240 L 0.25 nf 48: gm + gmb near 20 mS at 1 mA
+sets Zin, 5 um fingers, L 0.25 for gds and 1/f} 100 -20 0 0 0.2 0.2 {}
+T {W 25 L 0.4 nf 5: ga near 4 mS at 10/24 of the
+stack, VGS for headroom, overdrive for IIP3,
+Cgs 50 fF} 90 -360 0 0 0.2 0.2 {}
+T {5 k: 50 ns with CDEC, 0.6 % of the noise} -470 30 0 0 0.2 0.2 {}
+T {10 pF, 20 times the gate C of MB} -130 50 0 0 0.2 0.2 {}
+T {14 k: 70 ns with CC} -470 -270 0 0 0.2 0.2 {}
+T {5 pF, bottom plate on the MA gate} -230 -170 0 0 0.2 0.2 {}
+T {sink units of 1.3 k, 214 ohm in parallel
+for headroom at 1.62 V} 50 180 0 0 0.2 0.2 {}
+T {16 ohm damps rf_out near 10 GHz,
+10 ps with the load} 370 -130 0 0 0.2 0.2 {}
+T {20 k: 40 ns with CLF, replica noise
+28 dB down at 100 MHz} -470 -620 0 0 0.2 0.2 {}
+T {2 pF to vdd holds the bleed VSG} -80 -760 0 0 0.2 0.2 {}
+T {bleed units at 2 Idac, 14/24 of the MB current
+in all; short for VSG at 1.62 V, narrow to keep
+rf_out light} 400 -560 0 0 0.2 0.2 {}
+T {2.2 k each, 0.22 V at tt; on one sl node they
+act as 310 ohm, quieter than a bare pMOS} 360 -730 0 0 0.2 0.2 {}
+T {master units on the unfiltered vmaster} 1130 -220 0 0 0.2 0.2 {}
+T {diode, L 1
+for mirror
+accuracy} 1130 -850 0 0 0.2 0.2 {}
+T {Idac into M1} 1280 -850 0 0 0.2 0.2 {}
+T {I1 into MN1D} 1580 -850 0 0 0.2 0.2 {}
+T {I1 onto sense_p} 1880 -850 0 0 0.2 0.2 {}
+T {diode for I2,
+L 1} 1430 -850 0 0 0.2 0.2 {}
+T {I2 into MN2D} 1730 -850 0 0 0.2 0.2 {}
+T {I2 onto
+sense_n} 2030 -850 0 0 0.2 0.2 {}
+T {MB/24 at MB
+density} 1190 -200 0 0 0.2 0.2 {}
+T {K = 4 units
+of M1} 1470 -330 0 0 0.2 0.2 {}
+T {R_ref near 1 k: target raised
+for gain at ss_cold under mismatch} 1440 -110 0 0 0.2 0.2 {}
+T {L 1 for ro} 1580 -220 0 0 0.2 0.2 {}
+T {L 1 for ro} 1730 -220 0 0 0.2 0.2 {}
+T {I2 out of
+sense_p} 1880 -220 0 0 0.2 0.2 {}
+T {I1 out of
+sense_n} 2030 -220 0 0 0.2 0.2 {}
+T {100 k loads: a code
+step over 100 mV} 2290 -330 0 0 0.2 0.2 {}
+T {15 k: sense common mode near
+0.5 V under vdd, off in power-down} 2170 -720 0 0 0.2 0.2 {}
+T {Idac/4 through RCM. The gates take vmaster, not the
+filtered vbn: a common-mode drift after a code step
+leaks into the difference through the mirrors' Early effect.} 2320 60 0 0 0.2 0.2 {}
+C {devices/iopin.sym} -700 -900 0 1 {name=p1 lab=vdd}
+C {devices/iopin.sym} -700 500 0 1 {name=p2 lab=vss}
+C {devices/iopin.sym} -700 100 0 1 {name=p3 lab=rf_in}
+C {devices/iopin.sym} 800 -150 0 0 {name=p4 lab=rf_out}
+C {devices/iopin.sym} -700 470 0 1 {name=p5 lab=vmaster}
+C {devices/iopin.sym} -700 0 0 1 {name=p6 lab=vgb}
+C {devices/iopin.sym} -700 -300 0 1 {name=p7 lab=vga}
+C {devices/iopin.sym} 2650 -500 0 0 {name=p8 lab=sense_p}
+C {devices/iopin.sym} 2650 -460 0 0 {name=p9 lab=sense_n}
+C {devices/iopin.sym} -700 -650 0 1 {name=p10 lab=vbl}
+C {devices/iopin.sym} 800 -250 0 0 {name=p11 lab=core_out}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MB
 L=0.25
 W=240
@@ -31,26 +83,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=core_out}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=gb}
-C {devices/lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=rf_in}
-C {devices/lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {Rg 5 k: Rg*Cdec 50 ns, noise share 0.006} 380 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 420 0 0 0 {name=RG
-W=1
-L=15
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 420 -30 0 0 {name=l5 sig_type=std_logic lab=vgb}
-C {devices/lab_pin.sym} 420 30 0 0 {name=l6 sig_type=std_logic lab=gb}
-C {devices/lab_pin.sym} 400 0 0 0 {name=l7 sig_type=std_logic lab=vss}
-T {Cdec 10 pF, over 20x MB input C} 800 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 840 0 0 0 {name=CDEC model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 840 -30 0 0 {name=l8 sig_type=std_logic lab=gb}
-C {devices/lab_pin.sym} 840 30 0 0 {name=l9 sig_type=std_logic lab=vss}
-T {ga near 4 mS at 10/24 of the stack: VGS for headroom, overdrive for IIP3, Cgs 50 fF} 1220 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 0 0 0 {name=MA
+C {sky130_fd_pr/nfet_01v8.sym} 0 -300 0 0 {name=MA
 L=0.4
 W=25
 nf=5
@@ -64,109 +97,40 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1280 -30 0 1 {name=l10 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1240 0 0 0 {name=l11 sig_type=std_logic lab=ga}
-C {devices/lab_pin.sym} 1280 30 0 1 {name=l12 sig_type=std_logic lab=core_out}
-C {devices/lab_pin.sym} 1280 0 0 1 {name=l13 sig_type=std_logic lab=core_out}
-T {Cc 5 pF, bottom plate on MA gate} 1640 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 0 0 0 {name=CC model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1680 -30 0 0 {name=l14 sig_type=std_logic lab=rf_in}
-C {devices/lab_pin.sym} 1680 30 0 0 {name=l15 sig_type=std_logic lab=ga}
-T {RA 14 k: RA*Cc 70 ns} 2060 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2100 0 0 0 {name=RA
+C {sky130_fd_pr/res_high_po.sym} -400 0 3 0 {name=RG
+W=1
+L=15
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -150 60 0 0 {name=CDEC model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} -400 -300 3 0 {name=RA
 W=0.35
 L=13.5
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 2100 -30 0 0 {name=l16 sig_type=std_logic lab=vga}
-C {devices/lab_pin.sym} 2100 30 0 0 {name=l17 sig_type=std_logic lab=ga}
-C {devices/lab_pin.sym} 2080 0 0 0 {name=l18 sig_type=std_logic lab=vss}
-T {sink unit 1.3 k, six in parallel: 214 ohm for headroom at 1.62 V} -40 265 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 220 0 0 {name=RS1
+C {sky130_fd_pr/cap_mim_m3_1.sym} -250 -150 2 0 {name=CC model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 20 200 0 0 {name=RS[6:1]
 W=2
 L=7
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 0 190 0 0 {name=l19 sig_type=std_logic lab=rf_in}
-C {devices/lab_pin.sym} 0 250 0 0 {name=l20 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} -20 220 0 0 {name=l21 sig_type=std_logic lab=vss}
-T {sink unit 1.3 k, six in parallel: 214 ohm for headroom at 1.62 V} 380 265 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 420 220 0 0 {name=RS2
-W=2
-L=7
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 420 190 0 0 {name=l22 sig_type=std_logic lab=rf_in}
-C {devices/lab_pin.sym} 420 250 0 0 {name=l23 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 400 220 0 0 {name=l24 sig_type=std_logic lab=vss}
-T {sink unit 1.3 k, six in parallel: 214 ohm for headroom at 1.62 V} 800 265 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 840 220 0 0 {name=RS3
-W=2
-L=7
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 840 190 0 0 {name=l25 sig_type=std_logic lab=rf_in}
-C {devices/lab_pin.sym} 840 250 0 0 {name=l26 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 820 220 0 0 {name=l27 sig_type=std_logic lab=vss}
-T {sink unit 1.3 k, six in parallel: 214 ohm for headroom at 1.62 V} 1220 265 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1260 220 0 0 {name=RS4
-W=2
-L=7
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 1260 190 0 0 {name=l28 sig_type=std_logic lab=rf_in}
-C {devices/lab_pin.sym} 1260 250 0 0 {name=l29 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1240 220 0 0 {name=l30 sig_type=std_logic lab=vss}
-T {sink unit 1.3 k, six in parallel: 214 ohm for headroom at 1.62 V} 1640 265 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1680 220 0 0 {name=RS5
-W=2
-L=7
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 1680 190 0 0 {name=l31 sig_type=std_logic lab=rf_in}
-C {devices/lab_pin.sym} 1680 250 0 0 {name=l32 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1660 220 0 0 {name=l33 sig_type=std_logic lab=vss}
-T {sink unit 1.3 k, six in parallel: 214 ohm for headroom at 1.62 V} 2060 265 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2100 220 0 0 {name=RS6
-W=2
-L=7
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 2100 190 0 0 {name=l34 sig_type=std_logic lab=rf_in}
-C {devices/lab_pin.sym} 2100 250 0 0 {name=l35 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2080 220 0 0 {name=l36 sig_type=std_logic lab=vss}
-T {res_generic_po 16 ohm: damps rf_out near 10 GHz, 10 ps with the load} -40 485 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_generic_po.sym} 0 440 0 0 {name=RO
+C {sky130_fd_pr/res_generic_po.sym} 400 -150 3 0 {name=RO
 W=5
 L=1.65
 model=res_generic_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 0 410 0 0 {name=l37 sig_type=std_logic lab=core_out}
-C {devices/lab_pin.sym} 0 470 0 0 {name=l38 sig_type=std_logic lab=rf_out}
-T {filter 20 k: tau 40 ns with CLF, replica noise down 28 dB at 100 MHz} 380 485 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 420 440 0 0 {name=RLF
+C {sky130_fd_pr/res_high_po.sym} -400 -650 3 0 {name=RLF
 W=0.35
 L=20
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 420 410 0 0 {name=l39 sig_type=std_logic lab=vbl}
-C {devices/lab_pin.sym} 420 470 0 0 {name=l40 sig_type=std_logic lab=blf}
-C {devices/lab_pin.sym} 400 440 0 0 {name=l41 sig_type=std_logic lab=vss}
-T {filter 2 pF to vdd, holds VSG} 800 485 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 840 440 0 0 {name=CLF model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 840 410 0 0 {name=l42 sig_type=std_logic lab=blf}
-C {devices/lab_pin.sym} 840 470 0 0 {name=l43 sig_type=std_logic lab=vdd}
-T {bleed unit at 2 Idac, short for VSG at 1.62 V, narrow for rf_out C} 1220 485 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 440 0 0 {name=MPL1
+C {sky130_fd_pr/cap_mim_m3_1.sym} -100 -720 2 0 {name=CLF model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -500 0 0 {name=MPL[7:1]
 L=0.25
 W=12
 nf=3
@@ -180,196 +144,13 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1280 470 0 1 {name=l44 sig_type=std_logic lab=core_out}
-C {devices/lab_pin.sym} 1240 440 0 0 {name=l45 sig_type=std_logic lab=blf}
-C {devices/lab_pin.sym} 1280 410 0 1 {name=l46 sig_type=std_logic lab=sl}
-C {devices/lab_pin.sym} 1280 440 0 1 {name=l47 sig_type=std_logic lab=vdd}
-T {degeneration unit 2.2 k: 0.22 V at tt, quieter than the bare pMOS} 1640 485 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1680 440 0 0 {name=RL1
+C {sky130_fd_pr/res_high_po.sym} 320 -700 0 0 {name=RL[7:1]
 W=2
 L=12
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 1680 410 0 0 {name=l48 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1680 470 0 0 {name=l49 sig_type=std_logic lab=sl}
-C {devices/lab_pin.sym} 1660 440 0 0 {name=l50 sig_type=std_logic lab=vss}
-T {bleed unit at 2 Idac, short for VSG at 1.62 V, narrow for rf_out C} 2060 485 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 440 0 0 {name=MPL2
-L=0.25
-W=12
-nf=3
-mult=1
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2120 470 0 1 {name=l51 sig_type=std_logic lab=core_out}
-C {devices/lab_pin.sym} 2080 440 0 0 {name=l52 sig_type=std_logic lab=blf}
-C {devices/lab_pin.sym} 2120 410 0 1 {name=l53 sig_type=std_logic lab=sl}
-C {devices/lab_pin.sym} 2120 440 0 1 {name=l54 sig_type=std_logic lab=vdd}
-T {degeneration unit 2.2 k: 0.22 V at tt, quieter than the bare pMOS} -40 705 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 660 0 0 {name=RL2
-W=2
-L=12
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 0 630 0 0 {name=l55 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 0 690 0 0 {name=l56 sig_type=std_logic lab=sl}
-C {devices/lab_pin.sym} -20 660 0 0 {name=l57 sig_type=std_logic lab=vss}
-T {bleed unit at 2 Idac, short for VSG at 1.62 V, narrow for rf_out C} 380 705 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 660 0 0 {name=MPL3
-L=0.25
-W=12
-nf=3
-mult=1
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 440 690 0 1 {name=l58 sig_type=std_logic lab=core_out}
-C {devices/lab_pin.sym} 400 660 0 0 {name=l59 sig_type=std_logic lab=blf}
-C {devices/lab_pin.sym} 440 630 0 1 {name=l60 sig_type=std_logic lab=sl}
-C {devices/lab_pin.sym} 440 660 0 1 {name=l61 sig_type=std_logic lab=vdd}
-T {degeneration unit 2.2 k: 0.22 V at tt, quieter than the bare pMOS} 800 705 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 840 660 0 0 {name=RL3
-W=2
-L=12
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 840 630 0 0 {name=l62 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 840 690 0 0 {name=l63 sig_type=std_logic lab=sl}
-C {devices/lab_pin.sym} 820 660 0 0 {name=l64 sig_type=std_logic lab=vss}
-T {bleed unit at 2 Idac, short for VSG at 1.62 V, narrow for rf_out C} 1220 705 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 660 0 0 {name=MPL4
-L=0.25
-W=12
-nf=3
-mult=1
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1280 690 0 1 {name=l65 sig_type=std_logic lab=core_out}
-C {devices/lab_pin.sym} 1240 660 0 0 {name=l66 sig_type=std_logic lab=blf}
-C {devices/lab_pin.sym} 1280 630 0 1 {name=l67 sig_type=std_logic lab=sl}
-C {devices/lab_pin.sym} 1280 660 0 1 {name=l68 sig_type=std_logic lab=vdd}
-T {degeneration unit 2.2 k: 0.22 V at tt, quieter than the bare pMOS} 1640 705 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1680 660 0 0 {name=RL4
-W=2
-L=12
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 1680 630 0 0 {name=l69 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1680 690 0 0 {name=l70 sig_type=std_logic lab=sl}
-C {devices/lab_pin.sym} 1660 660 0 0 {name=l71 sig_type=std_logic lab=vss}
-T {bleed unit at 2 Idac, short for VSG at 1.62 V, narrow for rf_out C} 2060 705 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 660 0 0 {name=MPL5
-L=0.25
-W=12
-nf=3
-mult=1
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2120 690 0 1 {name=l72 sig_type=std_logic lab=core_out}
-C {devices/lab_pin.sym} 2080 660 0 0 {name=l73 sig_type=std_logic lab=blf}
-C {devices/lab_pin.sym} 2120 630 0 1 {name=l74 sig_type=std_logic lab=sl}
-C {devices/lab_pin.sym} 2120 660 0 1 {name=l75 sig_type=std_logic lab=vdd}
-T {degeneration unit 2.2 k: 0.22 V at tt, quieter than the bare pMOS} -40 925 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 880 0 0 {name=RL5
-W=2
-L=12
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 0 850 0 0 {name=l76 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 0 910 0 0 {name=l77 sig_type=std_logic lab=sl}
-C {devices/lab_pin.sym} -20 880 0 0 {name=l78 sig_type=std_logic lab=vss}
-T {bleed unit at 2 Idac, short for VSG at 1.62 V, narrow for rf_out C} 380 925 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 880 0 0 {name=MPL6
-L=0.25
-W=12
-nf=3
-mult=1
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 440 910 0 1 {name=l79 sig_type=std_logic lab=core_out}
-C {devices/lab_pin.sym} 400 880 0 0 {name=l80 sig_type=std_logic lab=blf}
-C {devices/lab_pin.sym} 440 850 0 1 {name=l81 sig_type=std_logic lab=sl}
-C {devices/lab_pin.sym} 440 880 0 1 {name=l82 sig_type=std_logic lab=vdd}
-T {degeneration unit 2.2 k: 0.22 V at tt, quieter than the bare pMOS} 800 925 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 840 880 0 0 {name=RL6
-W=2
-L=12
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 840 850 0 0 {name=l83 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 840 910 0 0 {name=l84 sig_type=std_logic lab=sl}
-C {devices/lab_pin.sym} 820 880 0 0 {name=l85 sig_type=std_logic lab=vss}
-T {bleed unit at 2 Idac, short for VSG at 1.62 V, narrow for rf_out C} 1220 925 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 880 0 0 {name=MPL7
-L=0.25
-W=12
-nf=3
-mult=1
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1280 910 0 1 {name=l86 sig_type=std_logic lab=core_out}
-C {devices/lab_pin.sym} 1240 880 0 0 {name=l87 sig_type=std_logic lab=blf}
-C {devices/lab_pin.sym} 1280 850 0 1 {name=l88 sig_type=std_logic lab=sl}
-C {devices/lab_pin.sym} 1280 880 0 1 {name=l89 sig_type=std_logic lab=vdd}
-T {degeneration unit 2.2 k: 0.22 V at tt, quieter than the bare pMOS} 1640 925 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1680 880 0 0 {name=RL7
-W=2
-L=12
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 1680 850 0 0 {name=l90 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1680 910 0 0 {name=l91 sig_type=std_logic lab=sl}
-C {devices/lab_pin.sym} 1660 880 0 0 {name=l92 sig_type=std_logic lab=vss}
-T {master unit, unfiltered vmaster} 2060 925 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 880 0 0 {name=MNM1
+C {sky130_fd_pr/nfet_01v8.sym} 1100 -300 0 0 {name=MNM[4:1]
 L=0.5
 W=4
 nf=1
@@ -383,69 +164,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2120 850 0 1 {name=l93 sig_type=std_logic lab=pmas}
-C {devices/lab_pin.sym} 2080 880 0 0 {name=l94 sig_type=std_logic lab=vmaster}
-C {devices/lab_pin.sym} 2120 910 0 1 {name=l95 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2120 880 0 1 {name=l96 sig_type=std_logic lab=vss}
-T {master unit, unfiltered vmaster} -40 1145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1100 0 0 {name=MNM2
-L=0.5
-W=4
-nf=1
-mult=1
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 20 1070 0 1 {name=l97 sig_type=std_logic lab=pmas}
-C {devices/lab_pin.sym} -20 1100 0 0 {name=l98 sig_type=std_logic lab=vmaster}
-C {devices/lab_pin.sym} 20 1130 0 1 {name=l99 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 20 1100 0 1 {name=l100 sig_type=std_logic lab=vss}
-T {master unit, unfiltered vmaster} 380 1145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 1100 0 0 {name=MNM3
-L=0.5
-W=4
-nf=1
-mult=1
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 440 1070 0 1 {name=l101 sig_type=std_logic lab=pmas}
-C {devices/lab_pin.sym} 400 1100 0 0 {name=l102 sig_type=std_logic lab=vmaster}
-C {devices/lab_pin.sym} 440 1130 0 1 {name=l103 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 440 1100 0 1 {name=l104 sig_type=std_logic lab=vss}
-T {master unit, unfiltered vmaster} 800 1145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 1100 0 0 {name=MNM4
-L=0.5
-W=4
-nf=1
-mult=1
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 860 1070 0 1 {name=l105 sig_type=std_logic lab=pmas}
-C {devices/lab_pin.sym} 820 1100 0 0 {name=l106 sig_type=std_logic lab=vmaster}
-C {devices/lab_pin.sym} 860 1130 0 1 {name=l107 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 860 1100 0 1 {name=l108 sig_type=std_logic lab=vss}
-T {pMOS diode, L 1 for mirror accuracy} 1220 1145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 1100 0 0 {name=MPM0
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -750 0 0 {name=MPM0
 L=1
 W=10
 nf=2
@@ -459,12 +178,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1280 1130 0 1 {name=l109 sig_type=std_logic lab=pmas}
-C {devices/lab_pin.sym} 1240 1100 0 0 {name=l110 sig_type=std_logic lab=pmas}
-C {devices/lab_pin.sym} 1280 1070 0 1 {name=l111 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1280 1100 0 1 {name=l112 sig_type=std_logic lab=vdd}
-T {matches MPM0: Idac into M1} 1640 1145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 1100 0 0 {name=MPM1
+C {sky130_fd_pr/pfet_01v8.sym} 1250 -750 0 0 {name=MPM1
 L=1
 W=10
 nf=2
@@ -478,12 +192,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1700 1130 0 1 {name=l113 sig_type=std_logic lab=g1}
-C {devices/lab_pin.sym} 1660 1100 0 0 {name=l114 sig_type=std_logic lab=pmas}
-C {devices/lab_pin.sym} 1700 1070 0 1 {name=l115 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1700 1100 0 1 {name=l116 sig_type=std_logic lab=vdd}
-T {matches MPM0: I1 up on sense_p} 2060 1145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 1100 0 0 {name=MPM2
+C {sky130_fd_pr/pfet_01v8.sym} 1850 -750 0 0 {name=MPM2
 L=1
 W=10
 nf=2
@@ -497,12 +206,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2120 1130 0 1 {name=l117 sig_type=std_logic lab=sense_p}
-C {devices/lab_pin.sym} 2080 1100 0 0 {name=l118 sig_type=std_logic lab=pmas}
-C {devices/lab_pin.sym} 2120 1070 0 1 {name=l119 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2120 1100 0 1 {name=l120 sig_type=std_logic lab=vdd}
-T {matches MPM0: I1 into MN1D} -40 1365 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1320 0 0 {name=MPM3
+C {sky130_fd_pr/pfet_01v8.sym} 1550 -750 0 0 {name=MPM3
 L=1
 W=10
 nf=2
@@ -516,12 +220,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 1350 0 1 {name=l121 sig_type=std_logic lab=n1}
-C {devices/lab_pin.sym} -20 1320 0 0 {name=l122 sig_type=std_logic lab=pmas}
-C {devices/lab_pin.sym} 20 1290 0 1 {name=l123 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 20 1320 0 1 {name=l124 sig_type=std_logic lab=vdd}
-T {unit of MB: MB/24 at MB density} 380 1365 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 1320 0 0 {name=M1
+C {sky130_fd_pr/nfet_01v8.sym} 1250 -300 0 0 {name=M1
 L=0.25
 W=10
 nf=2
@@ -535,12 +234,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 440 1290 0 1 {name=l125 sig_type=std_logic lab=g1}
-C {devices/lab_pin.sym} 400 1320 0 0 {name=l126 sig_type=std_logic lab=g1}
-C {devices/lab_pin.sym} 440 1350 0 1 {name=l127 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 440 1320 0 1 {name=l128 sig_type=std_logic lab=vss}
-T {K=4 unit of M1} 800 1365 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 1320 0 0 {name=M2A
+C {sky130_fd_pr/nfet_01v8.sym} 1400 -300 0 0 {name=M2[3:0]
 L=0.25
 W=10
 nf=2
@@ -554,79 +248,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 860 1290 0 1 {name=l129 sig_type=std_logic lab=pc}
-C {devices/lab_pin.sym} 820 1320 0 0 {name=l130 sig_type=std_logic lab=g1}
-C {devices/lab_pin.sym} 860 1350 0 1 {name=l131 sig_type=std_logic lab=s2}
-C {devices/lab_pin.sym} 860 1320 0 1 {name=l132 sig_type=std_logic lab=vss}
-T {K=4 unit of M1} 1220 1365 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 1320 0 0 {name=M2B
-L=0.25
-W=10
-nf=2
-mult=1
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1280 1290 0 1 {name=l133 sig_type=std_logic lab=pc}
-C {devices/lab_pin.sym} 1240 1320 0 0 {name=l134 sig_type=std_logic lab=g1}
-C {devices/lab_pin.sym} 1280 1350 0 1 {name=l135 sig_type=std_logic lab=s2}
-C {devices/lab_pin.sym} 1280 1320 0 1 {name=l136 sig_type=std_logic lab=vss}
-T {K=4 unit of M1} 1640 1365 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 1320 0 0 {name=M2C
-L=0.25
-W=10
-nf=2
-mult=1
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1700 1290 0 1 {name=l137 sig_type=std_logic lab=pc}
-C {devices/lab_pin.sym} 1660 1320 0 0 {name=l138 sig_type=std_logic lab=g1}
-C {devices/lab_pin.sym} 1700 1350 0 1 {name=l139 sig_type=std_logic lab=s2}
-C {devices/lab_pin.sym} 1700 1320 0 1 {name=l140 sig_type=std_logic lab=vss}
-T {K=4 unit of M1} 2060 1365 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 1320 0 0 {name=M2D
-L=0.25
-W=10
-nf=2
-mult=1
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2120 1290 0 1 {name=l141 sig_type=std_logic lab=pc}
-C {devices/lab_pin.sym} 2080 1320 0 0 {name=l142 sig_type=std_logic lab=g1}
-C {devices/lab_pin.sym} 2120 1350 0 1 {name=l143 sig_type=std_logic lab=s2}
-C {devices/lab_pin.sym} 2120 1320 0 1 {name=l144 sig_type=std_logic lab=vss}
-T {R_ref near 1 k: trim target raised for gain at ss_cold under mismatch} -40 1585 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1540 0 0 {name=RREF
+C {sky130_fd_pr/res_high_po.sym} 1420 -150 0 0 {name=RREF
 W=2
 L=5.4
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 0 1510 0 0 {name=l145 sig_type=std_logic lab=s2}
-C {devices/lab_pin.sym} 0 1570 0 0 {name=l146 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} -20 1540 0 0 {name=l147 sig_type=std_logic lab=vss}
-T {pMOS diode for I2, L 1} 380 1585 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 1540 0 0 {name=MPC0
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -750 0 0 {name=MPC0
 L=1
 W=10
 nf=2
@@ -640,12 +268,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 440 1570 0 1 {name=l148 sig_type=std_logic lab=pc}
-C {devices/lab_pin.sym} 400 1540 0 0 {name=l149 sig_type=std_logic lab=pc}
-C {devices/lab_pin.sym} 440 1510 0 1 {name=l150 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 440 1540 0 1 {name=l151 sig_type=std_logic lab=vdd}
-T {matches MPC0: I2 up on sense_n} 800 1585 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 1540 0 0 {name=MPC1
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -750 0 0 {name=MPC1
 L=1
 W=10
 nf=2
@@ -659,12 +282,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 860 1570 0 1 {name=l152 sig_type=std_logic lab=sense_n}
-C {devices/lab_pin.sym} 820 1540 0 0 {name=l153 sig_type=std_logic lab=pc}
-C {devices/lab_pin.sym} 860 1510 0 1 {name=l154 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 860 1540 0 1 {name=l155 sig_type=std_logic lab=vdd}
-T {matches MPC0: I2 into MN2D} 1220 1585 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 1540 0 0 {name=MPC2
+C {sky130_fd_pr/pfet_01v8.sym} 1700 -750 0 0 {name=MPC2
 L=1
 W=10
 nf=2
@@ -678,12 +296,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1280 1570 0 1 {name=l156 sig_type=std_logic lab=n2}
-C {devices/lab_pin.sym} 1240 1540 0 0 {name=l157 sig_type=std_logic lab=pc}
-C {devices/lab_pin.sym} 1280 1510 0 1 {name=l158 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1280 1540 0 1 {name=l159 sig_type=std_logic lab=vdd}
-T {L 1 for ro} 1640 1585 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 1540 0 0 {name=MN1D
+C {sky130_fd_pr/nfet_01v8.sym} 1550 -300 0 0 {name=MN1D
 L=1
 W=4
 nf=1
@@ -697,12 +310,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1700 1510 0 1 {name=l160 sig_type=std_logic lab=n1}
-C {devices/lab_pin.sym} 1660 1540 0 0 {name=l161 sig_type=std_logic lab=n1}
-C {devices/lab_pin.sym} 1700 1570 0 1 {name=l162 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1700 1540 0 1 {name=l163 sig_type=std_logic lab=vss}
-T {matches MN1D: I1 down on sense_n} 2060 1585 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 1540 0 0 {name=MN1O
+C {sky130_fd_pr/nfet_01v8.sym} 2000 -300 0 0 {name=MN1O
 L=1
 W=4
 nf=1
@@ -716,12 +324,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2120 1510 0 1 {name=l164 sig_type=std_logic lab=sense_n}
-C {devices/lab_pin.sym} 2080 1540 0 0 {name=l165 sig_type=std_logic lab=n1}
-C {devices/lab_pin.sym} 2120 1570 0 1 {name=l166 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2120 1540 0 1 {name=l167 sig_type=std_logic lab=vss}
-T {L 1 for ro} -40 1805 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1760 0 0 {name=MN2D
+C {sky130_fd_pr/nfet_01v8.sym} 1700 -300 0 0 {name=MN2D
 L=1
 W=4
 nf=1
@@ -735,12 +338,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 1730 0 1 {name=l168 sig_type=std_logic lab=n2}
-C {devices/lab_pin.sym} -20 1760 0 0 {name=l169 sig_type=std_logic lab=n2}
-C {devices/lab_pin.sym} 20 1790 0 1 {name=l170 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 20 1760 0 1 {name=l171 sig_type=std_logic lab=vss}
-T {matches MN2D: I2 down on sense_p} 380 1805 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 1760 0 0 {name=MN2O
+C {sky130_fd_pr/nfet_01v8.sym} 1850 -300 0 0 {name=MN2O
 L=1
 W=4
 nf=1
@@ -754,42 +352,25 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 440 1730 0 1 {name=l172 sig_type=std_logic lab=sense_p}
-C {devices/lab_pin.sym} 400 1760 0 0 {name=l173 sig_type=std_logic lab=n2}
-C {devices/lab_pin.sym} 440 1790 0 1 {name=l174 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 440 1760 0 1 {name=l175 sig_type=std_logic lab=vss}
-T {load 100 k: step over 100 mV} 800 1805 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 840 1760 0 0 {name=RLP
+C {sky130_fd_pr/res_high_po.sym} 2250 -250 0 1 {name=RLP
 W=0.35
 L=100
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 840 1730 0 0 {name=l176 sig_type=std_logic lab=sense_p}
-C {devices/lab_pin.sym} 840 1790 0 0 {name=l177 sig_type=std_logic lab=vcm}
-C {devices/lab_pin.sym} 820 1760 0 0 {name=l178 sig_type=std_logic lab=vss}
-T {load 100 k, matches RLP} 1220 1805 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1260 1760 0 0 {name=RLN
+C {sky130_fd_pr/res_high_po.sym} 2350 -250 0 1 {name=RLN
 W=0.35
 L=100
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 1260 1730 0 0 {name=l179 sig_type=std_logic lab=sense_n}
-C {devices/lab_pin.sym} 1260 1790 0 0 {name=l180 sig_type=std_logic lab=vcm}
-C {devices/lab_pin.sym} 1240 1760 0 0 {name=l181 sig_type=std_logic lab=vss}
-T {15 k: sense CM about 0.5 V under vdd, off in power-down} 1640 1805 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1680 1760 0 0 {name=RCM
+C {sky130_fd_pr/res_high_po.sym} 2150 -650 0 0 {name=RCM
 W=0.35
 L=15
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 1680 1730 0 0 {name=l182 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1680 1790 0 0 {name=l183 sig_type=std_logic lab=vcm}
-C {devices/lab_pin.sym} 1660 1760 0 0 {name=l184 sig_type=std_logic lab=vss}
-T {master unit: Idac/4 through RCM} 2060 1805 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 1760 0 0 {name=MNC1
+C {sky130_fd_pr/nfet_01v8.sym} 2250 100 0 0 {name=MNC[2:1]
 L=0.5
 W=4
 nf=1
@@ -803,26 +384,195 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2120 1730 0 1 {name=l185 sig_type=std_logic lab=vcm}
-C {devices/lab_pin.sym} 2080 1760 0 0 {name=l186 sig_type=std_logic lab=vmaster}
-C {devices/lab_pin.sym} 2120 1790 0 1 {name=l187 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2120 1760 0 1 {name=l188 sig_type=std_logic lab=vss}
-T {master unit: Idac/4 through RCM} -40 2025 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1980 0 0 {name=MNC2
-L=0.5
-W=4
-nf=1
-mult=1
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 20 1950 0 1 {name=l189 sig_type=std_logic lab=vcm}
-C {devices/lab_pin.sym} -20 1980 0 0 {name=l190 sig_type=std_logic lab=vmaster}
-C {devices/lab_pin.sym} 20 2010 0 1 {name=l191 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 20 1980 0 1 {name=l192 sig_type=std_logic lab=vss}
+C {devices/lab_wire.sym} -300 0 0 0 {name=l1 sig_type=std_logic lab=gb}
+C {devices/lab_wire.sym} -320 -300 0 0 {name=l2 sig_type=std_logic lab=ga}
+C {devices/lab_wire.sym} -300 -650 0 0 {name=l3 sig_type=std_logic lab=blf}
+C {devices/lab_wire.sym} 320 -600 3 0 {name=l4 sig_type=std_logic lab=sl}
+C {devices/lab_wire.sym} 1180 -650 0 0 {name=l5 sig_type=std_logic lab=pmas}
+C {devices/lab_wire.sym} 1310 -400 0 0 {name=l6 sig_type=std_logic lab=g1}
+C {devices/lab_wire.sym} 1500 -620 0 0 {name=l7 sig_type=std_logic lab=pc}
+C {devices/lab_wire.sym} 1420 -230 3 0 {name=l8 sig_type=std_logic lab=s2}
+C {devices/lab_wire.sym} 1640 -420 0 0 {name=l9 sig_type=std_logic lab=n1}
+C {devices/lab_wire.sym} 1760 -380 0 0 {name=l10 sig_type=std_logic lab=n2}
+C {devices/lab_wire.sym} 2200 -150 0 0 {name=l11 sig_type=std_logic lab=vcm}
+N -700 -900 2200 -900 {lab=vdd}
+N -700 500 2460 500 {lab=vss}
+N -480 -600 -480 500 {lab=vss}
+N -480 440 250 440 {lab=vss}
+N -700 -650 -430 -650 {lab=vbl}
+N -370 -650 -100 -650 {lab=blf}
+N -100 -650 200 -650 {lab=blf}
+N 200 -650 200 -500 {lab=blf}
+N 200 -500 280 -500 {lab=blf}
+N -100 -690 -100 -650 {lab=blf}
+N -100 -750 -100 -900 {lab=vdd}
+N -400 -630 -400 -600 {lab=vss}
+N -400 -600 -480 -600 {lab=vss}
+N -700 -300 -430 -300 {lab=vga}
+N -370 -300 -250 -300 {lab=ga}
+N -250 -300 -20 -300 {lab=ga}
+N -250 -180 -250 -300 {lab=ga}
+N -400 -280 -400 -250 {lab=vss}
+N -400 -250 -480 -250 {lab=vss}
+N -700 0 -430 0 {lab=vgb}
+N -370 0 -150 0 {lab=gb}
+N -150 0 -20 0 {lab=gb}
+N -150 0 -150 30 {lab=gb}
+N -400 20 -400 50 {lab=vss}
+N -400 50 -480 50 {lab=vss}
+N -150 90 -150 440 {lab=vss}
+N -700 100 -250 100 {lab=rf_in}
+N -250 100 20 100 {lab=rf_in}
+N -250 -120 -250 100 {lab=rf_in}
+N 20 30 20 100 {lab=rf_in}
+N 20 100 20 170 {lab=rf_in}
+N 20 230 20 440 {lab=vss}
+N 0 200 0 260 {lab=vss}
+N 0 260 20 260 {lab=vss}
+N 20 0 80 0 {lab=vss}
+N 80 0 80 440 {lab=vss}
+N 20 -270 20 -150 {lab=core_out}
+N 20 -150 20 -30 {lab=core_out}
+N 20 -300 60 -300 {lab=core_out}
+N 60 -300 60 -250 {lab=core_out}
+N 60 -250 20 -250 {lab=core_out}
+N 20 -330 20 -900 {lab=vdd}
+N 20 -150 320 -150 {lab=core_out}
+N 320 -150 370 -150 {lab=core_out}
+N 320 -470 320 -250 {lab=core_out}
+N 320 -250 320 -150 {lab=core_out}
+N 320 -250 800 -250 {lab=core_out}
+N 430 -150 800 -150 {lab=rf_out}
+N 320 -670 320 -530 {lab=sl}
+N 320 -730 320 -900 {lab=vdd}
+N 320 -500 380 -500 {lab=vdd}
+N 380 -500 380 -900 {lab=vdd}
+N 300 -700 250 -700 {lab=vss}
+N 250 -700 250 440 {lab=vss}
+N -700 470 1040 470 {lab=vmaster}
+N 1040 470 1040 -300 {lab=vmaster}
+N 1040 -300 1080 -300 {lab=vmaster}
+N 1040 470 2200 470 {lab=vmaster}
+N 2200 470 2200 100 {lab=vmaster}
+N 2200 100 2230 100 {lab=vmaster}
+N 1120 440 2460 440 {lab=vss}
+N 2460 440 2460 500 {lab=vss}
+N 1120 -780 1120 -900 {lab=vdd}
+N 1120 -750 1150 -750 {lab=vdd}
+N 1150 -750 1150 -800 {lab=vdd}
+N 1150 -800 1120 -800 {lab=vdd}
+N 1270 -780 1270 -900 {lab=vdd}
+N 1270 -750 1300 -750 {lab=vdd}
+N 1300 -750 1300 -800 {lab=vdd}
+N 1300 -800 1270 -800 {lab=vdd}
+N 1420 -780 1420 -900 {lab=vdd}
+N 1420 -750 1450 -750 {lab=vdd}
+N 1450 -750 1450 -800 {lab=vdd}
+N 1450 -800 1420 -800 {lab=vdd}
+N 1570 -780 1570 -900 {lab=vdd}
+N 1570 -750 1600 -750 {lab=vdd}
+N 1600 -750 1600 -800 {lab=vdd}
+N 1600 -800 1570 -800 {lab=vdd}
+N 1720 -780 1720 -900 {lab=vdd}
+N 1720 -750 1750 -750 {lab=vdd}
+N 1750 -750 1750 -800 {lab=vdd}
+N 1750 -800 1720 -800 {lab=vdd}
+N 1870 -780 1870 -900 {lab=vdd}
+N 1870 -750 1900 -750 {lab=vdd}
+N 1900 -750 1900 -800 {lab=vdd}
+N 1900 -800 1870 -800 {lab=vdd}
+N 2020 -780 2020 -900 {lab=vdd}
+N 2020 -750 2050 -750 {lab=vdd}
+N 2050 -750 2050 -800 {lab=vdd}
+N 2050 -800 2020 -800 {lab=vdd}
+N 1080 -750 1080 -650 {lab=pmas}
+N 1230 -750 1230 -650 {lab=pmas}
+N 1530 -750 1530 -650 {lab=pmas}
+N 1830 -750 1830 -650 {lab=pmas}
+N 1080 -650 1120 -650 {lab=pmas}
+N 1120 -650 1230 -650 {lab=pmas}
+N 1230 -650 1530 -650 {lab=pmas}
+N 1530 -650 1830 -650 {lab=pmas}
+N 1380 -750 1380 -620 {lab=pc}
+N 1680 -750 1680 -620 {lab=pc}
+N 1980 -750 1980 -620 {lab=pc}
+N 1380 -620 1420 -620 {lab=pc}
+N 1420 -620 1680 -620 {lab=pc}
+N 1680 -620 1980 -620 {lab=pc}
+N 1120 -720 1120 -330 {lab=pmas}
+N 1120 -270 1120 440 {lab=vss}
+N 1120 -300 1150 -300 {lab=vss}
+N 1150 -300 1150 -240 {lab=vss}
+N 1150 -240 1120 -240 {lab=vss}
+N 1270 -720 1270 -330 {lab=g1}
+N 1230 -300 1230 -360 {lab=g1}
+N 1230 -360 1270 -360 {lab=g1}
+N 1270 -270 1270 440 {lab=vss}
+N 1270 -300 1300 -300 {lab=vss}
+N 1300 -300 1300 -240 {lab=vss}
+N 1300 -240 1270 -240 {lab=vss}
+N 1270 -400 1350 -400 {lab=g1}
+N 1350 -400 1350 -300 {lab=g1}
+N 1350 -300 1380 -300 {lab=g1}
+N 1420 -720 1420 -330 {lab=pc}
+N 1420 -270 1420 -180 {lab=s2}
+N 1420 -120 1420 440 {lab=vss}
+N 1400 -150 1400 -100 {lab=vss}
+N 1400 -100 1420 -100 {lab=vss}
+N 1420 -300 1460 -300 {lab=vss}
+N 1460 -300 1460 -60 {lab=vss}
+N 1460 -60 1420 -60 {lab=vss}
+N 1570 -720 1570 -330 {lab=n1}
+N 1530 -300 1530 -360 {lab=n1}
+N 1530 -360 1570 -360 {lab=n1}
+N 1570 -270 1570 440 {lab=vss}
+N 1570 -300 1600 -300 {lab=vss}
+N 1600 -300 1600 -240 {lab=vss}
+N 1600 -240 1570 -240 {lab=vss}
+N 1570 -420 1950 -420 {lab=n1}
+N 1950 -420 1950 -300 {lab=n1}
+N 1950 -300 1980 -300 {lab=n1}
+N 1720 -720 1720 -330 {lab=n2}
+N 1680 -300 1680 -360 {lab=n2}
+N 1680 -360 1720 -360 {lab=n2}
+N 1720 -270 1720 440 {lab=vss}
+N 1720 -300 1750 -300 {lab=vss}
+N 1750 -300 1750 -240 {lab=vss}
+N 1750 -240 1720 -240 {lab=vss}
+N 1720 -380 1800 -380 {lab=n2}
+N 1800 -380 1800 -300 {lab=n2}
+N 1800 -300 1830 -300 {lab=n2}
+N 1870 -720 1870 -330 {lab=sense_p}
+N 1870 -270 1870 440 {lab=vss}
+N 1870 -300 1900 -300 {lab=vss}
+N 1900 -300 1900 -240 {lab=vss}
+N 1900 -240 1870 -240 {lab=vss}
+N 2020 -720 2020 -330 {lab=sense_n}
+N 2020 -270 2020 440 {lab=vss}
+N 2020 -300 2050 -300 {lab=vss}
+N 2050 -300 2050 -240 {lab=vss}
+N 2050 -240 2020 -240 {lab=vss}
+N 1870 -500 2250 -500 {lab=sense_p}
+N 2250 -500 2250 -280 {lab=sense_p}
+N 2250 -500 2650 -500 {lab=sense_p}
+N 2020 -460 2350 -460 {lab=sense_n}
+N 2350 -460 2350 -280 {lab=sense_n}
+N 2350 -460 2650 -460 {lab=sense_n}
+N 2250 -220 2250 -150 {lab=vcm}
+N 2350 -220 2350 -150 {lab=vcm}
+N 2150 -150 2250 -150 {lab=vcm}
+N 2250 -150 2350 -150 {lab=vcm}
+N 2270 -250 2300 -250 {lab=vss}
+N 2300 -250 2300 -190 {lab=vss}
+N 2300 -190 2420 -190 {lab=vss}
+N 2370 -250 2420 -250 {lab=vss}
+N 2420 -250 2420 440 {lab=vss}
+N 2150 -680 2150 -900 {lab=vdd}
+N 2150 -620 2150 -150 {lab=vcm}
+N 2130 -650 2100 -650 {lab=vss}
+N 2100 -650 2100 440 {lab=vss}
+N 2270 70 2270 -150 {lab=vcm}
+N 2270 130 2270 440 {lab=vss}
+N 2270 100 2300 100 {lab=vss}
+N 2300 100 2300 160 {lab=vss}
+N 2300 160 2270 160 {lab=vss}

@@ -31,6 +31,25 @@ rsrc src sx 50 noisy=0
 cin sx rf_in 1n
 cl rf_out 0 250f
 
+* UNIT COPIES
+* ngspice's @ accessor stops at the first bracket, so it cannot reach the units
+* of the core's arrays (xdut.xmpl[1]). One unit of each array is copied here on
+* voltage copies of its terminals, which load nothing, and is probed instead.
+emplunit_d mplunit_d 0 core_out 0 1
+emplunit_g mplunit_g 0 xdut.blf 0 1
+emplunit_s mplunit_s 0 xdut.sl 0 1
+emplunit_b mplunit_b 0 vdd 0 1
+xmpl_unit mplunit_d mplunit_g mplunit_s mplunit_b sky130_fd_pr__pfet_01v8 L=0.25 W=12 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 nrd=0.0241666666666667 nrs=0.0241666666666667 sa=0 sb=0 sd=0
+em2unit_d m2unit_d 0 xdut.pc 0 1
+em2unit_g m2unit_g 0 xdut.g1 0 1
+em2unit_s m2unit_s 0 xdut.s2 0 1
+xm2_unit m2unit_d m2unit_g m2unit_s 0 sky130_fd_pr__nfet_01v8 L=0.25 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0
+emnmunit_d mnmunit_d 0 xdut.pmas 0 1
+emnmunit_g mnmunit_g 0 vmaster 0 1
+xmnm_unit mnmunit_d mnmunit_g 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
+emncunit_d mncunit_d 0 xdut.vcm 0 1
+xmnc_unit mncunit_d mnmunit_g 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
+
 .control
 set num_threads=1
 option sparse
@@ -114,20 +133,20 @@ let val = abs(@m.xdut.xma.msky130_fd_pr__nfet_01v8[cgd])
 echo "ma_cgd = $&val"
 
 * HEADROOM: vds - vdsat of every transistor
-foreach device xdut.xmb xdut.xma xbias.xmbr1 xbias.xmar1 xbias.xmf xbias.xmnb1 xbias.xmnl1 xdut.xm1 xdut.xm2a xdut.xm2b xdut.xm2c xdut.xm2d xdut.xmnm1 xdut.xmn1d xdut.xmn1o xdut.xmn2d xdut.xmn2o xdut.xmnc1
+foreach device xdut.xmb xdut.xma xbias.xmbr1 xbias.xmar1 xbias.xmf xbias.xmnb1 xbias.xmnl1 xdut.xm1 xm2_unit xmnm_unit xdut.xmn1d xdut.xmn1o xdut.xmn2d xdut.xmn2o xmnc_unit
   let val = @m.{$device}.msky130_fd_pr__nfet_01v8[vds] - @m.{$device}.msky130_fd_pr__nfet_01v8[vdsat]
   echo "headroom_{$device} = $&val"
 end
-foreach device xbias.xmpb0 xbias.xmpb1 xbias.xmpb2 xbias.xmplr1 xdut.xmpl1 xdut.xmpl7 xdut.xmpm0 xdut.xmpm1 xdut.xmpm2 xdut.xmpm3 xdut.xmpc0 xdut.xmpc1 xdut.xmpc2
+foreach device xbias.xmpb0 xbias.xmpb1 xbias.xmpb2 xbias.xmplr1 xmpl_unit xdut.xmpm0 xdut.xmpm1 xdut.xmpm2 xdut.xmpm3 xdut.xmpc0 xdut.xmpc1 xdut.xmpc2
   let val = abs(@m.{$device}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.{$device}.msky130_fd_pr__pfet_01v8[vdsat])
   echo "headroom_{$device} = $&val"
 end
 let ma_ma = 1000 * @m.xdut.xma.msky130_fd_pr__nfet_01v8[id]
 echo "ma_ma = $&ma_ma"
-let bleed_ma = 7000 * abs(@m.xdut.xmpl1.msky130_fd_pr__pfet_01v8[id])
+let bleed_ma = 7000 * abs(@m.xmpl_unit.msky130_fd_pr__pfet_01v8[id])
 echo "bleed_ma = $&bleed_ma"
 echo "v_vbl = $&v(vbl)"
-let val = @m.xdut.xmpl1.msky130_fd_pr__pfet_01v8[gm]
+let val = @m.xmpl_unit.msky130_fd_pr__pfet_01v8[gm]
 echo "mpl_gm = $&val"
 
 * GAIN AND MATCH
@@ -148,24 +167,24 @@ noise v(rf_out) vs lin 2 99.5e6 100.5e6 1
 let ns = ksrc * 1e6 * (onoise_total / inoise_total)^2
 let nf_100m_db = 10 * log10(1 + inoise_total^2 / (ksrc * 1e6))
 echo "nf_100m_db = $&nf_100m_db"
-foreach device xdut.xmb xdut.xma xbias.xmbr1 xbias.xmar1 xbias.xmnb1 xbias.xmnl1 xdut.xm1 xdut.xm2a xdut.xmnm1 xdut.xmn1d xdut.xmn1o xdut.xmn2d xdut.xmn2o xdut.xmnc1
-  let val = onoise_total.m.{$device}.msky130_fd_pr__nfet_01v8^2 / ns
+foreach device xdut.xmb xdut.xma xbias.xmbr1 xbias.xmar1 xbias.xmnb1 xbias.xmnl1 xdut.xm1 xdut.xm2[0] xdut.xmnm[1] xdut.xmn1d xdut.xmn1o xdut.xmn2d xdut.xmn2o xdut.xmnc[1]
+  let val = "onoise_total.m.{$device}.msky130_fd_pr__nfet_01v8"^2 / ns
   echo "noise_{$device} = $&val"
 end
-foreach device xbias.xmpb0 xbias.xmpb1 xbias.xmpb2 xbias.xmplr1 xdut.xmpl1 xdut.xmpm0 xdut.xmpm2 xdut.xmpc0 xdut.xmpc1
-  let val = onoise_total.m.{$device}.msky130_fd_pr__pfet_01v8^2 / ns
+foreach device xbias.xmpb0 xbias.xmpb1 xbias.xmpb2 xbias.xmplr1 xdut.xmpl[1] xdut.xmpm0 xdut.xmpm2 xdut.xmpc0 xdut.xmpc1
+  let val = "onoise_total.m.{$device}.msky130_fd_pr__pfet_01v8"^2 / ns
   echo "noise_{$device} = $&val"
 end
-foreach device xdut.xrg xdut.xra xdut.xrs1 xdut.xrlf xdut.xrl1 xbias.xrbr1 xbias.xrar1 xbias.xrar2 xbias.xrl0 xdut.xrref xdut.xrlp xdut.xrln xdut.xrcm
-  let val = (onoise_total_r.{$device}.rbody^2 + onoise_total_r.{$device}.rhead^2) / ns
+foreach device xdut.xrg xdut.xra xdut.xrs[1] xdut.xrlf xdut.xrl[1] xbias.xrbr1 xbias.xrar1 xbias.xrar2 xbias.xrl0 xdut.xrref xdut.xrlp xdut.xrln xdut.xrcm
+  let val = ("onoise_total_r.{$device}.rbody"^2 + "onoise_total_r.{$device}.rhead"^2) / ns
   echo "noise_{$device} = $&val"
 end
 
 * GROUPS
 * Equal units in parallel contribute equally, so a group is its first unit times the count.
-let val = 6 * (onoise_total_r.xdut.xrs1.rbody^2 + onoise_total_r.xdut.xrs1.rhead^2) / ns
+let val = 6 * ("onoise_total_r.xdut.xrs[1].rbody"^2 + "onoise_total_r.xdut.xrs[1].rhead"^2) / ns
 echo "noise_sink = $&val"
-let val = 7 * (onoise_total.m.xdut.xmpl1.msky130_fd_pr__pfet_01v8^2 + onoise_total_r.xdut.xrl1.rbody^2 + onoise_total_r.xdut.xrl1.rhead^2) / ns
+let val = 7 * ("onoise_total.m.xdut.xmpl[1].msky130_fd_pr__pfet_01v8"^2 + "onoise_total_r.xdut.xrl[1].rbody"^2 + "onoise_total_r.xdut.xrl[1].rhead"^2) / ns
 echo "noise_bleed = $&val"
 let val = (8 * onoise_total.m.xbias.xmnl1.msky130_fd_pr__nfet_01v8^2 + 3 * onoise_total.m.xbias.xmplr1.msky130_fd_pr__pfet_01v8^2 + onoise_total_r.xbias.xrl0.rbody^2 + onoise_total_r.xbias.xrl0.rhead^2 + onoise_total_r.xdut.xrlf.rbody^2 + onoise_total_r.xdut.xrlf.rhead^2) / ns
 echo "noise_bleed_replica = $&val"
