@@ -4,26 +4,31 @@ K {}
 V {}
 S {}
 E {}
-T {tail unit, vbc size} 60 440 0 0 0.2 0.2 {}
-T {tail unit, two units give 20 uA for speed} 60 840 0 0 0.2 0.2 {}
-T {input pair, wide for low VGS at 1.0 V common mode} 460 240 0 0 0.2 0.2 {}
-T {input pair, matched to M1} 860 240 0 0 0.2 0.2 {}
-T {diode load, lvt keeps the pair in saturation at ss_cold, L=1 for matching} 460 -160 0 0 0.2 0.2 {}
-T {diode load, matched to M3} 860 -160 0 0 0.2 0.2 {}
-T {cross load, W 20 % over the diode sets the hysteresis} 1260 -160 0 0 0.2 0.2 {}
-T {cross load, matched to M5} 1660 -160 0 0 0.2 0.2 {}
-T {pull-up, half the M3 current} 2060 -160 0 0 0.2 0.2 {}
-T {half the M4 current, matched to M7} 2460 -160 0 0 0.2 0.2 {}
-T {mirror diode, vbc unit size} 2460 240 0 0 0.2 0.2 {}
-T {pull-down unit, two units so an unbiased output rests low} 2060 240 0 0 0.2 0.2 {}
-T {pull-down unit, matched to M10} 2060 640 0 0 0.2 0.2 {}
-C {devices/iopin.sym} -400 -400 0 0 {name=p1 lab=vdd}
-C {devices/iopin.sym} -400 -360 0 0 {name=p2 lab=vss}
-C {devices/iopin.sym} -400 -320 0 0 {name=p3 lab=inp}
-C {devices/iopin.sym} -400 -280 0 0 {name=p4 lab=inn}
-C {devices/iopin.sym} -400 -240 0 0 {name=p5 lab=vbc}
-C {devices/iopin.sym} -400 -200 0 0 {name=p6 lab=out}
-C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=M0
+T {tail units at the vbc unit size,
+two for 20 uA and speed} 310 0 0 0 0.2 0.2 {}
+T {input pair, W 8 for a low VGS
+at the sense common mode} -110 -110 0 0 0.2 0.2 {}
+T {matches M1} 480 -130 0 0 0.2 0.2 {}
+T {diode load: lvt keeps the pair in
+saturation at ss_cold, L 1 to match} -170 -480 0 0 0.2 0.2 {}
+T {matches M3} 480 -480 0 0 0.2 0.2 {}
+T {cross loads, W 20 % over
+the diode set the hysteresis} 170 -600 0 0 0.2 0.2 {}
+T {half the M4 current,
+matches M7} 580 -480 0 0 0.2 0.2 {}
+T {pull-up at half
+the M3 current} 880 -480 0 0 0.2 0.2 {}
+T {mirror diode at the
+vbc unit size} 530 20 0 0 0.2 0.2 {}
+T {pull-down units: two, so an
+unbiased output rests low} 880 20 0 0 0.2 0.2 {}
+C {devices/iopin.sym} -200 -520 0 1 {name=p1 lab=vdd}
+C {devices/iopin.sym} -200 150 0 1 {name=p2 lab=vss}
+C {devices/iopin.sym} -200 -150 0 1 {name=p3 lab=inp}
+C {devices/iopin.sym} -200 -220 0 1 {name=p4 lab=inn}
+C {devices/iopin.sym} -200 20 0 1 {name=p5 lab=vbc}
+C {devices/iopin.sym} 1000 -200 0 0 {name=p6 lab=out}
+C {sky130_fd_pr/nfet_01v8.sym} 250 20 0 0 {name=M0[1:0]
 L=1
 W=2
 nf=1
@@ -37,29 +42,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 370 0 0 {name=l1 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} -20 400 0 0 {name=l2 sig_type=std_logic lab=vbc}
-C {devices/lab_pin.sym} 20 430 0 0 {name=l3 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 20 400 0 0 {name=l4 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=M12
-L=1
-W=2
-nf=1
-mult=1
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 20 770 0 0 {name=l101 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} -20 800 0 0 {name=l102 sig_type=std_logic lab=vbc}
-C {devices/lab_pin.sym} 20 830 0 0 {name=l103 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 20 800 0 0 {name=l104 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=M1
+C {sky130_fd_pr/nfet_01v8.sym} 50 -150 0 0 {name=M1
 L=0.5
 W=8
 nf=1
@@ -73,11 +56,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 170 0 0 {name=l5 sig_type=std_logic lab=drain_p}
-C {devices/lab_pin.sym} 380 200 0 0 {name=l6 sig_type=std_logic lab=inp}
-C {devices/lab_pin.sym} 420 230 0 0 {name=l7 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 420 200 0 0 {name=l8 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=M2
+C {sky130_fd_pr/nfet_01v8.sym} 410 -150 0 0 {name=M2
 L=0.5
 W=8
 nf=1
@@ -91,11 +70,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 820 170 0 0 {name=l9 sig_type=std_logic lab=drain_n}
-C {devices/lab_pin.sym} 780 200 0 0 {name=l10 sig_type=std_logic lab=inn}
-C {devices/lab_pin.sym} 820 230 0 0 {name=l11 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 820 200 0 0 {name=l12 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -200 0 0 {name=M3
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 50 -400 0 0 {name=M3
 L=1
 W=4
 nf=1
@@ -109,11 +84,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 -230 0 0 {name=l13 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 380 -200 0 0 {name=l14 sig_type=std_logic lab=drain_p}
-C {devices/lab_pin.sym} 420 -170 0 0 {name=l15 sig_type=std_logic lab=drain_p}
-C {devices/lab_pin.sym} 420 -200 0 0 {name=l16 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -200 0 0 {name=M4
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 450 -400 0 1 {name=M4
 L=1
 W=4
 nf=1
@@ -127,11 +98,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 820 -230 0 0 {name=l17 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 780 -200 0 0 {name=l18 sig_type=std_logic lab=drain_n}
-C {devices/lab_pin.sym} 820 -170 0 0 {name=l19 sig_type=std_logic lab=drain_n}
-C {devices/lab_pin.sym} 820 -200 0 0 {name=l20 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -200 0 0 {name=M5
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -400 0 1 {name=M5
 L=1
 W=4.8
 nf=1
@@ -145,11 +112,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 -230 0 0 {name=l21 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1180 -200 0 0 {name=l22 sig_type=std_logic lab=drain_n}
-C {devices/lab_pin.sym} 1220 -170 0 0 {name=l23 sig_type=std_logic lab=drain_p}
-C {devices/lab_pin.sym} 1220 -200 0 0 {name=l24 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -200 0 0 {name=M6
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -400 0 0 {name=M6
 L=1
 W=4.8
 nf=1
@@ -163,11 +126,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1620 -230 0 0 {name=l25 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1580 -200 0 0 {name=l26 sig_type=std_logic lab=drain_p}
-C {devices/lab_pin.sym} 1620 -170 0 0 {name=l27 sig_type=std_logic lab=drain_n}
-C {devices/lab_pin.sym} 1620 -200 0 0 {name=l28 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 -200 0 0 {name=M7
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 850 -400 0 0 {name=M7
 L=1
 W=2
 nf=1
@@ -181,11 +140,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2020 -230 0 0 {name=l29 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1980 -200 0 0 {name=l30 sig_type=std_logic lab=drain_p}
-C {devices/lab_pin.sym} 2020 -170 0 0 {name=l31 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 2020 -200 0 0 {name=l32 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 -200 0 0 {name=M8
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 650 -400 0 0 {name=M8
 L=1
 W=2
 nf=1
@@ -199,11 +154,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2420 -230 0 0 {name=l33 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2380 -200 0 0 {name=l34 sig_type=std_logic lab=drain_n}
-C {devices/lab_pin.sym} 2420 -170 0 0 {name=l35 sig_type=std_logic lab=mirror}
-C {devices/lab_pin.sym} 2420 -200 0 0 {name=l36 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 200 0 0 {name=M9
+C {sky130_fd_pr/nfet_01v8.sym} 650 -50 0 0 {name=M9
 L=1
 W=2
 nf=1
@@ -217,11 +168,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2420 170 0 0 {name=l37 sig_type=std_logic lab=mirror}
-C {devices/lab_pin.sym} 2380 200 0 0 {name=l38 sig_type=std_logic lab=mirror}
-C {devices/lab_pin.sym} 2420 230 0 0 {name=l39 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2420 200 0 0 {name=l40 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 200 0 0 {name=M10
+C {sky130_fd_pr/nfet_01v8.sym} 850 -50 0 0 {name=M10[1:0]
 L=1
 W=2
 nf=1
@@ -235,25 +182,90 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2020 170 0 0 {name=l41 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 1980 200 0 0 {name=l42 sig_type=std_logic lab=mirror}
-C {devices/lab_pin.sym} 2020 230 0 0 {name=l43 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2020 200 0 0 {name=l44 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 600 0 0 {name=M11
-L=1
-W=2
-nf=1
-mult=1
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 2020 570 0 0 {name=l45 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 1980 600 0 0 {name=l46 sig_type=std_logic lab=mirror}
-C {devices/lab_pin.sym} 2020 630 0 0 {name=l47 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2020 600 0 0 {name=l48 sig_type=std_logic lab=vss}
+C {devices/lab_wire.sym} 120 -300 0 0 {name=l1 sig_type=std_logic lab=drain_p}
+C {devices/lab_wire.sym} 380 -300 0 0 {name=l2 sig_type=std_logic lab=drain_n}
+C {devices/lab_wire.sym} 170 -60 0 0 {name=l3 sig_type=std_logic lab=tail}
+C {devices/lab_wire.sym} 740 -140 0 0 {name=l4 sig_type=std_logic lab=mirror}
+N -200 -520 950 -520 {lab=vdd}
+N -200 150 950 150 {lab=vss}
+N 70 -370 70 -300 {lab=drain_p}
+N 30 -400 30 -330 {lab=drain_p}
+N 30 -330 70 -330 {lab=drain_p}
+N 70 -430 70 -520 {lab=vdd}
+N 70 -400 100 -400 {lab=vdd}
+N 100 -400 100 -450 {lab=vdd}
+N 100 -450 70 -450 {lab=vdd}
+N 180 -370 180 -300 {lab=drain_p}
+N 180 -430 180 -520 {lab=vdd}
+N 180 -400 150 -400 {lab=vdd}
+N 150 -400 150 -450 {lab=vdd}
+N 150 -450 180 -450 {lab=vdd}
+N 320 -370 320 -300 {lab=drain_n}
+N 320 -430 320 -520 {lab=vdd}
+N 320 -400 350 -400 {lab=vdd}
+N 350 -400 350 -450 {lab=vdd}
+N 350 -450 320 -450 {lab=vdd}
+N 430 -370 430 -300 {lab=drain_n}
+N 470 -400 470 -330 {lab=drain_n}
+N 470 -330 430 -330 {lab=drain_n}
+N 430 -430 430 -520 {lab=vdd}
+N 430 -400 400 -400 {lab=vdd}
+N 400 -400 400 -450 {lab=vdd}
+N 400 -450 430 -450 {lab=vdd}
+N 70 -300 180 -300 {lab=drain_p}
+N 180 -300 220 -300 {lab=drain_p}
+N 280 -300 320 -300 {lab=drain_n}
+N 320 -300 430 -300 {lab=drain_n}
+N 430 -300 600 -300 {lab=drain_n}
+N 220 -400 220 -360 {lab=drain_n}
+N 220 -360 280 -300 {lab=drain_n}
+N 280 -400 280 -360 {lab=drain_p}
+N 280 -360 220 -300 {lab=drain_p}
+N 70 -180 70 -300 {lab=drain_p}
+N 430 -180 430 -300 {lab=drain_n}
+N -200 -150 30 -150 {lab=inp}
+N -200 -220 370 -220 {lab=inn}
+N 370 -220 370 -150 {lab=inn}
+N 370 -150 390 -150 {lab=inn}
+N 70 -150 110 -150 {lab=vss}
+N 110 -150 110 150 {lab=vss}
+N 430 -150 470 -150 {lab=vss}
+N 470 -150 470 150 {lab=vss}
+N 70 -120 70 -60 {lab=tail}
+N 430 -120 430 -60 {lab=tail}
+N 70 -60 430 -60 {lab=tail}
+N 270 -10 270 -60 {lab=tail}
+N -200 20 230 20 {lab=vbc}
+N 270 50 270 150 {lab=vss}
+N 270 20 300 20 {lab=vss}
+N 300 20 300 80 {lab=vss}
+N 300 80 270 80 {lab=vss}
+N 70 -250 800 -250 {lab=drain_p}
+N 800 -250 800 -400 {lab=drain_p}
+N 800 -400 830 -400 {lab=drain_p}
+N 600 -300 600 -400 {lab=drain_n}
+N 600 -400 630 -400 {lab=drain_n}
+N 670 -430 670 -520 {lab=vdd}
+N 670 -400 700 -400 {lab=vdd}
+N 700 -400 700 -450 {lab=vdd}
+N 700 -450 670 -450 {lab=vdd}
+N 870 -430 870 -520 {lab=vdd}
+N 870 -400 900 -400 {lab=vdd}
+N 900 -400 900 -450 {lab=vdd}
+N 900 -450 870 -450 {lab=vdd}
+N 670 -370 670 -80 {lab=mirror}
+N 630 -50 630 -110 {lab=mirror}
+N 630 -110 670 -110 {lab=mirror}
+N 670 -140 800 -140 {lab=mirror}
+N 800 -140 800 -50 {lab=mirror}
+N 800 -50 830 -50 {lab=mirror}
+N 870 -370 870 -80 {lab=out}
+N 870 -200 1000 -200 {lab=out}
+N 670 -20 670 150 {lab=vss}
+N 670 -50 700 -50 {lab=vss}
+N 700 -50 700 0 {lab=vss}
+N 700 0 670 0 {lab=vss}
+N 870 -20 870 150 {lab=vss}
+N 870 -50 900 -50 {lab=vss}
+N 900 -50 900 0 {lab=vss}
+N 900 0 870 0 {lab=vss}
