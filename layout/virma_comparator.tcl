@@ -43,8 +43,13 @@ set rows {
 }
 set ports {vdd vss inp inn vbc out}
 
-# Trunks from the rows outwards, the inputs away from the output.
-set spine {vdd vss out mirror drain_p drain_n tail vbc inn inp}
+# Trunks from the rows outwards. The latch drains come first, for the shortest
+# tracks, and the inputs are kept away from the output.
+set spine {drain_p drain_n vdd vss out mirror tail vbc inn inp}
+
+# Space beside a track or trunk in um; 0.45 and 0.6 elsewhere. The latch drains
+# move on a few uA, and their wiring capacitance sets the comparator's delay.
+set clearance {drain_p 1.2 drain_n 1.2}
 
 # GRID AND PRIMITIVES
 set grid 0.005
@@ -79,6 +84,12 @@ proc place {cell name x y} {
 proc track_width {net} {
     if {$net in {vdd vss}} {return 0.8}
     return 0.5
+}
+
+proc space {net default} {
+    global clearance
+    if {[dict exists $clearance $net]} {return [dict get $clearance $net]}
+    return $default
 }
 
 # CONNECTIONS
@@ -202,8 +213,12 @@ proc channel_nets {side} {
 proc lay_tracks {side base direction} {
     global terminals tracks
     set y $base
+    set last ""
     foreach net [channel_nets $side] {
         set width [track_width $net]
+        if {$last ne ""} {
+            set y [expr {$y + $direction * max([space $net 0.45], [space $last 0.45])}]
+        }
         set centre [expr {$y + $direction * $width / 2.0}]
         set xs {}
         foreach t $terminals {
@@ -215,9 +230,10 @@ proc lay_tracks {side base direction} {
             rect m2 [expr {$x - 0.14}] [expr {$centre - 0.185}] [expr {$x + 0.14}] [expr {$centre + 0.185}]
         }
         lappend tracks($net) [list $centre $width [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]]
-        set y [expr {$y + $direction * ($width + 0.45)}]
+        set y [expr {$y + $direction * $width}]
+        set last $net
     }
-    return $y
+    return [expr {$y + $direction * [space $last 0.45]}]
 }
 
 proc draw_row {kind items yc} {
@@ -251,7 +267,7 @@ foreach {row kind items} $rows {
     set drawing 0
     set reach [draw_row $kind $items 0.0]
     set depth 0.0
-    foreach net [channel_nets bottom] {set depth [expr {$depth + [track_width $net] + 0.45}]}
+    foreach net [channel_nets bottom] {set depth [expr {$depth + [track_width $net] + [space $net 0.45]}]}
     set yc [expr {$y_cursor + $depth + $reach}]
     set drawing 1
     draw_row $kind $items $yc
@@ -284,7 +300,7 @@ foreach net $spine {
             [snapped [expr {$xt + $width / 2.0}]]um [snapped $y2]um
         label $net c metal4
     }
-    set trunk_x [expr {$trunk_x - $width - 0.6}]
+    set trunk_x [expr {$trunk_x - $width - [space $net 0.6]}]
 }
 
 select top cell
