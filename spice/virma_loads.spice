@@ -9,9 +9,10 @@ xdpwa core_out vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=60.4 perim=3
 xddna vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=103.4 perim=40.7
 
 * BIAS WELLS
-* The MA replica's p-well on its source sar. Estimated at 45 um2 until the bias
-* leaf is drawn.
-xdpwr sar vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=45 perim=28
+* The MA replica's p-well sits on its source sar, inside a deep n-well at vdd.
+* Sizes as layout/virma_bias.tcl prints them.
+xdpwr sar vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=51.2 perim=28.7
+xddnr vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=91.4 perim=38.3
 
 * WIRES BETWEEN THE LEAVES
 * Estimates, at about 0.1 fF/um over assumed lengths of the routes (the bias
