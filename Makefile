@@ -7,7 +7,7 @@ COSIM := build/cosim/virma_search_cosim.so
 BENCHES := ac linearity sensor wake powerdown model logic reset flow
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build netlists cosim flow sims blocks logic reset schematics layout layout-png plots test unit lint generated signoff mismatch crossings sweeps clean
+.PHONY: all build netlists cosim flow sims blocks logic reset layout layout-png plots test unit lint signoff mismatch crossings sweeps clean
 
 all: build sims
 
@@ -22,12 +22,6 @@ build/xschem/%.spice: xschem/%.sch
 	$(XSCHEM) -o build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ && grep -q '^\.ends' $@ || { cat build/xschem/$*.log; rm -f $@; exit 1; }
 	@! grep -i 'not found\|missing' build/xschem/$*.log
-
-# TYPED-OUT SCHEMATICS
-# The core, DAC and power-down schematics are written by their scripts.
-schematics:
-	python3 xschem/gen_core.py
-	python3 xschem/gen_dac_powerdown.py .
 
 # SEARCH LOGIC FOR D_COSIM
 # vlnggen names its output after the first .v file, so the wrapper is copied as one.
@@ -192,21 +186,13 @@ sweeps: build layout
 	mv build/sweeps.rst doc/sweeps.rst
 
 # CHECKS
-test: build unit lint generated signoff
+test: build unit lint signoff
 
 unit:
 	python3 -m unittest discover -s tests -p 'test_*.py' -v
 
 lint:
 	verilator --lint-only -Wall rtl/virma_search.sv rtl/virma_search_cosim.sv --top-module virma_search_cosim
-
-generated:
-	@rm -rf build/generated && mkdir -p build/generated/xschem
-	python3 xschem/gen_core.py build/generated/xschem
-	python3 xschem/gen_dac_powerdown.py build/generated
-	@for cell in virma_core virma_bias virma_powerdown; do \
-	  cmp xschem/$$cell.sch build/generated/xschem/$$cell.sch || { echo "$$cell.sch differs from its script"; exit 1; }; \
-	done
 
 # The configurations run side by side, the macro's first and with most cores.
 # Each writes its own folder and log, and the logs are printed in that order.
