@@ -6,7 +6,10 @@ and R2-1 to R2-4 from a second reading), and rows S1 and S2 come from the first
 simulations of the circuit. The first circuit was then reviewed by reading and
 simulation (R1 to R6), and its revised plan by hand (RR1 to RR5). Rows S3 to S5
 come from the revision, its layout and its planted faults, and rows S6 to S12
-from the model, the logic benches and the stock flow. The table keeps each failing case that held, its
+from the model, the logic benches and the stock flow. The drawn core, the model
+and the flow were reviewed by reading and simulation (R7 to R13), and the plan
+for the whole macro by hand (RM1 to RM5); rows for those met by drawing every
+leaf, and S13 to S17 from that work, close the table. The table keeps each failing case that held, its
 severity, the fix taken, and the test or run that covers it. A run listed as
 pending is on the pending list (``signoff/pending``) with its reason.
 
@@ -246,8 +249,8 @@ pending is on the pending list (``signoff/pending``) with its reason.
        unseen by the search.
      - medium
      - None in the circuit: MBR and MB share L, finger width and current
-       density, and MBR sits in the schematic leaf beside its mirror. The
-       gain row covers a slip there.
+       density, and MBR is drawn beside the mirror that feeds it. The gain
+       row covers a slip in both the schematic and the layout.
      - Planted fault ``tests/faults/bias_replica_width.patch``, caught by
        ``gain``.
    * - S6
@@ -314,3 +317,95 @@ pending is on the pending list (``signoff/pending``) with its reason.
      - None needed: the simulated figure stands, and the Liberty figure
        still fits the limit.
      - ``powerdown`` bench at ff_hot with the gate netlist.
+   * - R7
+     - Leaf schematics were typed out by two Python writers into grids of
+       labelled symbols with no wire.
+     - medium
+     - Every leaf is drawn in xschem with wires and its unit arrays as bus
+       instances; the writers are gone. Each netlist equals the typed-out
+       one device by device, and the ac bench at tt gives the same figures
+       to the last printed digit.
+     - LVS of each drawn leaf against its xschem netlist (``signoff run``
+       of ``core``, ``dac``, ``bias``, ``comparator`` and ``powerdown``).
+   * - R8
+     - The wake bench's gain track read 40 dB while ``rf_in`` recharged,
+       because the recharge leaked into the tone windows.
+     - low
+     - The bench takes the tone from the difference of the toned run and a
+       quiet replay of the same release, with the code pins played back,
+       so the track is a gain everywhere.
+     - ``wake`` bench at five corners; the datasheet's wake plot.
+   * - R9
+     - The least gain under mismatch at ss_cold kept about 0.4 dB over
+       10 dB, and every femtofarad that the leaves or the top level add to
+       the output costs about 0.07 dB at 1 GHz.
+     - medium
+     - None in the circuit yet. The least gain over 30 samples at ss_cold
+       was recorded after each leaf was extracted (datasheet, mismatch
+       section), and the own row ``gain_mismatch_corners`` holds.
+     - ``ac`` with 30 samples at ss_cold after each leaf; CI's
+       ``gain_mismatch_corners``.
+   * - R12
+     - Runs started side by side from different worktrees returned another
+       deck's figures.
+     - low
+     - Every run started side by side has its own ``--out``: the typical
+       benches of ``make`` and the configurations of ``make signoff`` each
+       write their own folder, and figures in the documents come from CI.
+     - ``make`` and ``make test``.
+   * - RM2
+     - The gate bias leaf held its p-well diode and the assembly held the
+       core's wells and the wire loads, so neither could be an LVS
+       reference.
+     - high
+     - ``virma_analog`` holds connectivity only. ``virma_loads`` holds the
+       drawn wells at the sizes the layout scripts print, on their real
+       nodes (``core_out`` and the MA replica's well ``sar``, now ports),
+       and the estimated wires between leaves; every bench joins it to the
+       macro's inner nets by name.
+     - LVS of ``virma_bias``; ``ac`` at tt before and after the split.
+   * - S13
+     - The first drawn comparator routed every net through the core's
+       channels and spine, 30 fF on each latch drain; its delay rose from
+       18 to 34 ns and the decision margin fell to 0.3 ns at ss_cold.
+     - high
+     - The comparator was redrawn with local wiring: loads over the pair,
+       latch drains on two short metal1 lines.
+     - ``sensor`` bench at five corners with the extracted comparator
+       (``decision_margin``).
+   * - S14
+     - ngspice's ``@device[parameter]`` cannot reach a device whose name
+       holds brackets, as xschem names bus instances, and no device inside
+       an extracted leaf keeps its name.
+     - medium
+     - The benches read the gate bias devices and the clamps through copies
+       on buffered copies of their nodes; the copies load nothing. Probed
+       unit arrays use the ``[n..1]`` form, which netlists without
+       brackets.
+     - ``ac`` (``headroom_mv``) and ``powerdown`` (clamp currents) on the
+       extracted leaves.
+   * - S15
+     - ngspice keeps the search logic's event states from one transient to
+       the next, so a second run of the logic starts with a wrong code on
+       the pins whose bits did not change.
+     - medium
+     - The wake bench's second run plays the code pins back from the first
+       and stops if the played-back code differs from the logic's.
+     - ``wake`` bench.
+   * - S16
+     - At ss_cold the bleed replica's masters MNL leave saturation near
+       code 20, where ``vbl`` falls to about 90 mV; at ss_hot ``vdd - vga``
+       falls under MPB2's saturation voltage near code 22.
+     - low
+     - None needed now: the highest searched code at the five corners is
+       18 (ff_hot), and the bias leaf's own row holds ``vdd - vga`` at
+       code 20.
+     - ``vga_headroom`` of ``signoff/bias.toml``; ``ac`` headroom at five
+       corners.
+   * - S17
+     - A dump switch drawn on the wrong net steers a bit's current into
+       ``vmaster`` whether the bit is set or not.
+     - medium
+     - None in the circuit; LVS of the drawn DAC catches the slip.
+     - Planted fault ``tests/faults/dac_dump_on_vmaster.patch``, caught by
+       ``lvs`` of ``signoff/dac.toml``.

@@ -2,7 +2,7 @@
 
 ## Schematics
 
-`virma_bias` and `virma_powerdown` are drawn in xschem with wires, vdd on top, vss at the bottom, inputs on the left and outputs on the right. The reason for each size stands beside its device. Arrays of equal units are bus instances (`MNB[16..1]`, `MBR[8..1]`, `MAR[2..1]`, `MNL[8..1]`, `MPLR[3..1]`, `RAR[4..2]`). The `[n..1]` form netlists as `XMNB16` to `XMNB1` with no brackets, so the names that the ac bench probes (`xbias.xmbr1`, `xbias.xmar1`, `xbias.xmplr1` and the others) are unchanged. The inner nets pbias, sbr, sar1, sl0 and pdb are named by wire labels.
+`virma_bias` and `virma_powerdown` are drawn in xschem with wires, vdd on top, vss at the bottom, inputs on the left and outputs on the right. The reason for each size stands beside its device. Arrays of equal units are bus instances (`MNB[16..1]`, `MBR[8..1]`, `MAR[2..1]`, `MNL[8..1]`, `MPLR[3..1]`, `RAR[4..2]`). The `[n..1]` form netlists as `XMNB16` to `XMNB1` with no brackets, which ngspice's `@device[parameter]` probes can reach in a schematic run (a bracketed name such as `xmbr[1]` they cannot). The inner nets pbias, sbr, sar1, sl0 and pdb are named by wire labels.
 
 Both netlists equal the typed-out ones device by device (model, W, L, nf, geometry and nodes), with the same ports in the same order. The ac bench at tt on the drawn schematics gives code 13, gain 12.376 dB, S11 -17.875 dB, NF 7.1206 dB, untrimmed S11 -18.61 dB, K 3.9913 and B1 0.44829, the same figures as the typed-out schematics gave (`signoff sim signoff/virma.toml ac --corner tt --samples 0`, extracted core, other leaves schematic).
 
