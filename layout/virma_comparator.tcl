@@ -1,8 +1,7 @@
 # SIZES
 # One line a drawn unit: kit device, W and L in um, and the drain, gate and
-# source nets. Every unit has one finger. Each schematic device of a matched pair
-# is drawn as two halves in parallel (M1A and M1B make M1), so that the pair can
-# sit in common centroid. Bodies follow the row.
+# source nets. Every unit has one finger, and each matched device is drawn as
+# two halves (M1A and M1B make M1) so that its pair can stand in common centroid.
 set mos {
     M1A   nfet_01v8     4    0.5  {drain_p inp tail}
     M1B   nfet_01v8     4    0.5  {drain_p inp tail}
@@ -32,24 +31,55 @@ set mos {
 }
 
 # PLACEMENT
-# Rows from the bottom up: name, kind (n or p) and units from left to right.
-# Every pair is mirrored about its row's centre, so all pairs of a row share one
-# centroid, and a dummy closes each end.
-set rows {
-    bias   n  {DN2 M10A M0A M9 M0B M10B DN2}
-    pair   n  {DN1 M1A M2A M2B M1B DN1}
-    loads  p  {DP1 M5A M3A M4A M6A M6B M4B M3B M5B DP1}
-    output p  {DP2 M7A M8A M8B M7B DP2}
+# Groups of units side by side: row centre, side of the gate contacts, the
+# group's left edge or the two units it is centred under, and each unit with
+# the strip (l or r) that carries its drain. The loads stand over the input
+# pair, and the output copies M7 and M8 over the mirror M9 and M10. Each pair
+# is mirrored about its group's centre, and a dummy closes each end.
+# The loads are ordered so that the gates on drain_p (M3, M6) sit inside
+# those on drain_n (M4, M5): drain_p then reaches its line on metal1 alone,
+# and drain_n crosses it in five places.
+set groups {
+    7.25 bottom 0.0       {DP1 l M4A l M5A r M6A l M3A l M3B r M6B r M5B l M4B r DP1 l
+                           M8A r M7A r M7B l M8B l DP2 r}
+    0.0  bottom {M3A M3B} {DN2 l M0A r M0B l DN1 l M1A l M2A l M2B r M1B r DN1 r}
+    0.0  top    {M7A M7B} {DN2 l M10A r M9 l M10B l DN2 r}
 }
-set ports {vdd vss inp inn vbc out}
 
-# Trunks from the rows outwards. The latch drains come first, for the shortest
-# tracks, and the inputs are kept away from the output.
-set spine {drain_p drain_n vdd vss out mirror tail vbc inn inp}
+# Space between the diffusions of neighbouring units.
+set spacing 0.35
 
-# Space beside a track or trunk in um; 0.45 and 0.6 elsewhere. The latch drains
-# move on a few uA, and their wiring capacitance sets the comparator's delay.
-set clearance {drain_p 1.2 drain_n 1.2}
+# Horizontal metal1 lines, centre and width. A terminal reaches its net's
+# line on metal1 where nothing lies between, else on a metal2 drop. The latch
+# drains run under the loads' gates, out between the rows, mirror and inn on
+# their own gate contacts, and inp and vbc under the pair and the tail units.
+set lines {
+    drain_p  5.22  0.3
+    drain_n  4.42  0.3
+    out      3.2   0.23
+    mirror   1.275 0.23
+    inn     -2.275 0.23
+    inp     -2.95  0.23
+    vbc     -2.95  0.23
+}
+
+# tail on metal2 across the pair's sources and the tail units' drains
+set tail_y -0.8
+
+# Tap rings: kind, bottom and top centre lines; both span the widest row.
+set rings {
+    p -3.6 2.6
+    n 3.8  9.05
+}
+
+# Ports on metal2 from their lines to the cell's edge, at the gate contact
+# or drain strip of the unit named. The supplies are labelled on their rings.
+set exits {
+    vbc M0A  gate  bottom
+    inp M1A  gate  bottom
+    inn M2A  gate  bottom
+    out M7A  drain top
+}
 
 # GRID AND PRIMITIVES
 set grid 0.005
@@ -60,7 +90,6 @@ proc snapped {value} {
 }
 
 proc rect {layer x1 y1 x2 y2} {
-    if {!$::drawing} return
     set xa [snapped [expr {min($x1, $x2)}]]
     set xb [snapped [expr {max($x1, $x2)}]]
     set ya [snapped [expr {min($y1, $y2)}]]
@@ -74,234 +103,269 @@ proc square {layer x y size} {
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
-proc place {cell name x y} {
-    if {!$::drawing} return
-    box values [snapped $x]um [snapped $y]um [snapped $x]um [snapped $y]um
-    getcell $cell child 0 0
-    identify $name
-}
-
-proc track_width {net} {
-    if {$net in {vdd vss}} {return 0.8}
-    return 0.5
-}
-
-proc space {net default} {
-    global clearance
-    if {[dict exists $clearance $net]} {return [dict get $clearance $net]}
-    return $default
-}
-
-# CONNECTIONS
-# Every terminal becomes a vertical metal2 stub into the channel above or below
-# its row, where each net has one metal3 track. Tracks run left to the net's
-# metal4 trunk, and the trunks of the ports carry their labels.
-set terminals {}
-
-proc terminal {net side x y} {
-    global terminals
-    lappend terminals [list $net $side $x $y]
-}
-
-# via1 on a point of a device's metal1, long along the wire it lands on
+# via1 with its metal1 and metal2, long along the wire it lands on
 proc via1_pad {x y {along y}} {
     square via1 $x $y 0.26
-    if {$along eq "y"} {
-        rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-        rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    } else {
-        rect m1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-        rect m2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    if {$along eq "y"} {set dx 0.13; set dy 0.16} else {set dx 0.16; set dy 0.13}
+    foreach layer {m1 m2} {
+        rect $layer [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
     }
 }
 
-# TAP RINGS
-proc ring {kind x1 y1 x2 y2} {
-    if {$kind eq "n"} {
-        set types {plus_diff_type nsd plus_contact_type nsc sub_type nwell}
-    } else {
-        set types {plus_diff_type psd plus_contact_type psc sub_type psub}
-    }
-    if {!$::drawing} return
-    set parameters [dict merge $sky130::ruleset $types {full_metal 1 guard_sub_surround 0}]
-    box values [snapped [expr {($x1 + $x2) / 2.0}]]um [snapped [expr {($y1 + $y2) / 2.0}]]um \
-        [snapped [expr {($x1 + $x2) / 2.0}]]um [snapped [expr {($y1 + $y2) / 2.0}]]um
-    sky130::guard_ring [expr {$x2 - $x1}] [expr {$y2 - $y1}] $parameters
-}
-
-# stack from a ring's local interconnect up to metal2, on the ring's top side
-proc ring_tap {net x y} {
-    square mcon $x $y 0.17
-    rect m1 [expr {$x - 0.17}] [expr {$y - 0.2}] [expr {$x + 0.17}] [expr {$y + 0.2}]
-    via1_pad $x $y
-    terminal $net top $x $y
+proc label_on {net layer x1 y1 x2 y2} {
+    box values [snapped $x1]um [snapped $y1]um [snapped $x2]um [snapped $y2]um
+    label $net c $layer
 }
 
 # KIT CELLS
-# One cell for each size. viadrn -50 keeps the drain's metal1 on the bottom half
-# of its strip and viasrc +50 the source's on the top half, where the vias land.
+# One cell for each size, gate side and metal1 coverage. With a single gate
+# contact the kit centres the cell between the contact and the far poly end,
+# so the device's own centre sits off the cell's origin by the shift below.
+# A strip carries metal1 only over its last 0.5 um, at the end where it is
+# joined, because the rest would only add to its net's capacitance. Gate
+# contacts of L 1 units are narrowed so that a strip can pass them on metal1.
 array set device {}
 foreach {name model w l nets} $mos {
     set device($name) [list $model $w $l $nets]
 }
 array set made {}
+set shift {n 0.155 p 0.18}
 
-proc mos_cell {model w l} {
+proc mos_cell {model w l side coverage} {
     global made
-    if {!$::drawing} return
-    set key [list $model $w $l]
+    set key [list $model $w $l $side $coverage]
     if {![info exists made($key)]} {
+        if {$side eq "top"} {set contacts {topc 1 botc 0}} else {set contacts {topc 0 botc 1}}
+        if {$l >= 1} {lappend contacts polycov 40 viagate 40}
         set made($key) [magic::gencell_makecell sky130::sky130_fd_pr__$model \
-            w $w l $l nf 1 m 1 guard 0 topc 1 botc 1 full_metal 1 viasrc +50 viadrn -50]
+            w $w l $l nf 1 m 1 guard 0 {*}$contacts full_metal 1 {*}$coverage]
     }
     return $made($key)
 }
 
-proc extent {name} {
-    global device
-    lassign $device($name) model w l nets
-    return [list [expr {$l + 0.29 + 0.29 + 0.6}] [expr {$w / 2.0 + 0.6}]]
+proc cover {w from_top {length 0.5}} {
+    set percent [expr {min(100, int(ceil(100.0 * $length / ($w - 0.12))))}]
+    if {$percent >= 100} {return 100}
+    return [expr {$from_top ? "-" : "+"}]$percent
 }
 
-# draw one unit centred on x, y and record its terminals: source up, drain down,
-# gate through the top poly contact
-proc draw_mos {name x y} {
-    global device
-    lassign $device($name) model w l nets
-    lassign $nets drain gate source
-    set cell [mos_cell $model $w $l]
-    set pitch [expr {$l + 0.29}]
-    place $cell ${name}_[incr ::serial] $x $y
-    set left [expr {$x - $pitch / 2.0}]
-    set top [expr {$y + $w / 2.0}]
-    set bottom [expr {$y - $w / 2.0}]
-    via1_pad $left [expr {$top - 0.2}]
-    terminal $source top $left [expr {$top - 0.2}]
-    via1_pad [expr {$left + $pitch}] [expr {$bottom + 0.2}]
-    terminal $drain bottom [expr {$left + $pitch}] [expr {$bottom + 0.2}]
-    if {[string match p* $model]} {set reach 0.32} else {set reach 0.275}
-    set yt [expr {$top + $reach}]
-    rect m1 [expr {$left + 0.5 * $pitch - 0.145}] [expr {$yt - 0.115}] \
-        [expr {$left + $pitch + 0.13}] [expr {$yt + 0.115}]
-    via1_pad [expr {$left + $pitch}] $yt x
-    terminal $gate top [expr {$left + $pitch}] $yt
-}
+# DEVICES
+array set line_y {}
+foreach {net y width} $lines {set line_y($net) $y}
+array set ring_y {}
+foreach {kind y1 y2} $rings {set ring_y([expr {$kind eq "n" ? "vdd" : "vss"}]) [list $y1 $y2]}
 
-# ROWS
-# Each row is first run without drawing to learn which nets its channels carry.
 cellname create virma_comparator
 load virma_comparator
 snap internal
 set serial 0
-set drawing 0
-set y_cursor 0.0
-set gap 1.5
-array set tracks {}
+set left_edge 1e9
+set right_edge -1e9
+array set centre {}
+array set drain_at {}
+array set unit {}
 
-proc channel_nets {side} {
-    global terminals
-    set nets {}
-    foreach t $terminals {
-        lassign $t net where
-        if {$where eq $side && [lsearch $nets $net] < 0} {lappend nets $net}
+foreach {yc side anchor items} $groups {
+    set widths {}
+    foreach {name drain_side} $items {
+        lassign $device($name) model w l
+        lappend widths [expr {$l + 0.58 + $spacing}]
     }
-    return $nets
-}
-
-# one metal3 track a net, from the base outwards, with the stubs that reach it;
-# returns the far edge
-proc lay_tracks {side base direction} {
-    global terminals tracks
-    set y $base
-    set last ""
-    foreach net [channel_nets $side] {
-        set width [track_width $net]
-        if {$last ne ""} {
-            set y [expr {$y + $direction * max([space $net 0.45], [space $last 0.45])}]
-        }
-        set centre [expr {$y + $direction * $width / 2.0}]
-        set xs {}
-        foreach t $terminals {
-            lassign $t tnet where x ty
-            if {$tnet ne $net || $where ne $side} continue
-            lappend xs $x
-            rect m2 [expr {$x - 0.13}] $ty [expr {$x + 0.13}] $centre
-            square via2 $x $centre 0.28
-            rect m2 [expr {$x - 0.14}] [expr {$centre - 0.185}] [expr {$x + 0.14}] [expr {$centre + 0.185}]
-        }
-        lappend tracks($net) [list $centre $width [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]]
-        set y [expr {$y + $direction * $width}]
-        set last $net
+    set x $anchor
+    if {[llength $anchor] == 2} {
+        lassign $anchor a b
+        set x [expr {($centre($a) + $centre($b) - [tcl::mathop::+ {*}$widths]) / 2.0}]
     }
-    return [expr {$y + $direction * [space $last 0.45]}]
-}
+    foreach {name drain_side} $items width $widths {
+        lassign $device($name) model w l nets
+        lassign $nets drain gate source
+        set kind [string index $model 0]
+        set xc [expr {$x + $width / 2.0}]
+        set centre($name) $xc
+        set top [expr {$side eq "top"}]
+        set sign [expr {$top ? 1 : -1}]
+        set pad_y [expr {$yc + $sign * ($w / 2.0 + ($kind eq "n" ? 0.275 : 0.32))}]
 
-proc draw_row {kind items yc} {
-    global terminals
-    set terminals {}
-    set x 2.0
-    set height 0.0
-    foreach item $items {
-        lassign [extent $item] width half
-        draw_mos $item [expr {$x + $width / 2.0}] $yc
+        # metal1 coverage of the drain and source strips
+        set covers {}
+        foreach net [list $drain $source] {
+            if {$gate in {vdd vss}} {
+                lappend covers 100
+            } elseif {$net in {vdd vss}} {
+                lappend covers [cover $w [expr {!$top}]]
+            } elseif {$net eq "tail"} {
+                lappend covers [cover $w 0 [expr {$tail_y + 0.3 - $yc + $w / 2.0}]]
+            } elseif {$gate eq $drain} {
+                lappend covers [cover $w $top]
+            } else {
+                lappend covers [cover $w [expr {$line_y($net) > $yc}]]
+            }
+        }
+        if {$drain_side eq "l"} {
+            set coverage [list viadrn [lindex $covers 0] viasrc [lindex $covers 1]]
+        } else {
+            set coverage [list viasrc [lindex $covers 0] viadrn [lindex $covers 1]]
+        }
+
+        set cell [mos_cell $model $w $l $side $coverage]
+        set offset [expr {$sign * -[dict get $shift $kind]}]
+        box values [snapped $xc]um [snapped [expr {$yc - $offset}]]um [snapped $xc]um [snapped [expr {$yc - $offset}]]um
+        getcell $cell child 0 0
+        identify ${name}_[incr serial]
+
+        set pitch [expr {$l + 0.29}]
+        set strips [list [expr {$xc - $pitch / 2.0}] [expr {$xc + $pitch / 2.0}]]
+        if {$drain_side eq "r"} {set strips [lreverse $strips]}
+        set drain_at($name) [lindex $strips 0]
+        set unit($serial) [list $name $nets $side $xc $pad_y $l \
+            [expr {$yc - $w / 2.0}] [expr {$yc + $w / 2.0}] {*}$strips]
+        set left_edge [expr {min($left_edge, $x)}]
         set x [expr {$x + $width}]
-        set height [expr {max($height, $half)}]
+        set right_edge [expr {max($right_edge, $x)}]
     }
-    set ring_x2 [expr {$x + 0.6}]
-    set ring_y1 [expr {$yc - $height - 0.4}]
-    set ring_y2 [expr {$yc + $height + 0.4}]
+}
+
+# TAP RINGS
+# The kit's guard ring in local interconnect, with mcon and a metal1 loop on
+# top that the supply strips reach.
+set ring_x1 [expr {$left_edge - 0.6}]
+set ring_x2 [expr {$right_edge + 0.6}]
+
+foreach {kind y1 y2} $rings {
     if {$kind eq "n"} {
-        ring p 0.0 $ring_y1 $ring_x2 $ring_y2
-        ring_tap vss 0.8 $ring_y2
-        set outer 0.6
+        set types {plus_diff_type nsd plus_contact_type nsc sub_type nwell}
     } else {
-        ring n 0.0 $ring_y1 $ring_x2 $ring_y2
-        rect nwell -0.4 [expr {$ring_y1 - 0.4}] [expr {$ring_x2 + 0.4}] [expr {$ring_y2 + 0.4}]
-        ring_tap vdd 0.8 $ring_y2
-        set outer 1.0
+        set types {plus_diff_type psd plus_contact_type psc sub_type psub}
     }
-    return [expr {$height + 0.4 + $outer}]
+    set parameters [dict merge $sky130::ruleset $types {full_metal 1 guard_sub_surround 0}]
+    set xm [expr {($ring_x1 + $ring_x2) / 2.0}]
+    set ym [expr {($y1 + $y2) / 2.0}]
+    box values [snapped $xm]um [snapped $ym]um [snapped $xm]um [snapped $ym]um
+    sky130::guard_ring [expr {$ring_x2 - $ring_x1}] [expr {$y2 - $y1}] $parameters
+    foreach y [list $y1 $y2] {
+        rect mcon [expr {$ring_x1 + 0.5}] [expr {$y - 0.085}] [expr {$ring_x2 - 0.5}] [expr {$y + 0.085}]
+        rect m1 [expr {$ring_x1 - 0.145}] [expr {$y - 0.145}] [expr {$ring_x2 + 0.145}] [expr {$y + 0.145}]
+    }
+    foreach x [list $ring_x1 $ring_x2] {
+        rect mcon [expr {$x - 0.085}] [expr {$y1 + 0.5}] [expr {$x + 0.085}] [expr {$y2 - 0.5}]
+        rect m1 [expr {$x - 0.145}] [expr {$y1 - 0.145}] [expr {$x + 0.145}] [expr {$y2 + 0.145}]
+    }
 }
 
-foreach {row kind items} $rows {
-    set drawing 0
-    set reach [draw_row $kind $items 0.0]
-    set depth 0.0
-    foreach net [channel_nets bottom] {set depth [expr {$depth + [track_width $net] + [space $net 0.45]}]}
-    set yc [expr {$y_cursor + $depth + $reach}]
-    set drawing 1
-    draw_row $kind $items $yc
-    lay_tracks bottom [expr {$yc - $reach}] -1
-    set y_cursor [expr {[lay_tracks top [expr {$yc + $reach}] 1] + $gap}]
+# TERMINALS
+# Supply strips run straight on metal1 into the ring on the side away from
+# the gate contacts, and tail strips take a via onto the tail wire. A dummy's
+# gate contact is joined to a strip, and a diode's to its drain, which is
+# then reached through the gate contact. Every other strip is reached at the
+# end that faces its line.
+set terminals {}
+set tail_x {}
+foreach serial [lsort -integer [array names unit]] {
+    lassign $unit($serial) name nets side xc pad_y l y1 y2 drain_x source_x
+    lassign $nets drain gate source
+    set facing_top [expr {$side eq "top"}]
+
+    foreach {net xs} [list $drain $drain_x $source $source_x] {
+        if {$net in {vdd vss}} {
+            set yr [lindex $ring_y($net) [expr {$facing_top ? 0 : 1}]]
+            set ye [expr {$facing_top ? $y2 - 0.3 : $y1 + 0.3}]
+            rect m1 [expr {$xs - 0.115}] $yr [expr {$xs + 0.115}] $ye
+        } elseif {$net eq "tail"} {
+            via1_pad $xs $tail_y
+            lappend tail_x $xs
+        } elseif {$net ne $gate} {
+            set ye [expr {$line_y($net) > ($y1 + $y2) / 2.0 ? $y2 : $y1}]
+            lappend terminals [list $net strip $xs $ye $l $xc]
+        }
+    }
+    if {$gate eq $drain || $gate in {vdd vss}} {
+        rect m1 $xc [expr {$pad_y - 0.115}] [expr {$drain_x + ($drain_x > $xc ? 0.115 : -0.115)}] [expr {$pad_y + 0.115}]
+        set ye [expr {$facing_top ? $y2 - 0.1 : $y1 + 0.1}]
+        rect m1 [expr {$drain_x - 0.115}] $pad_y [expr {$drain_x + 0.115}] $ye
+    }
+    if {$gate ni {vdd vss}} {
+        lappend terminals [list $gate pad $xc $pad_y $l $xc]
+    }
 }
 
-# TRUNKS
-# metal4, left of the rows, one a net; each track drops through via3 onto its trunk
-set trunk_x -2.0
-foreach net $spine {
-    if {![info exists tracks($net)]} {error "net $net has no track"}
-    if {$net in {vdd vss}} {set width 1.2} else {set width 0.8}
-    set xt [expr {$trunk_x - $width / 2.0}]
-    set ys {}
-    foreach track $tracks($net) {
-        lassign $track yt tw end
-        rect m3 [expr {$xt - $width / 2.0}] [expr {$yt - $tw / 2.0}] $end [expr {$yt + $tw / 2.0}]
-        rect via3 [expr {$xt - $width / 2.0 + 0.1}] [expr {$yt - $tw / 2.0 + 0.06}] \
-            [expr {$xt + $width / 2.0 - 0.1}] [expr {$yt + $tw / 2.0 - 0.06}]
-        lappend ys $yt
-    }
-    set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.8}]
-    set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.8}]
-    rect m4 [expr {$xt - $width / 2.0}] $y1 [expr {$xt + $width / 2.0}] $y2
-
-    # port label on the trunk's top end
-    if {$net in $ports} {
-        box values [snapped [expr {$xt - $width / 2.0}]]um [snapped [expr {$y2 - 0.8}]]um \
-            [snapped [expr {$xt + $width / 2.0}]]um [snapped $y2]um
-        label $net c metal4
-    }
-    set trunk_x [expr {$trunk_x - $width - [space $net 0.6]}]
+# spans of the lines, from their terminals and exits
+array set span {}
+foreach t $terminals {
+    lassign $t net kind x
+    lappend span($net) $x
 }
+array set exit_x {}
+foreach {net name terminal edge} $exits {
+    set exit_x($net) [expr {$terminal eq "drain" ? $drain_at($name) : $centre($name)}]
+    lappend span($net) $exit_x($net)
+}
+foreach net [array names span] {
+    set span($net) [list [tcl::mathfunc::min {*}$span($net)] [tcl::mathfunc::max {*}$span($net)]]
+}
+
+# true if a metal1 stub at x from y to y_line would meet another net's line or a ring
+proc blocked {net x y yl} {
+    global lines span rings
+    set low [expr {min($y, $yl)}]
+    set high [expr {max($y, $yl)}]
+    foreach {kind y1 y2} $rings {
+        foreach yr [list $y1 $y2] {
+            if {$yr > $low && $yr < $high} {return 1}
+        }
+    }
+    foreach {other yo width} $lines {
+        if {$other eq $net || $yo <= $low || $yo >= $high} continue
+        lassign $span($other) x1 x2
+        if {$x > $x1 - 0.45 && $x < $x2 + 0.45} {return 1}
+    }
+    return 0
+}
+
+# WIRES
+foreach t $terminals {
+    lassign $t net kind x y l xc
+    set yl $line_y($net)
+    if {abs($y - $yl) < 0.01} continue
+    if {[blocked $net $x $y $yl]} {
+        if {$kind eq "strip"} {
+            set yv [expr {$yl > $y ? $y - 0.16 : $y + 0.16}]
+            via1_pad $x $yv
+        } else {
+            set yv $y
+            via1_pad $x $yv x
+        }
+        via1_pad $x $yl x
+        rect m2 [expr {$x - 0.13}] $yv [expr {$x + 0.13}] $yl
+    } else {
+        if {$kind eq "strip" && $l < 1} {error "a strip of L $l cannot pass its gate contact on metal1"}
+        set ys [expr {$kind eq "strip" ? $y + ($yl > $y ? -0.3 : 0.3) : $y}]
+        rect m1 [expr {$x - 0.115}] $ys [expr {$x + 0.115}] $yl
+    }
+}
+
+foreach {net y width} $lines {
+    lassign $span($net) x1 x2
+    rect m1 [expr {$x1 - 0.16}] [expr {$y - $width / 2.0}] [expr {$x2 + 0.16}] [expr {$y + $width / 2.0}]
+}
+
+rect m2 [expr {[tcl::mathfunc::min {*}$tail_x] - 0.13}] [expr {$tail_y - 0.13}] \
+    [expr {[tcl::mathfunc::max {*}$tail_x] + 0.13}] [expr {$tail_y + 0.13}]
+
+# PORTS
+set edge_bottom [expr {[lindex $rings 1] - 0.3}]
+set edge_top [expr {[lindex $rings end] + 0.3}]
+foreach {net name terminal edge} $exits {
+    set x $exit_x($net)
+    set y $line_y($net)
+    set ye [expr {$edge eq "top" ? $edge_top : $edge_bottom}]
+    via1_pad $x $y x
+    rect m2 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $ye
+    label_on $net metal2 [expr {$x - 0.13}] $ye [expr {$x + 0.13}] [expr {$ye + ($edge eq "top" ? -0.4 : 0.4)}]
+}
+lassign $ring_y(vss) y1
+label_on vss metal1 $ring_x1 [expr {$y1 - 0.145}] [expr {$ring_x1 + 1.0}] [expr {$y1 + 0.145}]
+lassign $ring_y(vdd) y1 y2
+label_on vdd metal1 $ring_x1 [expr {$y2 - 0.145}] [expr {$ring_x1 + 1.0}] [expr {$y2 + 0.145}]
 
 select top cell
 gds write virma_comparator.gds
