@@ -32,7 +32,8 @@ set mos {
 
 # PLACEMENT
 # Groups of units side by side: row centre, side of the gate contacts, the
-# group's left edge or the two units it is centred under, and each unit with
+# group's left edge or the two units it is centred under (or two of its own
+# units that are centred under the first two), and each unit with
 # the strip (l or r) that carries its drain. The loads stand over the input
 # pair, and the output copies M7 and M8 over the mirror M9 and M10. Each pair
 # is mirrored about its group's centre, and a dummy closes each end.
@@ -40,9 +41,9 @@ set mos {
 # those on drain_n (M4, M5): drain_p then reaches its line on metal1 alone,
 # and drain_n crosses it in five places.
 set groups {
-    7.25 bottom 0.0       {DP1 l M4A l M5A r M6A l M3A l M3B r M6B r M5B l M4B r DP1 l
+    7.9  bottom 0.0       {DP1 l M4A l M5A r M6A l M3A l M3B r M6B r M5B l M4B r DP1 l
                            M8A r M7A r M7B l M8B l DP2 r}
-    0.0  bottom {M3A M3B} {DN2 l M0A r M0B l DN1 l M1A l M2A l M2B r M1B r DN1 r}
+    0.0  bottom {M3A M3B M2A M2B} {DN2 l M0A r M0B l DN1 l M1A l M2A r M2B l M1B r DN1 r}
     0.0  top    {M7A M7B} {DN2 l M10A r M9 l M10B l DN2 r}
 }
 
@@ -51,25 +52,31 @@ set spacing 0.35
 
 # Horizontal metal1 lines, centre and width. A terminal reaches its net's
 # line on metal1 where nothing lies between, else on a metal2 drop. The latch
-# drains run under the loads' gates, out between the rows, mirror and inn on
-# their own gate contacts, and inp and vbc under the pair and the tail units.
+# drains run under the loads' gates, out between the rows, mirror on its own
+# gate contacts, and the inputs and vbc under the pair and the tail units.
 set lines {
-    drain_p  5.22  0.3
-    drain_n  4.42  0.3
-    out      3.2   0.23
+    drain_p  5.95  0.3
+    drain_n  4.6   0.3
+    out      3.35  0.23
     mirror   1.275 0.23
-    inn     -2.275 0.23
-    inp     -2.95  0.23
-    vbc     -2.95  0.23
+    inn     -2.75  0.23
+    inp     -3.6   0.23
+    vbc     -3.6   0.23
 }
 
-# tail on metal2 across the pair's sources and the tail units' drains
+# tail on metal2 across the pair's sources and the tail units' drains. It runs
+# on over M1B to that unit's drain strip, so that it crosses the gates of
+# each input and the strips of each latch drain equally often.
 set tail_y -0.8
+set tail_end M1B
 
-# Tap rings: kind, bottom and top centre lines; both span the widest row.
+# Tap rings: kind, bottom and top centre lines, and the sides that carry a
+# metal1 loop over the local interconnect for the supply strips. The other
+# sides stay in local interconnect, because metal1 there would lie along the
+# drain lines and the out line and add to their capacitance.
 set rings {
-    p -3.6 2.6
-    n 3.8  9.05
+    p -4.25 2.6 {bottom top}
+    n 3.8  9.7  {top}
 }
 
 # Ports on metal2 from their lines to the cell's edge, at the gate contact
@@ -153,7 +160,7 @@ proc cover {w from_top {length 0.5}} {
 array set line_y {}
 foreach {net y width} $lines {set line_y($net) $y}
 array set ring_y {}
-foreach {kind y1 y2} $rings {set ring_y([expr {$kind eq "n" ? "vdd" : "vss"}]) [list $y1 $y2]}
+foreach {kind y1 y2 sides} $rings {set ring_y([expr {$kind eq "n" ? "vdd" : "vss"}]) [list $y1 $y2]}
 
 cellname create virma_comparator
 load virma_comparator
@@ -167,14 +174,24 @@ array set unit {}
 
 foreach {yc side anchor items} $groups {
     set widths {}
+    set x 0.0
+    array unset own
     foreach {name drain_side} $items {
         lassign $device($name) model w l
-        lappend widths [expr {$l + 0.58 + $spacing}]
+        set width [expr {$l + 0.58 + $spacing}]
+        lappend widths $width
+        set own($name) [expr {$x + $width / 2.0}]
+        set x [expr {$x + $width}]
     }
-    set x $anchor
-    if {[llength $anchor] == 2} {
-        lassign $anchor a b
-        set x [expr {($centre($a) + $centre($b) - [tcl::mathop::+ {*}$widths]) / 2.0}]
+    if {[llength $anchor] == 1} {
+        set x $anchor
+    } else {
+        lassign $anchor a b c d
+        if {$c eq ""} {
+            set x [expr {($centre($a) + $centre($b) - $x) / 2.0}]
+        } else {
+            set x [expr {($centre($a) + $centre($b) - $own($c) - $own($d)) / 2.0}]
+        }
     }
     foreach {name drain_side} $items width $widths {
         lassign $device($name) model w l nets
@@ -231,7 +248,7 @@ foreach {yc side anchor items} $groups {
 set ring_x1 [expr {$left_edge - 0.6}]
 set ring_x2 [expr {$right_edge + 0.6}]
 
-foreach {kind y1 y2} $rings {
+foreach {kind y1 y2 sides} $rings {
     if {$kind eq "n"} {
         set types {plus_diff_type nsd plus_contact_type nsc sub_type nwell}
     } else {
@@ -242,13 +259,10 @@ foreach {kind y1 y2} $rings {
     set ym [expr {($y1 + $y2) / 2.0}]
     box values [snapped $xm]um [snapped $ym]um [snapped $xm]um [snapped $ym]um
     sky130::guard_ring [expr {$ring_x2 - $ring_x1}] [expr {$y2 - $y1}] $parameters
-    foreach y [list $y1 $y2] {
+    foreach y [list $y1 $y2] where {bottom top} {
+        if {$where ni $sides} continue
         rect mcon [expr {$ring_x1 + 0.5}] [expr {$y - 0.085}] [expr {$ring_x2 - 0.5}] [expr {$y + 0.085}]
-        rect m1 [expr {$ring_x1 - 0.145}] [expr {$y - 0.145}] [expr {$ring_x2 + 0.145}] [expr {$y + 0.145}]
-    }
-    foreach x [list $ring_x1 $ring_x2] {
-        rect mcon [expr {$x - 0.085}] [expr {$y1 + 0.5}] [expr {$x + 0.085}] [expr {$y2 - 0.5}]
-        rect m1 [expr {$x - 0.145}] [expr {$y1 - 0.145}] [expr {$x + 0.145}] [expr {$y2 + 0.145}]
+        rect m1 [expr {$ring_x1 + 0.355}] [expr {$y - 0.145}] [expr {$ring_x2 - 0.355}] [expr {$y + 0.145}]
     }
 }
 
@@ -308,7 +322,7 @@ proc blocked {net x y yl} {
     global lines span rings
     set low [expr {min($y, $yl)}]
     set high [expr {max($y, $yl)}]
-    foreach {kind y1 y2} $rings {
+    foreach {kind y1 y2 sides} $rings {
         foreach yr [list $y1 $y2] {
             if {$yr > $low && $yr < $high} {return 1}
         }
@@ -349,11 +363,11 @@ foreach {net y width} $lines {
 }
 
 rect m2 [expr {[tcl::mathfunc::min {*}$tail_x] - 0.13}] [expr {$tail_y - 0.13}] \
-    [expr {[tcl::mathfunc::max {*}$tail_x] + 0.13}] [expr {$tail_y + 0.13}]
+    [expr {$drain_at($tail_end) + 0.13}] [expr {$tail_y + 0.13}]
 
 # PORTS
 set edge_bottom [expr {[lindex $rings 1] - 0.3}]
-set edge_top [expr {[lindex $rings end] + 0.3}]
+set edge_top [expr {[lindex $rings end-1] + 0.3}]
 foreach {net name terminal edge} $exits {
     set x $exit_x($net)
     set y $line_y($net)
@@ -363,9 +377,9 @@ foreach {net name terminal edge} $exits {
     label_on $net metal2 [expr {$x - 0.13}] $ye [expr {$x + 0.13}] [expr {$ye + ($edge eq "top" ? -0.4 : 0.4)}]
 }
 lassign $ring_y(vss) y1
-label_on vss metal1 $ring_x1 [expr {$y1 - 0.145}] [expr {$ring_x1 + 1.0}] [expr {$y1 + 0.145}]
+label_on vss metal1 [expr {$ring_x1 + 0.355}] [expr {$y1 - 0.145}] [expr {$ring_x1 + 1.355}] [expr {$y1 + 0.145}]
 lassign $ring_y(vdd) y1 y2
-label_on vdd metal1 $ring_x1 [expr {$y2 - 0.145}] [expr {$ring_x1 + 1.0}] [expr {$y2 + 0.145}]
+label_on vdd metal1 [expr {$ring_x1 + 0.355}] [expr {$y2 - 0.145}] [expr {$ring_x1 + 1.355}] [expr {$y2 + 0.145}]
 
 select top cell
 gds write virma_comparator.gds
