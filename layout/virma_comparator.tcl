@@ -35,8 +35,9 @@ set mos {
 # group's left edge or the two units it is centred under (or two of its own
 # units that are centred under the first two), and each unit with
 # the strip (l or r) that carries its drain. The loads stand over the input
-# pair, and the output copies M7 and M8 over the mirror M9 and M10. Each pair
-# is mirrored about its group's centre, and a dummy closes each end.
+# pair, and the output copies M7 and M8 over the mirror M9 and M10. The halves
+# of each matched pair are mirrored about their group's centre, and a dummy
+# closes each end. The two tail units only add, so they stand side by side.
 # The loads are ordered so that the gates on drain_p (M3, M6) sit inside
 # those on drain_n (M4, M5): drain_p then reaches its line on metal1 alone,
 # and drain_n crosses it in five places.
