@@ -4,20 +4,23 @@ VIRMA is a wideband low-noise amplifier hard macro for a SKY130 multi-band recei
 
 The core is the two-VCCS topology of "Systematic generation of wide band CMOS low-noise amplifier topologies" (LNA3, Table 6): a common-gate device MB gives the input conductance gb and a source follower MA gives ga, so Zin = 1/gb and the unloaded gain is 1 + gb/ga. A scaled replica of MB is compared with a res_high_po reference resistor, and the search moves a 5-bit bias DAC until the replica's gm meets the target. Because gb tracks the replica, the trim holds both the match and the gain over process, supply and temperature.
 
-A pMOS bleed from VDD to the output carries 14/24 of MB's current, so MA runs at a lower gate-source voltage and the stack keeps its saturation margin at 1.62 V. The bleed, MB and MA take their gate bias from replicas in the schematic leaf `virma_bias`, which all follow the DAC, so the whole stack scales with the trimmed current. A 16 ohm poly resistor in series with the output damps the core near 10 GHz.
+A pMOS bleed from VDD to the output carries 14/24 of MB's current, so MA runs at a lower gate-source voltage and the stack keeps its saturation margin at 1.62 V. The bleed, MB and MA take their gate bias from replicas in the leaf `virma_bias`, which all follow the DAC, so the whole stack scales with the trimmed current. A 16 ohm poly resistor in series with the output damps the core near 10 GHz.
+
+Every analog leaf is drawn: its schematic is entered in xschem with wires, and its layout is drawn by its own Magic script. The search logic is placed and routed by the stock OpenROAD flow. The leaves are not yet placed together in one layout.
 
 ```
-                    +----------------------------------------------+
-   rf_in  ---||-----+--> virma_core: MB, MA, sink, bleed, RO --------+--> rf_out (250 fF mixer gate)
-   (1 nF, off-chip) |     gm replica M1/M2 + R_ref, virma_bias       |
-                    |        | sense_p/sense_n        ^ vbn, vmaster |
-                    |        v                        |              |
-                    |   virma_comparator --> inv --> cmp             |
-                    |                                  |             |
-   clk, pd ---------+--> virma_search (SystemVerilog) --> code[4:0] -+--> buf --> virma_dac
-                    |                                                |        (iref_int, vbc)
-   iref, pd --------+--> virma_powerdown: iref switch, clamps -------+
-                    +----------------------------------------------+
+                    +-------------------------------------------------+
+   rf_in  ---||-----+--> virma_core [drawn]: MB, MA, sink, bleed, RO ---+--> rf_out (250 fF mixer gate)
+   (1 nF, off-chip) |     gm replica M1/M2 + R_ref                      |
+                    |     virma_bias [drawn]: gate-bias replicas        |
+                    |        | sense_p/sense_n        ^ vbn, vmaster    |
+                    |        v                        |                 |
+                    |   virma_comparator [drawn] --> inv --> cmp        |
+                    |                                  |                |
+   clk, pd ---------+--> virma_search [routed] --> code[4:0] --> buf --> virma_dac [drawn]
+                    |                                                   |   (iref_int, vbc)
+   iref, pd --------+--> virma_powerdown [drawn]: iref switch, clamps --+
+                    +-------------------------------------------------+
 ```
 
 ## Ports
@@ -56,21 +59,21 @@ mkdir -p ~/.xschem
 make
 ```
 
-`make` netlists the xschem leaves, builds the search logic for d_cosim and through the stock OpenROAD flow, draws the core and runs every bench at the typical corner. `make test` is the test command. It runs the build, the unit tests of the bench measurements, the model's fit and the flow's figures, a lint of the logic, and `signoff run` on each configuration in `signoff/`. `make logic` and `make reset` run the search logic's testbench and reset test in Icarus alone. `.ci/run` installs what is missing and calls `make test`.
+`make` netlists the xschem leaves, builds the search logic for d_cosim and through the stock OpenROAD flow, draws every leaf and runs every bench at the typical corner, side by side, each in its own folder under `build/sims/`. `make test` is the test command. It runs the build, the unit tests of the bench measurements, the model's fit and the flow's figures, a lint of the logic, and `signoff run` on each configuration in `signoff/`, side by side, the macro's first. `make logic` and `make reset` run the search logic's testbench and reset test in Icarus alone. `.ci/run` installs what is missing and calls `make test`.
 
-Runs too long for CI are make targets that rewrite their records: `make mismatch` (ac and sensor with 30 samples at every corner, wake with 10 at ss_hot and ff_cold, into `doc/mismatch.rst`) and `make crossings` (ac, linearity, sensor and powerdown at the crossings of the supply, temperature and process ranges in `benches/crossings/crossings.toml`, into `doc/crossings.rst`). `make sweeps` fits the real-number model at every corner and records the gain at every code and the search's landing code against R_ref and gb spread in `doc/sweeps.rst`. `make plots` reruns the ac bench at the five corners and the wake bench at tt and redraws the datasheet's plots in `doc/plots/` and `doc/virma_core_layout.png`.
+Runs too long for CI are make targets that rewrite their records: `make mismatch` (ac and sensor with 30 samples at every corner, wake with 10 at ss_hot and ff_cold, into `doc/mismatch.rst`) and `make crossings` (ac, linearity, sensor and powerdown at the crossings of the supply, temperature and process ranges in `benches/crossings/crossings.toml`, into `doc/crossings.rst`). `make sweeps` fits the real-number model at every corner and records the gain at every code and the search's landing code against R_ref and gb spread in `doc/sweeps.rst`. `make plots` reruns the ac bench at the five corners and the wake bench at tt and redraws the datasheet's plots in `doc/plots/` and the leaves' pictures `doc/virma_LEAF_layout.png` (`make layout-png`).
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
-| `xschem/` | leaf schematics: `virma_comparator` drawn by hand, and `virma_core`, `virma_bias`, `virma_dac` and `virma_powerdown` typed out by `gen_core.py` and `gen_dac_powerdown.py` (`make schematics`) |
-| `layout/` | `virma_core.tcl`, the Magic script that draws the core (`make layout`), and the script of its picture |
-| `spice/` | the hand-written assembly `virma_analog` |
+| `xschem/` | the five leaf schematics, drawn in xschem with wires; unit arrays are bus instances |
+| `layout/` | one Magic script a leaf (`virma_core.tcl`, `virma_dac.tcl`, `virma_bias.tcl`, `virma_comparator.tcl`, `virma_powerdown.tcl`; `make layout` writes their GDS under `build/layout/`), and the script of their pictures |
+| `spice/` | the hand-written assembly `virma_analog` (connectivity only) and `virma_loads`, the well junctions that the extraction does not see and the wires between leaves, which every bench adds |
 | `rtl/` | `virma_search` and its d_cosim wrapper |
 | `model/` | `virma_model`, the real-number model of the core's gain against frequency and code, with its replica comparator |
 | `flow/` | the stock OpenROAD flow of `virma_search` on sky130hd (`make flow`), the converter of its gate netlist for the powerdown bench, and the figures of the `flow` bench |
-| `benches/` | the signoff decks (`ac`, `linearity`, `sensor`, `wake`, `powerdown`, `model`), their shared control includes and figure scripts, the model's fit and sweeps, the logic's testbench and reset test in `benches/logic/`, the datasheet plots, and block benches in `benches/blocks/` |
-| `signoff/` | configurations (`virma.toml` for the macro, `core.toml` for the drawn core), locked limits and the list of open items |
+| `benches/` | the signoff decks (`ac`, `linearity`, `sensor`, `wake`, `powerdown`, `model`), their shared control includes and figure scripts, the model's fit and sweeps, the logic's testbench and reset test in `benches/logic/`, the datasheet plots, block benches in `benches/blocks/`, and the benches of each drawn leaf alone in `benches/leaves/` |
+| `signoff/` | configurations (`virma.toml` for the macro, and `core.toml`, `dac.toml`, `bias.toml`, `comparator.toml` and `powerdown.toml`, one for each drawn leaf with its own row), locked limits, the leaves' corners in `include/`, and the list of open items |
 | `tests/` | unit tests of the measurements and records, test cases, planted faults |
-| `doc/` | datasheet and its plots, design review, design notes, run times, mismatch, crossing and model sweep records, the layout picture |
+| `doc/` | datasheet and its plots, design review, design notes, run times, mismatch, crossing and model sweep records, the leaves' layout pictures |
