@@ -1,0 +1,14 @@
+# Gain margin at ss_cold as the leaves were extracted
+
+The least gain under mismatch at ss_cold is the thinnest margin of the design (about 0.4 dB over the 10 dB row before the leaves were drawn). We reran the ac bench with 30 fixed-seed samples at ss_cold after each leaf was given its layout key, with `signoff sim signoff/virma.toml ac --corner ss_cold --samples 30`.
+
+| leaves extracted | least gain (dB) | sample | greatest gain (dB) | worst S11 (dB) |
+|---|---|---|---|---|
+| core | 10.281 | 21 | 11.979 | -15.41 |
+| core, DAC | 10.769 | 18 | 11.551 | -16.62 |
+| core, DAC, bias, power-down | 10.736 | 2 | 11.575 | -16.53 |
+| all five | 10.736 | 2 | 11.575 | -16.53 |
+
+The first row is the drawn core with the leaves' drawn schematics and the bench's saturation probes, after the assembly split. It sits 0.1 dB under the 10.39 dB that the mismatch record gave before. The jump with the DAC is larger than anything the DAC's wiring could explain. We did not trace either change. The likely cause is that the probe copies, the bus instances and the extracted devices change the set of mismatch draws that each fixed seed gives, so each row is another set of 30 draws. The spread over the samples, about 1.3 dB before and 0.8 dB after, says more than the least value of one set of 30 draws. The comparator is not on the ac path, so the last two rows are equal.
+
+Without mismatch the extracted leaves move the gain at ss_cold from 11.333 to 11.283 dB. The wires between the leaves are still the estimates in `spice/virma_loads.spice`, so the top level will move this figure again.
