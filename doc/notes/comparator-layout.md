@@ -83,7 +83,7 @@ The macro's sensor bench was run with `signoff sim ... sensor --corner CORNER --
 | schematic | tt | 148.86 | 8.44 | 17.41 | 17.89 | 16.19 | 35.88 |
 | schematic | ss_cold | 133.75 | 9.40 | 23.49 | 19.30 | 17.99 | 26.51 |
 
-With 10 fixed-seed mismatch samples at ss_cold (`--samples 10`, same copy of the configuration, comparator extracted) the decision margin runs from 4.6 to 23.3 ns (sigma 5.4 ns), the comparator delay from 21.3 to 29.3 ns and the settle time from 23.5 to 31.0 ns. The least margin stays positive. The schematic comparator's least margin over 30 samples at ss_cold was 15.7 ns in the mismatch record before the leaves were drawn.
+Under mismatch (`--corner ss_cold --samples 10`, fixed seeds, on the same two configurations) the decision margin runs from 4.59 ns to 23.34 ns with the extracted comparator (sigma 5.37 ns) and from 12.22 ns to 29.52 ns with the schematic one. The least margin comes from sample 8 in both runs. That sample draws a DAC step of only 90.16 mV at the trip point, so the quarter-step drive of the delay test is small. There the extracted comparator takes 29.30 ns and the sense nodes 31.02 ns, against 24.21 ns and 30.01 ns with the schematic. The other nine samples give 16.58 ns to 23.34 ns extracted. The locked row (at least 0 ns) holds in every sample, but the layout costs up to 7.6 ns of margin under mismatch.
 
 ss_cold sets the margin. There the extracted comparator is 3.8 ns slower than the schematic, and the sense nodes settle 0.9 ns later. Note that the settle figure moves in steps of about 1 ns, because it is read on the 1 ns points of its transient. Runs with chosen wiring capacitors of the extracted netlist removed (plain ngspice on the deck of the ss_cold run) showed where the time goes. The input wiring costs most for its size, because every fF there slows the sense node through its 100 k and adds to the kickback of the latch. The latch drains, mirror and out follow at about 0.12 ns for each fF.
 
