@@ -10,7 +10,7 @@ The line under each heading is signoff's list of the leaves that ran from their 
 ac at ff_cold
 -------------
 
-Schematic of virma_powerdown, virma_dac, virma_bias, virma_comparator, sky130_fd_sc_hd__inv_2 and 1 more.
+Schematic of sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__buf_2.
 
 .. list-table::
    :header-rows: 1
@@ -22,60 +22,60 @@ Schematic of virma_powerdown, virma_dac, virma_bias, virma_comparator, sky130_fd
      - Sigma
    * - code
      - 12
-     - 8
-     - 15
-     - 1.73
+     - 10
+     - 14
+     - 0.959
    * - headroom_mv
-     - 103.82
-     - 91.147
-     - 116.8
-     - 6.02
+     - 102.72
+     - 93.51
+     - 115.84
+     - 6.33
    * - gain_db
-     - 13.083
-     - 12.477
-     - 13.553
-     - 0.239
+     - 13.047
+     - 12.699
+     - 13.255
+     - 0.132
    * - s11_db
-     - -15.146
-     - -16.852
-     - -13.819
-     - 0.685
+     - -15.157
+     - -16.215
+     - -14.739
+     - 0.38
    * - nf_db
-     - 6.4209
-     - 6.3331
-     - 6.5508
-     - 0.0539
+     - 6.4098
+     - 6.3824
+     - 6.4924
+     - 0.027
    * - s11_untrimmed_db
-     - -16.528
-     - -17.268
-     - -15.807
-     - 0.366
+     - -16.53
+     - -17.593
+     - -16.062
+     - 0.318
    * - k_min
-     - 3.431
-     - 3.1909
-     - 3.565
-     - 0.0947
+     - 3.6482
+     - 3.3379
+     - 3.9411
+     - 0.143
    * - b1_min
-     - 0.39134
-     - 0.36612
-     - 0.40673
-     - 0.0094
+     - 0.4156
+     - 0.3863
+     - 0.44236
+     - 0.0136
 
-- Row gain, met on the schematic: 13.0829 dB (at least 10) at ff_cold
-- Row s11, met on the schematic: -15.1459 dB (at most -9) at ff_cold
-- Row s11_mismatch, met on the schematic: -13.8192 dB (at most -9) at ff_cold sample 9; 30 values from -16.852 to -13.819
-- Row s11_untrimmed, measured on the schematic: -16.5279 dB (no limit) at ff_cold
-- Row nf, missed on the schematic: 6.42086 dB (at most 5) at ff_cold
-- Row nf_typical, missed on the schematic: 6.42086 dB (at most 3.5) at ff_cold
-- Row stability_k, met on the schematic: 3.43098 (at least 1) at ff_cold
-- Row stability_b, met on the schematic: 0.391337 (at least 0) at ff_cold
-- Row gain_mismatch_corners, met on the schematic: 12.477 dB (at least 10) at ff_cold sample 22; 30 values from 12.477 to 13.553
-- Row s11_mismatch_corners, met on the schematic: -13.8192 dB (at most -9) at ff_cold sample 9; 30 values from -16.852 to -13.819
+- Row gain, met on the schematic: 13.047 dB (at least 10) at ff_cold
+- Row s11, met on the schematic: -15.1572 dB (at most -9) at ff_cold
+- Row s11_mismatch, met on the schematic: -14.739 dB (at most -9) at ff_cold sample 19; 30 values from -16.215 to -14.739
+- Row s11_untrimmed, measured on the schematic: -16.5297 dB (no limit) at ff_cold
+- Row nf, missed on the schematic: 6.40982 dB (at most 5) at ff_cold
+- Row nf_typical, missed on the schematic: 6.40982 dB (at most 3.5) at ff_cold
+- Row stability_k, met on the schematic: 3.64818 (at least 1) at ff_cold
+- Row stability_b, met on the schematic: 0.415602 (at least 0) at ff_cold
+- Row gain_mismatch_corners, met on the schematic: 12.6989 dB (at least 10) at ff_cold sample 18; 30 values from 12.699 to 13.255
+- Row s11_mismatch_corners, met on the schematic: -14.739 dB (at most -9) at ff_cold sample 19; 30 values from -16.215 to -14.739
 
 ac at ff_hot
 ------------
 
-Schematic of virma_powerdown, virma_dac, virma_bias, virma_comparator, sky130_fd_sc_hd__inv_2 and 1 more.
+Schematic of sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__buf_2.
 
 .. list-table::
    :header-rows: 1
@@ -87,60 +87,60 @@ Schematic of virma_powerdown, virma_dac, virma_bias, virma_comparator, sky130_fd
      - Sigma
    * - code
      - 18
-     - 14
-     - 22
-     - 1.68
+     - 16
+     - 20
+     - 0.9
    * - headroom_mv
-     - 100.44
-     - 90.403
-     - 113.73
-     - 6.05
+     - 98.533
+     - 87.827
+     - 115.62
+     - 7.52
    * - gain_db
-     - 13.114
-     - 12.79
-     - 13.525
-     - 0.163
+     - 13.072
+     - 12.901
+     - 13.336
+     - 0.12
    * - s11_db
-     - -15.859
-     - -16.605
-     - -15.008
-     - 0.389
+     - -15.858
+     - -16.304
+     - -15.532
+     - 0.234
    * - nf_db
-     - 7.7168
-     - 7.606
-     - 7.8199
-     - 0.0524
+     - 7.6995
+     - 7.6539
+     - 7.7711
+     - 0.0331
    * - s11_untrimmed_db
-     - -18.494
-     - -18.942
-     - -18.155
-     - 0.181
+     - -18.456
+     - -18.915
+     - -18.023
+     - 0.198
    * - k_min
-     - 3.4462
-     - 3.2302
-     - 3.5719
-     - 0.0871
+     - 3.7074
+     - 3.4512
+     - 3.954
+     - 0.123
    * - b1_min
-     - 0.39739
-     - 0.37432
-     - 0.40889
-     - 0.00898
+     - 0.42646
+     - 0.40158
+     - 0.45025
+     - 0.0122
 
-- Row gain, met on the schematic: 13.1142 dB (at least 10) at ff_hot
-- Row s11, met on the schematic: -15.8591 dB (at most -9) at ff_hot
-- Row s11_mismatch, met on the schematic: -15.0081 dB (at most -9) at ff_hot sample 9; 30 values from -16.605 to -15.008
-- Row s11_untrimmed, measured on the schematic: -18.494 dB (no limit) at ff_hot
-- Row nf, missed on the schematic: 7.71684 dB (at most 5) at ff_hot
-- Row nf_typical, missed on the schematic: 7.71684 dB (at most 3.5) at ff_hot
-- Row stability_k, met on the schematic: 3.44624 (at least 1) at ff_hot
-- Row stability_b, met on the schematic: 0.397388 (at least 0) at ff_hot
-- Row gain_mismatch_corners, met on the schematic: 12.7897 dB (at least 10) at ff_hot sample 22; 30 values from 12.79 to 13.525
-- Row s11_mismatch_corners, met on the schematic: -15.0081 dB (at most -9) at ff_hot sample 9; 30 values from -16.605 to -15.008
+- Row gain, met on the schematic: 13.0724 dB (at least 10) at ff_hot
+- Row s11, met on the schematic: -15.8581 dB (at most -9) at ff_hot
+- Row s11_mismatch, met on the schematic: -15.5318 dB (at most -9) at ff_hot sample 11; 30 values from -16.304 to -15.532
+- Row s11_untrimmed, measured on the schematic: -18.4565 dB (no limit) at ff_hot
+- Row nf, missed on the schematic: 7.69953 dB (at most 5) at ff_hot
+- Row nf_typical, missed on the schematic: 7.69953 dB (at most 3.5) at ff_hot
+- Row stability_k, met on the schematic: 3.70743 (at least 1) at ff_hot
+- Row stability_b, met on the schematic: 0.426459 (at least 0) at ff_hot
+- Row gain_mismatch_corners, met on the schematic: 12.9006 dB (at least 10) at ff_hot sample 18; 30 values from 12.901 to 13.336
+- Row s11_mismatch_corners, met on the schematic: -15.5318 dB (at most -9) at ff_hot sample 11; 30 values from -16.304 to -15.532
 
 ac at ss_cold
 -------------
 
-Schematic of virma_powerdown, virma_dac, virma_bias, virma_comparator, sky130_fd_sc_hd__inv_2 and 1 more.
+Schematic of sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__buf_2.
 
 .. list-table::
    :header-rows: 1
@@ -152,60 +152,60 @@ Schematic of virma_powerdown, virma_dac, virma_bias, virma_comparator, sky130_fd
      - Sigma
    * - code
      - 9
-     - 5
-     - 12
-     - 1.8
+     - 7
+     - 11
+     - 0.999
    * - headroom_mv
-     - 93.099
-     - 70.635
-     - 104.66
-     - 7.37
+     - 90.964
+     - 81.858
+     - 103.25
+     - 5.72
    * - gain_db
-     - 11.321
-     - 10.392
-     - 11.952
-     - 0.408
+     - 11.283
+     - 10.736
+     - 11.575
+     - 0.216
    * - s11_db
-     - -17.892
-     - -18.746
-     - -15.565
-     - 0.856
+     - -17.792
+     - -18.22
+     - -16.53
+     - 0.498
    * - nf_db
-     - 6.3817
-     - 6.2097
-     - 6.6375
-     - 0.113
+     - 6.3766
+     - 6.3118
+     - 6.5525
+     - 0.0641
    * - s11_untrimmed_db
-     - -18.511
-     - -18.792
-     - -18.083
-     - 0.191
+     - -18.404
+     - -18.724
+     - -17.961
+     - 0.186
    * - k_min
-     - 3.9288
-     - 3.6093
-     - 4.1013
-     - 0.128
+     - 4.3495
+     - 3.9435
+     - 4.7537
+     - 0.189
    * - b1_min
-     - 0.43159
-     - 0.40547
-     - 0.45064
-     - 0.011
+     - 0.45943
+     - 0.42389
+     - 0.48553
+     - 0.0154
 
-- Row gain, met on the schematic: 11.3212 dB (at least 10) at ss_cold
-- Row s11, met on the schematic: -17.8915 dB (at most -9) at ss_cold
-- Row s11_mismatch, met on the schematic: -15.5652 dB (at most -9) at ss_cold sample 21; 30 values from -18.746 to -15.565
-- Row s11_untrimmed, measured on the schematic: -18.5108 dB (no limit) at ss_cold
-- Row nf, missed on the schematic: 6.38172 dB (at most 5) at ss_cold
-- Row nf_typical, missed on the schematic: 6.38172 dB (at most 3.5) at ss_cold
-- Row stability_k, met on the schematic: 3.92884 (at least 1) at ss_cold
-- Row stability_b, met on the schematic: 0.431591 (at least 0) at ss_cold
-- Row gain_mismatch_corners, met on the schematic: 10.3923 dB (at least 10) at ss_cold sample 22; 30 values from 10.392 to 11.952
-- Row s11_mismatch_corners, met on the schematic: -15.5652 dB (at most -9) at ss_cold sample 21; 30 values from -18.746 to -15.565
+- Row gain, met on the schematic: 11.2829 dB (at least 10) at ss_cold
+- Row s11, met on the schematic: -17.7922 dB (at most -9) at ss_cold
+- Row s11_mismatch, met on the schematic: -16.5298 dB (at most -9) at ss_cold sample 13; 30 values from -18.22 to -16.53
+- Row s11_untrimmed, measured on the schematic: -18.4038 dB (no limit) at ss_cold
+- Row nf, missed on the schematic: 6.37656 dB (at most 5) at ss_cold
+- Row nf_typical, missed on the schematic: 6.37656 dB (at most 3.5) at ss_cold
+- Row stability_k, met on the schematic: 4.34955 (at least 1) at ss_cold
+- Row stability_b, met on the schematic: 0.459428 (at least 0) at ss_cold
+- Row gain_mismatch_corners, met on the schematic: 10.736 dB (at least 10) at ss_cold sample 2; 30 values from 10.736 to 11.575
+- Row s11_mismatch_corners, met on the schematic: -16.5298 dB (at most -9) at ss_cold sample 13; 30 values from -18.22 to -16.53
 
 ac at ss_hot
 ------------
 
-Schematic of virma_powerdown, virma_dac, virma_bias, virma_comparator, sky130_fd_sc_hd__inv_2 and 1 more.
+Schematic of sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__buf_2.
 
 .. list-table::
    :header-rows: 1
@@ -216,61 +216,61 @@ Schematic of virma_powerdown, virma_dac, virma_bias, virma_comparator, sky130_fd
      - Greatest
      - Sigma
    * - code
-     - 14
-     - 11
-     - 18
-     - 1.55
+     - 15
+     - 13
+     - 17
+     - 0.952
    * - headroom_mv
-     - 90.915
-     - 56.32
-     - 102.93
-     - 9.63
+     - 87.387
+     - 78.706
+     - 104.37
+     - 6.84
    * - gain_db
-     - 11.484
-     - 11.003
-     - 12.035
-     - 0.233
+     - 11.583
+     - 11.252
+     - 11.724
+     - 0.12
    * - s11_db
-     - -17.456
-     - -17.963
-     - -16.56
-     - 0.358
+     - -17.516
+     - -17.79
+     - -17.058
+     - 0.214
    * - nf_db
-     - 7.776
-     - 7.5839
-     - 7.9491
-     - 0.0856
+     - 7.709
+     - 7.6334
+     - 7.8725
+     - 0.0528
    * - s11_untrimmed_db
-     - -16.488
-     - -17.034
-     - -15.957
-     - 0.268
+     - -16.397
+     - -16.793
+     - -15.831
+     - 0.206
    * - k_min
-     - 4.0607
-     - 3.8026
-     - 4.2183
-     - 0.107
+     - 4.5343
+     - 4.2006
+     - 4.8218
+     - 0.149
    * - b1_min
-     - 0.43823
-     - 0.421
-     - 0.45522
-     - 0.00757
+     - 0.47009
+     - 0.44395
+     - 0.48389
+     - 0.0105
 
-- Row gain, met on the schematic: 11.4836 dB (at least 10) at ss_hot
-- Row s11, met on the schematic: -17.4563 dB (at most -9) at ss_hot
-- Row s11_mismatch, met on the schematic: -16.5599 dB (at most -9) at ss_hot sample 22; 30 values from -17.963 to -16.56
-- Row s11_untrimmed, measured on the schematic: -16.4884 dB (no limit) at ss_hot
-- Row nf, missed on the schematic: 7.77605 dB (at most 5) at ss_hot
-- Row nf_typical, missed on the schematic: 7.77605 dB (at most 3.5) at ss_hot
-- Row stability_k, met on the schematic: 4.06072 (at least 1) at ss_hot
-- Row stability_b, met on the schematic: 0.438226 (at least 0) at ss_hot
-- Row gain_mismatch_corners, met on the schematic: 11.0028 dB (at least 10) at ss_hot sample 22; 30 values from 11.003 to 12.035
-- Row s11_mismatch_corners, met on the schematic: -16.5599 dB (at most -9) at ss_hot sample 22; 30 values from -17.963 to -16.56
+- Row gain, met on the schematic: 11.5829 dB (at least 10) at ss_hot
+- Row s11, met on the schematic: -17.5157 dB (at most -9) at ss_hot
+- Row s11_mismatch, met on the schematic: -17.0584 dB (at most -9) at ss_hot sample 18; 30 values from -17.79 to -17.058
+- Row s11_untrimmed, measured on the schematic: -16.3972 dB (no limit) at ss_hot
+- Row nf, missed on the schematic: 7.70897 dB (at most 5) at ss_hot
+- Row nf_typical, missed on the schematic: 7.70897 dB (at most 3.5) at ss_hot
+- Row stability_k, met on the schematic: 4.53432 (at least 1) at ss_hot
+- Row stability_b, met on the schematic: 0.470094 (at least 0) at ss_hot
+- Row gain_mismatch_corners, met on the schematic: 11.2515 dB (at least 10) at ss_hot sample 18; 30 values from 11.252 to 11.724
+- Row s11_mismatch_corners, met on the schematic: -17.0584 dB (at most -9) at ss_hot sample 18; 30 values from -17.79 to -17.058
 
 ac at tt
 --------
 
-Schematic of virma_powerdown, virma_dac, virma_bias, virma_comparator, sky130_fd_sc_hd__inv_2 and 1 more.
+Schematic of sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__buf_2.
 
 .. list-table::
    :header-rows: 1
@@ -282,60 +282,60 @@ Schematic of virma_powerdown, virma_dac, virma_bias, virma_comparator, sky130_fd
      - Sigma
    * - code
      - 13
-     - 9
-     - 17
-     - 1.73
+     - 11
+     - 15
+     - 0.944
    * - headroom_mv
-     - 98.288
-     - 87.305
-     - 110.75
-     - 5.81
+     - 96.457
+     - 87.517
+     - 110.79
+     - 6.52
    * - gain_db
-     - 12.366
-     - 11.891
-     - 12.935
-     - 0.246
+     - 12.329
+     - 11.965
+     - 12.597
+     - 0.138
    * - s11_db
-     - -17.882
-     - -18.606
-     - -16.831
-     - 0.42
+     - -17.837
+     - -18.613
+     - -17.37
+     - 0.302
    * - nf_db
-     - 7.1206
-     - 6.9709
-     - 7.2774
-     - 0.077
+     - 7.1106
+     - 7.0563
+     - 7.2372
+     - 0.0456
    * - s11_untrimmed_db
-     - -18.62
-     - -18.897
-     - -18.306
-     - 0.145
+     - -18.551
+     - -18.862
+     - -18.161
+     - 0.17
    * - k_min
-     - 3.6679
-     - 3.3984
-     - 3.8068
-     - 0.105
+     - 4.0183
+     - 3.7167
+     - 4.3084
+     - 0.144
    * - b1_min
-     - 0.41671
-     - 0.39149
-     - 0.42857
-     - 0.00923
+     - 0.44863
+     - 0.42372
+     - 0.47217
+     - 0.0124
 
-- Row gain, met on the schematic: 12.3661 dB (at least 10) at tt
-- Row s11, met on the schematic: -17.8817 dB (at most -9) at tt
-- Row s11_mismatch, met on the schematic: -16.8305 dB (at most -9) at tt sample 9; 30 values from -18.606 to -16.831
-- Row s11_untrimmed, measured on the schematic: -18.6203 dB (no limit) at tt
-- Row nf, missed on the schematic: 7.12058 dB (at most 5) at tt
-- Row nf_typical, missed on the schematic: 7.12058 dB (at most 3.5) at tt
-- Row stability_k, met on the schematic: 3.6679 (at least 1) at tt
-- Row stability_b, met on the schematic: 0.416709 (at least 0) at tt
-- Row gain_mismatch_corners, met on the schematic: 11.8906 dB (at least 10) at tt sample 22; 30 values from 11.891 to 12.935
-- Row s11_mismatch_corners, met on the schematic: -16.8305 dB (at most -9) at tt sample 9; 30 values from -18.606 to -16.831
+- Row gain, met on the schematic: 12.3286 dB (at least 10) at tt
+- Row s11, met on the schematic: -17.8369 dB (at most -9) at tt
+- Row s11_mismatch, met on the schematic: -17.3699 dB (at most -9) at tt sample 12; 30 values from -18.613 to -17.37
+- Row s11_untrimmed, measured on the schematic: -18.5511 dB (no limit) at tt
+- Row nf, missed on the schematic: 7.11063 dB (at most 5) at tt
+- Row nf_typical, missed on the schematic: 7.11063 dB (at most 3.5) at tt
+- Row stability_k, met on the schematic: 4.01828 (at least 1) at tt
+- Row stability_b, met on the schematic: 0.448628 (at least 0) at tt
+- Row gain_mismatch_corners, met on the schematic: 11.9654 dB (at least 10) at tt sample 18; 30 values from 11.965 to 12.597
+- Row s11_mismatch_corners, met on the schematic: -17.3699 dB (at most -9) at tt sample 12; 30 values from -18.613 to -17.37
 
 sensor at ff_cold
 -----------------
 
-Schematic of virma_comparator, sky130_fd_sc_hd__inv_2, virma_powerdown, virma_dac, virma_bias and 1 more.
+Schematic of sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__buf_2.
 
 .. list-table::
    :header-rows: 1
@@ -346,94 +346,94 @@ Schematic of virma_comparator, sky130_fd_sc_hd__inv_2, virma_powerdown, virma_da
      - Greatest
      - Sigma
    * - trip_code
-     - 11
-     - 8
-     - 15
-     - 1.73
+     - 12
+     - 10
+     - 14
+     - 0.959
    * - step_mv
-     - 154.99
-     - 136.62
-     - 170.47
-     - 8.77
+     - 155.43
+     - 134.86
+     - 170.82
+     - 9.05
    * - common_mode_v
-     - 1.3347
-     - 1.1669
-     - 1.4883
-     - 0.0695
+     - 1.3212
+     - 1.1653
+     - 1.502
+     - 0.0737
    * - settle_ns
-     - 18.978
-     - 16.395
-     - 20.516
-     - 1.03
+     - 17.939
+     - 16.728
+     - 21.278
+     - 1.39
    * - rise_time
-     - 2.0823e-06
-     - 9.4703e-07
-     - 2.7912e-06
-     - 4.13e-07
+     - 2.1597e-06
+     - 1.3032e-06
+     - 3.0369e-06
+     - 3.72e-07
    * - fall_time
-     - 5.0621e-06
-     - 4.14e-06
-     - 6.0227e-06
-     - 4.02e-07
+     - 5.1395e-06
+     - 4.1657e-06
+     - 5.915e-06
+     - 3.94e-07
    * - trip_up
-     - 0.0038226
-     - -0.0075297
-     - 0.010912
-     - 0.00413
+     - 0.0045971
+     - -0.0039682
+     - 0.013369
+     - 0.00372
    * - trip_down
-     - -0.0036211
-     - -0.013227
-     - 0.0055998
-     - 0.00402
+     - -0.0043951
+     - -0.01215
+     - 0.0053428
+     - 0.00394
    * - hysteresis_mv
-     - 7.4437
-     - 3.3611
-     - 14.634
-     - 2.29
+     - 8.9922
+     - 5.8904
+     - 13.175
+     - 1.83
    * - hysteresis_ratio
-     - 0.048026
-     - 0.020848
-     - 0.10311
-     - 0.0156
+     - 0.057856
+     - 0.036654
+     - 0.090601
+     - 0.0128
    * - delay_up
-     - 1.1643e-07
-     - 1.1553e-07
-     - 1.1736e-07
-     - 4.38e-10
+     - 1.1915e-07
+     - 1.1792e-07
+     - 1.2086e-07
+     - 6.37e-10
    * - delay_down
-     - 3.1495e-07
-     - 3.1405e-07
-     - 3.1589e-07
-     - 4.19e-10
+     - 3.1744e-07
+     - 3.1648e-07
+     - 3.1847e-07
+     - 4.54e-10
    * - comparator_delay_up_ns
-     - 16.327
-     - 15.429
-     - 17.264
-     - 0.438
+     - 19.046
+     - 17.817
+     - 20.762
+     - 0.637
    * - comparator_delay_down_ns
-     - 14.853
-     - 13.952
-     - 15.794
-     - 0.419
+     - 17.342
+     - 16.377
+     - 18.373
+     - 0.454
    * - comparator_delay_ns
-     - 16.327
-     - 15.429
-     - 17.264
-     - 0.438
+     - 19.046
+     - 17.817
+     - 20.762
+     - 0.637
    * - decision_margin_ns
-     - 35.869
-     - 33.312
-     - 39.679
-     - 1.44
+     - 33.77
+     - 28.528
+     - 35.386
+     - 1.96
 
-- Row dac_step, met on the schematic: 154.992 mV (at least 40) at ff_cold
-- Row hysteresis, met on the schematic: 0.0480263 (at most 0.25) at ff_cold
-- Row decision_margin, met on the schematic: 35.8691 ns (at least 0) at ff_cold
+- Row dac_step, met on the schematic: 155.425 mV (at least 40) at ff_cold
+- Row hysteresis, met on the schematic: 0.0578556 (at most 0.25) at ff_cold
+- Row decision_margin, met on the schematic: 33.7696 ns (at least 0) at ff_cold
 
 sensor at ff_hot
 ----------------
 
-Schematic of virma_comparator, sky130_fd_sc_hd__inv_2, virma_powerdown, virma_dac, virma_bias and 1 more.
+Schematic of sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__buf_2.
 
 .. list-table::
    :header-rows: 1
@@ -445,93 +445,93 @@ Schematic of virma_comparator, sky130_fd_sc_hd__inv_2, virma_powerdown, virma_da
      - Sigma
    * - trip_code
      - 18
-     - 14
-     - 22
-     - 1.68
+     - 16
+     - 20
+     - 0.997
    * - step_mv
-     - 151
-     - 129.46
-     - 166.56
-     - 7.41
+     - 149.83
+     - 132.54
+     - 160.29
+     - 6.87
    * - common_mode_v
-     - 1.2069
-     - 1.0633
-     - 1.3334
-     - 0.0561
+     - 1.2083
+     - 1.0772
+     - 1.3406
+     - 0.0584
    * - settle_ns
-     - 17.135
-     - 15.488
-     - 18.748
-     - 0.927
+     - 16.653
+     - 15.063
+     - 18.86
+     - 0.799
    * - rise_time
-     - 1.9754e-06
-     - 8.4495e-07
-     - 2.7464e-06
-     - 4.05e-07
+     - 2.0192e-06
+     - 1.2184e-06
+     - 2.9562e-06
+     - 3.76e-07
    * - fall_time
-     - 4.9219e-06
-     - 4.0409e-06
-     - 5.9483e-06
-     - 3.99e-07
+     - 4.9582e-06
+     - 3.9736e-06
+     - 5.6606e-06
+     - 3.84e-07
    * - trip_up
-     - 0.0027536
-     - -0.0085505
-     - 0.010464
-     - 0.00405
+     - 0.0031916
+     - -0.0048157
+     - 0.012561
+     - 0.00376
    * - trip_down
-     - -0.0022194
-     - -0.012483
-     - 0.0065915
-     - 0.00399
+     - -0.002582
+     - -0.0096057
+     - 0.0072641
+     - 0.00384
    * - hysteresis_mv
-     - 4.973
-     - 2.7736
-     - 8.8217
-     - 1.24
+     - 5.7736
+     - 4.254
+     - 7.9361
+     - 0.915
    * - hysteresis_ratio
-     - 0.032934
-     - 0.017123
-     - 0.06138
-     - 0.00877
+     - 0.038535
+     - 0.028342
+     - 0.053096
+     - 0.00642
    * - delay_up
-     - 1.1789e-07
-     - 1.1708e-07
-     - 1.1907e-07
-     - 3.98e-10
+     - 1.2093e-07
+     - 1.1972e-07
+     - 1.2235e-07
+     - 5.83e-10
    * - delay_down
-     - 3.1532e-07
-     - 3.1452e-07
-     - 3.1619e-07
-     - 3.51e-10
+     - 3.1754e-07
+     - 3.1692e-07
+     - 3.1829e-07
+     - 3.47e-10
    * - comparator_delay_up_ns
-     - 17.794
-     - 16.976
-     - 18.969
-     - 0.398
+     - 20.827
+     - 19.62
+     - 22.254
+     - 0.583
    * - comparator_delay_down_ns
-     - 15.219
-     - 14.418
-     - 16.094
-     - 0.351
+     - 17.441
+     - 16.823
+     - 18.188
+     - 0.347
    * - comparator_delay_ns
-     - 17.794
-     - 16.976
-     - 18.969
-     - 0.398
+     - 20.827
+     - 19.62
+     - 22.254
+     - 0.583
    * - decision_margin_ns
-     - 36.339
-     - 34.047
-     - 39.358
-     - 1.26
+     - 33.15
+     - 30.224
+     - 35.306
+     - 1.12
 
-- Row dac_step, met on the schematic: 150.999 mV (at least 40) at ff_hot
-- Row hysteresis, met on the schematic: 0.032934 (at most 0.25) at ff_hot
-- Row decision_margin, met on the schematic: 36.3389 ns (at least 0) at ff_hot
+- Row dac_step, met on the schematic: 149.826 mV (at least 40) at ff_hot
+- Row hysteresis, met on the schematic: 0.0385354 (at most 0.25) at ff_hot
+- Row decision_margin, met on the schematic: 33.1503 ns (at least 0) at ff_hot
 
 sensor at ss_cold
 -----------------
 
-Schematic of virma_comparator, sky130_fd_sc_hd__inv_2, virma_powerdown, virma_dac, virma_bias and 1 more.
+Schematic of sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__buf_2.
 
 .. list-table::
    :header-rows: 1
@@ -542,142 +542,192 @@ Schematic of virma_comparator, sky130_fd_sc_hd__inv_2, virma_powerdown, virma_da
      - Greatest
      - Sigma
    * - trip_code
-     - 8
-     - 4
-     - 12
-     - 1.86
+     - 9
+     - 7
+     - 11
+     - 0.994
    * - step_mv
-     - 132.28
-     - 96.695
-     - 153.42
-     - 11.4
+     - 133.75
+     - 90.16
+     - 153.78
+     - 14.6
    * - common_mode_v
-     - 1.1479
-     - 0.98711
-     - 1.2805
-     - 0.0646
+     - 1.1353
+     - 0.98551
+     - 1.2946
+     - 0.0676
    * - settle_ns
-     - 26.437
-     - 21.476
-     - 32.447
-     - 2.53
+     - 24.38
+     - 23.344
+     - 31.023
+     - 1.65
    * - rise_time
-     - 2.1738e-06
-     - 8.9481e-07
-     - 2.8663e-06
-     - 4.5e-07
+     - 2.197e-06
+     - 1.2679e-06
+     - 3.1237e-06
+     - 3.92e-07
    * - fall_time
-     - 5.1612e-06
-     - 4.1671e-06
-     - 6.1819e-06
-     - 4.32e-07
+     - 5.1818e-06
+     - 4.119e-06
+     - 6.0189e-06
+     - 4.19e-07
    * - trip_up
-     - 0.0047378
-     - -0.0080519
-     - 0.011663
-     - 0.0045
+     - 0.0049698
+     - -0.0043215
+     - 0.014237
+     - 0.00392
    * - trip_down
-     - -0.0046122
-     - -0.014819
-     - 0.0053286
-     - 0.00432
+     - -0.0048178
+     - -0.013189
+     - 0.0058104
+     - 0.00419
    * - hysteresis_mv
-     - 9.35
-     - 3.5364
-     - 19.129
-     - 3.18
+     - 9.7876
+     - 5.4977
+     - 15.363
+     - 2.51
    * - hysteresis_ratio
-     - 0.070681
-     - 0.026311
-     - 0.15537
-     - 0.0266
+     - 0.073176
+     - 0.047492
+     - 0.11571
+     - 0.0189
    * - delay_up
-     - 1.1949e-07
-     - 1.1813e-07
-     - 1.2301e-07
-     - 9.05e-10
+     - 1.2319e-07
+     - 1.2144e-07
+     - 1.294e-07
+     - 1.68e-09
    * - delay_down
-     - 3.1831e-07
-     - 3.1697e-07
-     - 3.2149e-07
-     - 8.9e-10
+     - 3.2157e-07
+     - 3.2022e-07
+     - 3.2625e-07
+     - 1.3e-09
    * - comparator_delay_up_ns
-     - 19.388
-     - 18.032
-     - 22.912
-     - 0.905
+     - 23.087
+     - 21.342
+     - 29.305
+     - 1.68
    * - comparator_delay_down_ns
-     - 18.206
-     - 16.874
-     - 21.391
-     - 0.89
+     - 21.469
+     - 20.122
+     - 26.148
+     - 1.3
    * - comparator_delay_ns
-     - 19.388
-     - 18.032
-     - 22.912
-     - 0.905
+     - 23.087
+     - 21.342
+     - 29.305
+     - 1.68
    * - decision_margin_ns
-     - 22.718
-     - 15.684
-     - 29.754
-     - 3.4
+     - 20.666
+     - 4.5901
+     - 23.336
+     - 3.55
 
-- Row dac_step, met on the schematic: 132.285 mV (at least 40) at ss_cold
-- Row hysteresis, met on the schematic: 0.0706807 (at most 0.25) at ss_cold
-- Row decision_margin, met on the schematic: 22.7182 ns (at least 0) at ss_cold
+- Row dac_step, met on the schematic: 133.755 mV (at least 40) at ss_cold
+- Row hysteresis, met on the schematic: 0.0731756 (at most 0.25) at ss_cold
+- Row decision_margin, met on the schematic: 20.6665 ns (at least 0) at ss_cold
 
 sensor at ss_hot
 ----------------
 
-Schematic of virma_comparator, sky130_fd_sc_hd__inv_2, virma_powerdown, virma_dac, virma_bias and 1 more.
+Schematic of sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__buf_2.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Value
+     - Nominal
+     - Least
+     - Greatest
+     - Sigma
    * - trip_code
      - 14
+     - 13
+     - 17
+     - 0.944
    * - step_mv
-     - 132.02
+     - 131.06
+     - 106.33
+     - 144.29
+     - 10.8
    * - common_mode_v
-     - 1.0376
+     - 1.0382
+     - 0.9038
+     - 1.1574
+     - 0.0548
    * - settle_ns
-     - 23.269
+     - 17.604
+     - 14.504
+     - 18.41
+     - 1.02
    * - rise_time
-     - 2.1944e-06
+     - 2.2622e-06
+     - 1.365e-06
+     - 3.2096e-06
+     - 3.88e-07
    * - fall_time
-     - 5.1739e-06
+     - 5.2387e-06
+     - 4.1818e-06
+     - 6.0382e-06
+     - 4.11e-07
    * - trip_up
-     - 0.0049441
+     - 0.0056224
+     - -0.0033501
+     - 0.014904
+     - 0.00387
    * - trip_down
-     - -0.0047392
+     - -0.0053867
+     - -0.013382
+     - 0.0051818
+     - 0.00411
    * - hysteresis_mv
-     - 9.6833
+     - 11.009
+     - 7.5477
+     - 15.621
+     - 2.03
    * - hysteresis_ratio
-     - 0.073345
+     - 0.084004
+     - 0.05993
+     - 0.11915
+     - 0.0153
    * - delay_up
-     - 1.2077e-07
+     - 1.2469e-07
+     - 1.23e-07
+     - 1.2785e-07
+     - 1.18e-09
    * - delay_down
-     - 3.185e-07
+     - 3.2182e-07
+     - 3.2097e-07
+     - 3.2366e-07
+     - 7.87e-10
    * - comparator_delay_up_ns
-     - 20.669
+     - 24.585
+     - 22.896
+     - 27.748
+     - 1.18
    * - comparator_delay_down_ns
-     - 18.404
+     - 21.723
+     - 20.871
+     - 23.556
+     - 0.787
    * - comparator_delay_ns
-     - 20.669
+     - 24.585
+     - 22.896
+     - 27.748
+     - 1.18
    * - decision_margin_ns
-     - 25.078
+     - 27.263
+     - 24.351
+     - 30.394
+     - 1.64
 
-- Row dac_step, met on the schematic: 132.024 mV (at least 40) at ss_hot
-- Row hysteresis, met on the schematic: 0.073345 (at most 0.25) at ss_hot
-- Row decision_margin, met on the schematic: 25.0775 ns (at least 0) at ss_hot
-- Failed: ``sensor ss_hot mismatch: 1 of 30 runs failed: the measure fall_time, trip_down found nothing, and other figures rest on it; see build/mismatch/run/spec/sensor/ss_hot_sample_24/run.log``
+- Row dac_step, met on the schematic: 131.055 mV (at least 40) at ss_hot
+- Row hysteresis, met on the schematic: 0.0840037 (at most 0.25) at ss_hot
+- Row decision_margin, met on the schematic: 27.2634 ns (at least 0) at ss_hot
 
 sensor at tt
 ------------
 
-Schematic of virma_comparator, sky130_fd_sc_hd__inv_2, virma_powerdown, virma_dac, virma_bias and 1 more.
+Schematic of sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__buf_2.
 
 .. list-table::
    :header-rows: 1
@@ -689,93 +739,93 @@ Schematic of virma_comparator, sky130_fd_sc_hd__inv_2, virma_powerdown, virma_da
      - Sigma
    * - trip_code
      - 13
-     - 9
-     - 17
-     - 1.73
+     - 11
+     - 15
+     - 0.944
    * - step_mv
-     - 149.96
-     - 118.56
-     - 169.06
-     - 10.8
+     - 148.86
+     - 120.04
+     - 162.58
+     - 10.9
    * - common_mode_v
-     - 1.1704
-     - 1.0152
-     - 1.3144
-     - 0.0622
+     - 1.1716
+     - 1.0308
+     - 1.3149
+     - 0.0638
    * - settle_ns
-     - 19.708
-     - 17.831
-     - 22.438
-     - 1.08
+     - 18.726
+     - 16.889
+     - 24.579
+     - 1.82
    * - rise_time
-     - 2.1324e-06
-     - 9.482e-07
-     - 2.8432e-06
-     - 4.23e-07
+     - 2.2186e-06
+     - 1.347e-06
+     - 3.1228e-06
+     - 3.78e-07
    * - fall_time
-     - 5.1114e-06
-     - 4.1707e-06
-     - 6.1054e-06
-     - 4.11e-07
+     - 5.1969e-06
+     - 4.19e-06
+     - 5.9801e-06
+     - 4e-07
    * - trip_up
-     - 0.0043244
-     - -0.007518
-     - 0.011432
-     - 0.00423
+     - 0.0051861
+     - -0.00353
+     - 0.014228
+     - 0.00378
    * - trip_down
-     - -0.0041142
-     - -0.014054
-     - 0.0052934
-     - 0.00411
+     - -0.0049694
+     - -0.012801
+     - 0.0051003
+     - 0.004
    * - hysteresis_mv
-     - 8.4386
-     - 4.0306
-     - 16.006
-     - 2.43
+     - 10.155
+     - 6.9342
+     - 14.47
+     - 1.88
    * - hysteresis_ratio
-     - 0.056271
-     - 0.024326
-     - 0.11061
-     - 0.0177
+     - 0.068222
+     - 0.049995
+     - 0.1028
+     - 0.0129
    * - delay_up
-     - 1.1795e-07
-     - 1.169e-07
-     - 1.1995e-07
-     - 6.08e-10
+     - 1.2127e-07
+     - 1.2006e-07
+     - 1.235e-07
+     - 8.61e-10
    * - delay_down
-     - 3.1616e-07
-     - 3.1546e-07
-     - 3.1795e-07
-     - 5.13e-10
+     - 3.1898e-07
+     - 3.1846e-07
+     - 3.2057e-07
+     - 5.56e-10
    * - comparator_delay_up_ns
-     - 17.852
-     - 16.804
-     - 19.852
-     - 0.608
+     - 21.173
+     - 19.965
+     - 23.404
+     - 0.861
    * - comparator_delay_down_ns
-     - 16.065
-     - 15.36
-     - 17.85
-     - 0.513
+     - 18.881
+     - 18.358
+     - 20.475
+     - 0.556
    * - comparator_delay_ns
-     - 17.852
-     - 16.804
-     - 19.852
-     - 0.608
+     - 21.173
+     - 19.965
+     - 23.404
+     - 0.861
    * - decision_margin_ns
-     - 33.05
-     - 27.321
-     - 35.61
-     - 1.62
+     - 30.126
+     - 21.458
+     - 32.63
+     - 2.49
 
-- Row dac_step, met on the schematic: 149.963 mV (at least 40) at tt
-- Row hysteresis, met on the schematic: 0.0562712 (at most 0.25) at tt
-- Row decision_margin, met on the schematic: 33.0504 ns (at least 0) at tt
+- Row dac_step, met on the schematic: 148.859 mV (at least 40) at tt
+- Row hysteresis, met on the schematic: 0.0682223 (at most 0.25) at tt
+- Row decision_margin, met on the schematic: 30.1264 ns (at least 0) at tt
 
 wake at ff_cold
 ---------------
 
-Schematic of virma_powerdown, virma_dac, virma_bias, virma_comparator, sky130_fd_sc_hd__inv_2 and 1 more.
+Schematic of sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__buf_2.
 
 .. list-table::
    :header-rows: 1
@@ -791,111 +841,111 @@ Schematic of virma_powerdown, virma_dac, virma_bias, virma_comparator, sky130_fd
      - 6.8631e-07
      - --
    * - supply_current
-     - -0.0026419
-     - -0.0030563
-     - -0.0023736
-     - 0.000201
+     - -0.0026332
+     - -0.0027452
+     - -0.0024063
+     - 0.000114
    * - rf_in_at_done
-     - 0.23701
-     - 0.20985
-     - 0.25373
-     - 0.0138
+     - 0.23207
+     - 0.20658
+     - 0.24322
+     - 0.0139
    * - iref_v
-     - 0.67561..0.67561
-     - 0.6748
-     - 0.67699
-     - 0.000729
+     - 0.67518..0.67518
+     - 0.67448
+     - 0.67763
+     - 0.000778
    * - code
      - 12
-     - 9
-     - 15
-     - 1.81
+     - 10
+     - 12
+     - 0.919
    * - done_ns
      - 586.31
      - 586.31
      - 586.31
      - --
    * - power_mw
-     - 5.231
-     - 4.6997
-     - 6.0514
-     - 0.399
+     - 5.2137
+     - 4.7645
+     - 5.4354
+     - 0.226
    * - rf_in_at_done_v
-     - 0.23701
-     - 0.20985
-     - 0.25373
-     - 0.0138
+     - 0.23207
+     - 0.20658
+     - 0.24322
+     - 0.0139
    * - vmaster_settle_ns
-     - 346.52
-     - 266.64
-     - 426.44
-     - 37.7
+     - 347.84
+     - 347.81
+     - 426.82
+     - 24.9
    * - vbn_settle_ns
-     - 350.36
-     - 209.73
-     - 429.24
-     - 80
+     - 360.36
+     - 234.63
+     - 360.88
+     - 63.9
    * - vgb_settle_ns
-     - 619.94
-     - 460.98
-     - 620.04
-     - 52.2
+     - 638.17
+     - 543.79
+     - 639
+     - 37.9
    * - vga_settle_ns
-     - 628.79
-     - 457.33
-     - 628.79
-     - 55.5
+     - 649.42
+     - 546.82
+     - 650.77
+     - 41.6
    * - gate_gb_settle_ns
-     - 659
-     - 449.11
-     - 658.9
-     - 79.1
+     - 675.57
+     - 575.88
+     - 678.27
+     - 40.5
    * - gate_ga_settle_ns
-     - 701.19
-     - 461.08
-     - 701.19
-     - 101
+     - 727.96
+     - 443.06
+     - 731.09
+     - 117
    * - rf_in_settle_ns
-     - 509.86
-     - 469.21
-     - 662.96
-     - 53.3
+     - 546.19
+     - 519.42
+     - 622.75
+     - 36.9
    * - searched_code
      - 12
-     - 9
-     - 15
-     - 1.81
+     - 10
+     - 12
+     - 0.919
    * - code_difference
      - 0
      - 0
      - 0
      - --
    * - gain_final_db
-     - 14.459
-     - 14.231
-     - 14.792
-     - 0.179
+     - 14.417
+     - 14.209
+     - 14.661
+     - 0.148
    * - gain_db
-     - 14.458
-     - 14.229
-     - 14.792
-     - 0.179
+     - 14.417
+     - 14.21
+     - 14.662
+     - 0.148
    * - wakeup_ns
+     - 590
      - 530
-     - 440
-     - 610
-     - 65.2
+     - 590
+     - 23.9
 
-- Row function_typical, met on the schematic: 14.458 dB (at least 10) at ff_cold
-- Row function, met on the schematic: 14.458 dB (at least 10) at ff_cold
-- Row wakeup, met on the schematic: 530 ns (at most 1000) at ff_cold
-- Row active_power, met on the schematic: 5.23101 mW (at most 16) at ff_cold
+- Row function_typical, met on the schematic: 14.4174 dB (at least 10) at ff_cold
+- Row function, met on the schematic: 14.4174 dB (at least 10) at ff_cold
+- Row wakeup, met on the schematic: 590 ns (at most 1000) at ff_cold
+- Row active_power, met on the schematic: 5.21371 mW (at most 16) at ff_cold
 - Row search_agreement, met on the schematic: 0 (at most 1) at ff_cold
 
 wake at ss_hot
 --------------
 
-Schematic of virma_powerdown, virma_dac, virma_bias, virma_comparator, sky130_fd_sc_hd__inv_2 and 1 more.
+Schematic of sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__buf_2.
 
 .. list-table::
    :header-rows: 1
@@ -911,103 +961,103 @@ Schematic of virma_powerdown, virma_dac, virma_bias, virma_comparator, sky130_fd
      - 6.8631e-07
      - --
    * - supply_current
-     - -0.0022829
-     - -0.0025917
-     - -0.002163
-     - 0.000124
+     - -0.002377
+     - -0.0024574
+     - -0.002194
+     - 9.51e-05
    * - rf_in_at_done
-     - 0.21604
-     - 0.20552
-     - 0.29173
-     - 0.033
+     - 0.18899
+     - 0.18705
+     - 0.2548
+     - 0.0206
    * - iref_v
-     - 0.6343..0.6343
-     - 0.63346
-     - 0.63605
-     - 0.000843
+     - 0.63393..0.63393
+     - 0.63282
+     - 0.63708
+     - 0.00101
    * - code
-     - 14
-     - 12
-     - 17
-     - 1.51
+     - 15
+     - 13
+     - 16
+     - 1.06
    * - done_ns
      - 586.31
      - 586.31
      - 586.31
      - --
    * - power_mw
-     - 3.6982
-     - 3.504
-     - 4.1986
-     - 0.201
+     - 3.8507
+     - 3.5543
+     - 3.981
+     - 0.154
    * - rf_in_at_done_v
-     - 0.21604
-     - 0.20552
-     - 0.29173
-     - 0.033
+     - 0.18899
+     - 0.18705
+     - 0.2548
+     - 0.0206
    * - vmaster_settle_ns
-     - 347.1
-     - 346.72
-     - 426.69
-     - 41.1
+     - 428.28
+     - 349.12
+     - 429.96
+     - 41.8
    * - vbn_settle_ns
-     - 439.63
-     - 305.46
-     - 465.36
-     - 49.3
+     - 498.48
+     - 336.29
+     - 499.83
+     - 49.2
    * - vgb_settle_ns
-     - 577.65
-     - 411.92
-     - 667.44
-     - 81
+     - 716.19
+     - 633.48
+     - 716.61
+     - 36.3
    * - vga_settle_ns
-     - 561.19
-     - 547.75
-     - 679
-     - 52.6
+     - 689.73
+     - 596.82
+     - 695.36
+     - 42.4
    * - gate_gb_settle_ns
-     - 717.23
-     - 580.57
-     - 779.63
-     - 60.7
+     - 826.5
+     - 600.36
+     - 826.92
+     - 67
    * - gate_ga_settle_ns
+     - 907.65
      - 897.65
-     - 867.75
-     - 900.98
-     - 12.8
-   * - rf_in_settle_ns
-     - 812.65
-     - 636.29
-     - 852.75
-     - 81
-   * - searched_code
-     - 14
+     - 930.98
      - 13
-     - 17
-     - 1.34
+   * - rf_in_settle_ns
+     - 899.32
+     - 719.21
+     - 899.32
+     - 52.9
+   * - searched_code
+     - 15
+     - 13
+     - 15
+     - 0.876
    * - code_difference
      - 0
      - 0
      - 1
-     - 0.316
+     - 0.422
    * - gain_final_db
-     - 14.071
-     - 13.916
-     - 14.363
-     - 0.139
+     - 14.048
+     - 13.868
+     - 14.262
+     - 0.12
    * - gain_db
-     - 14.085
-     - 13.926
-     - 14.375
-     - 0.14
+     - 14.028
+     - 13.852
+     - 14.246
+     - 0.116
    * - wakeup_ns
-     - 410
-     - 400
-     - 610
-     - 90.5
+     - 790
+     - 710
+     - 800
+     - 27.6
 
-- Row function_typical, met on the schematic: 14.0851 dB (at least 10) at ss_hot
-- Row function, met on the schematic: 14.0851 dB (at least 10) at ss_hot
-- Row wakeup, met on the schematic: 410 ns (at most 1000) at ss_hot
-- Row active_power, met on the schematic: 3.69825 mW (at most 16) at ss_hot
+- Row function_typical, met on the schematic: 14.0281 dB (at least 10) at ss_hot
+- Row function, met on the schematic: 14.0281 dB (at least 10) at ss_hot
+- Row wakeup, met on the schematic: 790 ns (at most 1000) at ss_hot
+- Row active_power, met on the schematic: 3.85071 mW (at most 16) at ss_hot
 - Row search_agreement, met on the schematic: 0 (at most 1) at ss_hot

@@ -41,14 +41,15 @@ The code is held at the reset code (10) until the search runs, so the LNA amplif
 
 ## Results
 
-The datasheet (`doc/datasheet.md`) holds the electrical table, the modes, the search timing and the plots. Every bench runs on the drawn core as Magic extracts it, with the other analog leaves as transistor schematics. From the CI `signoff run` that the datasheet names, at the worst of the five locked corners:
+The datasheet (`doc/datasheet.md`) holds the electrical table, the modes, the search timing and the plots. Every bench runs on the five analog leaves as Magic extracts them, with their wells at the drawn sizes, the kit's interface cells from their SPICE netlists and estimated wires between the leaves. From the CI `signoff run` that the datasheet names, at the worst of the five locked corners:
 
-- gain 11.3 dB (ss_cold), S11 -15.1 dB (ff_cold), K 3.43, IIP3 -10.9 dBm (ss_cold), wake-up 540 ns (ff_hot), active power 4.4 mW, and power-down current 0.195 uA at ff_hot with the logic's routed gate netlist in kit transistors;
-- the real-number model within 0.027 dB of the transistors at 300 MHz (ss_hot);
+- gain 11.3 dB (ss_cold), S11 -15.2 dB (ff_cold), K 3.65, IIP3 -10.7 dBm (ss_cold), wake-up 790 ns (ss_hot), active power 4.4 mW, and power-down current 0.206 uA at ff_hot with the logic's routed gate netlist in kit transistors;
+- the least gain over 30 mismatch samples at ss_cold 10.7 dB;
+- the real-number model within 0.026 dB of the transistors at 300 MHz (ss_hot);
 - the search logic's testbench and reset test pass, and the stock flow routes it with no violation and with 5.55 ns of setup and 0.159 ns of hold slack at its slow and fast corners;
-- the noise figure misses its 5 dB limit at every corner (7.8 dB at ss_hot, 7.1 dB at tt). Three budgeted attempts are recorded in `doc/notes/core-noise-figure.md`.
+- the noise figure misses its 5 dB limit at every corner (7.7 dB at ss_hot, 7.1 dB at tt). The row is marked out of reach after three budgeted attempts, each recorded in its own note under `doc/notes/nf-attempt-*.md`.
 
-The drawn core passes DRC in Magic and KLayout and matches its schematic in LVS. Every planted fault under `tests/faults/` is caught by `signoff run`. The only open item in `signoff/pending` is the noise figure. Mismatch, crossing and model sweep runs beyond CI are recorded in `doc/mismatch.rst`, `doc/crossings.rst` and `doc/sweeps.rst`.
+Each leaf passes DRC in Magic and KLayout, matches its xschem schematic in LVS, and meets the row of its own configuration on its extracted layout. Every planted fault under `tests/faults/` is caught by `signoff run`. The only open item in `signoff/pending` is the noise figure, printed as out of reach. Mismatch, crossing and model sweep runs beyond CI are recorded in `doc/mismatch.rst`, `doc/crossings.rst` and `doc/sweeps.rst`.
 
 ## Building and testing
 

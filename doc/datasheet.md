@@ -14,12 +14,14 @@ The core is a common-gate device MB, which sets the input conductance gb, beside
                   |        v                         |                     |
                   |   virma_comparator --> inv --> cmp                     |
                   |                                   |                    |
- clk, pd ---------+--> virma_search (synthesised) --> code[4:0] --> virma_dac
+ clk, pd ---------+--> virma_search (routed) --> code[4:0] --> virma_dac   |
                   |          |                                             |
  done <-----------+----------+                                             |
  iref, pd --------+--> virma_powerdown: iref switch, clamps                |
                   +-------------------------------------------------------+
 ```
+
+Each of the five analog leaves is entered in xschem and drawn by its own Magic script, and the search logic is routed by the stock flow. The leaves are not yet placed in one layout, so the wires between them are estimates.
 
 No block is self-biased. Every bias current comes from `iref` through the DAC, so the macro has no start-up state.
 
@@ -52,34 +54,48 @@ No block is self-biased. Every bias current comes from `iref` through the DAC, s
 
 ## Electrical characteristics
 
-The figures are the worst over the five locked corners of `signoff run signoff/virma.toml` in CI on the commit that added this table. A `signoff sim` of every bench at its rows' corners and samples on the same design gave the same values to the last digit. "Extracted" means the drawn core as Magic extracts it (capacitance only) with the other analog leaves as transistor schematics and estimated wire loads. signoff prints these rows "on the schematic" because not every leaf is drawn. The corners are tt (1.80 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 85 C), with `iref` 10 % low at ss and 10 % high at ff.
+The figures are the worst over the five locked corners of `signoff run signoff/virma.toml` in CI on the commit that added this table. "Extracted" means that all five analog leaves run as Magic extracts them (capacitance only), with the well junctions that the extraction does not see at their drawn sizes, the kit's inverter and buffers from their SPICE netlists, and estimated wires between the leaves. signoff prints these rows "on the schematic" because the kit cells have no layout in the configuration. The corners are tt (1.80 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 85 C), with `iref` 10 % low at ss and 10 % high at ff.
 
 | Parameter | Condition | Limit | Worst | Corner | From |
 |---|---|---|---|---|---|
 | Voltage gain, `rf_in` to `rf_out` | 50 MHz to 1 GHz, after trim | at least 10 dB | 11.3 dB | ss_cold | extracted |
-| Voltage gain, 30 mismatch samples | ss_hot, ss_cold, ff_cold | at least 10 dB | 10.4 dB | ss_cold | extracted |
-| S11 | 50 MHz to 1 GHz, after trim | at most -9 dB | -15.1 dB | ff_cold | extracted |
-| S11, 30 mismatch samples | tt | at most -9 dB | -16.8 dB | tt | extracted |
-| S11, 30 mismatch samples | ss_hot, ss_cold, ff_cold | at most -9 dB | -13.8 dB | ff_cold | extracted |
-| S11 before trim | reset code | none | -16.5 dB | ss_hot | extracted |
-| Noise figure | 100 MHz to 1 GHz, .noise | at most 5 dB | 7.8 dB | ss_hot | extracted, **not met** |
-| Rollett K | 10 MHz to 10 GHz | above 1 | 3.43 | ff_cold | extracted |
-| B1 | 10 MHz to 10 GHz | above 0 | 0.39 | ff_cold | extracted |
+| Voltage gain, 30 mismatch samples | ss_hot, ss_cold, ff_cold | at least 10 dB | 10.7 dB | ss_cold | extracted |
+| S11 | 50 MHz to 1 GHz, after trim | at most -9 dB | -15.2 dB | ff_cold | extracted |
+| S11, 30 mismatch samples | tt | at most -9 dB | -17.4 dB | tt | extracted |
+| S11, 30 mismatch samples | ss_hot, ss_cold, ff_cold | at most -9 dB | -14.7 dB | ff_cold | extracted |
+| S11 before trim | reset code | none | -16.4 dB | ss_hot | extracted |
+| Noise figure | 100 MHz to 1 GHz, .noise | at most 5 dB | 7.7 dB | ss_hot | extracted, **not met** |
+| Rollett K | 10 MHz to 10 GHz | above 1 | 3.65 | ff_cold | extracted |
+| B1 | 10 MHz to 10 GHz | above 0 | 0.42 | ff_cold | extracted |
 | Rollett K of the core alone | codes 0 to 31 | above 1 | 2.06 | ss_hot | extracted (`signoff/core.toml`) |
-| IIP3 | tones at 400 and 410 MHz | at least -12 dBm | -10.9 dBm | ss_cold | extracted |
-| Gain in transient after the search | 300 MHz, whole circuit | at least 10 dB | 13.9 dB | ss_cold | extracted |
-| Wake-up | release of `pd` to gain within 1 dB of final | at most 1 us | 540 ns | ff_hot | extracted |
+| IIP3 | tones at 400 and 410 MHz | at least -12 dBm | -10.7 dBm | ss_cold | extracted |
+| Gain in transient after the search | 300 MHz, whole circuit | at least 10 dB | 13.8 dB | ss_cold | extracted, logic in d_cosim |
+| Wake-up | release of `pd` to gain within 1 dB of final | at most 1 us | 790 ns | ss_hot | extracted, logic in d_cosim |
 | Active power | after wake-up | at most 16 mW | 4.4 mW | tt | extracted |
-| Power-down current | `pd` high, clock running | at most 5 uA | 0.195 uA | ff_hot | extracted, logic as its routed gate netlist |
-| DAC step at the comparator | codes around the trip point | at least 40 mV | 132 mV | ss_hot | extracted |
-| Comparator hysteresis over DAC step | | at most 0.25 | 0.073 | ss_hot | extracted |
-| Search decision margin | | at least 0 ns | 22.7 ns | ss_cold | extracted |
+| Power-down current | `pd` high, clock running | at most 5 uA | 0.206 uA | ff_hot | extracted, logic as its routed gate netlist |
+| DAC step at the comparator | codes around the trip point | at least 40 mV | 131 mV | ss_hot | extracted |
+| Comparator hysteresis over DAC step | | at most 0.25 | 0.084 | ss_hot | extracted |
+| Search decision margin | | at least 0 ns | 20.7 ns | ss_cold | extracted |
 | Logic's code against a settled search | | at most 1 | 1 | ss_cold | extracted |
-| Model against transistors | gain at 300 MHz, trimmed code | at most 0.5 dB | 0.027 dB | ss_hot | model and extracted |
+| Model against transistors | gain at 300 MHz, trimmed code | at most 0.5 dB | 0.026 dB | ss_hot | model and extracted |
 | Setup slack, slow and fast Liberty | 50 MHz, 5 % derate | at least 0 ns | 5.55 ns | slow | routed gate netlist |
 | Hold slack, slow and fast Liberty | 5 % derate | at least 0 ns | 0.159 ns | fast | routed gate netlist |
 
-IIP3 is specified on schematic transistors. Every bench runs on the same netlists, so the figure above is from the extracted core. At tt the gain is 12.4 dB (least over the band), S11 -17.9 dB and NF 7.1 dB, and the trim lands at code 13. The stock flow routes the search logic (96 cells) with no violation, and the logic's testbench and reset test pass in Icarus.
+IIP3 is specified on schematic transistors. Every bench runs on the same netlists, so the figure above is from the extracted leaves. At tt the gain is 12.3 dB (least over the band), S11 -17.8 dB and NF 7.1 dB, and the trim lands at code 13. The stock flow routes the search logic (96 cells) with no violation, and the logic's testbench and reset test pass in Icarus.
+
+## Drawn leaves
+
+Each leaf passes DRC in Magic and in the kit's KLayout deck and matches its xschem schematic in LVS, and each has its own configuration with one row on the leaf alone, judged on its extracted layout at the five corners (`signoff run signoff/LEAF.toml` in the same CI run).
+
+| Leaf | Area (um2) | Own row | Limit | Worst | Corner |
+|---|---|---|---|---|---|
+| virma_core | 41,340 | Rollett K of the core alone, codes 0 to 31 | above 1 | CORE_K | CORE_K_CORNER |
+| virma_dac | 24,230 | DNL over codes 0 to 31 | at most 0.5 LSB | 0.00075 LSB | ff_hot |
+| virma_bias | 11,066 | vdd less vga at code 20 | at least 130 mV | 155 mV | ss_hot |
+| virma_comparator | 453 | hysteresis | at most 33 mV | 11.1 mV | ss_hot |
+| virma_powerdown | 1,460 | leaf supply current, `pd` high | at most 250 nA | 52.7 nA | ff_hot |
+
+With every leaf extracted, the least gain over 30 mismatch samples at ss_cold is 10.74 dB. The note on the gain margin at ss_cold gives it after each leaf was drawn.
 
 ## Modes
 
@@ -101,30 +117,38 @@ All times are from the falling edge of `pd`, at 50 MHz.
 | Each bit decided | 4 per bit | 80 per bit |
 | `done` rises | 30 | about 600 |
 
-A bit is cleared when `cmp` is high, that is when the replica's transconductance is above its target. The search samples `cmp` four cycles (80 ns) after each code edge. The sensor's settle time with a quarter of it as margin, plus the comparator's delay, is at most 57.3 ns (ss_cold, sensor bench). The wake bench at tt shows `done` at 586 ns after the release and the gain within 1 dB of its final value at 530 ns, because the last bits move the gain by less than 1 dB.
+A bit is cleared when `cmp` is high, that is when the replica's transconductance is above its target. The search samples `cmp` four cycles (80 ns) after each code edge. The sensor's settle time with a quarter of it as margin, plus the comparator's delay, is at most 57.3 ns (ss_cold, sensor bench). The wake bench at tt shows `done` at 586 ns after the release and the gain within 1 dB of its final value at 670 ns. The slowest corner is ss_hot, at 790 ns.
 
 ## Plots
 
-Each plot is made by `make plots` from the same benches that `signoff run` runs, with the drawn core as Magic extracts it and the other leaves as schematics. They are not redrawn in CI.
+Each plot is made by `make plots` from the same benches that `signoff run` runs, with every leaf as Magic extracts it. They are not redrawn in CI.
 
 ![Gain and S11 after trim at the five corners](plots/gain_s11.png)
 
 ![Noise figure after trim at the five corners](plots/noise_figure.png)
 
-During the first 300 ns after the release the gain is measured while `rf_in` recharges through the coupling capacitor, so the windowed ratio of output to input tone is not a gain there.
+The wake bench takes the tone at `rf_in` and `rf_out` as the difference between the toned run and a quiet replay of the same release, so the recharge of `rf_in` and the bias transients cancel and the track is a gain from the release on.
 
 ![Wake-up at tt: gain at 300 MHz and the code](plots/wake.png)
 
 ![Drawn core](virma_core_layout.png)
 
+![Drawn DAC](virma_dac_layout.png)
+
+![Drawn gate bias](virma_bias_layout.png)
+
+![Drawn comparator](virma_comparator_layout.png)
+
+![Drawn power-down switches](virma_powerdown_layout.png)
+
 ## Limits not met
 
 | Parameter | Limit | Best figure | Corner |
 |---|---|---|---|
-| Noise figure, 100 MHz to 1 GHz | at most 5 dB | 7.8 dB (7.1 dB at tt, 6.4 dB at ss_cold) | ss_hot |
+| Noise figure, 100 MHz to 1 GHz | at most 5 dB | 7.7 dB (7.1 dB at tt, 6.4 dB at ss_cold) | ss_hot |
 | Noise figure at tt (stretch) | at most 3.5 dB | 7.1 dB | tt |
 | IIP2 at tt (stretch) | at least +15 dBm | -5.7 dBm | tt |
 
-The noise figure misses its limit at every corner. The kit's nfet_01v8 channel noise (an excess factor of 1.1 to 2.2) and its flicker noise above 100 MHz put this topology's floor near 6.5 dB. Three budgeted changes of the core (a DAC-following bleed with MA in moderate inversion, a larger gb/ga, a larger sink) reached at best 6.7 dB at tt and 7.4 dB at ss_hot on the schematic, and the best of them lost IIP3. Meeting 5 dB needs another architecture.
+The noise figure misses its limit at every corner. The kit's nfet_01v8 channel noise (an excess factor of 1.1 to 2.2) and its flicker noise above 100 MHz put this topology's floor near 6.5 dB. Three budgeted changes of the core (a DAC-following bleed with MA in moderate inversion, a larger gb/ga, a larger sink), each recorded in its own note, reached at best 6.7 dB at tt and 7.4 dB at ss_hot on the schematic, and the best of them lost IIP3. The row is marked out of reach. Meeting 5 dB needs another architecture.
 
 Beyond the locked corners, the model sweeps scale the replica's target alone. At ss_hot a target raised by about a quarter (R_ref and gb together about 20 % low) lands the search above code 24, where MB leaves saturation, and S11 rises to -7 dB in the model. The transistor run at slow MOS with low resistors at 85 C lands at a normal code with S11 of -16.5 dB (crossing record).
