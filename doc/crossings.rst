@@ -10,7 +10,7 @@ The line under each heading is signoff's list of the leaves that ran from their 
 ac at ff_high_rc_cold
 ---------------------
 
-Schematic of virma_powerdown, virma_dac, virma_bias, virma_comparator, sky130_fd_sc_hd__inv_2 and 1 more.
+Schematic of sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__buf_2.
 
 .. list-table::
    :header-rows: 1
@@ -20,32 +20,32 @@ Schematic of virma_powerdown, virma_dac, virma_bias, virma_comparator, sky130_fd
    * - code
      - 6
    * - headroom_mv
-     - 103.61
+     - 103.13
    * - gain_db
-     - 12.197
+     - 12.174
    * - s11_db
-     - -18.961
+     - -18.941
    * - nf_db
-     - 6.2265
+     - 6.2225
    * - s11_untrimmed_db
-     - -17.49
+     - -17.484
    * - k_min
-     - 3.4737
+     - 3.7316
    * - b1_min
-     - 0.42608
+     - 0.44951
 
-- Row gain, met on the schematic: 12.1975 dB (at least 10) at ff_high_rc_cold
-- Row s11, met on the schematic: -18.9609 dB (at most -9) at ff_high_rc_cold
-- Row s11_untrimmed, measured on the schematic: -17.4903 dB (no limit) at ff_high_rc_cold
-- Row nf, missed on the schematic: 6.22652 dB (at most 5) at ff_high_rc_cold
-- Row nf_typical, missed on the schematic: 6.22652 dB (at most 3.5) at ff_high_rc_cold
-- Row stability_k, met on the schematic: 3.4737 (at least 1) at ff_high_rc_cold
-- Row stability_b, met on the schematic: 0.426082 (at least 0) at ff_high_rc_cold
+- Row gain, met on the schematic: 12.1744 dB (at least 10) at ff_high_rc_cold
+- Row s11, met on the schematic: -18.9412 dB (at most -9) at ff_high_rc_cold
+- Row s11_untrimmed, measured on the schematic: -17.4836 dB (no limit) at ff_high_rc_cold
+- Row nf, missed on the schematic: 6.22247 dB (at most 5) at ff_high_rc_cold
+- Row nf_typical, missed on the schematic: 6.22247 dB (at most 3.5) at ff_high_rc_cold
+- Row stability_k, met on the schematic: 3.73157 (at least 1) at ff_high_rc_cold
+- Row stability_b, met on the schematic: 0.449515 (at least 0) at ff_high_rc_cold
 
 ac at ff_high_rc_hot
 --------------------
 
-Schematic of virma_powerdown, virma_dac, virma_bias, virma_comparator, sky130_fd_sc_hd__inv_2 and 1 more.
+Schematic of sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__buf_2.
 
 .. list-table::
    :header-rows: 1
@@ -55,32 +55,32 @@ Schematic of virma_powerdown, virma_dac, virma_bias, virma_comparator, sky130_fd
    * - code
      - 11
    * - headroom_mv
-     - 106.27
+     - 105.25
    * - gain_db
-     - 12.427
+     - 12.403
    * - s11_db
-     - -18.612
+     - -18.567
    * - nf_db
-     - 7.545
+     - 7.5369
    * - s11_untrimmed_db
-     - -18.853
+     - -18.805
    * - k_min
-     - 3.581
+     - 3.8703
    * - b1_min
-     - 0.4335
+     - 0.45798
 
-- Row gain, met on the schematic: 12.4274 dB (at least 10) at ff_high_rc_hot
-- Row s11, met on the schematic: -18.6119 dB (at most -9) at ff_high_rc_hot
-- Row s11_untrimmed, measured on the schematic: -18.8533 dB (no limit) at ff_high_rc_hot
-- Row nf, missed on the schematic: 7.545 dB (at most 5) at ff_high_rc_hot
-- Row nf_typical, missed on the schematic: 7.545 dB (at most 3.5) at ff_high_rc_hot
-- Row stability_k, met on the schematic: 3.58105 (at least 1) at ff_high_rc_hot
-- Row stability_b, met on the schematic: 0.433499 (at least 0) at ff_high_rc_hot
+- Row gain, met on the schematic: 12.4034 dB (at least 10) at ff_high_rc_hot
+- Row s11, met on the schematic: -18.5671 dB (at most -9) at ff_high_rc_hot
+- Row s11_untrimmed, measured on the schematic: -18.8051 dB (no limit) at ff_high_rc_hot
+- Row nf, missed on the schematic: 7.53687 dB (at most 5) at ff_high_rc_hot
+- Row nf_typical, missed on the schematic: 7.53687 dB (at most 3.5) at ff_high_rc_hot
+- Row stability_k, met on the schematic: 3.87032 (at least 1) at ff_high_rc_hot
+- Row stability_b, met on the schematic: 0.457978 (at least 0) at ff_high_rc_hot
 
 ac at ff_hot_low_supply
 -----------------------
 
-Schematic of virma_powerdown, virma_dac, virma_bias, virma_comparator, sky130_fd_sc_hd__inv_2 and 1 more.
+Schematic of sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__buf_2.
 
 .. list-table::
    :header-rows: 1
@@ -90,32 +90,32 @@ Schematic of virma_powerdown, virma_dac, virma_bias, virma_comparator, sky130_fd
    * - code
      - 17
    * - headroom_mv
-     - 86.004
+     - 84.623
    * - gain_db
-     - 12.599
+     - 12.561
    * - s11_db
-     - -16.776
+     - -16.751
    * - nf_db
-     - 7.8137
+     - 7.799
    * - s11_untrimmed_db
-     - -18.443
+     - -18.399
    * - k_min
-     - 3.5874
+     - 3.8727
    * - b1_min
-     - 0.40372
+     - 0.43353
 
-- Row gain, met on the schematic: 12.5987 dB (at least 10) at ff_hot_low_supply
-- Row s11, met on the schematic: -16.7764 dB (at most -9) at ff_hot_low_supply
-- Row s11_untrimmed, measured on the schematic: -18.4428 dB (no limit) at ff_hot_low_supply
-- Row nf, missed on the schematic: 7.81369 dB (at most 5) at ff_hot_low_supply
-- Row nf_typical, missed on the schematic: 7.81369 dB (at most 3.5) at ff_hot_low_supply
-- Row stability_k, met on the schematic: 3.58736 (at least 1) at ff_hot_low_supply
-- Row stability_b, met on the schematic: 0.40372 (at least 0) at ff_hot_low_supply
+- Row gain, met on the schematic: 12.5608 dB (at least 10) at ff_hot_low_supply
+- Row s11, met on the schematic: -16.751 dB (at most -9) at ff_hot_low_supply
+- Row s11_untrimmed, measured on the schematic: -18.3986 dB (no limit) at ff_hot_low_supply
+- Row nf, missed on the schematic: 7.79903 dB (at most 5) at ff_hot_low_supply
+- Row nf_typical, missed on the schematic: 7.79903 dB (at most 3.5) at ff_hot_low_supply
+- Row stability_k, met on the schematic: 3.87265 (at least 1) at ff_hot_low_supply
+- Row stability_b, met on the schematic: 0.433528 (at least 0) at ff_hot_low_supply
 
 ac at ss_cold_high_supply
 -------------------------
 
-Schematic of virma_powerdown, virma_dac, virma_bias, virma_comparator, sky130_fd_sc_hd__inv_2 and 1 more.
+Schematic of sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__buf_2.
 
 .. list-table::
    :header-rows: 1
@@ -125,32 +125,32 @@ Schematic of virma_powerdown, virma_dac, virma_bias, virma_comparator, sky130_fd
    * - code
      - 10
    * - headroom_mv
-     - 102.63
+     - 100.24
    * - gain_db
-     - 12.066
+     - 12.028
    * - s11_db
-     - -18.618
+     - -18.55
    * - nf_db
-     - 6.2331
+     - 6.2268
    * - s11_untrimmed_db
-     - -18.833
+     - -18.753
    * - k_min
-     - 3.8722
+     - 4.2803
    * - b1_min
-     - 0.43772
+     - 0.47007
 
-- Row gain, met on the schematic: 12.0663 dB (at least 10) at ss_cold_high_supply
-- Row s11, met on the schematic: -18.6177 dB (at most -9) at ss_cold_high_supply
-- Row s11_untrimmed, measured on the schematic: -18.8333 dB (no limit) at ss_cold_high_supply
-- Row nf, missed on the schematic: 6.23311 dB (at most 5) at ss_cold_high_supply
-- Row nf_typical, missed on the schematic: 6.23311 dB (at most 3.5) at ss_cold_high_supply
-- Row stability_k, met on the schematic: 3.8722 (at least 1) at ss_cold_high_supply
-- Row stability_b, met on the schematic: 0.437716 (at least 0) at ss_cold_high_supply
+- Row gain, met on the schematic: 12.0277 dB (at least 10) at ss_cold_high_supply
+- Row s11, met on the schematic: -18.55 dB (at most -9) at ss_cold_high_supply
+- Row s11_untrimmed, measured on the schematic: -18.7531 dB (no limit) at ss_cold_high_supply
+- Row nf, missed on the schematic: 6.22676 dB (at most 5) at ss_cold_high_supply
+- Row nf_typical, missed on the schematic: 6.22676 dB (at most 3.5) at ss_cold_high_supply
+- Row stability_k, met on the schematic: 4.28027 (at least 1) at ss_cold_high_supply
+- Row stability_b, met on the schematic: 0.470069 (at least 0) at ss_cold_high_supply
 
 ac at ss_low_rc_cold
 --------------------
 
-Schematic of virma_powerdown, virma_dac, virma_bias, virma_comparator, sky130_fd_sc_hd__inv_2 and 1 more.
+Schematic of sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__buf_2.
 
 .. list-table::
    :header-rows: 1
@@ -160,32 +160,32 @@ Schematic of virma_powerdown, virma_dac, virma_bias, virma_comparator, sky130_fd
    * - code
      - 15
    * - headroom_mv
-     - 90.033
+     - 88.058
    * - gain_db
-     - 12.203
+     - 12.15
    * - s11_db
-     - -17
+     - -16.972
    * - nf_db
-     - 6.5739
+     - 6.5625
    * - s11_untrimmed_db
-     - -18.548
+     - -18.46
    * - k_min
-     - 3.8428
+     - 4.2523
    * - b1_min
-     - 0.40118
+     - 0.43968
 
-- Row gain, met on the schematic: 12.2033 dB (at least 10) at ss_low_rc_cold
-- Row s11, met on the schematic: -16.9998 dB (at most -9) at ss_low_rc_cold
-- Row s11_untrimmed, measured on the schematic: -18.548 dB (no limit) at ss_low_rc_cold
-- Row nf, missed on the schematic: 6.57386 dB (at most 5) at ss_low_rc_cold
-- Row nf_typical, missed on the schematic: 6.57386 dB (at most 3.5) at ss_low_rc_cold
-- Row stability_k, met on the schematic: 3.84276 (at least 1) at ss_low_rc_cold
-- Row stability_b, met on the schematic: 0.401182 (at least 0) at ss_low_rc_cold
+- Row gain, met on the schematic: 12.1502 dB (at least 10) at ss_low_rc_cold
+- Row s11, met on the schematic: -16.9716 dB (at most -9) at ss_low_rc_cold
+- Row s11_untrimmed, measured on the schematic: -18.4605 dB (no limit) at ss_low_rc_cold
+- Row nf, missed on the schematic: 6.5625 dB (at most 5) at ss_low_rc_cold
+- Row nf_typical, missed on the schematic: 6.5625 dB (at most 3.5) at ss_low_rc_cold
+- Row stability_k, met on the schematic: 4.25235 (at least 1) at ss_low_rc_cold
+- Row stability_b, met on the schematic: 0.439682 (at least 0) at ss_low_rc_cold
 
 ac at ss_low_rc_hot
 -------------------
 
-Schematic of virma_powerdown, virma_dac, virma_bias, virma_comparator, sky130_fd_sc_hd__inv_2 and 1 more.
+Schematic of sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__buf_2.
 
 .. list-table::
    :header-rows: 1
@@ -195,32 +195,32 @@ Schematic of virma_powerdown, virma_dac, virma_bias, virma_comparator, sky130_fd
    * - code
      - 23
    * - headroom_mv
-     - 56.066
+     - 59.01
    * - gain_db
-     - 12.283
+     - 12.221
    * - s11_db
-     - -16.494
+     - -16.419
    * - nf_db
-     - 7.8635
+     - 7.8467
    * - s11_untrimmed_db
-     - -17.424
+     - -17.323
    * - k_min
-     - 4.0019
+     - 4.4238
    * - b1_min
-     - 0.41923
+     - 0.46071
 
-- Row gain, met on the schematic: 12.2825 dB (at least 10) at ss_low_rc_hot
-- Row s11, met on the schematic: -16.4939 dB (at most -9) at ss_low_rc_hot
-- Row s11_untrimmed, measured on the schematic: -17.4245 dB (no limit) at ss_low_rc_hot
-- Row nf, missed on the schematic: 7.86351 dB (at most 5) at ss_low_rc_hot
-- Row nf_typical, missed on the schematic: 7.86351 dB (at most 3.5) at ss_low_rc_hot
-- Row stability_k, met on the schematic: 4.00194 (at least 1) at ss_low_rc_hot
-- Row stability_b, met on the schematic: 0.41923 (at least 0) at ss_low_rc_hot
+- Row gain, met on the schematic: 12.2208 dB (at least 10) at ss_low_rc_hot
+- Row s11, met on the schematic: -16.4187 dB (at most -9) at ss_low_rc_hot
+- Row s11_untrimmed, measured on the schematic: -17.3227 dB (no limit) at ss_low_rc_hot
+- Row nf, missed on the schematic: 7.84665 dB (at most 5) at ss_low_rc_hot
+- Row nf_typical, missed on the schematic: 7.84665 dB (at most 3.5) at ss_low_rc_hot
+- Row stability_k, met on the schematic: 4.42377 (at least 1) at ss_low_rc_hot
+- Row stability_b, met on the schematic: 0.460711 (at least 0) at ss_low_rc_hot
 
 linearity at ff_high_rc_cold
 ----------------------------
 
-Schematic of virma_powerdown, virma_dac, virma_bias, virma_comparator, sky130_fd_sc_hd__inv_2 and 1 more.
+Schematic of sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__buf_2.
 
 .. list-table::
    :header-rows: 1
@@ -232,17 +232,17 @@ Schematic of virma_powerdown, virma_dac, virma_bias, virma_comparator, sky130_fd
    * - pin_dbm
      - -30.002
    * - iip3_dbm
-     - -10.759
+     - -10.616
    * - iip2_dbm
-     - -8.8454
+     - -8.6596
 
-- Row iip3, met on the schematic: -10.7588 dBm (at least -12) at ff_high_rc_cold
-- Row iip2, missed on the schematic: -8.84545 dBm (at least 15) at ff_high_rc_cold
+- Row iip3, met on the schematic: -10.616 dBm (at least -12) at ff_high_rc_cold
+- Row iip2, missed on the schematic: -8.65964 dBm (at least 15) at ff_high_rc_cold
 
 linearity at ff_high_rc_hot
 ---------------------------
 
-Schematic of virma_powerdown, virma_dac, virma_bias, virma_comparator, sky130_fd_sc_hd__inv_2 and 1 more.
+Schematic of sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__buf_2.
 
 .. list-table::
    :header-rows: 1
@@ -254,17 +254,17 @@ Schematic of virma_powerdown, virma_dac, virma_bias, virma_comparator, sky130_fd
    * - pin_dbm
      - -30.002
    * - iip3_dbm
-     - -4.2151
+     - -4.3434
    * - iip2_dbm
-     - -4.014
+     - -3.875
 
-- Row iip3, met on the schematic: -4.21509 dBm (at least -12) at ff_high_rc_hot
-- Row iip2, missed on the schematic: -4.01397 dBm (at least 15) at ff_high_rc_hot
+- Row iip3, met on the schematic: -4.34344 dBm (at least -12) at ff_high_rc_hot
+- Row iip2, missed on the schematic: -3.87496 dBm (at least 15) at ff_high_rc_hot
 
 linearity at ff_hot_low_supply
 ------------------------------
 
-Schematic of virma_powerdown, virma_dac, virma_bias, virma_comparator, sky130_fd_sc_hd__inv_2 and 1 more.
+Schematic of sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__buf_2.
 
 .. list-table::
    :header-rows: 1
@@ -276,17 +276,17 @@ Schematic of virma_powerdown, virma_dac, virma_bias, virma_comparator, sky130_fd
    * - pin_dbm
      - -30.002
    * - iip3_dbm
-     - -3.4126
+     - -3.8054
    * - iip2_dbm
-     - -4.2638
+     - -4.1421
 
-- Row iip3, met on the schematic: -3.41261 dBm (at least -12) at ff_hot_low_supply
-- Row iip2, missed on the schematic: -4.26378 dBm (at least 15) at ff_hot_low_supply
+- Row iip3, met on the schematic: -3.80536 dBm (at least -12) at ff_hot_low_supply
+- Row iip2, missed on the schematic: -4.14213 dBm (at least 15) at ff_hot_low_supply
 
 linearity at ss_cold_high_supply
 --------------------------------
 
-Schematic of virma_powerdown, virma_dac, virma_bias, virma_comparator, sky130_fd_sc_hd__inv_2 and 1 more.
+Schematic of sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__buf_2.
 
 .. list-table::
    :header-rows: 1
@@ -298,17 +298,17 @@ Schematic of virma_powerdown, virma_dac, virma_bias, virma_comparator, sky130_fd
    * - pin_dbm
      - -30.002
    * - iip3_dbm
-     - -9.983
+     - -9.8239
    * - iip2_dbm
-     - -8.2945
+     - -8.1786
 
-- Row iip3, met on the schematic: -9.98301 dBm (at least -12) at ss_cold_high_supply
-- Row iip2, missed on the schematic: -8.29455 dBm (at least 15) at ss_cold_high_supply
+- Row iip3, met on the schematic: -9.82387 dBm (at least -12) at ss_cold_high_supply
+- Row iip2, missed on the schematic: -8.17858 dBm (at least 15) at ss_cold_high_supply
 
 linearity at ss_low_rc_cold
 ---------------------------
 
-Schematic of virma_powerdown, virma_dac, virma_bias, virma_comparator, sky130_fd_sc_hd__inv_2 and 1 more.
+Schematic of sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__buf_2.
 
 .. list-table::
    :header-rows: 1
@@ -320,17 +320,17 @@ Schematic of virma_powerdown, virma_dac, virma_bias, virma_comparator, sky130_fd
    * - pin_dbm
      - -30.002
    * - iip3_dbm
-     - -8.4446
+     - -8.2576
    * - iip2_dbm
-     - -7.6933
+     - -7.6132
 
-- Row iip3, met on the schematic: -8.44458 dBm (at least -12) at ss_low_rc_cold
-- Row iip2, missed on the schematic: -7.69328 dBm (at least 15) at ss_low_rc_cold
+- Row iip3, met on the schematic: -8.25759 dBm (at least -12) at ss_low_rc_cold
+- Row iip2, missed on the schematic: -7.61322 dBm (at least 15) at ss_low_rc_cold
 
 linearity at ss_low_rc_hot
 --------------------------
 
-Schematic of virma_powerdown, virma_dac, virma_bias, virma_comparator, sky130_fd_sc_hd__inv_2 and 1 more.
+Schematic of sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__buf_2.
 
 .. list-table::
    :header-rows: 1
@@ -342,17 +342,17 @@ Schematic of virma_powerdown, virma_dac, virma_bias, virma_comparator, sky130_fd
    * - pin_dbm
      - -30.002
    * - iip3_dbm
-     - -4.549
+     - -4.9451
    * - iip2_dbm
-     - -4.7156
+     - -4.7647
 
-- Row iip3, met on the schematic: -4.549 dBm (at least -12) at ss_low_rc_hot
-- Row iip2, missed on the schematic: -4.71563 dBm (at least 15) at ss_low_rc_hot
+- Row iip3, met on the schematic: -4.9451 dBm (at least -12) at ss_low_rc_hot
+- Row iip2, missed on the schematic: -4.76474 dBm (at least 15) at ss_low_rc_hot
 
 powerdown at ff_high_rc_cold
 ----------------------------
 
-Schematic of virma_powerdown, virma_dac, virma_bias, virma_comparator, sky130_fd_sc_hd__inv_2 and 1 more.
+Schematic of sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__nand2_1, sky130_fd_sc_hd__nor2_1, sky130_fd_sc_hd__o31ai_1, sky130_fd_sc_hd__o41ai_1 and 32 more.
 
 .. list-table::
    :header-rows: 1
@@ -360,42 +360,42 @@ Schematic of virma_powerdown, virma_dac, virma_bias, virma_comparator, sky130_fd
    * - Figure
      - Value
    * - supply_current
-     - -1.3093e-09
+     - -5.0659e-09
    * - iref_v
      - 1.8
    * - rf_out_v
-     - 1.1159e-07..1.1159e-07
+     - 8.5535e-08..8.5535e-08
    * - rf_in_v
-     - 5.4555e-16..5.4555e-16
+     - 3.8314e-12..3.8314e-12
    * - idd_ua
-     - 0.0013093
+     - 0.0050659
    * - clamp
-     - 2.1176e-12..2.6657e-10
+     - 1.6624e-12..2.0586e-10
    * - clamp_iref_int_na
-     - 0.0021176
+     - 0.0016624
    * - clamp_vmaster_na
-     - 0.26657
+     - 0.20586
    * - clamp_vbn_na
-     - 0.0036382
+     - 0.0020443
    * - clamp_vbc_na
-     - 0.0098102
+     - 0.0078792
    * - clamp_vgb_na
-     - 0.033755
+     - 0.10129
    * - clamp_vga_na
-     - 0.033755
+     - 0.099832
    * - clamp_rf_out_na
-     - 0.05561
+     - 0.04263
    * - clamp_vbp_na
-     - 0.015867
+     - 0.014674
    * - clamp_vbl_na
-     - 0.015853
+     - 0.014667
 
-- Row powerdown_current, met on the schematic: 0.00130932 uA (at most 5) at ff_high_rc_cold
+- Row powerdown_current, met on the schematic: 0.00506591 uA (at most 5) at ff_high_rc_cold
 
 powerdown at ff_high_rc_hot
 ---------------------------
 
-Schematic of virma_powerdown, virma_dac, virma_bias, virma_comparator, sky130_fd_sc_hd__inv_2 and 1 more.
+Schematic of sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__nand2_1, sky130_fd_sc_hd__nor2_1, sky130_fd_sc_hd__o31ai_1, sky130_fd_sc_hd__o41ai_1 and 32 more.
 
 .. list-table::
    :header-rows: 1
@@ -403,42 +403,42 @@ Schematic of virma_powerdown, virma_dac, virma_bias, virma_comparator, sky130_fd
    * - Figure
      - Value
    * - supply_current
-     - -1.7825e-07
+     - -2.0589e-07
    * - iref_v
      - 1.8..1.8
    * - rf_out_v
-     - 6.0675e-07..6.0675e-07
+     - 4.9659e-07..4.9659e-07
    * - rf_in_v
-     - 2.2247e-12..2.2247e-12
+     - 4.2922e-12..4.2922e-12
    * - idd_ua
-     - 0.17825
+     - 0.20589
    * - clamp
-     - 6.3795e-12..4.171e-10
+     - 4.0882e-12..4.3778e-10
    * - clamp_iref_int_na
-     - 0.046075
+     - 0.037688
    * - clamp_vmaster_na
-     - 0.36693
+     - 0.306
    * - clamp_vbn_na
-     - 0.0063795
+     - 0.0040882
    * - clamp_vbc_na
-     - 0.01478
+     - 0.012443
    * - clamp_vgb_na
-     - 0.41709
+     - 0.43778
    * - clamp_vga_na
-     - 0.4171
+     - 0.43319
    * - clamp_rf_out_na
-     - 0.23532
+     - 0.19258
    * - clamp_vbp_na
-     - 0.2679
+     - 0.25099
    * - clamp_vbl_na
-     - 0.16065
+     - 0.15049
 
-- Row powerdown_current, met on the schematic: 0.178248 uA (at most 5) at ff_high_rc_hot
+- Row powerdown_current, met on the schematic: 0.205892 uA (at most 5) at ff_high_rc_hot
 
 powerdown at ff_hot_low_supply
 ------------------------------
 
-Schematic of virma_powerdown, virma_dac, virma_bias, virma_comparator, sky130_fd_sc_hd__inv_2 and 1 more.
+Schematic of sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__nand2_1, sky130_fd_sc_hd__nor2_1, sky130_fd_sc_hd__o31ai_1, sky130_fd_sc_hd__o41ai_1 and 32 more.
 
 .. list-table::
    :header-rows: 1
@@ -446,42 +446,42 @@ Schematic of virma_powerdown, virma_dac, virma_bias, virma_comparator, sky130_fd
    * - Figure
      - Value
    * - supply_current
-     - -9.6929e-08
+     - -1.1781e-07
    * - iref_v
      - 1.8..1.8
    * - rf_out_v
-     - 6.022e-07..6.022e-07
+     - 5.0447e-07..5.0447e-07
    * - rf_in_v
-     - 1.6563e-12..1.6563e-12
+     - 4.2876e-12
    * - idd_ua
-     - 0.096929
+     - 0.11781
    * - clamp
-     - 5.2308e-12..3.6373e-10
+     - 3.568e-12..3.8476e-10
    * - clamp_iref_int_na
-     - 0.1452
+     - 0.12162
    * - clamp_vmaster_na
-     - 0.19595
+     - 0.16829
    * - clamp_vbn_na
-     - 0.0052308
+     - 0.003568
    * - clamp_vbc_na
-     - 0.01157
+     - 0.010081
    * - clamp_vgb_na
-     - 0.36372
+     - 0.38476
    * - clamp_vga_na
-     - 0.36373
+     - 0.38155
    * - clamp_rf_out_na
-     - 0.20877
+     - 0.17487
    * - clamp_vbp_na
-     - 0.25465
+     - 0.2424
    * - clamp_vbl_na
-     - 0.15032
+     - 0.14309
 
-- Row powerdown_current, met on the schematic: 0.0969285 uA (at most 5) at ff_hot_low_supply
+- Row powerdown_current, met on the schematic: 0.117814 uA (at most 5) at ff_hot_low_supply
 
 powerdown at ss_cold_high_supply
 --------------------------------
 
-Schematic of virma_powerdown, virma_dac, virma_bias, virma_comparator, sky130_fd_sc_hd__inv_2 and 1 more.
+Schematic of sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__nand2_1, sky130_fd_sc_hd__nor2_1, sky130_fd_sc_hd__o31ai_1, sky130_fd_sc_hd__o41ai_1 and 32 more.
 
 .. list-table::
    :header-rows: 1
@@ -489,42 +489,42 @@ Schematic of virma_powerdown, virma_dac, virma_bias, virma_comparator, sky130_fd
    * - Figure
      - Value
    * - supply_current
-     - -9.4034e-10
+     - -4.0239e-09
    * - iref_v
      - 1.8
    * - rf_out_v
-     - 1.4388e-07..1.4388e-07
+     - 1.1767e-07..1.1767e-07
    * - rf_in_v
-     - 2.702e-16..2.702e-16
+     - 2.4663e-12..2.4663e-12
    * - idd_ua
-     - 0.00094034
+     - 0.0040239
    * - clamp
-     - 2.3703e-12..1.9831e-10
+     - 1.9615e-12..1.609e-10
    * - clamp_iref_int_na
-     - 0.0023703
+     - 0.0019614
    * - clamp_vmaster_na
-     - 0.19831
+     - 0.1609
    * - clamp_vbn_na
-     - 0.0034607
+     - 0.0021307
    * - clamp_vbc_na
-     - 0.010017
+     - 0.0084255
    * - clamp_vgb_na
-     - 0.031519
+     - 0.10517
    * - clamp_vga_na
-     - 0.031519
+     - 0.10457
    * - clamp_rf_out_na
-     - 0.056026
+     - 0.045808
    * - clamp_vbp_na
-     - 0.015847
+     - 0.014811
    * - clamp_vbl_na
-     - 0.015843
+     - 0.014809
 
-- Row powerdown_current, met on the schematic: 0.000940342 uA (at most 5) at ss_cold_high_supply
+- Row powerdown_current, met on the schematic: 0.00402393 uA (at most 5) at ss_cold_high_supply
 
 powerdown at ss_low_rc_cold
 ---------------------------
 
-Schematic of virma_powerdown, virma_dac, virma_bias, virma_comparator, sky130_fd_sc_hd__inv_2 and 1 more.
+Schematic of sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__nand2_1, sky130_fd_sc_hd__nor2_1, sky130_fd_sc_hd__o31ai_1, sky130_fd_sc_hd__o41ai_1 and 32 more.
 
 .. list-table::
    :header-rows: 1
@@ -532,42 +532,42 @@ Schematic of virma_powerdown, virma_dac, virma_bias, virma_comparator, sky130_fd
    * - Figure
      - Value
    * - supply_current
-     - -6.029e-10
+     - -2.4881e-09
    * - iref_v
      - 1.8
    * - rf_out_v
-     - 1.3332e-07..1.3332e-07
+     - 1.1287e-07..1.1287e-07
    * - rf_in_v
-     - 2.8856e-16..2.8856e-16
+     - 3.5167e-12..3.5167e-12
    * - idd_ua
-     - 0.0006029
+     - 0.0024881
    * - clamp
-     - 1.6243e-12..1.1796e-10
+     - 1.3893e-12..9.9532e-11
    * - clamp_iref_int_na
-     - 0.0016243
+     - 0.0013893
    * - clamp_vmaster_na
-     - 0.11796
+     - 0.099532
    * - clamp_vbn_na
-     - 0.0032385
+     - 0.0021357
    * - clamp_vbc_na
-     - 0.0066159
+     - 0.005854
    * - clamp_vgb_na
-     - 0.021845
+     - 0.087286
    * - clamp_vga_na
-     - 0.021845
+     - 0.087033
    * - clamp_rf_out_na
-     - 0.043757
+     - 0.037031
    * - clamp_vbp_na
-     - 0.01297
+     - 0.012399
    * - clamp_vbl_na
-     - 0.012963
+     - 0.012399
 
-- Row powerdown_current, met on the schematic: 0.000602898 uA (at most 5) at ss_low_rc_cold
+- Row powerdown_current, met on the schematic: 0.00248808 uA (at most 5) at ss_low_rc_cold
 
 powerdown at ss_low_rc_hot
 --------------------------
 
-Schematic of virma_powerdown, virma_dac, virma_bias, virma_comparator, sky130_fd_sc_hd__inv_2 and 1 more.
+Schematic of sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__nand2_1, sky130_fd_sc_hd__nor2_1, sky130_fd_sc_hd__o31ai_1, sky130_fd_sc_hd__o41ai_1 and 32 more.
 
 .. list-table::
    :header-rows: 1
@@ -575,42 +575,42 @@ Schematic of virma_powerdown, virma_dac, virma_bias, virma_comparator, sky130_fd
    * - Figure
      - Value
    * - supply_current
-     - -6.8954e-09
+     - -9.2126e-09
    * - iref_v
      - 1.8..1.8
    * - rf_out_v
-     - 4.8003e-07..4.8003e-07
+     - 4.2616e-07..4.2616e-07
    * - rf_in_v
-     - 6.6482e-13..6.6482e-13
+     - 2.2565e-12..2.2565e-12
    * - idd_ua
-     - 0.0068955
+     - 0.0092126
    * - clamp
-     - 6.5444e-12..1.8524e-10
+     - 4.7834e-12..2.3796e-10
    * - clamp_iref_int_na
-     - 0.046566
+     - 0.041333
    * - clamp_vmaster_na
-     - 0.1801
+     - 0.16063
    * - clamp_vbn_na
-     - 0.0065444
+     - 0.0047834
    * - clamp_vbc_na
-     - 0.011586
+     - 0.010445
    * - clamp_vgb_na
-     - 0.18524
+     - 0.23796
    * - clamp_vga_na
-     - 0.18524
+     - 0.23779
    * - clamp_rf_out_na
-     - 0.11514
+     - 0.1022
    * - clamp_vbp_na
-     - 0.14602
+     - 0.14
    * - clamp_vbl_na
-     - 0.078587
+     - 0.075349
 
-- Row powerdown_current, met on the schematic: 0.00689545 uA (at most 5) at ss_low_rc_hot
+- Row powerdown_current, met on the schematic: 0.00921261 uA (at most 5) at ss_low_rc_hot
 
 sensor at ff_high_rc_cold
 -------------------------
 
-Schematic of virma_comparator, sky130_fd_sc_hd__inv_2, virma_powerdown, virma_dac, virma_bias and 1 more.
+Schematic of sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__buf_2.
 
 .. list-table::
    :header-rows: 1
@@ -620,44 +620,44 @@ Schematic of virma_comparator, sky130_fd_sc_hd__inv_2, virma_powerdown, virma_da
    * - trip_code
      - 6
    * - step_mv
-     - 223.19
+     - 221.53
    * - common_mode_v
-     - 1.3195
+     - 1.3207
    * - settle_ns
-     - 22.476
+     - 25.032
    * - rise_time
-     - 2.0835e-06
+     - 2.1596e-06
    * - fall_time
-     - 5.0634e-06
+     - 5.1395e-06
    * - trip_up
-     - 0.0038347
+     - 0.0045961
    * - trip_down
-     - -0.003634
+     - -0.0043953
    * - hysteresis_mv
-     - 7.4687
+     - 8.9914
    * - hysteresis_ratio
-     - 0.033463
+     - 0.040588
    * - delay_up
-     - 1.1389e-07
+     - 1.1638e-07
    * - delay_down
-     - 3.1294e-07
+     - 3.1498e-07
    * - comparator_delay_up_ns
-     - 13.786
+     - 16.277
    * - comparator_delay_down_ns
-     - 12.839
+     - 14.884
    * - comparator_delay_ns
-     - 13.786
+     - 16.277
    * - decision_margin_ns
-     - 34.672
+     - 28.364
 
-- Row dac_step, met on the schematic: 223.191 mV (at least 40) at ff_high_rc_cold
-- Row hysteresis, met on the schematic: 0.0334633 (at most 0.25) at ff_high_rc_cold
-- Row decision_margin, met on the schematic: 34.6719 ns (at least 0) at ff_high_rc_cold
+- Row dac_step, met on the schematic: 221.53 mV (at least 40) at ff_high_rc_cold
+- Row hysteresis, met on the schematic: 0.0405877 (at most 0.25) at ff_high_rc_cold
+- Row decision_margin, met on the schematic: 28.3639 ns (at least 0) at ff_high_rc_cold
 
 sensor at ff_high_rc_hot
 ------------------------
 
-Schematic of virma_comparator, sky130_fd_sc_hd__inv_2, virma_powerdown, virma_dac, virma_bias and 1 more.
+Schematic of sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__buf_2.
 
 .. list-table::
    :header-rows: 1
@@ -667,44 +667,44 @@ Schematic of virma_comparator, sky130_fd_sc_hd__inv_2, virma_powerdown, virma_da
    * - trip_code
      - 11
    * - step_mv
-     - 223.93
+     - 222.73
    * - common_mode_v
-     - 1.1888
+     - 1.1902
    * - settle_ns
-     - 19.258
+     - 22.294
    * - rise_time
-     - 1.9761e-06
+     - 2.0196e-06
    * - fall_time
-     - 4.9229e-06
+     - 4.9589e-06
    * - trip_up
-     - 0.0027608
+     - 0.0031964
    * - trip_down
-     - -0.0022286
+     - -0.0025886
    * - hysteresis_mv
-     - 4.9894
+     - 5.785
    * - hysteresis_ratio
-     - 0.022281
+     - 0.025973
    * - delay_up
-     - 1.1494e-07
+     - 1.1755e-07
    * - delay_down
-     - 3.1321e-07
+     - 3.1533e-07
    * - comparator_delay_up_ns
-     - 14.836
+     - 17.453
    * - comparator_delay_down_ns
-     - 13.105
+     - 15.227
    * - comparator_delay_ns
-     - 14.836
+     - 17.453
    * - decision_margin_ns
-     - 37.383
+     - 30.316
 
-- Row dac_step, met on the schematic: 223.934 mV (at least 40) at ff_high_rc_hot
-- Row hysteresis, met on the schematic: 0.0222807 (at most 0.25) at ff_high_rc_hot
-- Row decision_margin, met on the schematic: 37.3829 ns (at least 0) at ff_high_rc_hot
+- Row dac_step, met on the schematic: 222.729 mV (at least 40) at ff_high_rc_hot
+- Row hysteresis, met on the schematic: 0.0259733 (at most 0.25) at ff_high_rc_hot
+- Row decision_margin, met on the schematic: 30.3159 ns (at least 0) at ff_high_rc_hot
 
 sensor at ff_hot_low_supply
 ---------------------------
 
-Schematic of virma_comparator, sky130_fd_sc_hd__inv_2, virma_powerdown, virma_dac, virma_bias and 1 more.
+Schematic of sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__buf_2.
 
 .. list-table::
    :header-rows: 1
@@ -714,44 +714,44 @@ Schematic of virma_comparator, sky130_fd_sc_hd__inv_2, virma_powerdown, virma_da
    * - trip_code
      - 17
    * - step_mv
-     - 114.96
+     - 114.37
    * - common_mode_v
-     - 1.0102
+     - 1.0113
    * - settle_ns
-     - 16.188
+     - 14.39
    * - rise_time
-     - 1.9662e-06
+     - 2.0115e-06
    * - fall_time
-     - 4.9128e-06
+     - 4.9518e-06
    * - trip_up
-     - 0.0026616
+     - 0.0031148
    * - trip_down
-     - -0.0021281
+     - -0.0025184
    * - hysteresis_mv
-     - 4.7897
+     - 5.6332
    * - hysteresis_ratio
-     - 0.041663
+     - 0.049253
    * - delay_up
-     - 1.2037e-07
+     - 1.2365e-07
    * - delay_down
-     - 3.1696e-07
+     - 3.194e-07
    * - comparator_delay_up_ns
-     - 20.268
+     - 23.549
    * - comparator_delay_down_ns
-     - 16.855
+     - 19.3
    * - comparator_delay_ns
-     - 20.268
+     - 23.549
    * - decision_margin_ns
-     - 34.43
+     - 32.576
 
-- Row dac_step, met on the schematic: 114.963 mV (at least 40) at ff_hot_low_supply
-- Row hysteresis, met on the schematic: 0.041663 (at most 0.25) at ff_hot_low_supply
-- Row decision_margin, met on the schematic: 34.43 ns (at least 0) at ff_hot_low_supply
+- Row dac_step, met on the schematic: 114.372 mV (at least 40) at ff_hot_low_supply
+- Row hysteresis, met on the schematic: 0.0492533 (at most 0.25) at ff_hot_low_supply
+- Row decision_margin, met on the schematic: 32.5758 ns (at least 0) at ff_hot_low_supply
 
 sensor at ss_cold_high_supply
 -----------------------------
 
-Schematic of virma_comparator, sky130_fd_sc_hd__inv_2, virma_powerdown, virma_dac, virma_bias and 1 more.
+Schematic of sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__buf_2.
 
 .. list-table::
    :header-rows: 1
@@ -761,44 +761,44 @@ Schematic of virma_comparator, sky130_fd_sc_hd__inv_2, virma_powerdown, virma_da
    * - trip_code
      - 10
    * - step_mv
-     - 167.32
+     - 166.09
    * - common_mode_v
-     - 1.3545
+     - 1.3558
    * - settle_ns
-     - 23.548
+     - 25.776
    * - rise_time
-     - 2.203e-06
+     - 2.2193e-06
    * - fall_time
-     - 5.1904e-06
+     - 5.204e-06
    * - trip_up
-     - 0.0050302
+     - 0.0051927
    * - trip_down
-     - -0.004904
+     - -0.0050395
    * - hysteresis_mv
-     - 9.9342
+     - 10.232
    * - hysteresis_ratio
-     - 0.059373
+     - 0.061606
    * - delay_up
-     - 1.1707e-07
+     - 1.2056e-07
    * - delay_down
-     - 3.1596e-07
+     - 3.1903e-07
    * - comparator_delay_up_ns
-     - 16.971
+     - 20.458
    * - comparator_delay_down_ns
-     - 15.862
+     - 18.932
    * - comparator_delay_ns
-     - 16.971
+     - 20.458
    * - decision_margin_ns
-     - 29.352
+     - 22.208
 
-- Row dac_step, met on the schematic: 167.318 mV (at least 40) at ss_cold_high_supply
-- Row hysteresis, met on the schematic: 0.0593732 (at most 0.25) at ss_cold_high_supply
-- Row decision_margin, met on the schematic: 29.3523 ns (at least 0) at ss_cold_high_supply
+- Row dac_step, met on the schematic: 166.091 mV (at least 40) at ss_cold_high_supply
+- Row hysteresis, met on the schematic: 0.061606 (at most 0.25) at ss_cold_high_supply
+- Row decision_margin, met on the schematic: 22.2081 ns (at least 0) at ss_cold_high_supply
 
 sensor at ss_low_rc_cold
 ------------------------
 
-Schematic of virma_comparator, sky130_fd_sc_hd__inv_2, virma_powerdown, virma_dac, virma_bias and 1 more.
+Schematic of sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__buf_2.
 
 .. list-table::
    :header-rows: 1
@@ -808,44 +808,44 @@ Schematic of virma_comparator, sky130_fd_sc_hd__inv_2, virma_powerdown, virma_da
    * - trip_code
      - 15
    * - step_mv
-     - 89.916
+     - 89.147
    * - common_mode_v
-     - 1.1436
+     - 1.1446
    * - settle_ns
-     - 19.659
+     - 13.44
    * - rise_time
-     - 2.1748e-06
+     - 2.1954e-06
    * - fall_time
-     - 5.1621e-06
+     - 5.1803e-06
    * - trip_up
-     - 0.0047482
+     - 0.0049542
    * - trip_down
-     - -0.0046208
+     - -0.0048026
    * - hysteresis_mv
-     - 9.369
+     - 9.7568
    * - hysteresis_ratio
-     - 0.1042
+     - 0.10945
    * - delay_up
-     - 1.2351e-07
+     - 1.2828e-07
    * - delay_down
-     - 3.2177e-07
+     - 3.2597e-07
    * - comparator_delay_up_ns
-     - 23.407
+     - 28.176
    * - comparator_delay_down_ns
-     - 21.665
+     - 25.866
    * - comparator_delay_ns
-     - 23.407
+     - 28.176
    * - decision_margin_ns
-     - 26.168
+     - 27.981
 
-- Row dac_step, met on the schematic: 89.9163 mV (at least 40) at ss_low_rc_cold
-- Row hysteresis, met on the schematic: 0.104197 (at most 0.25) at ss_low_rc_cold
-- Row decision_margin, met on the schematic: 26.1684 ns (at least 0) at ss_low_rc_cold
+- Row dac_step, met on the schematic: 89.1471 mV (at least 40) at ss_low_rc_cold
+- Row hysteresis, met on the schematic: 0.109446 (at most 0.25) at ss_low_rc_cold
+- Row decision_margin, met on the schematic: 27.981 ns (at least 0) at ss_low_rc_cold
 
 sensor at ss_low_rc_hot
 -----------------------
 
-Schematic of virma_comparator, sky130_fd_sc_hd__inv_2, virma_powerdown, virma_dac, virma_bias and 1 more.
+Schematic of sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__buf_2.
 
 .. list-table::
    :header-rows: 1
@@ -855,36 +855,36 @@ Schematic of virma_comparator, sky130_fd_sc_hd__inv_2, virma_powerdown, virma_da
    * - trip_code
      - 23
    * - step_mv
-     - 79.305
+     - 78.81
    * - common_mode_v
-     - 1.0458
+     - 1.0465
    * - settle_ns
-     - 17.547
+     - 17.303
    * - rise_time
-     - 2.1932e-06
+     - 2.2614e-06
    * - fall_time
-     - 5.1726e-06
+     - 5.2379e-06
    * - trip_up
-     - 0.0049324
+     - 0.0056141
    * - trip_down
-     - -0.0047259
+     - -0.0053787
    * - hysteresis_mv
-     - 9.6583
+     - 10.993
    * - hysteresis_ratio
-     - 0.12179
+     - 0.13948
    * - delay_up
-     - 1.2653e-07
+     - 1.3139e-07
    * - delay_down
-     - 3.2296e-07
+     - 3.2689e-07
    * - comparator_delay_up_ns
-     - 26.425
+     - 31.29
    * - comparator_delay_down_ns
-     - 22.856
+     - 26.789
    * - comparator_delay_ns
-     - 26.425
+     - 31.29
    * - decision_margin_ns
-     - 25.034
+     - 19.259
 
-- Row dac_step, met on the schematic: 79.3054 mV (at least 40) at ss_low_rc_hot
-- Row hysteresis, met on the schematic: 0.121786 (at most 0.25) at ss_low_rc_hot
-- Row decision_margin, met on the schematic: 25.0341 ns (at least 0) at ss_low_rc_hot
+- Row dac_step, met on the schematic: 78.81 mV (at least 40) at ss_low_rc_hot
+- Row hysteresis, met on the schematic: 0.139485 (at most 0.25) at ss_low_rc_hot
+- Row decision_margin, met on the schematic: 19.2591 ns (at least 0) at ss_low_rc_hot
