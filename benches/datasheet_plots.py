@@ -49,7 +49,7 @@ def plot_gain_s11(run, path):
     gain_axis.legend(fontsize=8, ncol=3)
     for axis in (gain_axis, s11_axis):
         axis.grid(True, which="both", linewidth=0.3)
-    gain_axis.set_title("After trim, searched code; extracted core", fontsize=10)
+    gain_axis.set_title("After trim, searched code; every leaf extracted", fontsize=10)
     save(figure, path)
 
 
@@ -64,7 +64,7 @@ def plot_noise(run, path):
     axis.axhline(5, color="k", linestyle="--", linewidth=0.8)
     axis.set_xlabel("frequency (MHz)")
     axis.set_ylabel("NF (dB)")
-    axis.set_title("Noise figure after trim, .noise; extracted core", fontsize=10)
+    axis.set_title("Noise figure after trim, .noise; every leaf extracted", fontsize=10)
     axis.grid(True, which="both", linewidth=0.3)
     axis.legend(fontsize=8, ncol=3)
     save(figure, path)
@@ -89,7 +89,7 @@ def plot_wake(run, path):
     figure, (gain_axis, code_axis) = plt.subplots(2, 1, figsize=(6.4, 5.0), sharex=True)
     gain_axis.plot((ends - RELEASE) * 1e9, gains, marker=".", linewidth=0.8)
     gain_axis.set_ylabel("gain at 300 MHz (dB)")
-    gain_axis.set_title("Power-down release at 0 ns, tt; extracted core", fontsize=10)
+    gain_axis.set_title("Power-down release at 0 ns, tt; every leaf extracted", fontsize=10)
     code_axis.step((pin_time - RELEASE) * 1e9, code, where="post", label="code")
     code_axis.step((pin_time - RELEASE) * 1e9, 31 * done, where="post", label="done (31 = high)",
                    linewidth=0.8)

@@ -2,17 +2,24 @@ CI run time
 ===========
 
 We timed one whole CI run, ``CI=true HOME=$(mktemp -d) bash .ci/run`` in a
-fresh clone on the 8-core workstation, with the core drawn and extracted, the
-model, the logic benches and the stock flow in. It took 7 min 29 s of wall
-time and 37 min of CPU time. ``signoff run signoff/virma.toml`` spent 286 s in
-its spec check, which runs the benches side by side, and 33 s in its four
-planted faults. The build, now with the stock flow of the search logic
-(about 100 s of wall time), the unit tests and ``signoff run
-signoff/core.toml`` take the rest.
+fresh clone on the 8-core workstation, with every leaf drawn and extracted, the
+model, the logic benches and the stock flow in. It took 14 min 28 s of wall
+time and 91 min of CPU time. The six configurations run side by side, the
+macro's first with eight cores and each leaf's with two.
+``signoff run signoff/virma.toml`` spent 712 s in its spec check, which runs
+the benches side by side, and 57 s in its four planted faults, so it sets the
+wall time. The build, with the stock flow of the search logic (about 100 s of wall
+time), and the unit tests take the rest.
 
-Each bench was timed alone at tt with ``signoff sim signoff/virma.toml
-BENCH --corner tt --samples 0`` (one ngspice thread, extracted core, the
-other leaves as schematics). Each time includes the core's extraction.
+The run recorded before took 7 min 29 s. We did not break the growth down by
+bench. Since then every leaf runs extracted, and the wake bench runs its
+release twice, the second time as a quiet replay for its gain track.
+
+Each bench below was timed alone at tt with ``signoff sim signoff/virma.toml
+BENCH --corner tt --samples 0`` (one ngspice thread) before the leaves were
+drawn, with the extracted core and the other leaves as schematics. Each time
+includes the core's extraction. These times were not taken again; ``make``
+now runs the nine benches side by side at tt in 3 min 25 s of wall time.
 
 .. list-table::
    :header-rows: 1

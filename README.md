@@ -41,7 +41,7 @@ The code is held at the reset code (10) until the search runs, so the LNA amplif
 
 ## Results
 
-The datasheet (`doc/datasheet.md`) holds the electrical table, the modes, the search timing and the plots. Every bench runs on the five analog leaves as Magic extracts them, with their wells at the drawn sizes, the kit's interface cells from their SPICE netlists and estimated wires between the leaves. From the CI `signoff run` that the datasheet names, at the worst of the five locked corners:
+The datasheet (`doc/datasheet.md`) holds the electrical table, the modes, the search timing and the plots. Every bench runs on the five analog leaves as Magic extracts them, with their wells at the drawn sizes, the kit's interface cells from their SPICE netlists and estimated wires between the leaves. From the clean-clone CI run that the datasheet names, at the worst of the five locked corners:
 
 - gain 11.3 dB (ss_cold), S11 -15.2 dB (ff_cold), K 3.65, IIP3 -10.7 dBm (ss_cold), wake-up 790 ns (ss_hot), active power 4.4 mW, and power-down current 0.206 uA at ff_hot with the logic's routed gate netlist in kit transistors;
 - the least gain over 30 mismatch samples at ss_cold 10.7 dB;

@@ -54,7 +54,7 @@ No block is self-biased. Every bias current comes from `iref` through the DAC, s
 
 ## Electrical characteristics
 
-The figures are the worst over the five locked corners of `signoff run signoff/virma.toml` in CI on the commit that added this table. "Extracted" means that all five analog leaves run as Magic extracts them (capacitance only), with the well junctions that the extraction does not see at their drawn sizes, the kit's inverter and buffers from their SPICE netlists, and estimated wires between the leaves. signoff prints these rows "on the schematic" because the kit cells have no layout in the configuration. The corners are tt (1.80 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 85 C), with `iref` 10 % low at ss and 10 % high at ff.
+The figures are the worst over the five locked corners of `signoff run signoff/virma.toml` in a clean-clone CI run (`.ci/run`) of commit 60505b3. "Extracted" means that all five analog leaves run as Magic extracts them (capacitance only), with the well junctions that the extraction does not see at their drawn sizes, the kit's inverter and buffers from their SPICE netlists, and estimated wires between the leaves. signoff prints these rows "on the schematic" because the kit cells have no layout in the configuration. The corners are tt (1.80 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 85 C), with `iref` 10 % low at ss and 10 % high at ff.
 
 | Parameter | Condition | Limit | Worst | Corner | From |
 |---|---|---|---|---|---|
@@ -85,11 +85,11 @@ IIP3 is specified on schematic transistors. Every bench runs on the same netlist
 
 ## Drawn leaves
 
-Each leaf passes DRC in Magic and in the kit's KLayout deck and matches its xschem schematic in LVS, and each has its own configuration with one row on the leaf alone, judged on its extracted layout at the five corners (`signoff run signoff/LEAF.toml` in the same CI run).
+Each leaf passes DRC in Magic and in the kit's KLayout deck and matches its xschem schematic in LVS, and each has its own configuration with one row on the leaf alone, judged on its extracted layout at the five corners (`signoff run signoff/LEAF.toml` in the same CI run). The areas are the `area_um2` figures of those runs.
 
 | Leaf | Area (um2) | Own row | Limit | Worst | Corner |
 |---|---|---|---|---|---|
-| virma_core | 41,340 | Rollett K of the core alone, codes 0 to 31 | above 1 | CORE_K | CORE_K_CORNER |
+| virma_core | 41,340 | Rollett K of the core alone, codes 0 to 31 | above 1 | 2.06 | ss_hot |
 | virma_dac | 24,230 | DNL over codes 0 to 31 | at most 0.5 LSB | 0.00075 LSB | ff_hot |
 | virma_bias | 11,066 | vdd less vga at code 20 | at least 130 mV | 155 mV | ss_hot |
 | virma_comparator | 453 | hysteresis | at most 33 mV | 11.1 mV | ss_hot |
@@ -151,4 +151,4 @@ The wake bench takes the tone at `rf_in` and `rf_out` as the difference between 
 
 The noise figure misses its limit at every corner. The kit's nfet_01v8 channel noise (an excess factor of 1.1 to 2.2) and its flicker noise above 100 MHz put this topology's floor near 6.5 dB. Three budgeted changes of the core (a DAC-following bleed with MA in moderate inversion, a larger gb/ga, a larger sink), each recorded in its own note, reached at best 6.7 dB at tt and 7.4 dB at ss_hot on the schematic, and the best of them lost IIP3. The row is marked out of reach. Meeting 5 dB needs another architecture.
 
-Beyond the locked corners, the model sweeps scale the replica's target alone. At ss_hot a target raised by about a quarter (R_ref and gb together about 20 % low) lands the search above code 24, where MB leaves saturation, and S11 rises to -7 dB in the model. The transistor run at slow MOS with low resistors at 85 C lands at a normal code with S11 of -16.5 dB (crossing record).
+Beyond the locked corners, the model sweeps scale the replica's target alone. At ss_hot a target raised by about a quarter (R_ref and gb together about 20 % low) lands the search above code 24, where MB leaves saturation, and S11 rises to -7 dB in the model. The transistor run at slow MOS with low resistors at 85 C lands at a normal code with S11 of -16.4 dB (crossing record, every leaf extracted).
