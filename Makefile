@@ -7,7 +7,7 @@ COSIM := build/cosim/virma_search_cosim.so
 BENCHES := ac linearity sensor wake powerdown model logic reset flow
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build netlists cosim flow sims blocks logic reset layout layout-png plots test unit lint signoff mismatch crossings sweeps clean
+.PHONY: all build netlists cosim flow sims blocks logic reset layout lef layout-png plots test unit lint signoff mismatch crossings macro-wake sweeps clean
 
 all: build sims
 
@@ -66,6 +66,16 @@ build/layout/%.gds: layout/%.tcl
 	@test -s build/layout/$*/$*.gds || { cat build/layout/$*/magic.log; exit 1; }
 	mv build/layout/$*/$*.gds $@
 	@grep '^well' build/layout/$*/magic.log || true
+
+# LEF ABSTRACT OF THE MACRO
+# The top cell's GDS comes from its own layout script.
+lef: build/layout/virma.lef
+
+build/layout/virma.lef: build/layout/virma.gds layout/abstract.tcl
+	@rm -rf build/layout/abstract && mkdir -p build/layout/abstract
+	cd build/layout/abstract && $(MAGIC) ../../../layout/abstract.tcl < /dev/null > magic.log 2>&1 || { cat magic.log; exit 1; }
+	@test -s build/layout/abstract/virma.lef || { cat build/layout/abstract/magic.log; exit 1; }
+	mv build/layout/abstract/virma.lef $@
 
 # The pictures in the documents; not part of the checks.
 layout-png: layout
@@ -174,6 +184,14 @@ crossings: build layout
 	python3 benches/run_record.py crossings build/crossings > build/crossings.rst
 	mv build/crossings.rst doc/crossings.rst
 
+# The whole extracted macro with its logic in transistors, at tt.
+macro-wake: build layout build/layout/virma.gds
+	@rm -rf build/macro-wake && mkdir -p build/macro-wake
+	signoff sim signoff/macro.toml macro_wake --corner tt --samples 0 \
+	  --out build/macro-wake/run > build/macro-wake/wake_tt.txt 2>&1 || true
+	python3 benches/run_record.py macro-wake build/macro-wake > build/macro-wake.rst
+	mv build/macro-wake.rst doc/macro_wake.rst
+
 # Each corner fits the model from a fresh model bench run, then sweeps it in Icarus.
 sweeps: build layout
 	@rm -rf build/sweeps && mkdir -p build/sweeps
@@ -194,18 +212,22 @@ unit:
 lint:
 	verilator --lint-only -Wall rtl/virma_search.sv rtl/virma_search_cosim.sv --top-module virma_search_cosim
 
-# The configurations run side by side, the macro's first and with most cores.
+# The configurations run side by side. The drawn macro's goes first, since DRC,
+# LVS and extraction of the whole layout take longest, with cores for its two
+# DRC runs beside the extraction. The models configuration follows with most
+# cores.
 # Each writes its own folder and log, and the logs are printed in that order.
-SIGNOFF_ORDER := signoff/virma.toml $(filter-out signoff/virma.toml,$(CONFIGS))
+SIGNOFF_ORDER := signoff/macro.toml signoff/virma.toml \
+                 $(filter-out signoff/macro.toml signoff/virma.toml,$(CONFIGS))
 
-signoff: build layout
+signoff: build layout build/layout/virma.gds build/layout/virma.lef
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 	@rm -rf build/signoff-logs && mkdir -p build/signoff-logs
 	@pids=""; \
 	for config in $(SIGNOFF_ORDER); do \
 	  name=$$(basename $$config .toml); \
-	  if [ $$name = virma ]; then cores=8; else cores=2; fi; \
+	  case $$name in macro) cores=3;; virma) cores=8;; *) cores=2;; esac; \
 	  signoff run $$config -j $$cores --out build/signoff/$$name > build/signoff-logs/$$name.txt 2>&1 & \
 	  pids="$$pids $$!"; \
 	done; \

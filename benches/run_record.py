@@ -13,6 +13,9 @@ TITLES = {
                   "Each block's shortest bench ran once, without mismatch, at the crossings of "
                   "the specification's supply, temperature and process ranges in "
                   "``benches/crossings/crossings.toml``."),
+    "macro-wake": ("Wake-up of the whole macro", "make macro-wake",
+                   "The wake bench ran once at tt, without mismatch, on the whole macro as one "
+                   "extracted cell, with the search logic in kit transistors."),
 }
 
 NOMINAL = re.compile(r"^(\w+) (\w+): (.*)$")

@@ -59,3 +59,20 @@ now runs the nine benches side by side at tt in 3 min 25 s of wall time.
 
 The stock flow alone (``make flow``) took 101 s of wall time and 131 s of
 CPU time.
+
+Whole macro
+-----------
+
+Before the top level was drawn, we timed the two benches of
+``signoff/macro.toml`` alone, each on one ngspice thread. On the macro's
+schematic (``signoff sim signoff/macro.toml BENCH --schematic``) the
+``macro_wake`` bench took 9 min 53 s at tt (wake-up 630 ns, code 13) and the
+``macro_powerdown`` bench 2 min 22 s at ff_hot (0.196 uA). We then ran copies
+of both decks that include the top subcircuit, the assembly and the gate
+netlist, under a configuration that lists the five drawn leaves with their
+layouts, so that every leaf and kit cell ran extracted. There the wake bench
+took 22 min 47 s (wake-up 670 ns) and the powerdown bench 4 min 37 s
+(0.207 uA). None of these runs has the wires between the leaves, which only
+the top level's extraction adds. The wake-up of the whole extracted macro is
+therefore too long for CI. It is a recorded run (``make macro-wake``), and the
+power-down current at ff_hot is the configuration's row.

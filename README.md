@@ -60,21 +60,21 @@ mkdir -p ~/.xschem
 make
 ```
 
-`make` netlists the xschem leaves, builds the search logic for d_cosim and through the stock OpenROAD flow, draws every leaf and runs every bench at the typical corner, side by side, each in its own folder under `build/sims/`. `make test` is the test command. It runs the build, the unit tests of the bench measurements, the model's fit and the flow's figures, a lint of the logic, and `signoff run` on each configuration in `signoff/`, side by side, the macro's first. `make logic` and `make reset` run the search logic's testbench and reset test in Icarus alone. `.ci/run` installs what is missing and calls `make test`.
+`make` netlists the xschem leaves, builds the search logic for d_cosim and through the stock OpenROAD flow, draws every leaf and runs every bench at the typical corner, side by side, each in its own folder under `build/sims/`. `make test` is the test command. It runs the build, the unit tests of the bench measurements, the model's fit and the flow's figures, a lint of the logic, and `signoff run` on each configuration in `signoff/`, side by side, the drawn macro's first. `make lef` writes the macro's LEF abstract from its GDS. `make logic` and `make reset` run the search logic's testbench and reset test in Icarus alone. `.ci/run` installs what is missing and calls `make test`.
 
-Runs too long for CI are make targets that rewrite their records: `make mismatch` (ac and sensor with 30 samples at every corner, wake with 10 at ss_hot and ff_cold, into `doc/mismatch.rst`) and `make crossings` (ac, linearity, sensor and powerdown at the crossings of the supply, temperature and process ranges in `benches/crossings/crossings.toml`, into `doc/crossings.rst`). `make sweeps` fits the real-number model at every corner and records the gain at every code and the search's landing code against R_ref and gb spread in `doc/sweeps.rst`. `make plots` reruns the ac bench at the five corners and the wake bench at tt and redraws the datasheet's plots in `doc/plots/` and the leaves' pictures `doc/virma_LEAF_layout.png` (`make layout-png`).
+Runs too long for CI are make targets that rewrite their records: `make mismatch` (ac and sensor with 30 samples at every corner, wake with 10 at ss_hot and ff_cold, into `doc/mismatch.rst`) and `make crossings` (ac, linearity, sensor and powerdown at the crossings of the supply, temperature and process ranges in `benches/crossings/crossings.toml`, into `doc/crossings.rst`). `make macro-wake` runs the wake bench at tt on the whole extracted macro, with the search logic in kit transistors, into `doc/macro_wake.rst`. `make sweeps` fits the real-number model at every corner and records the gain at every code and the search's landing code against R_ref and gb spread in `doc/sweeps.rst`. `make plots` reruns the ac bench at the five corners and the wake bench at tt and redraws the datasheet's plots in `doc/plots/` and the leaves' pictures `doc/virma_LEAF_layout.png` (`make layout-png`).
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | `xschem/` | the five leaf schematics, drawn in xschem with wires; unit arrays are bus instances |
-| `layout/` | one Magic script a leaf (`virma_core.tcl`, `virma_dac.tcl`, `virma_bias.tcl`, `virma_comparator.tcl`, `virma_powerdown.tcl`; `make layout` writes their GDS under `build/layout/`), and the script of their pictures |
-| `spice/` | the hand-written assembly `virma_analog` (connectivity only) and `virma_loads`, the well junctions that the extraction does not see and the wires between leaves, which every bench adds |
+| `layout/` | one Magic script a leaf (`virma_core.tcl`, `virma_dac.tcl`, `virma_bias.tcl`, `virma_comparator.tcl`, `virma_powerdown.tcl`; `make layout` writes their GDS under `build/layout/`), the script of the macro's LEF abstract (`abstract.tcl`), and the script of their pictures |
+| `spice/` | the macro's top subcircuit `virma` (the assembly and the search logic's gate netlist), the hand-written assembly `virma_analog` (connectivity only) and `virma_loads`, the well junctions that the extraction does not see and the wires between leaves, which every bench adds |
 | `rtl/` | `virma_search` and its d_cosim wrapper |
 | `model/` | `virma_model`, the real-number model of the core's gain against frequency and code, with its replica comparator |
 | `flow/` | the stock OpenROAD flow of `virma_search` on sky130hd (`make flow`), the converter of its gate netlist for the powerdown bench, and the figures of the `flow` bench |
-| `benches/` | the signoff decks (`ac`, `linearity`, `sensor`, `wake`, `powerdown`, `model`), their shared control includes and figure scripts, the model's fit and sweeps, the logic's testbench and reset test in `benches/logic/`, the datasheet plots, block benches in `benches/blocks/`, and the benches of each drawn leaf alone in `benches/leaves/` |
-| `signoff/` | configurations (`virma.toml` for the macro, and `core.toml`, `dac.toml`, `bias.toml`, `comparator.toml` and `powerdown.toml`, one for each drawn leaf with its own row), locked limits, the leaves' corners in `include/`, and the list of open items |
+| `benches/` | the signoff decks (`ac`, `linearity`, `sensor`, `wake`, `powerdown`, `model`, and `macro_wake` and `macro_powerdown` on the whole macro), their shared control includes and figure scripts, the model's fit and sweeps, the logic's testbench and reset test in `benches/logic/`, the datasheet plots, block benches in `benches/blocks/`, and the benches of each drawn leaf alone in `benches/leaves/` |
+| `signoff/` | configurations (`virma.toml` for the macro's rows, `macro.toml` for the drawn macro as one cell, and `core.toml`, `dac.toml`, `bias.toml`, `comparator.toml` and `powerdown.toml`, one for each drawn leaf with its own row), locked limits, the leaves' corners in `include/`, and the list of open items |
 | `tests/` | unit tests of the measurements and records, test cases, planted faults |
 | `doc/` | datasheet and its plots, design review, design notes, run times, mismatch, crossing and model sweep records, the leaves' layout pictures |
