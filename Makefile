@@ -39,7 +39,7 @@ $(COSIM): rtl/virma_search.sv rtl/virma_search_cosim.sv
 # gate netlist in kit transistors, and the converter stops the build if a buffer
 # stands ahead of the clock gate.
 FLOW_SOURCES := rtl/virma_search.sv flow/run.sh flow/config.mk flow/virma_search.sdc \
-                flow/keep_clock_gate.tcl flow/post_cts.tcl
+                flow/keep_clock_gate.tcl flow/post_cts.tcl flow/pins.tcl flow/pdn.tcl
 
 flow: build/flow/virma_search.spice
 
@@ -58,7 +58,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 DRAWN := $(patsubst layout/%.tcl,%,$(wildcard layout/virma_*.tcl))
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 
-layout: $(LAYOUTS)
+layout: $(LAYOUTS) build/layout/virma.gds
 
 build/layout/%.gds: layout/%.tcl
 	@rm -rf build/layout/$* && mkdir -p build/layout/$*
@@ -67,9 +67,19 @@ build/layout/%.gds: layout/%.tcl
 	mv build/layout/$*/$*.gds $@
 	@grep '^well' build/layout/$*/magic.log || true
 
+# MACRO
+# The top level places the drawn leaves, the flow's routed logic and the kit's
+# interface cells. The logic's pin positions are typed into the script, so a
+# new placement of the logic shows up as an LVS failure of the macro.
+build/layout/virma.gds: layout/virma.tcl layout/primitives.tcl $(LAYOUTS) build/flow/virma_search.spice
+	@rm -rf build/layout/virma && mkdir -p build/layout/virma
+	cd build/layout/virma && $(MAGIC) ../../../layout/virma.tcl > magic.log 2>&1 || { cat magic.log; exit 1; }
+	@test -s build/layout/virma/virma.gds || { cat build/layout/virma/magic.log; exit 1; }
+	mv build/layout/virma/virma.gds $@
+
 # The pictures in the documents; not part of the checks.
 layout-png: layout
-	@for cell in $(DRAWN); do \
+	@for cell in $(DRAWN) virma; do \
 	  $(PYTHON_EXE) layout/render_png.py build/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; \
 	done
 

@@ -15,10 +15,19 @@ export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.1
 
 # FLOORPLAN
-export CORE_UTILIZATION = 30
-export CORE_ASPECT_RATIO = 1
-export CORE_MARGIN = 4
+# A low strip of ten rows, so that the logic fits above the DAC in the
+# macro's corner furthest from rf_in. The clock, pd and done sit on the top
+# edge, which is the macro's, and cmp and the code on the right edge, next to
+# the interface cells.
+export DIE_AREA = 0 0 120.06 38.08
+export CORE_AREA = 5.52 5.44 114.54 32.64
 export PLACE_DENSITY = 0.5
+
+# Magic's full rules find the kit's clkdlybuf4s15 cells short of poly around a
+# poly contact (licon.8a), so hold repair takes other delay cells.
+export DONT_USE_CELLS = sky130_fd_sc_hd__clkdlybuf4s15_1 sky130_fd_sc_hd__clkdlybuf4s15_2
+export IO_CONSTRAINTS = $(VIRMA_ROOT)/flow/pins.tcl
+export PDN_TCL = $(VIRMA_ROOT)/flow/pdn.tcl
 
 # CLOCK GATE
 export PRE_FLOORPLAN_TCL = $(VIRMA_ROOT)/flow/keep_clock_gate.tcl

@@ -1,0 +1,382 @@
+source [file join [file dirname [info script]] primitives.tcl]
+set root [file normalize [file join [file dirname [info script]] ..]]
+
+# FLOORPLAN
+# Cell, instance, orientation (h mirrors left to right) and where the cell's
+# origin lands, in um. Left to right: the DAC under the logic, the bias leaf
+# under the power-down leaf and the comparator, and the core with its output
+# pair on the top edge and rf_in on the bottom edge. The DAC and the core are
+# mirrored so that both spines face the bias leaf's column.
+set leaves {
+    virma_dac        xdac        h  143.97  0.10
+    virma_bias       xbias       r  194.17  0.10
+    virma_core       xcore       h  335.92  0.10
+    virma_powerdown  xpowerdown  r  267.92  147.78
+    virma_comparator xcomparator r  201.29  143.55
+    virma_search     xsearch     r  2.50    145.10
+}
+set macro_width 508.80
+set macro_height 186.18
+
+# Port labels of the leaves in their own coordinates, at the top end of each
+# metal4 trunk, as the leaf scripts draw them.
+set ports {
+    xdac {
+        vdd -4.20 138.94  vss -7.80 122.19  iref_int -11.00 25.94
+        code4 -23.60 125.19  code3 -20.80 123.29  code2 -18.00 127.09
+        code1 -15.20 102.44  code0 -12.40 104.34  vmaster -6.00 120.14
+        vbn -29.00 34.49  vbp -2.40 119.19  vbc -9.60 107.24
+    }
+    xbias {
+        vdd -5.00 95.89  vss -2.80 101.14  vbn -18.00 13.15
+        vgb -8.20 98.99  vga -9.60 66.75  vbl -15.20 31.25
+    }
+    xcore {
+        vdd -8.40 182.23  vss -31.00 185.58  rf_in -39.00 120.52
+        rf_out -5.20 155.99  vmaster -24.20 15.00  vgb -27.00 96.18
+        vga -25.60 97.13  sense_p -11.60 64.49  sense_n -13.00 65.44
+        vbl -37.20 183.43
+    }
+    xpowerdown {
+        vdd -5.00 35.00  vss -2.80 19.60  pd -6.80 36.10
+        iref -9.60 37.05  iref_int -11.00 27.40  vmaster -12.40 5.85
+        vbn -13.80 4.90  vbp -19.40 26.45  vbc -15.20 3.95
+        vgb -16.60 3.00  vga -18.00 2.05  rf_out 16.32 1.10
+        vbl -20.80 25.50
+    }
+}
+
+# The comparator's pins are metal2 ends on its bottom and top edges.
+set comparator_pins {vbc 2.465 inp 7.505 inn 8.935}
+set comparator_out 22.84
+
+# Logic pins from the stock flow's placement, in the logic's coordinates.
+set logic_top {clk 56.35 pd 55.43 done 70.15}
+set logic_right {code2 11.22 code0 12.58 cmp 13.94 code3 24.82 code1 26.18 code4 27.54}
+set logic_vss {19.09 46.23 73.37 100.51}
+set logic_vdd {32.66 59.80 86.94 114.08}
+set logic_width 120.06
+set logic_height 38.08
+
+# LEAVES
+# The kit's device generator names its cells with short random suffixes, and
+# two leaves hold different devices under one name, so a repeated name is
+# read as a new cell. The routed logic and the kit's cells are kept exactly
+# as their GDS holds them, since Magic redraws some implants of a standard
+# cell that it reads.
+gds unique true
+foreach {cell name orient ox oy} $leaves {
+    if {$cell ne "virma_search"} {gds read $root/build/layout/$cell.gds}
+}
+gds unique false
+gds readonly true
+gds noduplicates true
+gds read $root/build/flow/results/sky130hd/virma_search/base/6_final.gds
+gds read $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds
+
+cellname create virma
+load virma
+snap internal
+set drawing 1
+
+foreach {cell name orient ox oy} $leaves {
+    box values [snapped $ox]um [snapped $oy]um [snapped $ox]um [snapped $oy]um
+    if {$orient eq "h"} {
+        getcell $cell h child 0 0
+    } else {
+        getcell $cell child 0 0
+    }
+    identify $name
+    set origin($name) [list $orient $ox $oy]
+}
+select clear
+
+proc to_macro {name x y} {
+    lassign $::origin($name) orient ox oy
+    if {$orient eq "h"} {set x [expr {-$x}]}
+    return [list [expr {$ox + $x}] [expr {$oy + $y}]]
+}
+
+array set port {}
+foreach {name list} $ports {
+    foreach {net x y} $list {
+        set port($name.$net) [to_macro $name $x $y]
+    }
+}
+
+# WIRE PRIMITIVES
+# Leaf trunks and risers are 0.8 um wide, supplies 1.6 um. Horizontal tracks
+# are metal5 on a 3.2 um pitch.
+proc width_of {net} {
+    if {$net in {vdd vss}} {return 1.6}
+    return 0.8
+}
+
+proc riser {net x y1 y2} {
+    set half [expr {[width_of $net] / 2.0}]
+    rect m4 [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+
+proc via4_at {x y} {
+    square via4 $x $y 1.18
+    square m5 $x $y 1.6
+}
+
+proc via2_at {x y} {
+    square via2 $x $y 0.28
+    square m2 $x $y 0.37
+    square m3 $x $y 0.4
+}
+
+proc via3_at {x y} {
+    square via3 $x $y 0.32
+    square m3 $x $y 0.5
+    square m4 $x $y 0.5
+}
+
+# metal1 to metal4 on one point
+proc stack {x y {along y}} {
+    via1_pad $x $y $along
+    via2_at $x $y
+    via3_at $x $y
+}
+
+# One metal5 track joining leaf ports, each reached by a riser in its own
+# trunk's column, and plain x positions whose risers are drawn apart.
+proc track {net y ends {width 1.6}} {
+    set xs {}
+    foreach end $ends {
+        if {[string is double $end]} {
+            set x $end
+        } else {
+            lassign $::port($end.$net) x yp
+            riser $net $x $yp $y
+        }
+        via4_at $x $y
+        lappend xs $x
+    }
+    set half [expr {$width / 2.0}]
+    rect m5 [expr {[tcl::mathfunc::min {*}$xs] - 0.8}] [expr {$y - $half}] \
+        [expr {[tcl::mathfunc::max {*}$xs] + 0.8}] [expr {$y + $half}]
+}
+
+# SUPPLY STRAPS
+# Across the whole macro under the leaves' bias routes, on the supply trunks
+# of the DAC, the bias leaf and the core.
+foreach {net y} {vdd 41.6 vss 46.4} {
+    rect m5 0 [expr {$y - 1.6}] $macro_width [expr {$y + 1.6}]
+    foreach name {xdac xbias xcore} {
+        lassign $port($name.$net) x yp
+        via4_at $x $y
+    }
+}
+
+# BIAS ROUTES UNDER THE CORE'S SIGNAL ROWS
+# Below the core's replica row, where the core holds only its sense rows.
+track vbl     21.0 {xbias xcore}
+track vmaster 24.2 {xdac xcore}
+track vga     27.4 {xbias xcore}
+track vgb     30.6 {xbias xcore}
+
+# vbn from the DAC to the bias leaf on the DAC's own metal5 strap, which ends
+# on the DAC's vbn trunk at the cell's edge.
+lassign $port(xbias.vbn) x_vbn y_vbn
+riser vbn $x_vbn $y_vbn 104.0
+via4_at $x_vbn 17.55
+rect m5 173.6 16.75 [expr {$x_vbn + 0.8}] 18.35
+
+# COMPARATOR
+# Inputs crossed so that cmp is high when the replica gm is above target.
+lassign $origin(xcomparator) orient cx cy
+set cmp_bottom [expr {$cy - 4.55}]
+foreach {pin x} $comparator_pins {
+    set xc [expr {$cx + $x}]
+    set comparator($pin) $xc
+    rect m2 [expr {$xc - 0.16}] [expr {$cmp_bottom - 1.0}] [expr {$xc + 0.16}] [expr {$cmp_bottom + 0.3}]
+    via2_at $xc [expr {$cmp_bottom - 0.6}]
+    via3_at $xc [expr {$cmp_bottom - 0.6}]
+}
+track sense_n 37.0 [list xcore $comparator(inp)]
+riser sense_n $comparator(inp) 37.0 [expr {$cmp_bottom - 0.6}]
+track sense_p 33.8 [list xcore $comparator(inn)]
+riser sense_p $comparator(inn) 33.8 [expr {$cmp_bottom - 0.6}]
+
+# BIAS ROUTES BETWEEN THE LEAVES
+# Between the bias leaf's top and the power-down leaf, where no leaf lies.
+track vbn      104.0 [list $x_vbn xpowerdown]
+track vbl      107.2 {xbias xpowerdown}
+track vga      110.4 {xbias xpowerdown}
+track vgb      113.6 {xbias xpowerdown}
+track vbp      116.8 {xdac xpowerdown}
+track vmaster  120.0 {xdac xpowerdown}
+track vbc      123.2 [list xdac xpowerdown $comparator(vbc)]
+riser vbc $comparator(vbc) 123.2 [expr {$cmp_bottom - 0.6}]
+track iref_int 126.4 {xdac xpowerdown}
+
+# Supplies of the power-down leaf and the comparator.
+set comparator_vss [list [expr {$cx + 24.5}] [expr {$cy - 4.25}]]
+set comparator_vdd [list [expr {$cx + 28.9}] [expr {$cy + 9.7}]]
+stack {*}$comparator_vss x
+stack {*}$comparator_vdd x
+riser vss [lindex $comparator_vss 0] [lindex $comparator_vss 1] 136.8
+riser vdd [lindex $comparator_vdd 0] [lindex $comparator_vdd 1] 133.6
+
+# A vss line between the logic's side and the power-down leaf and core.
+set shield_x 240.0
+rect m4 [expr {$shield_x - 0.4}] 136.0 [expr {$shield_x + 0.4}] $macro_height
+
+track vdd 133.6 [list xdac xbias xpowerdown [lindex $comparator_vdd 0]] 1.6
+track vss 136.8 [list xdac xbias xpowerdown [lindex $comparator_vss 0] $shield_x] 1.6
+
+# OUTPUT PAIR
+# rf_out leaves the core's trunk straight up to the top edge; the power-down
+# clamp joins it from the left along the core's top rows.
+lassign $port(xcore.rf_out) x_out y_out
+lassign $port(xpowerdown.rf_out) x_clamp y_clamp
+set y_join [expr {$y_clamp - 0.6}]
+rect m4 [expr {$x_clamp - 0.4}] [expr {$y_join - 0.25}] [expr {$x_out + 0.25}] [expr {$y_join + 0.25}]
+rect m4 [expr {$x_out - 0.25}] [expr {$y_join - 0.25}] [expr {$x_out + 0.25}] $macro_height
+rect m4 [expr {$x_clamp - 0.4}] [expr {$y_join - 0.25}] [expr {$x_clamp + 0.4}] [expr {$y_clamp + 0.4}]
+
+# rf_in leaves the core's trunk straight down to the bottom edge.
+lassign $port(xcore.rf_in) x_in y_in
+rect m4 [expr {$x_in - 0.4}] 0 [expr {$x_in + 0.4}] $y_in
+
+# LOGIC
+lassign $origin(xsearch) orient lx ly
+set logic_top_y [expr {$ly + $logic_height}]
+set logic_right_x [expr {$lx + $logic_width}]
+
+# vss-tied guard ring, 1.5 um clear of the logic's boundary.
+ring p [expr {$lx - 1.5}] [expr {$ly - 1.5}] [expr {$logic_right_x + 1.5}] [expr {$logic_top_y + 1.5}]
+
+# Straps on the logic's metal4 rails, fed from the DAC's supply trunks.
+foreach {net y rails} [list vss 152.0 $logic_vss vdd 176.0 $logic_vdd] {
+    lassign $port(xdac.$net) xt yt
+    riser $net $xt $yt $y
+    set ends [list $xt]
+    foreach x $rails {lappend ends [expr {$lx + $x}]}
+    track $net $y $ends
+}
+set ring_x [expr {$logic_right_x + 1.5}]
+stack $ring_x 152.0
+via4_at $ring_x 152.0
+rect m4 [expr {$ring_x - 0.25}] 151.75 [expr {$ring_x + 0.25}] 152.25
+
+# Top pins of the logic run straight to the macro's top edge over the ring.
+foreach {pin x} $logic_top {
+    set xp [expr {$lx + $x}]
+    set logic_pin($pin) $xp
+    rect m2 [expr {$xp - 0.14}] [expr {$logic_top_y - 0.5}] [expr {$xp + 0.14}] $macro_height
+}
+
+# pd also reaches the power-down leaf on metal5 along the top edge.
+set y_pd 184.6
+lassign $port(xpowerdown.pd) x_pd y_pdl
+riser pd $x_pd $y_pdl [expr {$y_pd + 0.6}]
+via2_at $logic_pin(pd) $y_pd
+via3_at $logic_pin(pd) $y_pd
+track pd $y_pd [list $logic_pin(pd) $x_pd]
+
+# iref straight up to the top edge.
+lassign $port(xpowerdown.iref) x_iref y_iref
+riser iref $x_iref $y_iref $macro_height
+
+# INTERFACE CELLS
+# One row of kit cells right of the logic: a tap, the inverter on cmp, the
+# five code buffers and a tap. The row's rails reach the DAC's supply risers.
+set row_x 152.8
+set row_y 146.0
+set x $row_x
+foreach {cell name} {
+    sky130_fd_sc_hd__tapvpwrvgnd_1 xtap1 sky130_fd_sc_hd__inv_2 xcmp
+    sky130_fd_sc_hd__buf_2 xbuffer0 sky130_fd_sc_hd__buf_2 xbuffer1
+    sky130_fd_sc_hd__buf_2 xbuffer2 sky130_fd_sc_hd__buf_2 xbuffer3
+    sky130_fd_sc_hd__buf_2 xbuffer4 sky130_fd_sc_hd__tapvpwrvgnd_1 xtap2
+} {
+    place $cell $name $x $row_y
+    set cell_x($name) $x
+    set x [expr {$x + [dict get {sky130_fd_sc_hd__tapvpwrvgnd_1 0.46 sky130_fd_sc_hd__inv_2 1.38
+        sky130_fd_sc_hd__buf_2 1.84} $cell]}]
+}
+set row_end $x
+lassign $port(xdac.vss) x_dvss y_dvss
+lassign $port(xdac.vdd) x_dvdd y_dvdd
+rect m1 [expr {$x_dvss - 0.3}] [expr {$row_y - 0.24}] $row_end [expr {$row_y + 0.24}]
+stack $x_dvss $row_y
+rect m1 [expr {$x_dvdd - 0.3}] [expr {$row_y + 2.48}] $row_end [expr {$row_y + 2.96}]
+stack $x_dvdd [expr {$row_y + 2.72}]
+
+# A kit cell's pin: mcon on its local interconnect and a via to metal2.
+proc cell_pin {name dx dy} {
+    set x [expr {$::cell_x($name) + $dx}]
+    set y [expr {$::row_y + $dy}]
+    square mcon $x $y 0.17
+    via1_pad $x $y
+    return [list $x $y]
+}
+
+# Code bits: logic pin on metal3 to the buffer's input, metal2 down to it.
+foreach {pin yl} $logic_right {
+    set y [expr {$ly + $yl}]
+    if {$pin eq "cmp"} {
+        lassign [cell_pin xcmp 0.73 1.185] xp yp
+    } else {
+        lassign [cell_pin xbuffer[string index $pin end] 0.265 1.17] xp yp
+    }
+    rect m3 [expr {$logic_right_x - 0.8}] [expr {$y - 0.15}] [expr {$xp + 0.2}] [expr {$y + 0.15}]
+    via2_at $xp $y
+    rect m2 [expr {$xp - 0.13}] $yp [expr {$xp + 0.13}] $y
+}
+
+# Buffer outputs: metal2 down under the row, a metal3 jog to the DAC's code
+# trunk, and a riser down onto the trunk.
+foreach bit {0 1 2 3 4} {
+    lassign [cell_pin xbuffer$bit 1.19 2.0] xp yp
+    set yj [expr {144.9 - 0.8 * $bit}]
+    lassign $port(xdac.code$bit) xt yt
+    rect m2 [expr {$xp - 0.13}] $yj [expr {$xp + 0.13}] $yp
+    via2_at $xp $yj
+    rect m3 [expr {$xp - 0.2}] [expr {$yj - 0.25}] [expr {$xt + 0.25}] [expr {$yj + 0.25}]
+    via3_at $xt $yj
+    riser code$bit $xt $yt $yj
+}
+
+# decision: comparator output up over its top edge, across on metal3 to the
+# inverter's input.
+set y_decision 155.0
+set x_decision [expr {$cx + $comparator_out}]
+lassign [cell_pin xcmp 0.27 1.2] xa ya
+rect m2 [expr {$x_decision - 0.16}] [expr {$cy + 9.5}] [expr {$x_decision + 0.16}] $y_decision
+via2_at $x_decision $y_decision
+rect m3 [expr {$xa - 0.2}] [expr {$y_decision - 0.15}] [expr {$x_decision + 0.2}] [expr {$y_decision + 0.15}]
+via2_at $xa $y_decision
+rect m2 [expr {$xa - 0.13}] $ya [expr {$xa + 0.13}] $y_decision
+
+# PINS
+# On the boundary: signal pins where their wires meet the edge, supplies on
+# the straps at the left edge.
+proc pin {net layer x1 y1 x2 y2 class use} {
+    box values [snapped $x1]um [snapped $y1]um [snapped $x2]um [snapped $y2]um
+    label $net c $layer
+    port make
+    port class $class
+    port use $use
+}
+pin vdd metal5 0 40.0 1.6 43.2 inout power
+pin vss metal5 0 44.8 1.6 48.0 inout ground
+pin rf_in metal4 [expr {$x_in - 0.4}] 0 [expr {$x_in + 0.4}] 0.8 input signal
+pin rf_out metal4 [expr {$x_out - 0.25}] [expr {$macro_height - 0.8}] [expr {$x_out + 0.25}] $macro_height output signal
+pin iref metal4 [expr {$x_iref - 0.4}] [expr {$macro_height - 0.8}] [expr {$x_iref + 0.4}] $macro_height input signal
+foreach {net class} {pd input clk input done output} {
+    set xp $logic_pin($net)
+    pin $net metal2 [expr {$xp - 0.14}] [expr {$macro_height - 0.8}] [expr {$xp + 0.14}] $macro_height $class signal
+}
+
+# BOUNDARY
+box values 0 0 [snapped $macro_width]um [snapped $macro_height]um
+property FIXED_BBOX [box values]
+
+select top cell
+gds write virma.gds
+quit -noprompt
