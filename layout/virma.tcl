@@ -2,20 +2,23 @@ source [file join [file dirname [info script]] primitives.tcl]
 set root [file normalize [file join [file dirname [info script]] ..]]
 
 # FLOORPLAN
-# Cell, instance, orientation (h mirrors left to right) and where the cell's
-# origin lands, in um. Left to right: the DAC under the logic, the bias leaf
-# under the power-down leaf and the comparator, and the core with its output
-# pair on the top edge and rf_in on the bottom edge. The DAC and the core are
-# mirrored so that both spines face the bias leaf's column.
+# Cell, instance, orientation (h mirrors left to right, 270 turns a quarter
+# anticlockwise) and where the cell's origin lands, in um. Left to right: the
+# DAC under the logic, the bias leaf under the bias routes, a column with the
+# comparator at the bottom and the power-down leaf at the top, and the core
+# with its output pair on the top edge and rf_in on the bottom edge. The DAC
+# and the core are mirrored so that both spines face the bias leaf. The
+# comparator stands next to the core's sense trunks, because its inputs are
+# high-impedance nodes that settle within each search step.
 set leaves {
-    virma_dac        xdac        h  143.97  0.10
-    virma_bias       xbias       r  194.17  0.10
-    virma_core       xcore       h  335.92  0.10
-    virma_powerdown  xpowerdown  r  267.92  147.78
-    virma_comparator xcomparator r  201.29  143.55
-    virma_search     xsearch     r  2.50    145.10
+    virma_dac        xdac        h   143.97  0.10
+    virma_bias       xbias       r   194.17  0.10
+    virma_core       xcore       h   354.37  0.10
+    virma_powerdown  xpowerdown  r   286.37  147.78
+    virma_comparator xcomparator 270 296.14  3.29
+    virma_search     xsearch     r   2.50    145.10
 }
-set macro_width 508.80
+set macro_width 527.25
 set macro_height 186.18
 
 # Port labels of the leaves in their own coordinates, at the top end of each
@@ -46,8 +49,9 @@ set ports {
     }
 }
 
-# The comparator's pins are metal2 ends on its bottom and top edges.
-set comparator_pins {vbc 2.465 inp 7.505 inn 8.935}
+# The comparator's pins are metal2 ends on its bottom edge and, for out, its
+# top edge: x along that edge in its own coordinates.
+set comparator_pins {inn 8.935 inp 7.505 vbc 2.465}
 set comparator_out 22.84
 
 # Logic pins from the stock flow's placement, in the logic's coordinates.
@@ -81,10 +85,10 @@ set drawing 1
 
 foreach {cell name orient ox oy} $leaves {
     box values [snapped $ox]um [snapped $oy]um [snapped $ox]um [snapped $oy]um
-    if {$orient eq "h"} {
-        getcell $cell h child 0 0
-    } else {
+    if {$orient eq "r"} {
         getcell $cell child 0 0
+    } else {
+        getcell $cell $orient child 0 0
     }
     identify $name
     set origin($name) [list $orient $ox $oy]
@@ -141,6 +145,15 @@ proc stack {x y {along y}} {
     via3_at $x $y
 }
 
+# A kit cell's pin: mcon on its local interconnect and a via to metal2.
+proc cell_pin {name dx dy} {
+    set x [expr {$::cell_x($name) + $dx}]
+    set y [expr {$::cell_y($name) + $dy}]
+    square mcon $x $y 0.17
+    via1_pad $x $y
+    return [list $x $y]
+}
+
 # One metal5 track joining leaf ports, each reached by a riser in its own
 # trunk's column, and plain x positions whose risers are drawn apart.
 proc track {net y ends {width 1.6}} {
@@ -186,20 +199,77 @@ via4_at $x_vbn 17.55
 rect m5 173.6 16.75 [expr {$x_vbn + 0.8}] 18.35
 
 # COMPARATOR
-# Inputs crossed so that cmp is high when the replica gm is above target.
+# Turned so that its inputs face the core: a point (x, y) of the cell lands at
+# (cx - y, cy + x). Each input leaves on metal2 to its own riser beside the
+# cell and runs on metal5 over the core's sense rows, below the bias tracks.
 lassign $origin(xcomparator) orient cx cy
-set cmp_bottom [expr {$cy - 4.55}]
+set cmp_right [expr {$cx + 4.55}]
+set riser_x [expr {$cmp_right + 0.9}]
 foreach {pin x} $comparator_pins {
-    set xc [expr {$cx + $x}]
-    set comparator($pin) $xc
-    rect m2 [expr {$xc - 0.16}] [expr {$cmp_bottom - 1.0}] [expr {$xc + 0.16}] [expr {$cmp_bottom + 0.3}]
-    via2_at $xc [expr {$cmp_bottom - 0.6}]
-    via3_at $xc [expr {$cmp_bottom - 0.6}]
+    set yc [expr {$cy + $x}]
+    rect m2 [expr {$cmp_right - 0.3}] [expr {$yc - 0.16}] [expr {$riser_x + 0.13}] [expr {$yc + 0.16}]
+    via2_at $riser_x $yc
+    via3_at $riser_x $yc
+    set comparator($pin) [list $riser_x $yc]
+    set riser_x [expr {$riser_x + 1.4}]
 }
-track sense_n 37.0 [list xcore $comparator(inp)]
-riser sense_n $comparator(inp) 37.0 [expr {$cmp_bottom - 0.6}]
-track sense_p 33.8 [list xcore $comparator(inn)]
-riser sense_p $comparator(inn) 33.8 [expr {$cmp_bottom - 0.6}]
+foreach {net pin y} {sense_p inn 12.225 sense_n inp 9.0} {
+    lassign $comparator($pin) xr yr
+    riser $net $xr $yr $y
+    track $net $y [list xcore $xr]
+}
+lassign $comparator(vbc) x_vbc y_vbc
+riser vbc $x_vbc $y_vbc 56.8
+track vbc 56.8 [list xdac $x_vbc]
+
+# Supplies: stacks on the side rails, risers to the straps above.
+set x_cvss [expr {$cx + 4.25}]
+set x_cvdd [expr {$cx - 9.7}]
+# The vss via sits 1.2 um in from its riser, clear of the input risers.
+foreach {net x y via} [list vss $x_cvss 46.4 [expr {$x_cvss - 1.2}] vdd $x_cvdd 41.6 $x_cvdd] {
+    stack $x 20.0
+    rect m4 [expr {$x - 0.25}] 20.0 [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect m4 $via [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    via4_at $via $y
+}
+
+# Inverter on cmp above the comparator, with its own taps.
+set inv_x [expr {$cx - 8.0}]
+set inv_y 35.0
+set x $inv_x
+foreach {cell name width} {sky130_fd_sc_hd__tapvpwrvgnd_1 xtap3 0.46 sky130_fd_sc_hd__inv_2 xcmp 1.38
+                           sky130_fd_sc_hd__tapvpwrvgnd_1 xtap4 0.46} {
+    place $cell $name $x $inv_y
+    set cell_x($name) $x
+    set cell_y($name) $inv_y
+    set x [expr {$x + $width}]
+}
+rect m1 $inv_x [expr {$inv_y - 0.24}] [expr {$x_cvss + 0.3}] [expr {$inv_y + 0.24}]
+stack $x_cvss $inv_y
+rect m1 [expr {$x_cvdd - 0.3}] [expr {$inv_y + 2.48}] $x [expr {$inv_y + 2.96}]
+stack $x_cvdd [expr {$inv_y + 2.72}]
+
+# decision crosses the comparator's corner on metal3 from the top end of its
+# output, clear of the cell's inner metal2, to the inverter's input.
+set x_decision [expr {$cx - 8.84}]
+set y_decision [expr {$cy + $comparator_out}]
+lassign [cell_pin xcmp 0.27 1.2] xa ya
+set y_over [expr {$inv_y + 3.6}]
+via2_at $x_decision $y_decision
+rect m3 [expr {$x_decision - 0.15}] $y_decision [expr {$x_decision + 0.15}] $y_over
+rect m3 [expr {$x_decision - 0.15}] [expr {$y_over - 0.15}] $xa [expr {$y_over + 0.15}]
+via2_at $xa $y_over
+rect m2 [expr {$xa - 0.13}] $ya [expr {$xa + 0.13}] $y_over
+
+# cmp rises from the inverter to a metal5 track, which runs over the bias
+# leaf to the gap between the DAC and the bias leaf, and up to the logic.
+lassign [cell_pin xcmp 0.73 1.185] x_cmp y_cmp
+via2_at $x_cmp $y_cmp
+via3_at $x_cmp $y_cmp
+set y_cmp_track 60.0
+set x_cmp_gap 174.77
+rect m4 [expr {$x_cmp - 0.25}] $y_cmp [expr {$x_cmp + 0.25}] $y_cmp_track
+track cmp $y_cmp_track [list $x_cmp $x_cmp_gap]
 
 # BIAS ROUTES BETWEEN THE LEAVES
 # Between the bias leaf's top and the power-down leaf, where no leaf lies.
@@ -209,24 +279,16 @@ track vga      110.4 {xbias xpowerdown}
 track vgb      113.6 {xbias xpowerdown}
 track vbp      116.8 {xdac xpowerdown}
 track vmaster  120.0 {xdac xpowerdown}
-track vbc      123.2 [list xdac xpowerdown $comparator(vbc)]
-riser vbc $comparator(vbc) 123.2 [expr {$cmp_bottom - 0.6}]
+track vbc      123.2 {xdac xpowerdown}
 track iref_int 126.4 {xdac xpowerdown}
 
-# Supplies of the power-down leaf and the comparator.
-set comparator_vss [list [expr {$cx + 24.5}] [expr {$cy - 4.25}]]
-set comparator_vdd [list [expr {$cx + 28.9}] [expr {$cy + 9.7}]]
-stack {*}$comparator_vss x
-stack {*}$comparator_vdd x
-riser vss [lindex $comparator_vss 0] [lindex $comparator_vss 1] 136.8
-riser vdd [lindex $comparator_vdd 0] [lindex $comparator_vdd 1] 133.6
-
 # A vss line between the logic's side and the power-down leaf and core.
-set shield_x 240.0
+set shield_x 258.0
 rect m4 [expr {$shield_x - 0.4}] 136.0 [expr {$shield_x + 0.4}] $macro_height
 
-track vdd 133.6 [list xdac xbias xpowerdown [lindex $comparator_vdd 0]] 1.6
-track vss 136.8 [list xdac xbias xpowerdown [lindex $comparator_vss 0] $shield_x] 1.6
+# Supplies of the power-down leaf.
+track vdd 133.6 {xdac xbias xpowerdown} 1.6
+track vss 136.8 [list xdac xbias xpowerdown $shield_x] 1.6
 
 # OUTPUT PAIR
 # rf_out leaves the core's trunk straight up to the top edge; the power-down
@@ -283,19 +345,19 @@ lassign $port(xpowerdown.iref) x_iref y_iref
 riser iref $x_iref $y_iref $macro_height
 
 # INTERFACE CELLS
-# One row of kit cells right of the logic: a tap, the inverter on cmp, the
-# five code buffers and a tap. The row's rails reach the DAC's supply risers.
+# One row of kit cells right of the logic: a tap, the five code buffers and
+# a tap. The row's rails reach the DAC's supply risers.
 set row_x 152.8
 set row_y 146.0
 set x $row_x
 foreach {cell name} {
-    sky130_fd_sc_hd__tapvpwrvgnd_1 xtap1 sky130_fd_sc_hd__inv_2 xcmp
-    sky130_fd_sc_hd__buf_2 xbuffer0 sky130_fd_sc_hd__buf_2 xbuffer1
+    sky130_fd_sc_hd__tapvpwrvgnd_1 xtap1 sky130_fd_sc_hd__buf_2 xbuffer0 sky130_fd_sc_hd__buf_2 xbuffer1
     sky130_fd_sc_hd__buf_2 xbuffer2 sky130_fd_sc_hd__buf_2 xbuffer3
     sky130_fd_sc_hd__buf_2 xbuffer4 sky130_fd_sc_hd__tapvpwrvgnd_1 xtap2
 } {
     place $cell $name $x $row_y
     set cell_x($name) $x
+    set cell_y($name) $row_y
     set x [expr {$x + [dict get {sky130_fd_sc_hd__tapvpwrvgnd_1 0.46 sky130_fd_sc_hd__inv_2 1.38
         sky130_fd_sc_hd__buf_2 1.84} $cell]}]
 }
@@ -307,23 +369,17 @@ stack $x_dvss $row_y
 rect m1 [expr {$x_dvdd - 0.3}] [expr {$row_y + 2.48}] $row_end [expr {$row_y + 2.96}]
 stack $x_dvdd [expr {$row_y + 2.72}]
 
-# A kit cell's pin: mcon on its local interconnect and a via to metal2.
-proc cell_pin {name dx dy} {
-    set x [expr {$::cell_x($name) + $dx}]
-    set y [expr {$::row_y + $dy}]
-    square mcon $x $y 0.17
-    via1_pad $x $y
-    return [list $x $y]
-}
-
 # Code bits: logic pin on metal3 to the buffer's input, metal2 down to it.
+# cmp comes from its riser in the gap on metal3.
 foreach {pin yl} $logic_right {
     set y [expr {$ly + $yl}]
     if {$pin eq "cmp"} {
-        lassign [cell_pin xcmp 0.73 1.185] xp yp
-    } else {
-        lassign [cell_pin xbuffer[string index $pin end] 0.265 1.17] xp yp
+        rect m3 [expr {$logic_right_x - 0.8}] [expr {$y - 0.15}] [expr {$x_cmp_gap + 0.2}] [expr {$y + 0.15}]
+        via3_at $x_cmp_gap $y
+        rect m4 [expr {$x_cmp_gap - 0.25}] $y_cmp_track [expr {$x_cmp_gap + 0.25}] $y
+        continue
     }
+    lassign [cell_pin xbuffer[string index $pin end] 0.265 1.17] xp yp
     rect m3 [expr {$logic_right_x - 0.8}] [expr {$y - 0.15}] [expr {$xp + 0.2}] [expr {$y + 0.15}]
     via2_at $xp $y
     rect m2 [expr {$xp - 0.13}] $yp [expr {$xp + 0.13}] $y
@@ -341,17 +397,6 @@ foreach bit {0 1 2 3 4} {
     via3_at $xt $yj
     riser code$bit $xt $yt $yj
 }
-
-# decision: comparator output up over its top edge, across on metal3 to the
-# inverter's input.
-set y_decision 155.0
-set x_decision [expr {$cx + $comparator_out}]
-lassign [cell_pin xcmp 0.27 1.2] xa ya
-rect m2 [expr {$x_decision - 0.16}] [expr {$cy + 9.5}] [expr {$x_decision + 0.16}] $y_decision
-via2_at $x_decision $y_decision
-rect m3 [expr {$xa - 0.2}] [expr {$y_decision - 0.15}] [expr {$x_decision + 0.2}] [expr {$y_decision + 0.15}]
-via2_at $xa $y_decision
-rect m2 [expr {$xa - 0.13}] $ya [expr {$xa + 0.13}] $y_decision
 
 # PINS
 # On the boundary: signal pins where their wires meet the edge, supplies on
