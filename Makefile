@@ -60,7 +60,7 @@ LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 
 layout: $(LAYOUTS)
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/primitives.tcl
 	@rm -rf build/layout/$* && mkdir -p build/layout/$*
 	cd build/layout/$* && $(MAGIC) ../../../layout/$*.tcl > magic.log 2>&1 || { cat magic.log; exit 1; }
 	@test -s build/layout/$*/$*.gds || { cat build/layout/$*/magic.log; exit 1; }

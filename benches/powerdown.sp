@@ -31,7 +31,8 @@ xmacro vdd 0 rf_in rf_out iref pd cmp code4 code3 code2 code1 code0 virma_analog
 * CLAMP PROBES
 * Copies of the clamps, each on buffered copies of its nodes, so that their
 * currents read the same in either view. The devices of an extracted leaf are
-* renumbered and cannot be probed by name.
+* renumbered and cannot be probed by name. Each line ends with the leaf and
+* the schematic device that it copies.
 ecopy_pd copy_pd 0 pd 0 1
 ecopy_pdb copy_pdb 0 xmacro.xpowerdown.pdb 0 1
 ecopy_vdd copy_vdd 0 vdd 0 1
@@ -44,15 +45,15 @@ ecopy_vga copy_vga 0 xmacro.vga 0 1
 ecopy_rf_out copy_rf_out 0 rf_out 0 1
 ecopy_vbp copy_vbp 0 xmacro.vbp 0 1
 ecopy_vbl copy_vbl 0 xmacro.vbl 0 1
-xclamp_iref_int copy_iref_int copy_pd 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1
-xclamp_vmaster copy_vmaster copy_pd 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1
-xclamp_vbn copy_vbn copy_pd 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1
-xclamp_vbc copy_vbc copy_pd 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1
-xclamp_vgb copy_vgb copy_pd 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1
-xclamp_vga copy_vga copy_pd 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1
-xclamp_rf_out copy_rf_out copy_pd 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1
-xclamp_vbp copy_vbp copy_pdb copy_vdd copy_vdd sky130_fd_pr__pfet_01v8 l=0.5 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1
-xclamp_vbl copy_vbl copy_pdb copy_vdd copy_vdd sky130_fd_pr__pfet_01v8 l=0.5 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1
+xclamp_iref_int copy_iref_int copy_pd 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 $ virma_powerdown XMC_iref_int
+xclamp_vmaster copy_vmaster copy_pd 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 $ virma_powerdown XMC_vmaster
+xclamp_vbn copy_vbn copy_pd 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 $ virma_powerdown XMC_vbn
+xclamp_vbc copy_vbc copy_pd 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 $ virma_powerdown XMC_vbc
+xclamp_vgb copy_vgb copy_pd 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 $ virma_powerdown XMC_vgb
+xclamp_vga copy_vga copy_pd 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 $ virma_powerdown XMC_vga
+xclamp_rf_out copy_rf_out copy_pd 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 $ virma_powerdown XMC_rf_out
+xclamp_vbp copy_vbp copy_pdb copy_vdd copy_vdd sky130_fd_pr__pfet_01v8 l=0.5 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 $ virma_powerdown XMC_vbp
+xclamp_vbl copy_vbl copy_pdb copy_vdd copy_vdd sky130_fd_pr__pfet_01v8 l=0.5 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 $ virma_powerdown XMC_vbl
 
 .control
 .include $ROOT/benches/well_diodes.control

@@ -118,20 +118,26 @@ echo "rf_in_settle_ns = $&settled_ns"
 
 * QUIET REPLAY
 * The same release without the tone, with the code pins played back from the
-* toned run, which changes them 1.2 ns after each rising clock edge. The quiet
-* run's rf_in and rf_out are subtracted from the toned run's, so the recharge of
-* rf_in and the bias transients cancel and the gain track holds the tone alone.
+* toned run, which changes them 1.2 ns after each rising clock edge. The edges
+* are taken from vclock's pulse (delay, rise, period), so the replay follows the
+* clock. The quiet run's rf_in and rf_out are subtracted from the toned run's, so
+* the recharge of rf_in and the bias transients cancel and the gain track holds
+* the tone alone.
 set half = "$&half"
 linearize rf_in rf_out code4 code3 code2 code1 code0
 set toned_plot = $curplot
 let step = time[1] - time[0]
+let clock_pulse = @vclock[pulse]
+let period = clock_pulse[6]
+let first_edge = clock_pulse[2] + clock_pulse[3] / 2
+let cycles = ceil((time[length(time) - 1] - first_edge) / period)
 foreach bit 4 3 2 1 0
   let level = v(code$bit)[0]
   set points = ( 0 $&level )
   let cycle = 0
-  while cycle < 65
-    let edge = 5.1e-9 + 20e-9 * cycle + 1.2e-9
-    let index = floor((edge + 10e-9) / step + 0.5)
+  while cycle < cycles
+    let edge = first_edge + period * cycle + 1.2e-9
+    let index = floor((edge + period / 2) / step + 0.5)
     if index > length(time) - 1
       let index = length(time) - 1
     end

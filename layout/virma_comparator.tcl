@@ -89,36 +89,8 @@ set exits {
     out M7A  drain top
 }
 
-# GRID AND PRIMITIVES
-set grid 0.005
-
-proc snapped {value} {
-    global grid
-    return [format %.3f [expr {round($value / $grid) * $grid}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    set xa [snapped [expr {min($x1, $x2)}]]
-    set xb [snapped [expr {max($x1, $x2)}]]
-    set ya [snapped [expr {min($y1, $y2)}]]
-    set yb [snapped [expr {max($y1, $y2)}]]
-    box values ${xa}um ${ya}um ${xb}um ${yb}um
-    paint $layer
-}
-
-proc square {layer x y size} {
-    set half [expr {$size / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-# via1 with its metal1 and metal2, long along the wire it lands on
-proc via1_pad {x y {along y}} {
-    square via1 $x $y 0.26
-    if {$along eq "y"} {set dx 0.13; set dy 0.16} else {set dx 0.16; set dy 0.13}
-    foreach layer {m1 m2} {
-        rect $layer [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
-    }
-}
+# PRIMITIVES
+source [file join [file dirname [info script]] primitives.tcl]
 
 proc label_on {net layer x1 y1 x2 y2} {
     box values [snapped $x1]um [snapped $y1]um [snapped $x2]um [snapped $y2]um
@@ -250,16 +222,7 @@ set ring_x1 [expr {$left_edge - 0.6}]
 set ring_x2 [expr {$right_edge + 0.6}]
 
 foreach {kind y1 y2 sides} $rings {
-    if {$kind eq "n"} {
-        set types {plus_diff_type nsd plus_contact_type nsc sub_type nwell}
-    } else {
-        set types {plus_diff_type psd plus_contact_type psc sub_type psub}
-    }
-    set parameters [dict merge $sky130::ruleset $types {full_metal 1 guard_sub_surround 0}]
-    set xm [expr {($ring_x1 + $ring_x2) / 2.0}]
-    set ym [expr {($y1 + $y2) / 2.0}]
-    box values [snapped $xm]um [snapped $ym]um [snapped $xm]um [snapped $ym]um
-    sky130::guard_ring [expr {$ring_x2 - $ring_x1}] [expr {$y2 - $y1}] $parameters
+    ring $kind $ring_x1 $y1 $ring_x2 $y2
     foreach y [list $y1 $y2] where {bottom top} {
         if {$where ni $sides} continue
         rect mcon [expr {$ring_x1 + 0.5}] [expr {$y - 0.085}] [expr {$ring_x2 - 0.5}] [expr {$y + 0.085}]

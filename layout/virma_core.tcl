@@ -100,89 +100,14 @@ set wide {vdd 1.0 vss 1.0 rf_in 0.8}
 # Space beside a trunk in um; 0.6 elsewhere. Wide space keeps the output light.
 set clearance {core_out 2.0 rf_out 2.0}
 
-# GRID AND PRIMITIVES
-set grid 0.005
-
-proc snapped {value} {
-    global grid
-    return [format %.3f [expr {round($value / $grid) * $grid}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    if {!$::drawing} return
-    set xa [snapped [expr {min($x1, $x2)}]]
-    set xb [snapped [expr {max($x1, $x2)}]]
-    set ya [snapped [expr {min($y1, $y2)}]]
-    set yb [snapped [expr {max($y1, $y2)}]]
-    box values ${xa}um ${ya}um ${xb}um ${yb}um
-    paint $layer
-}
-
-# square of a layer centred on a point
-proc square {layer x y size} {
-    set half [expr {$size / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc place {cell name x y} {
-    if {!$::drawing} return
-    box values [snapped $x]um [snapped $y]um [snapped $x]um [snapped $y]um
-    getcell $cell child 0 0
-    identify $name
-}
-
-proc track_width {net} {
-    global wide
-    if {[dict exists $wide $net]} {return [dict get $wide $net]}
-    return 0.5
-}
+# PRIMITIVES
+source [file join [file dirname [info script]] primitives.tcl]
 
 # CONNECTIONS
 # Every terminal becomes a vertical metal2 stub into the channel above or below
 # its row, where each net has one metal3 track. Tracks run left to the net's
 # metal4 trunk in the spine, and the trunk carries the port label.
 set terminals {}
-
-proc terminal {net side x y} {
-    global terminals
-    lappend terminals [list $net $side $x $y]
-}
-
-# via1 on a point of a device's metal1, long along the wire it lands on
-proc via1_pad {x y {along y}} {
-    square via1 $x $y 0.26
-    if {$along eq "y"} {
-        rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-        rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    } else {
-        rect m1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-        rect m2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    }
-}
-
-# TAP RINGS
-proc ring {kind x1 y1 x2 y2} {
-    if {$kind eq "n"} {
-        set types {plus_diff_type nsd plus_contact_type nsc sub_type nwell}
-    } else {
-        set types {plus_diff_type psd plus_contact_type psc sub_type psub}
-    }
-    if {!$::drawing} return
-    set parameters [dict merge $sky130::ruleset $types {full_metal 1 guard_sub_surround 0}]
-    set gw [expr {$x2 - $x1}]
-    set gh [expr {$y2 - $y1}]
-    box values [snapped [expr {($x1 + $x2) / 2.0}]]um [snapped [expr {($y1 + $y2) / 2.0}]]um \
-        [snapped [expr {($x1 + $x2) / 2.0}]]um [snapped [expr {($y1 + $y2) / 2.0}]]um
-    sky130::guard_ring $gw $gh $parameters
-}
-
-# stack from a ring's local interconnect up to metal2, on the ring's top side
-proc ring_tap {net x y} {
-    square mcon $x $y 0.17
-    rect m1 [expr {$x - 0.17}] [expr {$y - 0.2}] [expr {$x + 0.17}] [expr {$y + 0.2}]
-    via1_pad $x $y
-    terminal $net top $x $y
-}
 
 # DEVICES
 array set device {}
@@ -392,16 +317,6 @@ set row_left 0.0
 set y_cursor 0.0
 set gap 1.5
 array set tracks {}
-
-proc channel_nets {side} {
-    global terminals
-    set nets {}
-    foreach t $terminals {
-        lassign $t net where
-        if {$where eq $side && [lsearch $nets $net] < 0} {lappend nets $net}
-    }
-    return $nets
-}
 
 # one metal3 track a net, from the base outwards, with the stubs that reach it;
 # returns the far edge
