@@ -1,11 +1,15 @@
-# GRID AND PRIMITIVES
+# GRID
+# Shapes and cells are drawn only while drawing is 1. A leaf clears it for a
+# dry run of a row, which records the row's terminals and draws nothing.
 set grid 0.005
+set drawing 1
 
 proc snapped {value} {
     global grid
     return [format %.3f [expr {round($value / $grid) * $grid}]]
 }
 
+# SHAPES
 proc rect {layer x1 y1 x2 y2} {
     if {!$::drawing} return
     set xa [snapped [expr {min($x1, $x2)}]]
@@ -29,22 +33,37 @@ proc place {cell name x y} {
     identify $name
 }
 
+# via1 on a point of a device's metal1, long along the wire it lands on
+proc via1_pad {x y {along y}} {
+    square via1 $x $y 0.26
+    if {$along eq "y"} {set dx 0.13; set dy 0.16} else {set dx 0.16; set dy 0.13}
+    foreach layer {m1 m2} {
+        rect $layer [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
+    }
+}
+
+# CHANNELS
+# Rows record their terminals in the global list terminals, and a net's metal3
+# track takes the width that the script's dictionary wide gives, 0.5 um elsewhere.
+proc terminal {net side x y} {
+    global terminals
+    lappend terminals [list $net $side $x $y]
+}
+
+proc channel_nets {side} {
+    global terminals
+    set nets {}
+    foreach t $terminals {
+        lassign $t net where
+        if {$where eq $side && [lsearch $nets $net] < 0} {lappend nets $net}
+    }
+    return $nets
+}
+
 proc track_width {net} {
     global wide
     if {[dict exists $wide $net]} {return [dict get $wide $net]}
     return 0.5
-}
-
-# CONNECTIONS
-proc via1_pad {x y {along y}} {
-    square via1 $x $y 0.26
-    if {$along eq "y"} {
-        rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-        rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    } else {
-        rect m1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-        rect m2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    }
 }
 
 # TAP RINGS
@@ -56,11 +75,10 @@ proc ring {kind x1 y1 x2 y2} {
     }
     if {!$::drawing} return
     set parameters [dict merge $sky130::ruleset $types {full_metal 1 guard_sub_surround 0}]
-    set gw [expr {$x2 - $x1}]
-    set gh [expr {$y2 - $y1}]
-    box values [snapped [expr {($x1 + $x2) / 2.0}]]um [snapped [expr {($y1 + $y2) / 2.0}]]um \
-        [snapped [expr {($x1 + $x2) / 2.0}]]um [snapped [expr {($y1 + $y2) / 2.0}]]um
-    sky130::guard_ring $gw $gh $parameters
+    set xm [snapped [expr {($x1 + $x2) / 2.0}]]
+    set ym [snapped [expr {($y1 + $y2) / 2.0}]]
+    box values ${xm}um ${ym}um ${xm}um ${ym}um
+    sky130::guard_ring [expr {$x2 - $x1}] [expr {$y2 - $y1}] $parameters
 }
 
 # stack from a ring's local interconnect up to metal2, on the ring's top side
@@ -70,4 +88,3 @@ proc ring_tap {net x y} {
     via1_pad $x $y
     terminal $net top $x $y
 }
-
