@@ -7,7 +7,7 @@ COSIM := build/cosim/virma_search_cosim.so
 BENCHES := ac linearity sensor wake powerdown model logic reset flow
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build netlists cosim flow sims blocks logic reset layout layout-png plots test unit lint signoff mismatch crossings sweeps clean
+.PHONY: all build netlists cosim flow sims blocks logic reset layout layout-png plots test unit lint signoff mismatch gain-margin crossings trim sweeps clean
 
 all: build sims
 
@@ -142,37 +142,78 @@ reset:
 
 # RECORDED RUNS
 # Too long for CI. Each run's output, failures too, goes into its record under doc/.
+# The gain-margin and trim targets rerun a part of a record and put it in place
+# of the same sections, keeping the others. Runs go two at a time at most, into
+# RUNS (make trim RUNS=/elsewhere keeps them out of the worktree).
+RUNS := build
 CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 CROSSINGS := ss_cold_high_supply ff_hot_low_supply ss_low_rc_hot ss_low_rc_cold ff_high_rc_hot ff_high_rc_cold
+TRIM_CORNERS := $(CORNERS) tt_iref_low tt_iref_high
+SECOND_SEED := 7
+RECORD_CORES := 2
 
 mismatch: build layout
-	@rm -rf build/mismatch && mkdir -p build/mismatch
+	@rm -rf $(RUNS)/mismatch && mkdir -p $(RUNS)/mismatch
 	@for corner in $(CORNERS); do \
 	  for bench in ac sensor; do \
 	    echo "$$bench at $$corner, 30 samples"; \
-	    signoff sim signoff/virma.toml $$bench --corner $$corner --samples 30 \
-	      --out build/mismatch/run > build/mismatch/$${bench}_$$corner.txt 2>&1 || true; \
+	    signoff sim signoff/virma.toml $$bench --corner $$corner --samples 30 -j $(RECORD_CORES) \
+	      --out $(RUNS)/mismatch/run > $(RUNS)/mismatch/$${bench}_$$corner.txt 2>&1 || true; \
 	  done; \
 	done
+	@echo "ac at ss_cold, 30 samples, seed $(SECOND_SEED)"
+	@signoff sim signoff/virma.toml ac --corner ss_cold --samples 30 --seed $(SECOND_SEED) -j $(RECORD_CORES) \
+	  --out $(RUNS)/mismatch/run > $(RUNS)/mismatch/ac_ss_cold_seed$(SECOND_SEED).txt 2>&1 || true
 	@for corner in ss_hot ff_cold; do \
 	  echo "wake at $$corner, 10 samples"; \
-	  signoff sim signoff/virma.toml wake --corner $$corner --samples 10 \
-	    --out build/mismatch/run > build/mismatch/wake_$$corner.txt 2>&1 || true; \
+	  signoff sim signoff/virma.toml wake --corner $$corner --samples 10 -j $(RECORD_CORES) \
+	    --out $(RUNS)/mismatch/run > $(RUNS)/mismatch/wake_$$corner.txt 2>&1 || true; \
 	done
-	python3 benches/run_record.py mismatch build/mismatch > build/mismatch.rst
-	mv build/mismatch.rst doc/mismatch.rst
+	python3 benches/run_record.py mismatch $(RUNS)/mismatch > $(RUNS)/mismatch.rst
+	mv $(RUNS)/mismatch.rst doc/mismatch.rst
+
+# The ac bench at ss_cold under both seeds.
+gain-margin: build layout
+	@rm -rf $(RUNS)/gain-margin && mkdir -p $(RUNS)/gain-margin
+	@echo "ac at ss_cold, 30 samples"
+	@signoff sim signoff/virma.toml ac --corner ss_cold --samples 30 -j $(RECORD_CORES) \
+	  --out $(RUNS)/gain-margin/run > $(RUNS)/gain-margin/ac_ss_cold.txt 2>&1 || true
+	@echo "ac at ss_cold, 30 samples, seed $(SECOND_SEED)"
+	@signoff sim signoff/virma.toml ac --corner ss_cold --samples 30 --seed $(SECOND_SEED) -j $(RECORD_CORES) \
+	  --out $(RUNS)/gain-margin/run_seed > $(RUNS)/gain-margin/ac_ss_cold_seed$(SECOND_SEED).txt 2>&1 || true
+	python3 benches/run_record.py mismatch $(RUNS)/gain-margin --update doc/mismatch.rst > $(RUNS)/gain-margin.rst
+	mv $(RUNS)/gain-margin.rst doc/mismatch.rst
 
 crossings: build layout
-	@rm -rf build/crossings && mkdir -p build/crossings
+	@rm -rf $(RUNS)/crossings && mkdir -p $(RUNS)/crossings
+	@for corner in $(TRIM_CORNERS); do \
+	  echo "ac at $$corner"; \
+	  signoff sim benches/crossings/crossings.toml ac --corner $$corner --samples 0 \
+	    --out $(RUNS)/crossings/run > $(RUNS)/crossings/ac_$$corner.txt 2>&1 || true; \
+	done
 	@for corner in $(CROSSINGS); do \
 	  for bench in ac linearity sensor powerdown; do \
 	    echo "$$bench at $$corner"; \
 	    signoff sim benches/crossings/crossings.toml $$bench --corner $$corner --samples 0 \
-	      --out build/crossings/run > build/crossings/$${bench}_$$corner.txt 2>&1 || true; \
+	      --out $(RUNS)/crossings/run > $(RUNS)/crossings/$${bench}_$$corner.txt 2>&1 || true; \
 	  done; \
 	done
-	python3 benches/run_record.py crossings build/crossings > build/crossings.rst
-	mv build/crossings.rst doc/crossings.rst
+	python3 benches/run_record.py crossings $(RUNS)/crossings > $(RUNS)/crossings.rst
+	mv $(RUNS)/crossings.rst doc/crossings.rst
+
+# The ac bench alone at every corner of the crossing record, side by side.
+TRIM_RUNS := $(addprefix $(RUNS)/trim/ac_,$(addsuffix .txt,$(TRIM_CORNERS) $(CROSSINGS)))
+
+trim: build layout
+	@rm -rf $(RUNS)/trim && mkdir -p $(RUNS)/trim
+	@$(MAKE) --no-print-directory -j $(RECORD_CORES) $(TRIM_RUNS)
+	python3 benches/run_record.py crossings $(RUNS)/trim --update doc/crossings.rst > $(RUNS)/trim.rst
+	mv $(RUNS)/trim.rst doc/crossings.rst
+
+$(RUNS)/trim/ac_%.txt:
+	@echo "ac at $*"
+	@signoff sim benches/crossings/crossings.toml ac --corner $* --samples 0 \
+	  --out $(RUNS)/trim/run_$* > $@ 2>&1 || true
 
 # Each corner fits the model from a fresh model bench run, then sweeps it in Icarus.
 sweeps: build layout

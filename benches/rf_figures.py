@@ -116,14 +116,15 @@ def ac_bench(folder, labels, reset_label):
         path = os.path.join(folder, f"noise_{label}.dat")
         noise.append(float(np.max(noise_figure_db(read_table(path), path))))
     path = os.path.join(folder, f"ac_{reset_label}.dat")
-    untrimmed = float(np.max(ac_figures(read_table(path), path)["s11_db"]))
+    untrimmed = ac_figures(read_table(path), path)
     path = os.path.join(folder, "sp.dat")
     k_min, b1_min = stability(read_table(path), path)
     return {
         "gain_db": worst_over_codes(gains, min),
         "s11_db": worst_over_codes(reflections, max),
         "nf_db": worst_over_codes(noise, max),
-        "s11_untrimmed_db": untrimmed,
+        "gain_untrimmed_db": float(np.min(untrimmed["gain_db"])),
+        "s11_untrimmed_db": float(np.max(untrimmed["s11_db"])),
         "k_min": k_min,
         "b1_min": b1_min,
     }

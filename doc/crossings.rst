@@ -1,11 +1,141 @@
 Crossing runs
 =============
 
-Written by ``benches/run_record.py`` from the outputs of ``make crossings``; do not edit it by hand.
+Written by ``benches/run_record.py`` from the outputs of ``make crossings``; do not edit it by hand. A case rerun alone replaces its section through the script's ``--update``, so a section can be from a later run than the others.
 
-Each block's shortest bench ran once, without mismatch, at the crossings of the specification's supply, temperature and process ranges in ``benches/crossings/crossings.toml``.
+Each block's shortest bench ran once, without mismatch, at the crossings of the specification's supply, temperature and process ranges in ``benches/crossings/crossings.toml``. The ac bench, which runs the trim search, also ran at the specification's five corners and at tt with the reference current 25 % low and high (``tt_iref_low`` and ``tt_iref_high``).
 
 The line under each heading is signoff's list of the leaves that ran from their schematics. A leaf that it does not name ran from its extracted layout.
+
+Trim
+----
+
+Least gain (dB) and largest S11 (dB) from 50 MHz to 1 GHz of each ac run below. The trimmed figures are the worse of the searched code and its two neighbours, and the untrimmed ones are at the reset code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Gain
+     - Gain untrimmed
+     - S11
+     - S11 untrimmed
+   * - ff_cold
+     - 12
+     - 13.047
+     - 12.931
+     - -15.157
+     - -16.53
+   * - ff_high_rc_cold
+     - 6
+     - 12.174
+     - 12.998
+     - -18.941
+     - -17.484
+   * - ff_high_rc_hot
+     - 11
+     - 12.403
+     - 12.403
+     - -18.567
+     - -18.805
+   * - ff_hot
+     - 18
+     - 13.072
+     - 12.312
+     - -15.858
+     - -18.456
+   * - ff_hot_low_supply
+     - 17
+     - 12.561
+     - 11.881
+     - -16.751
+     - -18.399
+   * - ss_cold
+     - 9
+     - 11.283
+     - 11.655
+     - -17.792
+     - -18.404
+   * - ss_cold_high_supply
+     - 10
+     - 12.028
+     - 12.195
+     - -18.55
+     - -18.753
+   * - ss_hot
+     - 15
+     - 11.583
+     - 10.937
+     - -17.516
+     - -16.397
+   * - ss_low_rc_cold
+     - 15
+     - 12.15
+     - 11.596
+     - -16.972
+     - -18.46
+   * - ss_low_rc_hot
+     - 23
+     - 12.221
+     - 10.838
+     - -16.419
+     - -17.323
+   * - tt
+     - 13
+     - 12.329
+     - 12.039
+     - -17.837
+     - -18.551
+   * - tt_iref_high
+     - 9
+     - 12.317
+     - 12.609
+     - -17.729
+     - -17.729
+   * - tt_iref_low
+     - 20
+     - 12.375
+     - 11.132
+     - -17.871
+     - -17.433
+
+ac at ff_cold
+-------------
+
+Schematic of sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__buf_2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - code
+     - 12
+   * - headroom_mv
+     - 102.72
+   * - gain_db
+     - 13.047
+   * - s11_db
+     - -15.157
+   * - nf_db
+     - 6.4098
+   * - gain_untrimmed_db
+     - 12.931
+   * - s11_untrimmed_db
+     - -16.53
+   * - k_min
+     - 3.6482
+   * - b1_min
+     - 0.4156
+
+- Row gain, met on the schematic: 13.047 dB (at least 10) at ff_cold
+- Row s11, met on the schematic: -15.1572 dB (at most -9) at ff_cold
+- Row s11_untrimmed, measured on the schematic: -16.5297 dB (no limit) at ff_cold
+- Row nf, missed on the schematic: 6.40982 dB (at most 5) at ff_cold
+- Row nf_typical, missed on the schematic: 6.40982 dB (at most 3.5) at ff_cold
+- Row stability_k, met on the schematic: 3.64818 (at least 1) at ff_cold
+- Row stability_b, met on the schematic: 0.415602 (at least 0) at ff_cold
 
 ac at ff_high_rc_cold
 ---------------------
@@ -27,6 +157,8 @@ Schematic of sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__buf_2.
      - -18.941
    * - nf_db
      - 6.2225
+   * - gain_untrimmed_db
+     - 12.998
    * - s11_untrimmed_db
      - -17.484
    * - k_min
@@ -62,6 +194,8 @@ Schematic of sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__buf_2.
      - -18.567
    * - nf_db
      - 7.5369
+   * - gain_untrimmed_db
+     - 12.403
    * - s11_untrimmed_db
      - -18.805
    * - k_min
@@ -76,6 +210,43 @@ Schematic of sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__buf_2.
 - Row nf_typical, missed on the schematic: 7.53687 dB (at most 3.5) at ff_high_rc_hot
 - Row stability_k, met on the schematic: 3.87032 (at least 1) at ff_high_rc_hot
 - Row stability_b, met on the schematic: 0.457978 (at least 0) at ff_high_rc_hot
+
+ac at ff_hot
+------------
+
+Schematic of sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__buf_2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - code
+     - 18
+   * - headroom_mv
+     - 98.533
+   * - gain_db
+     - 13.072
+   * - s11_db
+     - -15.858
+   * - nf_db
+     - 7.6995
+   * - gain_untrimmed_db
+     - 12.312
+   * - s11_untrimmed_db
+     - -18.456
+   * - k_min
+     - 3.7074
+   * - b1_min
+     - 0.42646
+
+- Row gain, met on the schematic: 13.0724 dB (at least 10) at ff_hot
+- Row s11, met on the schematic: -15.8581 dB (at most -9) at ff_hot
+- Row s11_untrimmed, measured on the schematic: -18.4565 dB (no limit) at ff_hot
+- Row nf, missed on the schematic: 7.69953 dB (at most 5) at ff_hot
+- Row nf_typical, missed on the schematic: 7.69953 dB (at most 3.5) at ff_hot
+- Row stability_k, met on the schematic: 3.70743 (at least 1) at ff_hot
+- Row stability_b, met on the schematic: 0.426459 (at least 0) at ff_hot
 
 ac at ff_hot_low_supply
 -----------------------
@@ -97,6 +268,8 @@ Schematic of sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__buf_2.
      - -16.751
    * - nf_db
      - 7.799
+   * - gain_untrimmed_db
+     - 11.881
    * - s11_untrimmed_db
      - -18.399
    * - k_min
@@ -111,6 +284,43 @@ Schematic of sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__buf_2.
 - Row nf_typical, missed on the schematic: 7.79903 dB (at most 3.5) at ff_hot_low_supply
 - Row stability_k, met on the schematic: 3.87265 (at least 1) at ff_hot_low_supply
 - Row stability_b, met on the schematic: 0.433528 (at least 0) at ff_hot_low_supply
+
+ac at ss_cold
+-------------
+
+Schematic of sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__buf_2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - code
+     - 9
+   * - headroom_mv
+     - 90.964
+   * - gain_db
+     - 11.283
+   * - s11_db
+     - -17.792
+   * - nf_db
+     - 6.3766
+   * - gain_untrimmed_db
+     - 11.655
+   * - s11_untrimmed_db
+     - -18.404
+   * - k_min
+     - 4.3495
+   * - b1_min
+     - 0.45943
+
+- Row gain, met on the schematic: 11.2829 dB (at least 10) at ss_cold
+- Row s11, met on the schematic: -17.7922 dB (at most -9) at ss_cold
+- Row s11_untrimmed, measured on the schematic: -18.4038 dB (no limit) at ss_cold
+- Row nf, missed on the schematic: 6.37656 dB (at most 5) at ss_cold
+- Row nf_typical, missed on the schematic: 6.37656 dB (at most 3.5) at ss_cold
+- Row stability_k, met on the schematic: 4.34955 (at least 1) at ss_cold
+- Row stability_b, met on the schematic: 0.459428 (at least 0) at ss_cold
 
 ac at ss_cold_high_supply
 -------------------------
@@ -132,6 +342,8 @@ Schematic of sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__buf_2.
      - -18.55
    * - nf_db
      - 6.2268
+   * - gain_untrimmed_db
+     - 12.195
    * - s11_untrimmed_db
      - -18.753
    * - k_min
@@ -146,6 +358,43 @@ Schematic of sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__buf_2.
 - Row nf_typical, missed on the schematic: 6.22676 dB (at most 3.5) at ss_cold_high_supply
 - Row stability_k, met on the schematic: 4.28027 (at least 1) at ss_cold_high_supply
 - Row stability_b, met on the schematic: 0.470069 (at least 0) at ss_cold_high_supply
+
+ac at ss_hot
+------------
+
+Schematic of sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__buf_2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - code
+     - 15
+   * - headroom_mv
+     - 87.387
+   * - gain_db
+     - 11.583
+   * - s11_db
+     - -17.516
+   * - nf_db
+     - 7.709
+   * - gain_untrimmed_db
+     - 10.937
+   * - s11_untrimmed_db
+     - -16.397
+   * - k_min
+     - 4.5343
+   * - b1_min
+     - 0.47009
+
+- Row gain, met on the schematic: 11.5829 dB (at least 10) at ss_hot
+- Row s11, met on the schematic: -17.5157 dB (at most -9) at ss_hot
+- Row s11_untrimmed, measured on the schematic: -16.3972 dB (no limit) at ss_hot
+- Row nf, missed on the schematic: 7.70897 dB (at most 5) at ss_hot
+- Row nf_typical, missed on the schematic: 7.70897 dB (at most 3.5) at ss_hot
+- Row stability_k, met on the schematic: 4.53432 (at least 1) at ss_hot
+- Row stability_b, met on the schematic: 0.470094 (at least 0) at ss_hot
 
 ac at ss_low_rc_cold
 --------------------
@@ -167,6 +416,8 @@ Schematic of sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__buf_2.
      - -16.972
    * - nf_db
      - 6.5625
+   * - gain_untrimmed_db
+     - 11.596
    * - s11_untrimmed_db
      - -18.46
    * - k_min
@@ -202,6 +453,8 @@ Schematic of sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__buf_2.
      - -16.419
    * - nf_db
      - 7.8467
+   * - gain_untrimmed_db
+     - 10.838
    * - s11_untrimmed_db
      - -17.323
    * - k_min
@@ -216,6 +469,117 @@ Schematic of sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__buf_2.
 - Row nf_typical, missed on the schematic: 7.84665 dB (at most 3.5) at ss_low_rc_hot
 - Row stability_k, met on the schematic: 4.42377 (at least 1) at ss_low_rc_hot
 - Row stability_b, met on the schematic: 0.460711 (at least 0) at ss_low_rc_hot
+
+ac at tt
+--------
+
+Schematic of sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__buf_2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - code
+     - 13
+   * - headroom_mv
+     - 96.457
+   * - gain_db
+     - 12.329
+   * - s11_db
+     - -17.837
+   * - nf_db
+     - 7.1106
+   * - gain_untrimmed_db
+     - 12.039
+   * - s11_untrimmed_db
+     - -18.551
+   * - k_min
+     - 4.0183
+   * - b1_min
+     - 0.44863
+
+- Row gain, met on the schematic: 12.3286 dB (at least 10) at tt
+- Row s11, met on the schematic: -17.8369 dB (at most -9) at tt
+- Row s11_untrimmed, measured on the schematic: -18.5511 dB (no limit) at tt
+- Row nf, missed on the schematic: 7.11063 dB (at most 5) at tt
+- Row nf_typical, missed on the schematic: 7.11063 dB (at most 3.5) at tt
+- Row stability_k, met on the schematic: 4.01828 (at least 1) at tt
+- Row stability_b, met on the schematic: 0.448628 (at least 0) at tt
+
+ac at tt_iref_high
+------------------
+
+Schematic of sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__buf_2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - code
+     - 9
+   * - headroom_mv
+     - 96.43
+   * - gain_db
+     - 12.317
+   * - s11_db
+     - -17.729
+   * - nf_db
+     - 7.1148
+   * - gain_untrimmed_db
+     - 12.609
+   * - s11_untrimmed_db
+     - -17.729
+   * - k_min
+     - 4.0204
+   * - b1_min
+     - 0.44908
+
+- Row gain, met on the schematic: 12.3169 dB (at least 10) at tt_iref_high
+- Row s11, met on the schematic: -17.7292 dB (at most -9) at tt_iref_high
+- Row s11_untrimmed, measured on the schematic: -17.7292 dB (no limit) at tt_iref_high
+- Row nf, missed on the schematic: 7.11485 dB (at most 5) at tt_iref_high
+- Row nf_typical, missed on the schematic: 7.11485 dB (at most 3.5) at tt_iref_high
+- Row stability_k, met on the schematic: 4.02042 (at least 1) at tt_iref_high
+- Row stability_b, met on the schematic: 0.449081 (at least 0) at tt_iref_high
+
+ac at tt_iref_low
+-----------------
+
+Schematic of sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__buf_2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - code
+     - 20
+   * - headroom_mv
+     - 96.563
+   * - gain_db
+     - 12.375
+   * - s11_db
+     - -17.871
+   * - nf_db
+     - 7.0937
+   * - gain_untrimmed_db
+     - 11.132
+   * - s11_untrimmed_db
+     - -17.433
+   * - k_min
+     - 4.0199
+   * - b1_min
+     - 0.44897
+
+- Row gain, met on the schematic: 12.3752 dB (at least 10) at tt_iref_low
+- Row s11, met on the schematic: -17.8711 dB (at most -9) at tt_iref_low
+- Row s11_untrimmed, measured on the schematic: -17.4327 dB (no limit) at tt_iref_low
+- Row nf, missed on the schematic: 7.09374 dB (at most 5) at tt_iref_low
+- Row nf_typical, missed on the schematic: 7.09374 dB (at most 3.5) at tt_iref_low
+- Row stability_k, met on the schematic: 4.01989 (at least 1) at tt_iref_low
+- Row stability_b, met on the schematic: 0.448967 (at least 0) at tt_iref_low
 
 linearity at ff_high_rc_cold
 ----------------------------

@@ -1,9 +1,9 @@
 Mismatch runs
 =============
 
-Written by ``benches/run_record.py`` from the outputs of ``make mismatch``; do not edit it by hand.
+Written by ``benches/run_record.py`` from the outputs of ``make mismatch``; do not edit it by hand. A case rerun alone replaces its section through the script's ``--update``, so a section can be from a later run than the others.
 
-Each bench ran with fixed-seed mismatch samples at the corner named. The nominal column is the run without mismatch, and the sample columns give the least and greatest value over the samples and their standard deviation.
+Each bench ran with fixed-seed mismatch samples at the corner named. The nominal column is the run without mismatch, and the sample columns give the least and greatest value over the samples and their standard deviation. The ac bench at ss_cold, where the least gain has the thinnest margin, also ran under a second fixed seed, which its heading names.
 
 The line under each heading is signoff's list of the leaves that ran from their schematics. A leaf that it does not name ran from its extracted layout.
 
@@ -175,6 +175,11 @@ Schematic of sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__buf_2.
      - 6.3118
      - 6.5525
      - 0.0641
+   * - gain_untrimmed_db
+     - 11.655
+     - 11.419
+     - 11.931
+     - 0.121
    * - s11_untrimmed_db
      - -18.404
      - -18.724
@@ -201,6 +206,76 @@ Schematic of sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__buf_2.
 - Row stability_b, met on the schematic: 0.459428 (at least 0) at ss_cold
 - Row gain_mismatch_corners, met on the schematic: 10.736 dB (at least 10) at ss_cold sample 2; 30 values from 10.736 to 11.575
 - Row s11_mismatch_corners, met on the schematic: -16.5298 dB (at most -9) at ss_cold sample 13; 30 values from -18.22 to -16.53
+
+ac at ss_cold, seed 7
+---------------------
+
+Schematic of sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__buf_2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Nominal
+     - Least
+     - Greatest
+     - Sigma
+   * - code
+     - 9
+     - 5
+     - 12
+     - 1.43
+   * - headroom_mv
+     - 90.964
+     - 82.607
+     - 95.446
+     - 3.46
+   * - gain_db
+     - 11.283
+     - 10.424
+     - 11.615
+     - 0.269
+   * - s11_db
+     - -17.792
+     - -18.346
+     - -15.556
+     - 0.625
+   * - nf_db
+     - 6.3766
+     - 6.2665
+     - 6.6472
+     - 0.0821
+   * - gain_untrimmed_db
+     - 11.655
+     - 11.311
+     - 11.848
+     - 0.131
+   * - s11_untrimmed_db
+     - -18.404
+     - -18.614
+     - -18.02
+     - 0.156
+   * - k_min
+     - 4.3495
+     - 4.1139
+     - 4.6037
+     - 0.138
+   * - b1_min
+     - 0.45943
+     - 0.42582
+     - 0.48403
+     - 0.0135
+
+- Row gain, met on the schematic: 11.2829 dB (at least 10) at ss_cold
+- Row s11, met on the schematic: -17.7922 dB (at most -9) at ss_cold
+- Row s11_mismatch, met on the schematic: -15.5556 dB (at most -9) at ss_cold sample 70003; 30 values from -18.346 to -15.556
+- Row s11_untrimmed, measured on the schematic: -18.4038 dB (no limit) at ss_cold
+- Row nf, missed on the schematic: 6.37656 dB (at most 5) at ss_cold
+- Row nf_typical, missed on the schematic: 6.37656 dB (at most 3.5) at ss_cold
+- Row stability_k, met on the schematic: 4.34955 (at least 1) at ss_cold
+- Row stability_b, met on the schematic: 0.459428 (at least 0) at ss_cold
+- Row gain_mismatch_corners, met on the schematic: 10.424 dB (at least 10) at ss_cold sample 70003; 30 values from 10.424 to 11.615
+- Row s11_mismatch_corners, met on the schematic: -15.5556 dB (at most -9) at ss_cold sample 70003; 30 values from -18.346 to -15.556
 
 ac at ss_hot
 ------------

@@ -90,7 +90,7 @@ class WorstOfCodes(unittest.TestCase):
                             port_table(self.frequency, impedance, gain))
                 write_table(os.path.join(folder, f"noise_{label}.dat"),
                             noise_table(self.frequency, factor))
-            write_table(os.path.join(folder, "ac_reset.dat"), port_table(self.frequency, 75.0, 3.0))
+            write_table(os.path.join(folder, "ac_reset.dat"), port_table(self.frequency, 75.0, 2.0))
             write_table(os.path.join(folder, "sp.dat"), attenuator_table(self.frequency))
             return rf.ac_bench(folder, labels, "reset")
 
@@ -101,7 +101,19 @@ class WorstOfCodes(unittest.TestCase):
             self.assertAlmostEqual(figures["gain_db"], 20 * math.log10(3.0), places=6)
             self.assertAlmostEqual(figures["s11_db"], 20 * math.log10(30 / 130), places=6)
             self.assertAlmostEqual(figures["nf_db"], 10 * math.log10(3.0), places=6)
+            self.assertAlmostEqual(figures["gain_untrimmed_db"], 20 * math.log10(2.0), places=6)
             self.assertAlmostEqual(figures["s11_untrimmed_db"], 20 * math.log10(25 / 125), places=6)
+
+    def test_untrimmed_gain_is_least_over_frequency(self):
+        with tempfile.TemporaryDirectory() as folder:
+            gain = np.linspace(4.0, 2.5, len(self.frequency))
+            write_table(os.path.join(folder, "ac_reset.dat"), port_table(self.frequency, 50.0, gain))
+            write_table(os.path.join(folder, "ac_searched.dat"), port_table(self.frequency, 50.0, 1.0))
+            write_table(os.path.join(folder, "noise_searched.dat"), noise_table(self.frequency, 2.0))
+            write_table(os.path.join(folder, "sp.dat"), attenuator_table(self.frequency))
+            figures = rf.ac_bench(folder, ["searched"], "reset")
+        self.assertAlmostEqual(figures["gain_untrimmed_db"], 20 * math.log10(2.5), places=6)
+        self.assertAlmostEqual(figures["gain_db"], 0.0, places=6)
 
 
 class Tones(unittest.TestCase):

@@ -62,7 +62,7 @@ make
 
 `make` netlists the xschem leaves, builds the search logic for d_cosim and through the stock OpenROAD flow, draws every leaf and runs every bench at the typical corner, side by side, each in its own folder under `build/sims/`. `make test` is the test command. It runs the build, the unit tests of the bench measurements, the model's fit and the flow's figures, a lint of the logic, and `signoff run` on each configuration in `signoff/`, side by side, the macro's first. `make logic` and `make reset` run the search logic's testbench and reset test in Icarus alone. `.ci/run` installs what is missing and calls `make test`.
 
-Runs too long for CI are make targets that rewrite their records: `make mismatch` (ac and sensor with 30 samples at every corner, wake with 10 at ss_hot and ff_cold, into `doc/mismatch.rst`) and `make crossings` (ac, linearity, sensor and powerdown at the crossings of the supply, temperature and process ranges in `benches/crossings/crossings.toml`, into `doc/crossings.rst`). `make sweeps` fits the real-number model at every corner and records the gain at every code and the search's landing code against R_ref and gb spread in `doc/sweeps.rst`. `make plots` reruns the ac bench at the five corners and the wake bench at tt and redraws the datasheet's plots in `doc/plots/` and the leaves' pictures `doc/virma_LEAF_layout.png` (`make layout-png`).
+Runs too long for CI are make targets that rewrite their records: `make mismatch` (ac and sensor with 30 samples at every corner, ac at ss_cold again under a second fixed seed, wake with 10 at ss_hot and ff_cold, into `doc/mismatch.rst`) and `make crossings` (ac, linearity, sensor and powerdown at the crossings of the supply, temperature and process ranges in `benches/crossings/crossings.toml`, and ac alone at the five corners and at tt with `iref` 25 % low and high, into `doc/crossings.rst`). `make gain-margin` reruns the two ac runs at ss_cold and `make trim` every ac run of the crossing record, and each puts its sections into the record in place of the older ones. `make sweeps` fits the real-number model at every corner and records the gain at every code and the search's landing code against R_ref and gb spread in `doc/sweeps.rst`. `make plots` reruns the ac bench at the five corners and the wake bench at tt and redraws the datasheet's plots in `doc/plots/` and the leaves' pictures `doc/virma_LEAF_layout.png` (`make layout-png`).
 
 ## Layout of the repository
 

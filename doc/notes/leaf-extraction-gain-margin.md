@@ -11,4 +11,17 @@ The least gain under mismatch at ss_cold is the thinnest margin of the design (a
 
 The first row is the drawn core with the leaves' drawn schematics and the bench's saturation probes, after the assembly split. It sits 0.1 dB under the 10.39 dB that the mismatch record gave before. The jump with the DAC is larger than anything the DAC's wiring could explain. We did not trace either change. The likely cause is that the probe copies, the bus instances and the extracted devices change the set of mismatch draws that each fixed seed gives, so each row is another set of 30 draws. The spread over the samples, about 1.3 dB before and 0.8 dB after, says more than the least value of one set of 30 draws. The comparator is not on the ac path, so the last two rows are equal.
 
-Without mismatch the extracted leaves move the gain at ss_cold from 11.333 to 11.283 dB. The wires between the leaves are still the estimates in `spice/virma_loads.spice`, so the top level will move this figure again.
+Without mismatch the extracted leaves move the gain at ss_cold from 11.333 to 11.283 dB.
+
+## Two seeds
+
+The least value of 30 draws depends on the seed, so the mismatch record keeps the ac bench at ss_cold under the project's seed and under a second fixed seed (7, set in the Makefile). `make gain-margin` reruns both and puts them into the record in place of the older runs. With all five leaves extracted and the wires between them estimated, it gave:
+
+| seed | least gain (dB) | sample | mean (dB) | sigma (dB) | greatest (dB) | searched code | code sigma |
+|---|---|---|---|---|---|---|---|
+| project's | 10.736 | 2 | 11.158 | 0.216 | 11.575 | 7 to 11 | 1.00 |
+| 7 | 10.424 | 70003 | 11.140 | 0.269 | 11.615 | 5 to 12 | 1.43 |
+
+Both runs give 11.283 dB at code 9 without mismatch, and signoff numbers the samples of seed 7 from 70001. The means agree within 0.02 dB, while the least values differ by 0.3 dB. The per-sample figures in the run folders show where the spread comes from. The gain follows the searched code at about 0.17 dB a code (correlation 0.81 and 0.88), the least gains come from the samples that land at codes 5 to 7, and the samples scatter about that line by 0.13 dB. The untrimmed gain, taken at the fixed reset code in the same samples, has a sigma of 0.12 and 0.13 dB. So at ss_cold the sample spread of the gain is mostly the spread of the searched code, not of the amplifier at a given code.
+
+The wires between the leaves are still the estimates in `spice/virma_loads.spice`, so the top level will move these figures again.
