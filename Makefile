@@ -7,7 +7,7 @@ COSIM := build/cosim/virma_search_cosim.so
 BENCHES := ac linearity sensor wake powerdown model logic reset flow
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build netlists cosim flow sims blocks logic reset layout layout-png plots test unit lint signoff mismatch gain-margin crossings trim sweeps clean
+.PHONY: all build netlists cosim flow sims blocks logic reset layout route-caps layout-png plots test unit lint signoff mismatch gain-margin crossings trim sweeps clean
 
 all: build sims
 
@@ -76,6 +76,14 @@ build/layout/virma.gds: layout/virma.tcl layout/primitives.tcl $(LAYOUTS) build/
 	cd build/layout/virma && $(MAGIC) ../../../layout/virma.tcl > magic.log 2>&1 || { cat magic.log; exit 1; }
 	@test -s build/layout/virma/virma.gds || { cat build/layout/virma/magic.log; exit 1; }
 	mv build/layout/virma/virma.gds $@
+
+# What the top level's routes add to each net between the leaves: the
+# macro's extraction less each leaf's own, for the loads include. Not part of
+# the checks.
+route-caps: layout
+	signoff extract signoff/macro.toml virma
+	signoff extract signoff/virma.toml $(LEAVES)
+	python3 layout/route_caps.py build/extracted
 
 # The pictures in the documents; not part of the checks.
 layout-png: layout

@@ -28,7 +28,7 @@ xcfilter2 vbn 0 sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 mf=1
 * The loads on nets that this bench does not have go to ground.
 xcore vdd 0 rf_in rf_out vmaster vgb vga sense_p sense_n vbl core_out virma_core
 xbias vdd 0 vbn vgb vga vbl sar virma_bias
-xloads vdd 0 core_out sar vmaster vbn 0 0 0 0 0 0 0 virma_loads
+xloads vdd 0 core_out sar vmaster vbn 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 virma_loads
 
 * PORTS
 * 50 ohm on both, each behind 1 nF, with the 250 fF load on rf_out.

@@ -7,7 +7,7 @@ virma_core operating point, gain, match and noise at the searched code
 
 xdut vdd 0 rf_in rf_out vmaster vgb vga sense_p sense_n vbl core_out virma_core
 xbias vdd 0 vbn vgb vga vbl sar virma_bias
-xloads vdd 0 core_out sar vmaster vbn 0 0 0 0 0 0 0 virma_loads
+xloads vdd 0 core_out sar vmaster vbn 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 virma_loads
 vdd vdd 0 {vdd}
 
 * BENCH DAC: master of four unit diodes, two-section filter to vbn
