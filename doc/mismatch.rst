@@ -161,51 +161,51 @@ Schematic of sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__buf_2.
      - 103.25
      - 5.72
    * - gain_db
-     - 11.283
-     - 10.736
-     - 11.575
-     - 0.216
+     - 11.22
+     - 10.667
+     - 11.509
+     - 0.218
    * - s11_db
-     - -17.792
-     - -18.22
-     - -16.53
-     - 0.498
+     - -17.66
+     - -18.072
+     - -16.444
+     - 0.479
    * - nf_db
-     - 6.3766
-     - 6.3118
-     - 6.5525
-     - 0.0641
+     - 6.3741
+     - 6.3094
+     - 6.5502
+     - 0.0642
    * - gain_untrimmed_db
-     - 11.655
-     - 11.419
-     - 11.931
+     - 11.598
+     - 11.361
+     - 11.87
      - 0.121
    * - s11_untrimmed_db
-     - -18.404
-     - -18.724
-     - -17.961
-     - 0.186
+     - -18.239
+     - -18.55
+     - -17.827
+     - 0.179
    * - k_min
-     - 4.3495
-     - 3.9435
-     - 4.7537
+     - 4.3496
+     - 3.9436
+     - 4.7538
      - 0.189
    * - b1_min
-     - 0.45943
-     - 0.42389
-     - 0.48553
-     - 0.0154
+     - 0.45713
+     - 0.42192
+     - 0.4832
+     - 0.0153
 
-- Row gain, met on the schematic: 11.2829 dB (at least 10) at ss_cold
-- Row s11, met on the schematic: -17.7922 dB (at most -9) at ss_cold
-- Row s11_mismatch, met on the schematic: -16.5298 dB (at most -9) at ss_cold sample 13; 30 values from -18.22 to -16.53
-- Row s11_untrimmed, measured on the schematic: -18.4038 dB (no limit) at ss_cold
-- Row nf, missed on the schematic: 6.37656 dB (at most 5) at ss_cold
-- Row nf_typical, missed on the schematic: 6.37656 dB (at most 3.5) at ss_cold
-- Row stability_k, met on the schematic: 4.34955 (at least 1) at ss_cold
-- Row stability_b, met on the schematic: 0.459428 (at least 0) at ss_cold
-- Row gain_mismatch_corners, met on the schematic: 10.736 dB (at least 10) at ss_cold sample 2; 30 values from 10.736 to 11.575
-- Row s11_mismatch_corners, met on the schematic: -16.5298 dB (at most -9) at ss_cold sample 13; 30 values from -18.22 to -16.53
+- Row gain, met on the schematic: 11.2202 dB (at least 10) at ss_cold
+- Row s11, met on the schematic: -17.6604 dB (at most -9) at ss_cold
+- Row s11_mismatch, met on the schematic: -16.444 dB (at most -9) at ss_cold sample 13; 30 values from -18.072 to -16.444
+- Row s11_untrimmed, measured on the schematic: -18.239 dB (no limit) at ss_cold
+- Row nf, missed on the schematic: 6.37408 dB (at most 5) at ss_cold
+- Row nf_typical, missed on the schematic: 6.37408 dB (at most 3.5) at ss_cold
+- Row stability_k, met on the schematic: 4.34962 (at least 1) at ss_cold
+- Row stability_b, met on the schematic: 0.457129 (at least 0) at ss_cold
+- Row gain_mismatch_corners, met on the schematic: 10.6668 dB (at least 10) at ss_cold sample 2; 30 values from 10.667 to 11.509
+- Row s11_mismatch_corners, met on the schematic: -16.444 dB (at most -9) at ss_cold sample 13; 30 values from -18.072 to -16.444
 
 ac at ss_cold, seed 7
 ---------------------
@@ -231,51 +231,51 @@ Schematic of sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__buf_2.
      - 95.446
      - 3.46
    * - gain_db
-     - 11.283
-     - 10.424
-     - 11.615
-     - 0.269
+     - 11.22
+     - 10.348
+     - 11.556
+     - 0.272
    * - s11_db
-     - -17.792
-     - -18.346
-     - -15.556
-     - 0.625
+     - -17.66
+     - -18.186
+     - -15.492
+     - 0.602
    * - nf_db
-     - 6.3766
-     - 6.2665
-     - 6.6472
-     - 0.0821
+     - 6.3741
+     - 6.2639
+     - 6.645
+     - 0.0822
    * - gain_untrimmed_db
-     - 11.655
-     - 11.311
-     - 11.848
+     - 11.598
+     - 11.252
+     - 11.793
      - 0.131
    * - s11_untrimmed_db
-     - -18.404
-     - -18.614
-     - -18.02
-     - 0.156
+     - -18.239
+     - -18.439
+     - -17.876
+     - 0.148
    * - k_min
-     - 4.3495
-     - 4.1139
-     - 4.6037
+     - 4.3496
+     - 4.114
+     - 4.6038
      - 0.138
    * - b1_min
-     - 0.45943
-     - 0.42582
-     - 0.48403
-     - 0.0135
+     - 0.45713
+     - 0.42411
+     - 0.48139
+     - 0.0133
 
-- Row gain, met on the schematic: 11.2829 dB (at least 10) at ss_cold
-- Row s11, met on the schematic: -17.7922 dB (at most -9) at ss_cold
-- Row s11_mismatch, met on the schematic: -15.5556 dB (at most -9) at ss_cold sample 70003; 30 values from -18.346 to -15.556
-- Row s11_untrimmed, measured on the schematic: -18.4038 dB (no limit) at ss_cold
-- Row nf, missed on the schematic: 6.37656 dB (at most 5) at ss_cold
-- Row nf_typical, missed on the schematic: 6.37656 dB (at most 3.5) at ss_cold
-- Row stability_k, met on the schematic: 4.34955 (at least 1) at ss_cold
-- Row stability_b, met on the schematic: 0.459428 (at least 0) at ss_cold
-- Row gain_mismatch_corners, met on the schematic: 10.424 dB (at least 10) at ss_cold sample 70003; 30 values from 10.424 to 11.615
-- Row s11_mismatch_corners, met on the schematic: -15.5556 dB (at most -9) at ss_cold sample 70003; 30 values from -18.346 to -15.556
+- Row gain, met on the schematic: 11.2202 dB (at least 10) at ss_cold
+- Row s11, met on the schematic: -17.6604 dB (at most -9) at ss_cold
+- Row s11_mismatch, met on the schematic: -15.4923 dB (at most -9) at ss_cold sample 70003; 30 values from -18.186 to -15.492
+- Row s11_untrimmed, measured on the schematic: -18.239 dB (no limit) at ss_cold
+- Row nf, missed on the schematic: 6.37408 dB (at most 5) at ss_cold
+- Row nf_typical, missed on the schematic: 6.37408 dB (at most 3.5) at ss_cold
+- Row stability_k, met on the schematic: 4.34962 (at least 1) at ss_cold
+- Row stability_b, met on the schematic: 0.457129 (at least 0) at ss_cold
+- Row gain_mismatch_corners, met on the schematic: 10.3485 dB (at least 10) at ss_cold sample 70003; 30 values from 10.348 to 11.556
+- Row s11_mismatch_corners, met on the schematic: -15.4923 dB (at most -9) at ss_cold sample 70003; 30 values from -18.186 to -15.492
 
 ac at ss_hot
 ------------

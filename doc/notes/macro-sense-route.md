@@ -1,0 +1,13 @@
+# Sense lines of the macro
+
+## Failure
+
+The first floorplan placed the comparator in the free space above the bias leaf, next to the power-down leaf, about 150 um from the core's sense trunks. The extracted routes put 50 fF on each of sense_p and sense_n (`make route-caps`). With 50 fF added to each sense node in the loads include, the sensor bench at ss_cold (`signoff sim`, every leaf extracted) gave a settle time of 39.5 ns instead of 24.4 ns and a decision margin of 1.8 ns instead of 20.7 ns. The mismatch record has a least margin of 4.6 ns over 30 samples at ss_cold, so the margin would not have held under mismatch.
+
+## Cause
+
+The sense nodes are driven through the core's 100 um sense resistors. Each femtofarad on them adds about 0.3 ns to the settle time, and the decision margin loses 1.25 times that.
+
+## Fix
+
+The comparator is turned a quarter and stands in its own column between the bias leaf and the core, with the cmp inverter above it. Its inputs reach the core's sense trunks on metal5 over the core's sense rows, 65 um, and cmp, which the kit inverter drives, makes the long run to the logic instead. The routes now add 13.3 and 13.2 fF, and the sensor bench at ss_cold gives a settle time of 28.6 ns and a decision margin of 15.4 ns. The column costs 18.5 um of macro width.
