@@ -24,4 +24,11 @@ The least value of 30 draws depends on the seed, so the mismatch record keeps th
 
 Both runs give 11.283 dB at code 9 without mismatch, and signoff numbers the samples of seed 7 from 70001. The means agree within 0.02 dB, while the least values differ by 0.3 dB. The per-sample figures in the run folders show where the spread comes from. The gain follows the searched code at about 0.17 dB a code (correlation 0.81 and 0.88), the least gains come from the samples that land at codes 5 to 7, and the samples scatter about that line by 0.13 dB. The untrimmed gain, taken at the fixed reset code in the same samples, has a sigma of 0.12 and 0.13 dB. So at ss_cold the sample spread of the gain is mostly the spread of the searched code, not of the amplifier at a given code.
 
-The wires between the leaves are still the estimates in `spice/virma_loads.spice`, so the top level will move these figures again.
+With the macro drawn, the loads include holds the routes' extracted capacitances in place of the estimates (8.7 fF on rf_out, 13.4 fF on rf_in, 35 to 100 fF on the bias nets). `make gain-margin` then gave:
+
+| seed | least gain (dB) | sample | mean (dB) | sigma (dB) | greatest (dB) | searched code | code sigma |
+|---|---|---|---|---|---|---|---|
+| project's | 10.667 | 2 | 11.092 | 0.218 | 11.509 | 7 to 11 | 1.00 |
+| 7 | 10.348 | 70003 | 11.076 | 0.272 | 11.556 | 5 to 12 | 1.43 |
+
+The nominal gain at ss_cold fell from 11.283 to 11.220 dB, and each least value by 0.07 dB, about what 9 fF on rf_out costs at 1 GHz. The searched codes did not move. Both least values still meet the own row of 10 dB; the second seed keeps 0.35 dB.
