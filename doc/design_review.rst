@@ -9,7 +9,9 @@ come from the revision, its layout and its planted faults, and rows S6 to S12
 from the model, the logic benches and the stock flow. The drawn core, the model
 and the flow were reviewed by reading and simulation (R7 to R13), and the plan
 for the whole macro by hand (RM1 to RM5); rows for those met by drawing every
-leaf, and S13 to S17 from that work, close the table. The table keeps each failing case that held, its
+leaf, and S13 to S17 from that work, follow. The drawn leaves were reviewed
+by reading and simulation (R14 to R17), and the rows met by drawing the whole
+macro, with S18 to S22 from that work, close the table. The table keeps each failing case that held, its
 severity, the fix taken, and the test or run that covers it. A run listed as
 pending is on the pending list (``signoff/pending``) with its reason.
 
@@ -353,6 +355,16 @@ pending is on the pending list (``signoff/pending``) with its reason.
        benches of ``make`` and the configurations of ``make signoff`` each
        write their own folder, and figures in the documents come from CI.
      - ``make`` and ``make test``.
+   * - R13
+     - At the locked corners the untrimmed S11 is no worse than the trimmed
+       one, so the datasheet did not show what the trim buys.
+     - low
+     - The ac bench prints the untrimmed gain beside the untrimmed S11, and
+       the datasheet shows both, trimmed and untrimmed, at the five
+       corners, the crossings and with ``iref`` 25 % low and high. The trim
+       buys gain (up to 1.4 dB) where the current runs low against the
+       resistor and the MOS; S11 stays at -16.4 dB or better untrimmed.
+     - ``make trim`` into the crossing record (``doc/crossings.rst``).
    * - RM2
      - The gate bias leaf held its p-well diode and the assembly held the
        core's wells and the wire loads, so neither could be an LVS
@@ -364,6 +376,23 @@ pending is on the pending list (``signoff/pending``) with its reason.
        and the estimated wires between leaves; every bench joins it to the
        macro's inner nets by name.
      - LVS of ``virma_bias``; ``ac`` at tt before and after the split.
+   * - RM4
+     - The top-level route and later modes add to the output node, where
+       the least gain under mismatch at ss_cold keeps about 0.4 dB.
+     - high
+     - The core's output trunk leaves the macro at its edge; the top level
+       adds 8.7 fF to ``rf_out`` (and 13.4 fF to ``rf_in``), extracted.
+       The least gain over 30 samples at ss_cold is 10.67 dB with the
+       project's seed and 10.35 dB with the second.
+     - ``make route-caps``; ``make gain-margin`` into the mismatch record.
+   * - RM5
+     - A wake-up run of the whole extracted macro with the logic in
+       transistors could push CI past its time.
+     - medium
+     - The configurations run side by side, the macro's first; the
+       macro's row and its bench are chosen by their run time on one
+       thread, and one clean-clone CI run is timed.
+     - ``signoff run signoff/macro.toml``; ``doc/ci_time.rst``.
    * - S13
      - The first drawn comparator routed every net through the core's
        channels and spine, 30 fF on each latch drain; its delay rose from
@@ -409,3 +438,58 @@ pending is on the pending list (``signoff/pending``) with its reason.
      - None in the circuit; LVS of the drawn DAC catches the slip.
      - Planted fault ``tests/faults/dac_dump_on_vmaster.patch``, caught by
        ``lvs`` of ``signoff/dac.toml``.
+   * - R15
+     - The least gain under mismatch at ss_cold depends on the seed: a
+       second fixed seed gave 0.3 to 0.6 dB less than the project's.
+     - high
+     - The mismatch record keeps the ac bench at ss_cold under the
+       project's seed and a second fixed seed (7). The spread is that of
+       the searched code (about 0.17 dB a code); the cuts that widen the
+       margin belong to the gain step.
+     - ``make gain-margin``; the note on the gain margin.
+   * - R17
+     - The five layout scripts each carried the same drawing primitives.
+     - low
+     - One file, ``layout/primitives.tcl``, sourced by every leaf's script
+       and the top level's. Every leaf's GDS is unchanged on every layer
+       (KLayout XOR).
+     - DRC and LVS of each leaf's configuration.
+   * - S18
+     - The kit's device generator gave two different transistors of
+       ``virma_bias`` and ``virma_powerdown`` the same cell name, and the
+       top level drew the power-down leaf with the bias leaf's device.
+     - high
+     - The top level reads the leaves with repeated names renamed.
+     - DRC and LVS of ``signoff/macro.toml``.
+   * - S19
+     - Magic redrew the implants of standard cells it had read, which broke
+       hvtp and npc spacing; its full rules also refuse the kit's
+       ``clkdlybuf4s15`` cells (licon.8a).
+     - medium
+     - The routed logic and the kit's cells are read as they are; the
+       stock flow does not use ``clkdlybuf4s15``.
+     - DRC of ``signoff/macro.toml``; ``flow`` bench.
+   * - S20
+     - The comparator, placed 150 um from the core's sense trunks, put
+       50 fF on each sense node; the decision margin at ss_cold fell from
+       20.7 to 1.8 ns.
+     - high
+     - The comparator stands in its own column beside the core, with the
+       cmp inverter, and the kit inverter drives the long run to the
+       logic. The sense routes add 13 fF each; the margin is 15.4 ns.
+     - ``sensor`` bench at five corners (``decision_margin``); ``make
+       route-caps``.
+   * - S21
+     - A pin label slipped onto another pin's wire makes the macro show
+       one pin where another leaves it.
+     - medium
+     - None in the layout; LVS of the whole macro catches it.
+     - Planted fault ``tests/faults/macro_iref_label_on_rf_out.patch``,
+       caught by ``lvs`` of ``signoff/macro.toml``.
+   * - S22
+     - The stock flow's power grid needs more height than the logic's strip
+       above the DAC has for its metal5 straps (PDN-0185).
+     - low
+     - The flow's grid is the cell rails and metal4 straps alone; the
+       macro's metal5 straps land on them.
+     - ``make flow``; DRC and LVS of ``signoff/macro.toml``.
