@@ -23,82 +23,82 @@ Least gain (dB) and largest S11 (dB) from 50 MHz to 1 GHz of each ac run below. 
      - S11 untrimmed
    * - ff_cold
      - 12
-     - 13.047
-     - 12.931
-     - -15.157
-     - -16.53
+     - 13.007
+     - 12.889
+     - -15.054
+     - -16.396
    * - ff_high_rc_cold
      - 6
-     - 12.174
-     - 12.998
-     - -18.941
-     - -17.484
+     - 12.12
+     - 12.955
+     - -18.738
+     - -17.325
    * - ff_high_rc_hot
      - 11
-     - 12.403
-     - 12.403
-     - -18.567
-     - -18.805
+     - 12.349
+     - 12.349
+     - -18.369
+     - -18.611
    * - ff_hot
      - 18
-     - 13.072
-     - 12.312
-     - -15.858
-     - -18.456
+     - 13.03
+     - 12.259
+     - -15.721
+     - -18.265
    * - ff_hot_low_supply
      - 17
-     - 12.561
-     - 11.881
-     - -16.751
-     - -18.399
+     - 12.515
+     - 11.824
+     - -16.589
+     - -18.221
    * - ss_cold
      - 9
-     - 11.283
-     - 11.655
-     - -17.792
-     - -18.404
+     - 11.22
+     - 11.598
+     - -17.66
+     - -18.239
    * - ss_cold_high_supply
      - 10
-     - 12.028
-     - 12.195
-     - -18.55
-     - -18.753
+     - 11.972
+     - 12.142
+     - -18.362
+     - -18.562
    * - ss_hot
      - 15
-     - 11.583
-     - 10.937
-     - -17.516
-     - -16.397
+     - 11.522
+     - 10.868
+     - -17.383
+     - -16.311
    * - ss_low_rc_cold
      - 15
-     - 12.15
-     - 11.596
-     - -16.972
-     - -18.46
+     - 12.101
+     - 11.538
+     - -16.823
+     - -18.285
    * - ss_low_rc_hot
      - 23
-     - 12.221
-     - 10.838
-     - -16.419
-     - -17.323
+     - 12.173
+     - 10.771
+     - -16.267
+     - -17.207
    * - tt
      - 13
-     - 12.329
-     - 12.039
-     - -17.837
-     - -18.551
+     - 12.276
+     - 11.983
+     - -17.66
+     - -18.369
    * - tt_iref_high
      - 9
-     - 12.317
-     - 12.609
-     - -17.729
-     - -17.729
+     - 12.264
+     - 12.561
+     - -17.554
+     - -17.554
    * - tt_iref_low
      - 20
-     - 12.375
-     - 11.132
-     - -17.871
-     - -17.433
+     - 12.324
+     - 11.065
+     - -17.693
+     - -17.319
 
 ac at ff_cold
 -------------
@@ -115,27 +115,27 @@ Schematic of sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__buf_2.
    * - headroom_mv
      - 102.72
    * - gain_db
-     - 13.047
+     - 13.007
    * - s11_db
-     - -15.157
+     - -15.054
    * - nf_db
-     - 6.4098
+     - 6.4036
    * - gain_untrimmed_db
-     - 12.931
+     - 12.889
    * - s11_untrimmed_db
-     - -16.53
+     - -16.396
    * - k_min
      - 3.6482
    * - b1_min
-     - 0.4156
+     - 0.41142
 
-- Row gain, met on the schematic: 13.047 dB (at least 10) at ff_cold
-- Row s11, met on the schematic: -15.1572 dB (at most -9) at ff_cold
-- Row s11_untrimmed, measured on the schematic: -16.5297 dB (no limit) at ff_cold
-- Row nf, missed on the schematic: 6.40982 dB (at most 5) at ff_cold
-- Row nf_typical, missed on the schematic: 6.40982 dB (at most 3.5) at ff_cold
-- Row stability_k, met on the schematic: 3.64818 (at least 1) at ff_cold
-- Row stability_b, met on the schematic: 0.415602 (at least 0) at ff_cold
+- Row gain, met on the schematic: 13.0068 dB (at least 10) at ff_cold
+- Row s11, met on the schematic: -15.0538 dB (at most -9) at ff_cold
+- Row s11_untrimmed, measured on the schematic: -16.3958 dB (no limit) at ff_cold
+- Row nf, missed on the schematic: 6.40365 dB (at most 5) at ff_cold
+- Row nf_typical, missed on the schematic: 6.40365 dB (at most 3.5) at ff_cold
+- Row stability_k, met on the schematic: 3.64825 (at least 1) at ff_cold
+- Row stability_b, met on the schematic: 0.411422 (at least 0) at ff_cold
 
 ac at ff_high_rc_cold
 ---------------------
@@ -152,27 +152,27 @@ Schematic of sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__buf_2.
    * - headroom_mv
      - 103.13
    * - gain_db
-     - 12.174
+     - 12.12
    * - s11_db
-     - -18.941
+     - -18.738
    * - nf_db
-     - 6.2225
+     - 6.2197
    * - gain_untrimmed_db
-     - 12.998
+     - 12.955
    * - s11_untrimmed_db
-     - -17.484
+     - -17.325
    * - k_min
      - 3.7316
    * - b1_min
-     - 0.44951
+     - 0.44634
 
-- Row gain, met on the schematic: 12.1744 dB (at least 10) at ff_high_rc_cold
-- Row s11, met on the schematic: -18.9412 dB (at most -9) at ff_high_rc_cold
-- Row s11_untrimmed, measured on the schematic: -17.4836 dB (no limit) at ff_high_rc_cold
-- Row nf, missed on the schematic: 6.22247 dB (at most 5) at ff_high_rc_cold
-- Row nf_typical, missed on the schematic: 6.22247 dB (at most 3.5) at ff_high_rc_cold
-- Row stability_k, met on the schematic: 3.73157 (at least 1) at ff_high_rc_cold
-- Row stability_b, met on the schematic: 0.449515 (at least 0) at ff_high_rc_cold
+- Row gain, met on the schematic: 12.1201 dB (at least 10) at ff_high_rc_cold
+- Row s11, met on the schematic: -18.7378 dB (at most -9) at ff_high_rc_cold
+- Row s11_untrimmed, measured on the schematic: -17.3247 dB (no limit) at ff_high_rc_cold
+- Row nf, missed on the schematic: 6.21974 dB (at most 5) at ff_high_rc_cold
+- Row nf_typical, missed on the schematic: 6.21974 dB (at most 3.5) at ff_high_rc_cold
+- Row stability_k, met on the schematic: 3.73163 (at least 1) at ff_high_rc_cold
+- Row stability_b, met on the schematic: 0.446341 (at least 0) at ff_high_rc_cold
 
 ac at ff_high_rc_hot
 --------------------
@@ -189,27 +189,27 @@ Schematic of sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__buf_2.
    * - headroom_mv
      - 105.25
    * - gain_db
-     - 12.403
+     - 12.349
    * - s11_db
-     - -18.567
+     - -18.369
    * - nf_db
-     - 7.5369
+     - 7.5335
    * - gain_untrimmed_db
-     - 12.403
+     - 12.349
    * - s11_untrimmed_db
-     - -18.805
+     - -18.611
    * - k_min
-     - 3.8703
+     - 3.8704
    * - b1_min
-     - 0.45798
+     - 0.45504
 
-- Row gain, met on the schematic: 12.4034 dB (at least 10) at ff_high_rc_hot
-- Row s11, met on the schematic: -18.5671 dB (at most -9) at ff_high_rc_hot
-- Row s11_untrimmed, measured on the schematic: -18.8051 dB (no limit) at ff_high_rc_hot
-- Row nf, missed on the schematic: 7.53687 dB (at most 5) at ff_high_rc_hot
-- Row nf_typical, missed on the schematic: 7.53687 dB (at most 3.5) at ff_high_rc_hot
-- Row stability_k, met on the schematic: 3.87032 (at least 1) at ff_high_rc_hot
-- Row stability_b, met on the schematic: 0.457978 (at least 0) at ff_high_rc_hot
+- Row gain, met on the schematic: 12.3491 dB (at least 10) at ff_high_rc_hot
+- Row s11, met on the schematic: -18.3687 dB (at most -9) at ff_high_rc_hot
+- Row s11_untrimmed, measured on the schematic: -18.6111 dB (no limit) at ff_high_rc_hot
+- Row nf, missed on the schematic: 7.53348 dB (at most 5) at ff_high_rc_hot
+- Row nf_typical, missed on the schematic: 7.53348 dB (at most 3.5) at ff_high_rc_hot
+- Row stability_k, met on the schematic: 3.87038 (at least 1) at ff_high_rc_hot
+- Row stability_b, met on the schematic: 0.455039 (at least 0) at ff_high_rc_hot
 
 ac at ff_hot
 ------------
@@ -226,27 +226,27 @@ Schematic of sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__buf_2.
    * - headroom_mv
      - 98.533
    * - gain_db
-     - 13.072
+     - 13.03
    * - s11_db
-     - -15.858
+     - -15.721
    * - nf_db
-     - 7.6995
+     - 7.6921
    * - gain_untrimmed_db
-     - 12.312
+     - 12.259
    * - s11_untrimmed_db
-     - -18.456
+     - -18.265
    * - k_min
-     - 3.7074
+     - 3.7075
    * - b1_min
-     - 0.42646
+     - 0.42234
 
-- Row gain, met on the schematic: 13.0724 dB (at least 10) at ff_hot
-- Row s11, met on the schematic: -15.8581 dB (at most -9) at ff_hot
-- Row s11_untrimmed, measured on the schematic: -18.4565 dB (no limit) at ff_hot
-- Row nf, missed on the schematic: 7.69953 dB (at most 5) at ff_hot
-- Row nf_typical, missed on the schematic: 7.69953 dB (at most 3.5) at ff_hot
-- Row stability_k, met on the schematic: 3.70743 (at least 1) at ff_hot
-- Row stability_b, met on the schematic: 0.426459 (at least 0) at ff_hot
+- Row gain, met on the schematic: 13.0301 dB (at least 10) at ff_hot
+- Row s11, met on the schematic: -15.7208 dB (at most -9) at ff_hot
+- Row s11_untrimmed, measured on the schematic: -18.2649 dB (no limit) at ff_hot
+- Row nf, missed on the schematic: 7.69213 dB (at most 5) at ff_hot
+- Row nf_typical, missed on the schematic: 7.69213 dB (at most 3.5) at ff_hot
+- Row stability_k, met on the schematic: 3.70748 (at least 1) at ff_hot
+- Row stability_b, met on the schematic: 0.422342 (at least 0) at ff_hot
 
 ac at ff_hot_low_supply
 -----------------------
@@ -263,27 +263,27 @@ Schematic of sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__buf_2.
    * - headroom_mv
      - 84.623
    * - gain_db
-     - 12.561
+     - 12.515
    * - s11_db
-     - -16.751
+     - -16.589
    * - nf_db
-     - 7.799
+     - 7.793
    * - gain_untrimmed_db
-     - 11.881
+     - 11.824
    * - s11_untrimmed_db
-     - -18.399
+     - -18.221
    * - k_min
      - 3.8727
    * - b1_min
-     - 0.43353
+     - 0.42978
 
-- Row gain, met on the schematic: 12.5608 dB (at least 10) at ff_hot_low_supply
-- Row s11, met on the schematic: -16.751 dB (at most -9) at ff_hot_low_supply
-- Row s11_untrimmed, measured on the schematic: -18.3986 dB (no limit) at ff_hot_low_supply
-- Row nf, missed on the schematic: 7.79903 dB (at most 5) at ff_hot_low_supply
-- Row nf_typical, missed on the schematic: 7.79903 dB (at most 3.5) at ff_hot_low_supply
-- Row stability_k, met on the schematic: 3.87265 (at least 1) at ff_hot_low_supply
-- Row stability_b, met on the schematic: 0.433528 (at least 0) at ff_hot_low_supply
+- Row gain, met on the schematic: 12.5147 dB (at least 10) at ff_hot_low_supply
+- Row s11, met on the schematic: -16.5891 dB (at most -9) at ff_hot_low_supply
+- Row s11_untrimmed, measured on the schematic: -18.2213 dB (no limit) at ff_hot_low_supply
+- Row nf, missed on the schematic: 7.79297 dB (at most 5) at ff_hot_low_supply
+- Row nf_typical, missed on the schematic: 7.79297 dB (at most 3.5) at ff_hot_low_supply
+- Row stability_k, met on the schematic: 3.87271 (at least 1) at ff_hot_low_supply
+- Row stability_b, met on the schematic: 0.429776 (at least 0) at ff_hot_low_supply
 
 ac at ss_cold
 -------------
@@ -300,27 +300,27 @@ Schematic of sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__buf_2.
    * - headroom_mv
      - 90.964
    * - gain_db
-     - 11.283
+     - 11.22
    * - s11_db
-     - -17.792
+     - -17.66
    * - nf_db
-     - 6.3766
+     - 6.3741
    * - gain_untrimmed_db
-     - 11.655
+     - 11.598
    * - s11_untrimmed_db
-     - -18.404
+     - -18.239
    * - k_min
-     - 4.3495
+     - 4.3496
    * - b1_min
-     - 0.45943
+     - 0.45713
 
-- Row gain, met on the schematic: 11.2829 dB (at least 10) at ss_cold
-- Row s11, met on the schematic: -17.7922 dB (at most -9) at ss_cold
-- Row s11_untrimmed, measured on the schematic: -18.4038 dB (no limit) at ss_cold
-- Row nf, missed on the schematic: 6.37656 dB (at most 5) at ss_cold
-- Row nf_typical, missed on the schematic: 6.37656 dB (at most 3.5) at ss_cold
-- Row stability_k, met on the schematic: 4.34955 (at least 1) at ss_cold
-- Row stability_b, met on the schematic: 0.459428 (at least 0) at ss_cold
+- Row gain, met on the schematic: 11.2202 dB (at least 10) at ss_cold
+- Row s11, met on the schematic: -17.6604 dB (at most -9) at ss_cold
+- Row s11_untrimmed, measured on the schematic: -18.239 dB (no limit) at ss_cold
+- Row nf, missed on the schematic: 6.37408 dB (at most 5) at ss_cold
+- Row nf_typical, missed on the schematic: 6.37408 dB (at most 3.5) at ss_cold
+- Row stability_k, met on the schematic: 4.34962 (at least 1) at ss_cold
+- Row stability_b, met on the schematic: 0.457129 (at least 0) at ss_cold
 
 ac at ss_cold_high_supply
 -------------------------
@@ -337,27 +337,27 @@ Schematic of sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__buf_2.
    * - headroom_mv
      - 100.24
    * - gain_db
-     - 12.028
+     - 11.972
    * - s11_db
-     - -18.55
+     - -18.362
    * - nf_db
-     - 6.2268
+     - 6.2237
    * - gain_untrimmed_db
-     - 12.195
+     - 12.142
    * - s11_untrimmed_db
-     - -18.753
+     - -18.562
    * - k_min
      - 4.2803
    * - b1_min
-     - 0.47007
+     - 0.46711
 
-- Row gain, met on the schematic: 12.0277 dB (at least 10) at ss_cold_high_supply
-- Row s11, met on the schematic: -18.55 dB (at most -9) at ss_cold_high_supply
-- Row s11_untrimmed, measured on the schematic: -18.7531 dB (no limit) at ss_cold_high_supply
-- Row nf, missed on the schematic: 6.22676 dB (at most 5) at ss_cold_high_supply
-- Row nf_typical, missed on the schematic: 6.22676 dB (at most 3.5) at ss_cold_high_supply
-- Row stability_k, met on the schematic: 4.28027 (at least 1) at ss_cold_high_supply
-- Row stability_b, met on the schematic: 0.470069 (at least 0) at ss_cold_high_supply
+- Row gain, met on the schematic: 11.9723 dB (at least 10) at ss_cold_high_supply
+- Row s11, met on the schematic: -18.3624 dB (at most -9) at ss_cold_high_supply
+- Row s11_untrimmed, measured on the schematic: -18.5623 dB (no limit) at ss_cold_high_supply
+- Row nf, missed on the schematic: 6.22368 dB (at most 5) at ss_cold_high_supply
+- Row nf_typical, missed on the schematic: 6.22368 dB (at most 3.5) at ss_cold_high_supply
+- Row stability_k, met on the schematic: 4.28034 (at least 1) at ss_cold_high_supply
+- Row stability_b, met on the schematic: 0.467108 (at least 0) at ss_cold_high_supply
 
 ac at ss_hot
 ------------
@@ -374,27 +374,27 @@ Schematic of sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__buf_2.
    * - headroom_mv
      - 87.387
    * - gain_db
-     - 11.583
+     - 11.522
    * - s11_db
-     - -17.516
+     - -17.383
    * - nf_db
-     - 7.709
+     - 7.706
    * - gain_untrimmed_db
-     - 10.937
+     - 10.868
    * - s11_untrimmed_db
-     - -16.397
+     - -16.311
    * - k_min
-     - 4.5343
+     - 4.5344
    * - b1_min
-     - 0.47009
+     - 0.46801
 
-- Row gain, met on the schematic: 11.5829 dB (at least 10) at ss_hot
-- Row s11, met on the schematic: -17.5157 dB (at most -9) at ss_hot
-- Row s11_untrimmed, measured on the schematic: -16.3972 dB (no limit) at ss_hot
-- Row nf, missed on the schematic: 7.70897 dB (at most 5) at ss_hot
-- Row nf_typical, missed on the schematic: 7.70897 dB (at most 3.5) at ss_hot
-- Row stability_k, met on the schematic: 4.53432 (at least 1) at ss_hot
-- Row stability_b, met on the schematic: 0.470094 (at least 0) at ss_hot
+- Row gain, met on the schematic: 11.5222 dB (at least 10) at ss_hot
+- Row s11, met on the schematic: -17.3832 dB (at most -9) at ss_hot
+- Row s11_untrimmed, measured on the schematic: -16.3112 dB (no limit) at ss_hot
+- Row nf, missed on the schematic: 7.70599 dB (at most 5) at ss_hot
+- Row nf_typical, missed on the schematic: 7.70599 dB (at most 3.5) at ss_hot
+- Row stability_k, met on the schematic: 4.53438 (at least 1) at ss_hot
+- Row stability_b, met on the schematic: 0.468012 (at least 0) at ss_hot
 
 ac at ss_low_rc_cold
 --------------------
@@ -411,27 +411,27 @@ Schematic of sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__buf_2.
    * - headroom_mv
      - 88.058
    * - gain_db
-     - 12.15
+     - 12.101
    * - s11_db
-     - -16.972
+     - -16.823
    * - nf_db
-     - 6.5625
+     - 6.5573
    * - gain_untrimmed_db
-     - 11.596
+     - 11.538
    * - s11_untrimmed_db
-     - -18.46
+     - -18.285
    * - k_min
-     - 4.2523
+     - 4.2524
    * - b1_min
-     - 0.43968
+     - 0.4359
 
-- Row gain, met on the schematic: 12.1502 dB (at least 10) at ss_low_rc_cold
-- Row s11, met on the schematic: -16.9716 dB (at most -9) at ss_low_rc_cold
-- Row s11_untrimmed, measured on the schematic: -18.4605 dB (no limit) at ss_low_rc_cold
-- Row nf, missed on the schematic: 6.5625 dB (at most 5) at ss_low_rc_cold
-- Row nf_typical, missed on the schematic: 6.5625 dB (at most 3.5) at ss_low_rc_cold
-- Row stability_k, met on the schematic: 4.25235 (at least 1) at ss_low_rc_cold
-- Row stability_b, met on the schematic: 0.439682 (at least 0) at ss_low_rc_cold
+- Row gain, met on the schematic: 12.1006 dB (at least 10) at ss_low_rc_cold
+- Row s11, met on the schematic: -16.823 dB (at most -9) at ss_low_rc_cold
+- Row s11_untrimmed, measured on the schematic: -18.2849 dB (no limit) at ss_low_rc_cold
+- Row nf, missed on the schematic: 6.55727 dB (at most 5) at ss_low_rc_cold
+- Row nf_typical, missed on the schematic: 6.55727 dB (at most 3.5) at ss_low_rc_cold
+- Row stability_k, met on the schematic: 4.25242 (at least 1) at ss_low_rc_cold
+- Row stability_b, met on the schematic: 0.435904 (at least 0) at ss_low_rc_cold
 
 ac at ss_low_rc_hot
 -------------------
@@ -448,27 +448,27 @@ Schematic of sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__buf_2.
    * - headroom_mv
      - 59.01
    * - gain_db
-     - 12.221
+     - 12.173
    * - s11_db
-     - -16.419
+     - -16.267
    * - nf_db
-     - 7.8467
+     - 7.8407
    * - gain_untrimmed_db
-     - 10.838
+     - 10.771
    * - s11_untrimmed_db
-     - -17.323
+     - -17.207
    * - k_min
      - 4.4238
    * - b1_min
-     - 0.46071
+     - 0.45718
 
-- Row gain, met on the schematic: 12.2208 dB (at least 10) at ss_low_rc_hot
-- Row s11, met on the schematic: -16.4187 dB (at most -9) at ss_low_rc_hot
-- Row s11_untrimmed, measured on the schematic: -17.3227 dB (no limit) at ss_low_rc_hot
-- Row nf, missed on the schematic: 7.84665 dB (at most 5) at ss_low_rc_hot
-- Row nf_typical, missed on the schematic: 7.84665 dB (at most 3.5) at ss_low_rc_hot
-- Row stability_k, met on the schematic: 4.42377 (at least 1) at ss_low_rc_hot
-- Row stability_b, met on the schematic: 0.460711 (at least 0) at ss_low_rc_hot
+- Row gain, met on the schematic: 12.1727 dB (at least 10) at ss_low_rc_hot
+- Row s11, met on the schematic: -16.2674 dB (at most -9) at ss_low_rc_hot
+- Row s11_untrimmed, measured on the schematic: -17.2069 dB (no limit) at ss_low_rc_hot
+- Row nf, missed on the schematic: 7.84066 dB (at most 5) at ss_low_rc_hot
+- Row nf_typical, missed on the schematic: 7.84066 dB (at most 3.5) at ss_low_rc_hot
+- Row stability_k, met on the schematic: 4.42383 (at least 1) at ss_low_rc_hot
+- Row stability_b, met on the schematic: 0.45718 (at least 0) at ss_low_rc_hot
 
 ac at tt
 --------
@@ -485,27 +485,27 @@ Schematic of sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__buf_2.
    * - headroom_mv
      - 96.457
    * - gain_db
-     - 12.329
+     - 12.276
    * - s11_db
-     - -17.837
+     - -17.66
    * - nf_db
-     - 7.1106
+     - 7.1062
    * - gain_untrimmed_db
-     - 12.039
+     - 11.983
    * - s11_untrimmed_db
-     - -18.551
+     - -18.369
    * - k_min
      - 4.0183
    * - b1_min
-     - 0.44863
+     - 0.44539
 
-- Row gain, met on the schematic: 12.3286 dB (at least 10) at tt
-- Row s11, met on the schematic: -17.8369 dB (at most -9) at tt
-- Row s11_untrimmed, measured on the schematic: -18.5511 dB (no limit) at tt
-- Row nf, missed on the schematic: 7.11063 dB (at most 5) at tt
-- Row nf_typical, missed on the schematic: 7.11063 dB (at most 3.5) at tt
-- Row stability_k, met on the schematic: 4.01828 (at least 1) at tt
-- Row stability_b, met on the schematic: 0.448628 (at least 0) at tt
+- Row gain, met on the schematic: 12.2763 dB (at least 10) at tt
+- Row s11, met on the schematic: -17.6599 dB (at most -9) at tt
+- Row s11_untrimmed, measured on the schematic: -18.3689 dB (no limit) at tt
+- Row nf, missed on the schematic: 7.10619 dB (at most 5) at tt
+- Row nf_typical, missed on the schematic: 7.10619 dB (at most 3.5) at tt
+- Row stability_k, met on the schematic: 4.01835 (at least 1) at tt
+- Row stability_b, met on the schematic: 0.445394 (at least 0) at tt
 
 ac at tt_iref_high
 ------------------
@@ -522,27 +522,27 @@ Schematic of sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__buf_2.
    * - headroom_mv
      - 96.43
    * - gain_db
-     - 12.317
+     - 12.264
    * - s11_db
-     - -17.729
+     - -17.554
    * - nf_db
-     - 7.1148
+     - 7.1104
    * - gain_untrimmed_db
-     - 12.609
+     - 12.561
    * - s11_untrimmed_db
-     - -17.729
+     - -17.554
    * - k_min
-     - 4.0204
+     - 4.0205
    * - b1_min
-     - 0.44908
+     - 0.44584
 
-- Row gain, met on the schematic: 12.3169 dB (at least 10) at tt_iref_high
-- Row s11, met on the schematic: -17.7292 dB (at most -9) at tt_iref_high
-- Row s11_untrimmed, measured on the schematic: -17.7292 dB (no limit) at tt_iref_high
-- Row nf, missed on the schematic: 7.11485 dB (at most 5) at tt_iref_high
-- Row nf_typical, missed on the schematic: 7.11485 dB (at most 3.5) at tt_iref_high
-- Row stability_k, met on the schematic: 4.02042 (at least 1) at tt_iref_high
-- Row stability_b, met on the schematic: 0.449081 (at least 0) at tt_iref_high
+- Row gain, met on the schematic: 12.2645 dB (at least 10) at tt_iref_high
+- Row s11, met on the schematic: -17.5544 dB (at most -9) at tt_iref_high
+- Row s11_untrimmed, measured on the schematic: -17.5544 dB (no limit) at tt_iref_high
+- Row nf, missed on the schematic: 7.11043 dB (at most 5) at tt_iref_high
+- Row nf_typical, missed on the schematic: 7.11043 dB (at most 3.5) at tt_iref_high
+- Row stability_k, met on the schematic: 4.02049 (at least 1) at tt_iref_high
+- Row stability_b, met on the schematic: 0.445838 (at least 0) at tt_iref_high
 
 ac at tt_iref_low
 -----------------
@@ -559,27 +559,27 @@ Schematic of sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__buf_2.
    * - headroom_mv
      - 96.563
    * - gain_db
-     - 12.375
+     - 12.324
    * - s11_db
-     - -17.871
+     - -17.693
    * - nf_db
-     - 7.0937
+     - 7.0893
    * - gain_untrimmed_db
-     - 11.132
+     - 11.065
    * - s11_untrimmed_db
-     - -17.433
+     - -17.319
    * - k_min
      - 4.0199
    * - b1_min
-     - 0.44897
+     - 0.44573
 
-- Row gain, met on the schematic: 12.3752 dB (at least 10) at tt_iref_low
-- Row s11, met on the schematic: -17.8711 dB (at most -9) at tt_iref_low
-- Row s11_untrimmed, measured on the schematic: -17.4327 dB (no limit) at tt_iref_low
-- Row nf, missed on the schematic: 7.09374 dB (at most 5) at tt_iref_low
-- Row nf_typical, missed on the schematic: 7.09374 dB (at most 3.5) at tt_iref_low
-- Row stability_k, met on the schematic: 4.01989 (at least 1) at tt_iref_low
-- Row stability_b, met on the schematic: 0.448967 (at least 0) at tt_iref_low
+- Row gain, met on the schematic: 12.3236 dB (at least 10) at tt_iref_low
+- Row s11, met on the schematic: -17.6933 dB (at most -9) at tt_iref_low
+- Row s11_untrimmed, measured on the schematic: -17.3194 dB (no limit) at tt_iref_low
+- Row nf, missed on the schematic: 7.08926 dB (at most 5) at tt_iref_low
+- Row nf_typical, missed on the schematic: 7.08926 dB (at most 3.5) at tt_iref_low
+- Row stability_k, met on the schematic: 4.01995 (at least 1) at tt_iref_low
+- Row stability_b, met on the schematic: 0.445726 (at least 0) at tt_iref_low
 
 linearity at ff_high_rc_cold
 ----------------------------

@@ -51,7 +51,7 @@ set ports {
 
 # The comparator's pins are metal2 ends on its bottom edge and, for out, its
 # top edge: x along that edge in its own coordinates.
-set comparator_pins {inn 8.935 inp 7.505 vbc 2.465}
+set comparator_pins {vbc 2.465 inn 8.935 inp 7.505}
 set comparator_out 22.84
 
 # Logic pins from the stock flow's placement, in the logic's coordinates.
@@ -200,8 +200,11 @@ rect m5 173.6 16.75 [expr {$x_vbn + 0.8}] 18.35
 
 # COMPARATOR
 # Turned so that its inputs face the core: a point (x, y) of the cell lands at
-# (cx - y, cy + x). Each input leaves on metal2 to its own riser beside the
-# cell and runs on metal5 over the core's sense rows, below the bias tracks.
+# (cx - y, cy + x). Each pin leaves on metal2 to its own column beside the
+# cell. The inputs run on thin metal4 over the core's sense rows, which carry
+# no metal4, to the core's sense trunks: sense_p level with its pin, sense_n
+# along the bottom edge and up into the foot of its trunk, under the end of
+# sense_p's. Each femtofarad on them costs about 0.4 ns of decision margin.
 lassign $origin(xcomparator) orient cx cy
 set cmp_right [expr {$cx + 4.55}]
 set riser_x [expr {$cmp_right + 0.9}]
@@ -213,11 +216,15 @@ foreach {pin x} $comparator_pins {
     set comparator($pin) [list $riser_x $yc]
     set riser_x [expr {$riser_x + 1.4}]
 }
-foreach {net pin y} {sense_p inn 12.225 sense_n inp 9.0} {
-    lassign $comparator($pin) xr yr
-    riser $net $xr $yr $y
-    track $net $y [list xcore $xr]
-}
+lassign $comparator(inn) xp yp
+lassign $port(xcore.sense_p) xt yt
+rect m4 $xp [expr {$yp - 0.15}] $xt [expr {$yp + 0.15}]
+set y_foot 0.45
+lassign $comparator(inp) xp yp
+lassign $port(xcore.sense_n) xt yt
+rect m4 [expr {$xp - 0.15}] [expr {$y_foot - 0.15}] [expr {$xp + 0.15}] $yp
+rect m4 [expr {$xp - 0.15}] [expr {$y_foot - 0.15}] [expr {$xt + 0.15}] [expr {$y_foot + 0.15}]
+rect m4 [expr {$xt - 0.15}] [expr {$y_foot - 0.15}] [expr {$xt + 0.15}] 3.5
 lassign $comparator(vbc) x_vbc y_vbc
 riser vbc $x_vbc $y_vbc 56.8
 track vbc 56.8 [list xdac $x_vbc]

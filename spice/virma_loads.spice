@@ -19,16 +19,16 @@ xddnr vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=91.4 perim=38.3
 * Each net's capacitance in the extracted macro less that of the same ports
 * in the leaves' own extractions, from `make route-caps` on the drawn macro
 * (layout/virma.tcl). Coupling to other nets is taken to ground.
-croute_vmaster vmaster vss 83.3f
+croute_vmaster vmaster vss 83.0f
 croute_vbn vbn vss 36.7f
 croute_vbp vbp vss 35.3f
 croute_vbc vbc vss 70.8f
-croute_vgb vgb vss 77.9f
-croute_vga vga vss 89.2f
-croute_vbl vbl vss 99.8f
+croute_vgb vgb vss 77.8f
+croute_vga vga vss 89.1f
+croute_vbl vbl vss 99.7f
 croute_iref_int iref_int vss 48.6f
-croute_sense_p sense_p vss 13.3f
-croute_sense_n sense_n vss 13.2f
+croute_sense_p sense_p vss 8.8f
+croute_sense_n sense_n vss 10.5f
 croute_decision decision vss 3.2f
 croute_bit4 bit4 vss 8.1f
 croute_bit3 bit3 vss 8.6f

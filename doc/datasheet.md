@@ -121,25 +121,25 @@ A bit is cleared when `cmp` is high, that is when the replica's transconductance
 
 ## Trim at the corners and crossings
 
-The search brings the replica's transconductance to the reference resistor's, so the code it sets follows the reference current, the resistors and the MOS corner together. The table gives the ac bench at the five corners, at the six crossings and at tt with `iref` 25 % low and high, with every leaf extracted and estimated wires between the leaves (`make trim` on this revision, which writes the ac sections and the Trim section of the crossing record). Gain is the least and S11 the largest from 50 MHz to 1 GHz. After the search they are the worse of the searched code and its two neighbours, and untrimmed they are at the reset code (10).
+The search brings the replica's transconductance to the reference resistor's, so the code it sets follows the reference current, the resistors and the MOS corner together. The table gives the ac bench at the five corners, at the six crossings and at tt with `iref` 25 % low and high, with every leaf extracted and the top level's extracted route capacitances (`make trim` on the drawn macro, which writes the ac sections and the Trim section of the crossing record). Gain is the least and S11 the largest from 50 MHz to 1 GHz. After the search they are the worse of the searched code and its two neighbours, and untrimmed they are at the reset code (10).
 
 | Corner | MOS, R and C, supply, temperature, `iref` | Code | Gain (dB) | Gain untrimmed (dB) | S11 (dB) | S11 untrimmed (dB) |
 |---|---|---|---|---|---|---|
-| tt | tt, 1.80 V, 27 C, 20 uA | 13 | 12.3 | 12.0 | -17.8 | -18.6 |
-| ss_hot | ss, high R and C, 1.62 V, 85 C, 18 uA | 15 | 11.6 | 10.9 | -17.5 | -16.4 |
-| ss_cold | ss, high R and C, 1.62 V, -40 C, 18 uA | 9 | 11.3 | 11.7 | -17.8 | -18.4 |
-| ff_cold | ff, low R and C, 1.98 V, -40 C, 22 uA | 12 | 13.0 | 12.9 | -15.2 | -16.5 |
-| ff_hot | ff, low R and C, 1.98 V, 85 C, 22 uA | 18 | 13.1 | 12.3 | -15.9 | -18.5 |
-| tt_iref_low | tt, 1.80 V, 27 C, 15 uA | 20 | 12.4 | 11.1 | -17.9 | -17.4 |
-| tt_iref_high | tt, 1.80 V, 27 C, 25 uA | 9 | 12.3 | 12.6 | -17.7 | -17.7 |
-| ss_cold_high_supply | ss, high R and C, 1.98 V, -40 C, 18 uA | 10 | 12.0 | 12.2 | -18.6 | -18.8 |
-| ff_hot_low_supply | ff, low R and C, 1.62 V, 85 C, 22 uA | 17 | 12.6 | 11.9 | -16.8 | -18.4 |
-| ss_low_rc_hot | ss, low R and C, 1.62 V, 85 C, 18 uA | 23 | 12.2 | 10.8 | -16.4 | -17.3 |
-| ss_low_rc_cold | ss, low R and C, 1.62 V, -40 C, 18 uA | 15 | 12.2 | 11.6 | -17.0 | -18.5 |
-| ff_high_rc_hot | ff, high R and C, 1.98 V, 85 C, 22 uA | 11 | 12.4 | 12.4 | -18.6 | -18.8 |
-| ff_high_rc_cold | ff, high R and C, 1.98 V, -40 C, 22 uA | 6 | 12.2 | 13.0 | -18.9 | -17.5 |
+| tt | tt, 1.80 V, 27 C, 20 uA | 13 | 12.3 | 12.0 | -17.7 | -18.4 |
+| ss_hot | ss, high R and C, 1.62 V, 85 C, 18 uA | 15 | 11.5 | 10.9 | -17.4 | -16.3 |
+| ss_cold | ss, high R and C, 1.62 V, -40 C, 18 uA | 9 | 11.2 | 11.6 | -17.7 | -18.2 |
+| ff_cold | ff, low R and C, 1.98 V, -40 C, 22 uA | 12 | 13.0 | 12.9 | -15.1 | -16.4 |
+| ff_hot | ff, low R and C, 1.98 V, 85 C, 22 uA | 18 | 13.0 | 12.3 | -15.7 | -18.3 |
+| tt_iref_low | tt, 1.80 V, 27 C, 15 uA | 20 | 12.3 | 11.1 | -17.7 | -17.3 |
+| tt_iref_high | tt, 1.80 V, 27 C, 25 uA | 9 | 12.3 | 12.6 | -17.6 | -17.6 |
+| ss_cold_high_supply | ss, high R and C, 1.98 V, -40 C, 18 uA | 10 | 12.0 | 12.1 | -18.4 | -18.6 |
+| ff_hot_low_supply | ff, low R and C, 1.62 V, 85 C, 22 uA | 17 | 12.5 | 11.8 | -16.6 | -18.2 |
+| ss_low_rc_hot | ss, low R and C, 1.62 V, 85 C, 18 uA | 23 | 12.2 | 10.8 | -16.3 | -17.2 |
+| ss_low_rc_cold | ss, low R and C, 1.62 V, -40 C, 18 uA | 15 | 12.1 | 11.5 | -16.8 | -18.3 |
+| ff_high_rc_hot | ff, high R and C, 1.98 V, 85 C, 22 uA | 11 | 12.3 | 12.3 | -18.4 | -18.6 |
+| ff_high_rc_cold | ff, high R and C, 1.98 V, -40 C, 22 uA | 6 | 12.1 | 13.0 | -18.7 | -17.3 |
 
-At the five corners the reference current moves with the resistor and MOS corners, and the worst untrimmed S11 (-16.4 dB, ss_hot) is no worse than the worst trimmed one (-15.2 dB, ff_cold). The trim matters for gain where the current runs low against the resistor and the MOS. With `iref` 25 % low at tt, at ss_hot and at the ss, low-resistor, 85 C crossing, the reset code loses 0.6 to 1.4 dB (10.8 dB at worst), and the search brings the gain back to 11.6 dB or more. In these runs it matters little for S11, which is largest at 1 GHz in every run, trimmed or not (read from the runs' tables), and stays at -16.4 dB or better at the reset code.
+At the five corners the reference current moves with the resistor and MOS corners, and the worst untrimmed S11 (-16.3 dB, ss_hot) is no worse than the worst trimmed one (-15.1 dB, ff_cold). The trim matters for gain where the current runs low against the resistor and the MOS. With `iref` 25 % low at tt, at ss_hot and at the ss, low-resistor, 85 C crossing, the reset code loses 0.6 to 1.4 dB (10.8 dB at worst), and the search brings the gain back to 11.5 dB or more. In these runs it matters little for S11, which is largest at 1 GHz in every run, trimmed or not (read from the runs' tables), and stays at -16.3 dB or better at the reset code. At the fast corners the searched code gives a worse S11 than the reset code (-15.7 against -18.3 dB at ff_hot).
 
 ## Plots
 

@@ -18,7 +18,7 @@ rf_out leaves the core's output trunk straight up to the top edge, and the power
 The leaves' ports are the top ends of their metal4 trunks in each leaf's spine. The top level reaches each one by a metal4 riser in that trunk's own column and a via to a metal5 track. Every track is straight and horizontal on a 3.2 um pitch:
 
 - Under the core's replica row, across the DAC, the bias leaf and the core's sense rows: vbl, vmaster, vga and vgb between the bias leaf or the DAC and the core, then the vdd and vss straps across the whole macro, which land on the supply trunks of the DAC, the bias leaf and the core. Above them run vbc from the DAC to the comparator and cmp from the inverter to a riser between the DAC and the bias leaf.
-- Below those, sense_p and sense_n run from the comparator's side to the core's sense trunks.
+- sense_p and sense_n run on thin metal4 from the comparator's side over the core's sense rows, which carry no metal4, to the core's sense trunks; sense_n runs along the bottom edge and rises into the foot of its trunk, below the end of sense_p's.
 - Between the bias leaf and the power-down leaf: vbn, vbl, vga, vgb, vbp, vmaster, vbc and iref_int to the power-down leaf's clamps, and the vdd and vss straps that feed it.
 - Over the logic: a vss and a vdd strap on its metal4 rails, fed from the DAC's supply trunks, and pd along the top edge to the power-down leaf.
 
@@ -31,11 +31,11 @@ vbn joins the DAC and the bias leaf on the DAC's own metal5 strap, extended acro
 | Net | Route (fF) | Net | Route (fF) |
 |---|---|---|---|
 | rf_out | 8.7 | rf_in | 13.4 |
-| sense_p | 13.3 | sense_n | 13.2 |
-| vmaster | 83.3 | vbn | 36.7 |
+| sense_p | 8.8 | sense_n | 10.5 |
+| vmaster | 83.0 | vbn | 36.7 |
 | vbp | 35.3 | vbc | 70.8 |
-| vgb | 77.9 | vga | 89.2 |
-| vbl | 99.8 | iref_int | 48.6 |
+| vgb | 77.8 | vga | 89.1 |
+| vbl | 99.7 | iref_int | 48.6 |
 | decision | 3.2 | bit0 to bit4 | 8.1 to 13.0 |
 
 rf_out stays under its 10 fF budget and rf_in under 50 fF. The bias nets carry 35 to 100 fF, against the 10 to 20 fF that the estimates assumed, because their tracks cross the bias leaf and the core's spine.
