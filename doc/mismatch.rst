@@ -632,10 +632,10 @@ Schematic of sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__buf_2.
      - 1.2946
      - 0.0676
    * - settle_ns
-     - 24.38
-     - 23.344
-     - 31.023
-     - 1.65
+     - 27.647
+     - 26.545
+     - 34.972
+     - 1.9
    * - rise_time
      - 2.197e-06
      - 1.2679e-06
@@ -692,14 +692,14 @@ Schematic of sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__buf_2.
      - 29.305
      - 1.68
    * - decision_margin_ns
-     - 20.666
-     - 4.5901
-     - 23.336
-     - 3.55
+     - 16.583
+     - -0.3455
+     - 19.614
+     - 3.78
 
 - Row dac_step, met on the schematic: 133.755 mV (at least 40) at ss_cold
 - Row hysteresis, met on the schematic: 0.0731756 (at most 0.25) at ss_cold
-- Row decision_margin, met on the schematic: 20.6665 ns (at least 0) at ss_cold
+- Row decision_margin, met on the schematic: 16.5826 ns (at least 0) at ss_cold
 
 sensor at ss_hot
 ----------------

@@ -10,4 +10,4 @@ The sense nodes are driven through the core's 100 um sense resistors. Each femto
 
 ## Fix
 
-The comparator is turned a quarter and stands in its own column between the bias leaf and the core, with the cmp inverter above it, and cmp, which the kit inverter drives, makes the long run to the logic instead. The column costs 18.5 um of macro width. On metal5 over the core's sense rows (65 um) the inputs took 13.3 and 13.2 fF; the sensor bench at ss_cold gave a settle time of 28.6 ns and a decision margin of 15.4 ns, and with 30 mismatch samples a least margin of -1.6 ns (one sample; the next was 7.6 ns). On 0.3 um metal4 instead, which the core's rows leave free, they take 8.8 and 10.5 fF.
+The comparator is turned a quarter and stands in its own column between the bias leaf and the core, with the cmp inverter above it, and cmp, which the kit inverter drives, makes the long run to the logic instead. The column costs 18.5 um of macro width. On metal5 over the core's sense rows (65 um) the inputs took 13.3 and 13.2 fF; the sensor bench at ss_cold gave a settle time of 28.6 ns and a decision margin of 15.4 ns, and with 30 mismatch samples a least margin of -1.6 ns (one sample; the next was 7.6 ns). On 0.3 um metal4 instead, which the core's rows leave free, they take 8.8 and 10.5 fF. With these, the sensor bench at ss_cold with 30 mismatch samples (the mismatch record) gives a least decision margin of -0.35 ns in one sample. The margin counts 1.25 times the settle time, so in that sample the search still decides after the sense nodes have settled, but without the quarter of the settle time that the row keeps in hand. The own row, at the five corners without mismatch, holds.
