@@ -7,7 +7,7 @@ COSIM := build/cosim/virma_search_cosim.so
 BENCHES := ac linearity sensor wake powerdown model logic reset flow
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build netlists cosim flow sims blocks logic reset layout lef layout-png plots test unit lint signoff mismatch crossings macro-wake sweeps clean
+.PHONY: all build netlists cosim flow sims blocks logic reset layout route-caps lef layout-png plots test unit lint signoff mismatch gain-margin crossings trim macro-wake sweeps clean
 
 all: build sims
 
@@ -39,7 +39,7 @@ $(COSIM): rtl/virma_search.sv rtl/virma_search_cosim.sv
 # gate netlist in kit transistors, and the converter stops the build if a buffer
 # stands ahead of the clock gate.
 FLOW_SOURCES := rtl/virma_search.sv flow/run.sh flow/config.mk flow/virma_search.sdc \
-                flow/keep_clock_gate.tcl flow/post_cts.tcl
+                flow/keep_clock_gate.tcl flow/post_cts.tcl flow/pins.tcl flow/pdn.tcl
 
 flow: build/flow/virma_search.spice
 
@@ -58,17 +58,34 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 DRAWN := $(patsubst layout/%.tcl,%,$(wildcard layout/virma_*.tcl))
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 
-layout: $(LAYOUTS)
+layout: $(LAYOUTS) build/layout/virma.gds
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/primitives.tcl
 	@rm -rf build/layout/$* && mkdir -p build/layout/$*
 	cd build/layout/$* && $(MAGIC) ../../../layout/$*.tcl > magic.log 2>&1 || { cat magic.log; exit 1; }
 	@test -s build/layout/$*/$*.gds || { cat build/layout/$*/magic.log; exit 1; }
 	mv build/layout/$*/$*.gds $@
 	@grep '^well' build/layout/$*/magic.log || true
 
+# MACRO
+# The top level places the drawn leaves, the flow's routed logic and the kit's
+# interface cells. The logic's pin positions are typed into the script, so a
+# new placement of the logic shows up as an LVS failure of the macro.
+build/layout/virma.gds: layout/virma.tcl layout/primitives.tcl $(LAYOUTS) build/flow/virma_search.spice
+	@rm -rf build/layout/virma && mkdir -p build/layout/virma
+	cd build/layout/virma && $(MAGIC) ../../../layout/virma.tcl > magic.log 2>&1 || { cat magic.log; exit 1; }
+	@test -s build/layout/virma/virma.gds || { cat build/layout/virma/magic.log; exit 1; }
+	mv build/layout/virma/virma.gds $@
+
+# What the top level's routes add to each net between the leaves: the
+# macro's extraction less each leaf's own, for the loads include. Not part of
+# the checks.
+route-caps: layout
+	signoff extract signoff/macro.toml virma
+	signoff extract signoff/virma.toml $(LEAVES)
+	python3 layout/route_caps.py build/extracted
+
 # LEF ABSTRACT OF THE MACRO
-# The top cell's GDS comes from its own layout script.
 lef: build/layout/virma.lef
 
 build/layout/virma.lef: build/layout/virma.gds layout/abstract.tcl
@@ -79,7 +96,7 @@ build/layout/virma.lef: build/layout/virma.gds layout/abstract.tcl
 
 # The pictures in the documents; not part of the checks.
 layout-png: layout
-	@for cell in $(DRAWN); do \
+	@for cell in $(DRAWN) virma; do \
 	  $(PYTHON_EXE) layout/render_png.py build/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; \
 	done
 
@@ -152,45 +169,86 @@ reset:
 
 # RECORDED RUNS
 # Too long for CI. Each run's output, failures too, goes into its record under doc/.
+# The gain-margin and trim targets rerun a part of a record and put it in place
+# of the same sections, keeping the others. Runs go two at a time at most, into
+# RUNS (make trim RUNS=/elsewhere keeps them out of the worktree).
+RUNS := build
 CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 CROSSINGS := ss_cold_high_supply ff_hot_low_supply ss_low_rc_hot ss_low_rc_cold ff_high_rc_hot ff_high_rc_cold
+TRIM_CORNERS := $(CORNERS) tt_iref_low tt_iref_high
+SECOND_SEED := 7
+RECORD_CORES := 2
 
 mismatch: build layout
-	@rm -rf build/mismatch && mkdir -p build/mismatch
+	@rm -rf $(RUNS)/mismatch && mkdir -p $(RUNS)/mismatch
 	@for corner in $(CORNERS); do \
 	  for bench in ac sensor; do \
 	    echo "$$bench at $$corner, 30 samples"; \
-	    signoff sim signoff/virma.toml $$bench --corner $$corner --samples 30 \
-	      --out build/mismatch/run > build/mismatch/$${bench}_$$corner.txt 2>&1 || true; \
+	    signoff sim signoff/virma.toml $$bench --corner $$corner --samples 30 -j $(RECORD_CORES) \
+	      --out $(RUNS)/mismatch/run > $(RUNS)/mismatch/$${bench}_$$corner.txt 2>&1 || true; \
 	  done; \
 	done
+	@echo "ac at ss_cold, 30 samples, seed $(SECOND_SEED)"
+	@signoff sim signoff/virma.toml ac --corner ss_cold --samples 30 --seed $(SECOND_SEED) -j $(RECORD_CORES) \
+	  --out $(RUNS)/mismatch/run > $(RUNS)/mismatch/ac_ss_cold_seed$(SECOND_SEED).txt 2>&1 || true
 	@for corner in ss_hot ff_cold; do \
 	  echo "wake at $$corner, 10 samples"; \
-	  signoff sim signoff/virma.toml wake --corner $$corner --samples 10 \
-	    --out build/mismatch/run > build/mismatch/wake_$$corner.txt 2>&1 || true; \
+	  signoff sim signoff/virma.toml wake --corner $$corner --samples 10 -j $(RECORD_CORES) \
+	    --out $(RUNS)/mismatch/run > $(RUNS)/mismatch/wake_$$corner.txt 2>&1 || true; \
 	done
-	python3 benches/run_record.py mismatch build/mismatch > build/mismatch.rst
-	mv build/mismatch.rst doc/mismatch.rst
+	python3 benches/run_record.py mismatch $(RUNS)/mismatch > $(RUNS)/mismatch.rst
+	mv $(RUNS)/mismatch.rst doc/mismatch.rst
+
+# The ac bench at ss_cold under both seeds.
+gain-margin: build layout
+	@rm -rf $(RUNS)/gain-margin && mkdir -p $(RUNS)/gain-margin
+	@echo "ac at ss_cold, 30 samples"
+	@signoff sim signoff/virma.toml ac --corner ss_cold --samples 30 -j $(RECORD_CORES) \
+	  --out $(RUNS)/gain-margin/run > $(RUNS)/gain-margin/ac_ss_cold.txt 2>&1 || true
+	@echo "ac at ss_cold, 30 samples, seed $(SECOND_SEED)"
+	@signoff sim signoff/virma.toml ac --corner ss_cold --samples 30 --seed $(SECOND_SEED) -j $(RECORD_CORES) \
+	  --out $(RUNS)/gain-margin/run_seed > $(RUNS)/gain-margin/ac_ss_cold_seed$(SECOND_SEED).txt 2>&1 || true
+	python3 benches/run_record.py mismatch $(RUNS)/gain-margin --update doc/mismatch.rst > $(RUNS)/gain-margin.rst
+	mv $(RUNS)/gain-margin.rst doc/mismatch.rst
 
 crossings: build layout
-	@rm -rf build/crossings && mkdir -p build/crossings
+	@rm -rf $(RUNS)/crossings && mkdir -p $(RUNS)/crossings
+	@for corner in $(TRIM_CORNERS); do \
+	  echo "ac at $$corner"; \
+	  signoff sim benches/crossings/crossings.toml ac --corner $$corner --samples 0 \
+	    --out $(RUNS)/crossings/run > $(RUNS)/crossings/ac_$$corner.txt 2>&1 || true; \
+	done
 	@for corner in $(CROSSINGS); do \
 	  for bench in ac linearity sensor powerdown; do \
 	    echo "$$bench at $$corner"; \
 	    signoff sim benches/crossings/crossings.toml $$bench --corner $$corner --samples 0 \
-	      --out build/crossings/run > build/crossings/$${bench}_$$corner.txt 2>&1 || true; \
+	      --out $(RUNS)/crossings/run > $(RUNS)/crossings/$${bench}_$$corner.txt 2>&1 || true; \
 	  done; \
 	done
-	python3 benches/run_record.py crossings build/crossings > build/crossings.rst
-	mv build/crossings.rst doc/crossings.rst
+	python3 benches/run_record.py crossings $(RUNS)/crossings > $(RUNS)/crossings.rst
+	mv $(RUNS)/crossings.rst doc/crossings.rst
+
+# The ac bench alone at every corner of the crossing record, side by side.
+TRIM_RUNS := $(addprefix $(RUNS)/trim/ac_,$(addsuffix .txt,$(TRIM_CORNERS) $(CROSSINGS)))
+
+trim: build layout
+	@rm -rf $(RUNS)/trim && mkdir -p $(RUNS)/trim
+	@$(MAKE) --no-print-directory -j $(RECORD_CORES) $(TRIM_RUNS)
+	python3 benches/run_record.py crossings $(RUNS)/trim --update doc/crossings.rst > $(RUNS)/trim.rst
+	mv $(RUNS)/trim.rst doc/crossings.rst
+
+$(RUNS)/trim/ac_%.txt:
+	@echo "ac at $*"
+	@signoff sim benches/crossings/crossings.toml ac --corner $* --samples 0 \
+	  --out $(RUNS)/trim/run_$* > $@ 2>&1 || true
 
 # The whole extracted macro with its logic in transistors, at tt.
 macro-wake: build layout build/layout/virma.gds
-	@rm -rf build/macro-wake && mkdir -p build/macro-wake
+	@rm -rf $(RUNS)/macro-wake && mkdir -p $(RUNS)/macro-wake
 	signoff sim signoff/macro.toml macro_wake --corner tt --samples 0 \
-	  --out build/macro-wake/run > build/macro-wake/wake_tt.txt 2>&1 || true
-	python3 benches/run_record.py macro-wake build/macro-wake > build/macro-wake.rst
-	mv build/macro-wake.rst doc/macro_wake.rst
+	  --out $(RUNS)/macro-wake/run > $(RUNS)/macro-wake/wake_tt.txt 2>&1 || true
+	python3 benches/run_record.py macro-wake $(RUNS)/macro-wake > $(RUNS)/macro-wake.rst
+	mv $(RUNS)/macro-wake.rst doc/macro_wake.rst
 
 # Each corner fits the model from a fresh model bench run, then sweeps it in Icarus.
 sweeps: build layout

@@ -21,10 +21,10 @@ cdone done 0 2f
 xmacro vdd 0 rf_in rf_out iref pd clock done virma
 
 * WELL LOADS
-* The extraction of the whole macro holds the wires between the leaves, so the
-* wire ports of the loads are tied to ground and only the well junctions remain.
+* The extraction of the whole macro holds the routes between the leaves, so the
+* route ports of the loads are tied to ground and only the well junctions remain.
 .include $ROOT/spice/virma_loads.spice
-xloads vdd 0 xmacro.xanalog.core_out xmacro.xanalog.sar 0 0 0 0 0 0 0 0 0 virma_loads
+xloads vdd 0 xmacro.xanalog.core_out xmacro.xanalog.sar 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 virma_loads
 
 .control
 .include $ROOT/benches/well_diodes.control

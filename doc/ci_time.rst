@@ -63,16 +63,36 @@ CPU time.
 Whole macro
 -----------
 
-Before the top level was drawn, we timed the two benches of
-``signoff/macro.toml`` alone, each on one ngspice thread. On the macro's
-schematic (``signoff sim signoff/macro.toml BENCH --schematic``) the
-``macro_wake`` bench took 9 min 53 s at tt (wake-up 630 ns, code 13) and the
-``macro_powerdown`` bench 2 min 22 s at ff_hot (0.196 uA). We then ran copies
-of both decks that include the top subcircuit, the assembly and the gate
-netlist, under a configuration that lists the five drawn leaves with their
-layouts, so that every leaf and kit cell ran extracted. There the wake bench
-took 22 min 47 s (wake-up 670 ns) and the powerdown bench 4 min 37 s
-(0.207 uA). None of these runs has the wires between the leaves, which only
-the top level's extraction adds. The wake-up of the whole extracted macro is
-therefore too long for CI. It is a recorded run (``make macro-wake``), and the
-power-down current at ff_hot is the configuration's row.
+We timed the two benches of ``signoff/macro.toml`` with ``signoff sim
+signoff/macro.toml BENCH --corner CORNER``, each on one ngspice thread and at
+most two at a time, on three netlists. The first is the macro's schematic
+(``--schematic``). The second ran copies of the decks that include the top
+subcircuit, the assembly and the gate netlist, under a configuration that
+lists the five drawn leaves with their layouts, so that every leaf and kit
+cell ran extracted but the routes between the leaves were missing. The third
+is the whole macro as Magic extracts it from the drawn top level. Each time
+includes the netlisting or extraction, and the figure in parentheses is the
+bench's own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - Schematic
+     - Leaves extracted
+     - Whole macro extracted
+   * - ``macro_wake``
+     - tt
+     - 9 min 53 s (wake-up 630 ns)
+     - 22 min 47 s (670 ns)
+     - 21 min 35 s (680 ns)
+   * - ``macro_powerdown``
+     - ff_hot
+     - 2 min 22 s (0.196 uA)
+     - 4 min 37 s (0.207 uA)
+     - 4 min 12 s (0.207 uA)
+
+The wake-up of the whole extracted macro is too long for a CI row. It is a
+recorded run (``make macro-wake``), and the power-down current at ff_hot is
+the configuration's row.

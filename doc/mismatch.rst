@@ -1,9 +1,9 @@
 Mismatch runs
 =============
 
-Written by ``benches/run_record.py`` from the outputs of ``make mismatch``; do not edit it by hand.
+Written by ``benches/run_record.py`` from the outputs of ``make mismatch``; do not edit it by hand. A case rerun alone replaces its section through the script's ``--update``, so a section can be from a later run than the others.
 
-Each bench ran with fixed-seed mismatch samples at the corner named. The nominal column is the run without mismatch, and the sample columns give the least and greatest value over the samples and their standard deviation.
+Each bench ran with fixed-seed mismatch samples at the corner named. The nominal column is the run without mismatch, and the sample columns give the least and greatest value over the samples and their standard deviation. The ac bench at ss_cold, where the least gain has the thinnest margin, also ran under a second fixed seed, which its heading names.
 
 The line under each heading is signoff's list of the leaves that ran from their schematics. A leaf that it does not name ran from its extracted layout.
 
@@ -161,46 +161,121 @@ Schematic of sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__buf_2.
      - 103.25
      - 5.72
    * - gain_db
-     - 11.283
-     - 10.736
-     - 11.575
-     - 0.216
+     - 11.22
+     - 10.667
+     - 11.509
+     - 0.218
    * - s11_db
-     - -17.792
-     - -18.22
-     - -16.53
-     - 0.498
+     - -17.66
+     - -18.072
+     - -16.444
+     - 0.479
    * - nf_db
-     - 6.3766
-     - 6.3118
-     - 6.5525
-     - 0.0641
+     - 6.3741
+     - 6.3094
+     - 6.5502
+     - 0.0642
+   * - gain_untrimmed_db
+     - 11.598
+     - 11.361
+     - 11.87
+     - 0.121
    * - s11_untrimmed_db
-     - -18.404
-     - -18.724
-     - -17.961
-     - 0.186
+     - -18.239
+     - -18.55
+     - -17.827
+     - 0.179
    * - k_min
-     - 4.3495
-     - 3.9435
-     - 4.7537
+     - 4.3496
+     - 3.9436
+     - 4.7538
      - 0.189
    * - b1_min
-     - 0.45943
-     - 0.42389
-     - 0.48553
-     - 0.0154
+     - 0.45713
+     - 0.42192
+     - 0.4832
+     - 0.0153
 
-- Row gain, met on the schematic: 11.2829 dB (at least 10) at ss_cold
-- Row s11, met on the schematic: -17.7922 dB (at most -9) at ss_cold
-- Row s11_mismatch, met on the schematic: -16.5298 dB (at most -9) at ss_cold sample 13; 30 values from -18.22 to -16.53
-- Row s11_untrimmed, measured on the schematic: -18.4038 dB (no limit) at ss_cold
-- Row nf, missed on the schematic: 6.37656 dB (at most 5) at ss_cold
-- Row nf_typical, missed on the schematic: 6.37656 dB (at most 3.5) at ss_cold
-- Row stability_k, met on the schematic: 4.34955 (at least 1) at ss_cold
-- Row stability_b, met on the schematic: 0.459428 (at least 0) at ss_cold
-- Row gain_mismatch_corners, met on the schematic: 10.736 dB (at least 10) at ss_cold sample 2; 30 values from 10.736 to 11.575
-- Row s11_mismatch_corners, met on the schematic: -16.5298 dB (at most -9) at ss_cold sample 13; 30 values from -18.22 to -16.53
+- Row gain, met on the schematic: 11.2202 dB (at least 10) at ss_cold
+- Row s11, met on the schematic: -17.6604 dB (at most -9) at ss_cold
+- Row s11_mismatch, met on the schematic: -16.444 dB (at most -9) at ss_cold sample 13; 30 values from -18.072 to -16.444
+- Row s11_untrimmed, measured on the schematic: -18.239 dB (no limit) at ss_cold
+- Row nf, missed on the schematic: 6.37408 dB (at most 5) at ss_cold
+- Row nf_typical, missed on the schematic: 6.37408 dB (at most 3.5) at ss_cold
+- Row stability_k, met on the schematic: 4.34962 (at least 1) at ss_cold
+- Row stability_b, met on the schematic: 0.457129 (at least 0) at ss_cold
+- Row gain_mismatch_corners, met on the schematic: 10.6668 dB (at least 10) at ss_cold sample 2; 30 values from 10.667 to 11.509
+- Row s11_mismatch_corners, met on the schematic: -16.444 dB (at most -9) at ss_cold sample 13; 30 values from -18.072 to -16.444
+
+ac at ss_cold, seed 7
+---------------------
+
+Schematic of sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__buf_2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Nominal
+     - Least
+     - Greatest
+     - Sigma
+   * - code
+     - 9
+     - 5
+     - 12
+     - 1.43
+   * - headroom_mv
+     - 90.964
+     - 82.607
+     - 95.446
+     - 3.46
+   * - gain_db
+     - 11.22
+     - 10.348
+     - 11.556
+     - 0.272
+   * - s11_db
+     - -17.66
+     - -18.186
+     - -15.492
+     - 0.602
+   * - nf_db
+     - 6.3741
+     - 6.2639
+     - 6.645
+     - 0.0822
+   * - gain_untrimmed_db
+     - 11.598
+     - 11.252
+     - 11.793
+     - 0.131
+   * - s11_untrimmed_db
+     - -18.239
+     - -18.439
+     - -17.876
+     - 0.148
+   * - k_min
+     - 4.3496
+     - 4.114
+     - 4.6038
+     - 0.138
+   * - b1_min
+     - 0.45713
+     - 0.42411
+     - 0.48139
+     - 0.0133
+
+- Row gain, met on the schematic: 11.2202 dB (at least 10) at ss_cold
+- Row s11, met on the schematic: -17.6604 dB (at most -9) at ss_cold
+- Row s11_mismatch, met on the schematic: -15.4923 dB (at most -9) at ss_cold sample 70003; 30 values from -18.186 to -15.492
+- Row s11_untrimmed, measured on the schematic: -18.239 dB (no limit) at ss_cold
+- Row nf, missed on the schematic: 6.37408 dB (at most 5) at ss_cold
+- Row nf_typical, missed on the schematic: 6.37408 dB (at most 3.5) at ss_cold
+- Row stability_k, met on the schematic: 4.34962 (at least 1) at ss_cold
+- Row stability_b, met on the schematic: 0.457129 (at least 0) at ss_cold
+- Row gain_mismatch_corners, met on the schematic: 10.3485 dB (at least 10) at ss_cold sample 70003; 30 values from 10.348 to 11.556
+- Row s11_mismatch_corners, met on the schematic: -15.4923 dB (at most -9) at ss_cold sample 70003; 30 values from -18.186 to -15.492
 
 ac at ss_hot
 ------------
@@ -557,10 +632,10 @@ Schematic of sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__buf_2.
      - 1.2946
      - 0.0676
    * - settle_ns
-     - 24.38
-     - 23.344
-     - 31.023
-     - 1.65
+     - 27.647
+     - 26.545
+     - 34.972
+     - 1.9
    * - rise_time
      - 2.197e-06
      - 1.2679e-06
@@ -617,14 +692,14 @@ Schematic of sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__buf_2.
      - 29.305
      - 1.68
    * - decision_margin_ns
-     - 20.666
-     - 4.5901
-     - 23.336
-     - 3.55
+     - 16.583
+     - -0.3455
+     - 19.614
+     - 3.78
 
 - Row dac_step, met on the schematic: 133.755 mV (at least 40) at ss_cold
 - Row hysteresis, met on the schematic: 0.0731756 (at most 0.25) at ss_cold
-- Row decision_margin, met on the schematic: 20.6665 ns (at least 0) at ss_cold
+- Row decision_margin, met on the schematic: 16.5826 ns (at least 0) at ss_cold
 
 sensor at ss_hot
 ----------------
