@@ -6,22 +6,33 @@ The core is the two-VCCS topology of "Systematic generation of wide band CMOS lo
 
 A pMOS bleed from VDD to the output carries 14/24 of MB's current, so MA runs at a lower gate-source voltage and the stack keeps its saturation margin at 1.62 V. The bleed, MB and MA take their gate bias from replicas in the leaf `virma_bias`, which all follow the DAC, so the whole stack scales with the trimmed current. A 16 ohm poly resistor in series with the output damps the core near 10 GHz.
 
-Every analog leaf is drawn: its schematic is entered in xschem with wires, and its layout is drawn by its own Magic script. The search logic is placed and routed by the stock OpenROAD flow. The leaves are not yet placed together in one layout.
+Every analog leaf is drawn: its schematic is entered in xschem with wires, and its layout is drawn by its own Magic script. The search logic is placed and routed by the stock OpenROAD flow. The top level places the five leaves, the routed logic and the kit's interface cells in one hard macro of 527.25 by 186.18 um (98,163 um2 in `signoff run signoff/macro.toml`), with `rf_in` on the bottom edge, `rf_out` on the top edge and the logic in the far corner.
 
 ```
-                    +-------------------------------------------------+
-   rf_in  ---||-----+--> virma_core [drawn]: MB, MA, sink, bleed, RO ---+--> rf_out (250 fF mixer gate)
-   (1 nF, off-chip) |     gm replica M1/M2 + R_ref                      |
-                    |     virma_bias [drawn]: gate-bias replicas        |
-                    |        | sense_p/sense_n        ^ vbn, vmaster    |
-                    |        v                        |                 |
-                    |   virma_comparator [drawn] --> inv --> cmp        |
-                    |                                  |                |
-   clk, pd ---------+--> virma_search [routed] --> code[4:0] --> buf --> virma_dac [drawn]
-                    |                                                   |   (iref_int, vbc)
-   iref, pd --------+--> virma_powerdown [drawn]: iref switch, clamps --+
-                    +-------------------------------------------------+
+                      virma hard macro, 527 x 186 um
+  clk  pd  done                        iref                      rf_out
+ +-^---^----v---------------------------^------------------------^-------+
+ | virma_search [routed]  |            | virma_powerdown |       |        |
+ | in a vss p-tap ring    |   bias     | [drawn], clamps |  virma_core    |
+ | code[4:0] -> buf x5    |   routes   +-----------------+  [drawn]       |
+ +------------------------+            | virma_comparator|  MB, MA, sink, |
+ | virma_dac [drawn]      | virma_bias | [drawn] + inv   |  bleed, RO,    |
+ | iref_int, vbn, vbp,    | [drawn]    | sense_p/sense_n |  gm replica    |
+ | vbc, vmaster           |            |   -> cmp        |                |
+ +-------------------------------------------------------------^----------+
+                                                              rf_in (1 nF off-chip)
 ```
+
+## Views
+
+| View | File | Make target |
+|---|---|---|
+| layout (GDS, top cell `virma`) | `build/layout/virma.gds` | `make layout` |
+| abstract (LEF) | `build/layout/virma.lef` | `make lef` |
+| netlist | `spice/virma.spice`, `spice/virma_analog.spice`, `build/xschem/*.spice`, `build/flow/virma_search.spice` | `make netlists flow` |
+| real-number model | `model/virma_model.sv` | `make sweeps` fits it at every corner |
+
+The pin map, the area and the macro's picture are in the datasheet. `signoff run signoff/macro.toml` judges the macro as one cell: DRC, LVS of the whole layout against `spice/virma.spice` with the logic as its gate netlist, the LEF abstract, its extraction and the power-down current of the extracted macro.
 
 ## Ports
 
@@ -69,7 +80,7 @@ Runs too long for CI are make targets that rewrite their records: `make mismatch
 | folder | contents |
 |---|---|
 | `xschem/` | the five leaf schematics, drawn in xschem with wires; unit arrays are bus instances |
-| `layout/` | one Magic script a leaf (`virma_core.tcl`, `virma_dac.tcl`, `virma_bias.tcl`, `virma_comparator.tcl`, `virma_powerdown.tcl`; `make layout` writes their GDS under `build/layout/`), the script of the macro's LEF abstract (`abstract.tcl`), and the script of their pictures |
+| `layout/` | one Magic script a leaf (`virma_core.tcl`, `virma_dac.tcl`, `virma_bias.tcl`, `virma_comparator.tcl`, `virma_powerdown.tcl`) and the top level's (`virma.tcl`), which `make layout` runs into `build/layout/`, the drawing procedures that they all source (`primitives.tcl`), the script of the macro's LEF abstract (`abstract.tcl`), the route capacitances of the top level (`route_caps.py`, `make route-caps`) and the script of the pictures |
 | `spice/` | the macro's top subcircuit `virma` (the assembly and the search logic's gate netlist), the hand-written assembly `virma_analog` (connectivity only) and `virma_loads`, the well junctions that the extraction does not see and the wires between leaves, which every bench adds |
 | `rtl/` | `virma_search` and its d_cosim wrapper |
 | `model/` | `virma_model`, the real-number model of the core's gain against frequency and code, with its replica comparator |

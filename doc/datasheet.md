@@ -21,7 +21,7 @@ The core is a common-gate device MB, which sets the input conductance gb, beside
                   +-------------------------------------------------------+
 ```
 
-Each of the five analog leaves is entered in xschem and drawn by its own Magic script, and the search logic is routed by the stock flow. The leaves are not yet placed in one layout, so the wires between them are estimates.
+Each of the five analog leaves is entered in xschem and drawn by its own Magic script, and the search logic is routed by the stock flow. The top level places the leaves, the routed logic and the kit's inverter and code buffers in one hard macro, 527.25 by 186.18 um, and joins them with straight metal4 and metal5 wires.
 
 No block is self-biased. Every bias current comes from `iref` through the DAC, so the macro has no start-up state.
 
@@ -37,6 +37,35 @@ No block is self-biased. Every bias current comes from `iref` through the DAC, s
 | pd | input | power-down, active high; asynchronous reset of the search |
 | clk | input | 50 MHz search clock; may run in power-down |
 | done | output | high once the search has set the code, until the next power-down |
+
+## Views
+
+| View | File | Made by |
+|---|---|---|
+| Layout | `build/layout/virma.gds`, top cell `virma` | `make layout` |
+| Abstract | `build/layout/virma.lef`, `CLASS BLOCK` | `make lef` |
+| Netlist | `spice/virma.spice` with `spice/virma_analog.spice`, the leaves' netlists from xschem and the flow's gate netlist | `make netlists flow` |
+| Extracted netlist | `build/extracted/virma.spice`, flat, capacitance only | `signoff extract signoff/macro.toml virma` |
+| Real-number model | `model/virma_model.sv`, the core's gain against frequency and code with its replica comparator | fitted by `make sweeps` |
+
+## Layout and pin map
+
+![The VIRMA macro: the DAC under the logic at the left, the bias leaf, the comparator column under the power-down leaf, and the core with its capacitors at the right](virma_layout.png)
+
+The macro is 527.25 by 186.18 um (98,163 um2, `virma.area_um2` of `signoff run signoff/macro.toml`). It passes DRC in Magic and in the kit's KLayout deck, LVS of the whole layout, with the logic as its routed gate netlist, against `spice/virma.spice`, and signoff's check of the LEF abstract. The pins lie on the boundary:
+
+| Pin | Edge | Layer | Position along the edge (um) |
+|---|---|---|---|
+| vdd | left | metal5 | y 40.0 to 43.2 |
+| vss | left | metal5 | y 44.8 to 48.0 |
+| rf_in | bottom | metal4 | x 392.97 to 393.77 |
+| rf_out | top | metal4 | x 359.32 to 359.82 |
+| iref | top | metal4 | x 276.37 to 277.17 |
+| pd | top | metal2 | x 57.79 to 58.07 |
+| clk | top | metal2 | x 58.71 to 58.99 |
+| done | top | metal2 | x 72.51 to 72.79 |
+
+vdd and vss are metal5 straps across the whole macro at those heights, and the abstract gives each as a pin at the left edge. Apart from the pins, the abstract covers the whole macro with an obstruction on every layer from local interconnect to metal5. The core's output trunk leaves at the top edge, so the macro's own wiring adds 8.7 fF to `rf_out` and 13.4 fF to `rf_in` (`make route-caps`). The logic stands in the top left corner inside a vss-tied ring, at least 300 um from `rf_in`.
 
 ## Operating conditions
 
@@ -95,7 +124,7 @@ Each leaf passes DRC in Magic and in the kit's KLayout deck and matches its xsch
 | virma_comparator | 453 | hysteresis | at most 33 mV | 11.1 mV | ss_hot |
 | virma_powerdown | 1,460 | leaf supply current, `pd` high | at most 250 nA | 52.7 nA | ff_hot |
 
-With every leaf extracted, the least gain over 30 mismatch samples at ss_cold is 10.74 dB with the project's seed and 10.42 dB with a second fixed seed (`make gain-margin`, mismatch record). The note on the gain margin at ss_cold gives it after each leaf was drawn and under both seeds.
+With every leaf extracted and the top level's route capacitances, the least gain over 30 mismatch samples at ss_cold is 10.67 dB with the project's seed and 10.35 dB with a second fixed seed (`make gain-margin`, mismatch record). The note on the gain margin at ss_cold gives it after each leaf was drawn, with the drawn routes, and under both seeds.
 
 ## Modes
 
