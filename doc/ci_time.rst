@@ -2,18 +2,43 @@ CI run time
 ===========
 
 We timed one whole CI run, ``CI=true HOME=$(mktemp -d) bash .ci/run`` in a
-fresh clone on the 8-core workstation, with every leaf drawn and extracted, the
-model, the logic benches and the stock flow in. It took 14 min 28 s of wall
-time and 91 min of CPU time. The six configurations run side by side, the
-macro's first with eight cores and each leaf's with two.
-``signoff run signoff/virma.toml`` spent 712 s in its spec check, which runs
-the benches side by side, and 57 s in its four planted faults, so it sets the
-wall time. The build, with the stock flow of the search logic (about 100 s of wall
-time), and the unit tests take the rest.
+fresh clone of commit 6177e1a on the 8-core workstation, with the whole macro
+drawn, every leaf extracted, the model, the logic benches and the stock flow
+in. It took 16 min 49 s of wall time (1009 s), against the specification's aim
+of 30 minutes. The seven configurations run side by side: the drawn macro's
+first with three cores, then ``virma.toml`` with eight and each leaf's with
+two.
 
-The run recorded before took 7 min 29 s. We did not break the growth down by
-bench. Since then every leaf runs extracted, and the wake bench runs its
-release twice, the second time as a quiet replay for its gain track.
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration
+     - Longest checks (s)
+     - Verdict
+   * - ``macro.toml``
+     - spec 463 (power-down current of the extracted macro at ff_hot), DRC 26,
+       LVS 19, planted fault 19, extraction 18
+     - SIGNOFF PASS
+   * - ``virma.toml``
+     - spec 817, planted faults 81
+     - SIGNOFF OPEN (noise figure, out of reach)
+   * - ``core.toml``
+     - spec 39, DRC 19, planted fault 12
+     - SIGNOFF PASS
+   * - ``dac.toml``
+     - spec 26, planted fault 18, DRC 12
+     - SIGNOFF PASS
+   * - ``bias.toml``, ``comparator.toml``, ``powerdown.toml``
+     - 15 or less each
+     - SIGNOFF PASS
+
+``signoff run signoff/virma.toml`` sets the wall time, as before. The build,
+with the stock flow of the search logic, the top level and its LEF abstract,
+and the unit tests take the rest. The macro's power-down bench took 4 min 12 s
+alone on one thread; beside the other configurations it took 463 s.
+
+The run recorded before this one took 14 min 28 s, with six configurations
+and estimated wires between the leaves. The run before that took 7 min 29 s.
 
 Each bench below was timed alone at tt with ``signoff sim signoff/virma.toml
 BENCH --corner tt --samples 0`` (one ngspice thread) before the leaves were

@@ -52,15 +52,16 @@ The code is held at the reset code (10) until the search runs, so the LNA amplif
 
 ## Results
 
-The datasheet (`doc/datasheet.md`) holds the electrical table, the modes, the search timing and the plots. Every bench runs on the five analog leaves as Magic extracts them, with their wells at the drawn sizes, the kit's interface cells from their SPICE netlists and estimated wires between the leaves. From the clean-clone CI run that the datasheet names, at the worst of the five locked corners:
+The datasheet (`doc/datasheet.md`) holds the pin map, the electrical table, the modes, the search timing and the plots. Every bench of `signoff/virma.toml` runs on the five analog leaves as Magic extracts them, with their wells at the drawn sizes, the kit's interface cells from their SPICE netlists and the top level's route capacitances as extracted from the drawn macro. From the clean-clone CI run that the datasheet names, at the worst of the five locked corners:
 
-- gain 11.3 dB (ss_cold), S11 -15.2 dB (ff_cold), K 3.65, IIP3 -10.7 dBm (ss_cold), wake-up 790 ns (ss_hot), active power 4.4 mW, and power-down current 0.206 uA at ff_hot with the logic's routed gate netlist in kit transistors;
-- the least gain over 30 mismatch samples at ss_cold 10.7 dB;
+- gain 11.2 dB (ss_cold), S11 -15.1 dB (ff_cold), K 3.65, IIP3 -10.6 dBm (ss_cold), wake-up 790 ns (ss_hot), active power 4.4 mW, and power-down current 0.207 uA at ff_hot with the logic's routed gate netlist in kit transistors;
+- the least gain over 30 mismatch samples at ss_cold 10.7 dB (10.35 dB under a second fixed seed, in the mismatch record);
 - the real-number model within 0.026 dB of the transistors at 300 MHz (ss_hot);
-- the search logic's testbench and reset test pass, and the stock flow routes it with no violation and with 5.55 ns of setup and 0.159 ns of hold slack at its slow and fast corners;
+- the search logic's testbench and reset test pass, and the stock flow routes it with no violation and with 5.56 ns of setup and 0.155 ns of hold slack at its slow and fast corners;
+- the whole macro, 98,163 um2, passes DRC, LVS and the check of its LEF abstract as one cell, and draws 0.207 uA in power-down at ff_hot as one extracted cell with its logic in transistors (`signoff/macro.toml`); its wake-up at tt as one extracted cell is WAKE_MACRO ns (`make macro-wake`, recorded in `doc/macro_wake.rst`, not in CI);
 - the noise figure misses its 5 dB limit at every corner (7.7 dB at ss_hot, 7.1 dB at tt). The row is marked out of reach after three budgeted attempts, each recorded in its own note under `doc/notes/nf-attempt-*.md`.
 
-Each leaf passes DRC in Magic and KLayout, matches its xschem schematic in LVS, and meets the row of its own configuration on its extracted layout. Every planted fault under `tests/faults/` is caught by `signoff run`. The only open item in `signoff/pending` is the noise figure, printed as out of reach. Mismatch, crossing and model sweep runs beyond CI are recorded in `doc/mismatch.rst`, `doc/crossings.rst` and `doc/sweeps.rst`.
+Each leaf passes DRC in Magic and KLayout, matches its xschem schematic in LVS, and meets the row of its own configuration on its extracted layout. Every planted fault under `tests/faults/` is caught by `signoff run`. The only open item in `signoff/pending` is the noise figure, printed as out of reach. Mismatch, crossing and model sweep runs beyond CI are recorded in `doc/mismatch.rst`, `doc/crossings.rst` and `doc/sweeps.rst`. The mismatch record's ac sections at ss_cold and its sensor section at ss_cold, and the crossing record's ac sections, ran with the drawn routes; its other sections ran with the estimated wires that came before. `doc/sweeps.rst` has not been rerun since the leaves were drawn.
 
 ## Building and testing
 
@@ -73,7 +74,7 @@ make
 
 `make` netlists the xschem leaves, builds the search logic for d_cosim and through the stock OpenROAD flow, draws every leaf and runs every bench at the typical corner, side by side, each in its own folder under `build/sims/`. `make test` is the test command. It runs the build, the unit tests of the bench measurements, the model's fit and the flow's figures, a lint of the logic, and `signoff run` on each configuration in `signoff/`, side by side, the drawn macro's first. `make lef` writes the macro's LEF abstract from its GDS. `make logic` and `make reset` run the search logic's testbench and reset test in Icarus alone. `.ci/run` installs what is missing and calls `make test`.
 
-Runs too long for CI are make targets that rewrite their records: `make mismatch` (ac and sensor with 30 samples at every corner, ac at ss_cold again under a second fixed seed, wake with 10 at ss_hot and ff_cold, into `doc/mismatch.rst`) and `make crossings` (ac, linearity, sensor and powerdown at the crossings of the supply, temperature and process ranges in `benches/crossings/crossings.toml`, and ac alone at the five corners and at tt with `iref` 25 % low and high, into `doc/crossings.rst`). `make gain-margin` reruns the two ac runs at ss_cold and `make trim` every ac run of the crossing record, and each puts its sections into the record in place of the older ones. `make macro-wake` runs the wake bench at tt on the whole extracted macro, with the search logic in kit transistors, into `doc/macro_wake.rst`. `make sweeps` fits the real-number model at every corner and records the gain at every code and the search's landing code against R_ref and gb spread in `doc/sweeps.rst`. `make plots` reruns the ac bench at the five corners and the wake bench at tt and redraws the datasheet's plots in `doc/plots/` and the leaves' pictures `doc/virma_LEAF_layout.png` (`make layout-png`).
+Runs too long for CI are make targets that rewrite their records: `make mismatch` (ac and sensor with 30 samples at every corner, ac at ss_cold again under a second fixed seed, wake with 10 at ss_hot and ff_cold, into `doc/mismatch.rst`) and `make crossings` (ac, linearity, sensor and powerdown at the crossings of the supply, temperature and process ranges in `benches/crossings/crossings.toml`, and ac alone at the five corners and at tt with `iref` 25 % low and high, into `doc/crossings.rst`). `make gain-margin` reruns the two ac runs at ss_cold and `make trim` every ac run of the crossing record, and each puts its sections into the record in place of the older ones. `make macro-wake` runs the wake bench at tt on the whole extracted macro, with the search logic in kit transistors, into `doc/macro_wake.rst`, and `make route-caps` prints the capacitance that the top level's routes add to each net between the leaves, which the loads include takes. `make sweeps` fits the real-number model at every corner and records the gain at every code and the search's landing code against R_ref and gb spread in `doc/sweeps.rst`. `make plots` reruns the ac bench at the five corners and the wake bench at tt and redraws the datasheet's plots in `doc/plots/` and the pictures of the macro and its leaves, `doc/virma_layout.png` and `doc/virma_LEAF_layout.png` (`make layout-png`).
 
 ## Layout of the repository
 
@@ -88,4 +89,4 @@ Runs too long for CI are make targets that rewrite their records: `make mismatch
 | `benches/` | the signoff decks (`ac`, `linearity`, `sensor`, `wake`, `powerdown`, `model`, and `macro_wake` and `macro_powerdown` on the whole macro), their shared control includes and figure scripts, the model's fit and sweeps, the logic's testbench and reset test in `benches/logic/`, the datasheet plots, block benches in `benches/blocks/`, and the benches of each drawn leaf alone in `benches/leaves/` |
 | `signoff/` | configurations (`virma.toml` for the macro's rows, `macro.toml` for the drawn macro as one cell, and `core.toml`, `dac.toml`, `bias.toml`, `comparator.toml` and `powerdown.toml`, one for each drawn leaf with its own row), locked limits, the leaves' corners in `include/`, and the list of open items |
 | `tests/` | unit tests of the measurements and records, test cases, planted faults |
-| `doc/` | datasheet and its plots, design review, design notes, run times, mismatch, crossing and model sweep records, the leaves' layout pictures |
+| `doc/` | datasheet and its plots, design review, design notes, run times, mismatch, crossing, model sweep and whole-macro wake-up records, the layout pictures of the macro and its leaves |

@@ -83,34 +83,36 @@ vdd and vss are metal5 straps across the whole macro at those heights, and the a
 
 ## Electrical characteristics
 
-The figures are the worst over the five locked corners of `signoff run signoff/virma.toml` in a clean-clone CI run (`.ci/run`) of commit 60505b3. "Extracted" means that all five analog leaves run as Magic extracts them (capacitance only), with the well junctions that the extraction does not see at their drawn sizes, the kit's inverter and buffers from their SPICE netlists, and estimated wires between the leaves. signoff prints these rows "on the schematic" because the kit cells have no layout in the configuration. The corners are tt (1.80 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 85 C), with `iref` 10 % low at ss and 10 % high at ff.
+The figures are the worst over the five locked corners of `signoff run signoff/virma.toml` in a clean-clone CI run (`.ci/run`) of commit 6177e1a. "Extracted" means that all five analog leaves run as Magic extracts them (capacitance only), with the well junctions that the extraction does not see at their drawn sizes, the kit's inverter and buffers from their SPICE netlists, and the top level's route capacitances, extracted from the drawn macro (`make route-caps`). signoff prints these rows "on the schematic" because the kit cells have no layout in the configuration. The corners are tt (1.80 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 85 C), with `iref` 10 % low at ss and 10 % high at ff. The last rows come from the whole macro as one extracted cell.
 
 | Parameter | Condition | Limit | Worst | Corner | From |
 |---|---|---|---|---|---|
-| Voltage gain, `rf_in` to `rf_out` | 50 MHz to 1 GHz, after trim | at least 10 dB | 11.3 dB | ss_cold | extracted |
+| Voltage gain, `rf_in` to `rf_out` | 50 MHz to 1 GHz, after trim | at least 10 dB | 11.2 dB | ss_cold | extracted |
 | Voltage gain, 30 mismatch samples | ss_hot, ss_cold, ff_cold | at least 10 dB | 10.7 dB | ss_cold | extracted |
-| S11 | 50 MHz to 1 GHz, after trim | at most -9 dB | -15.2 dB | ff_cold | extracted |
-| S11, 30 mismatch samples | tt | at most -9 dB | -17.4 dB | tt | extracted |
-| S11, 30 mismatch samples | ss_hot, ss_cold, ff_cold | at most -9 dB | -14.7 dB | ff_cold | extracted |
-| S11 before trim | reset code | none | -16.4 dB | ss_hot | extracted |
+| S11 | 50 MHz to 1 GHz, after trim | at most -9 dB | -15.1 dB | ff_cold | extracted |
+| S11, 30 mismatch samples | tt | at most -9 dB | -17.2 dB | tt | extracted |
+| S11, 30 mismatch samples | ss_hot, ss_cold, ff_cold | at most -9 dB | -14.6 dB | ff_cold | extracted |
+| S11 before trim | reset code | none | -16.3 dB | ss_hot | extracted |
 | Noise figure | 100 MHz to 1 GHz, .noise | at most 5 dB | 7.7 dB | ss_hot | extracted, **not met** |
 | Rollett K | 10 MHz to 10 GHz | above 1 | 3.65 | ff_cold | extracted |
-| B1 | 10 MHz to 10 GHz | above 0 | 0.42 | ff_cold | extracted |
+| B1 | 10 MHz to 10 GHz | above 0 | 0.41 | ff_cold | extracted |
 | Rollett K of the core alone | codes 0 to 31 | above 1 | 2.06 | ss_hot | extracted (`signoff/core.toml`) |
-| IIP3 | tones at 400 and 410 MHz | at least -12 dBm | -10.7 dBm | ss_cold | extracted |
+| IIP3 | tones at 400 and 410 MHz | at least -12 dBm | -10.6 dBm | ss_cold | extracted |
 | Gain in transient after the search | 300 MHz, whole circuit | at least 10 dB | 13.8 dB | ss_cold | extracted, logic in d_cosim |
 | Wake-up | release of `pd` to gain within 1 dB of final | at most 1 us | 790 ns | ss_hot | extracted, logic in d_cosim |
 | Active power | after wake-up | at most 16 mW | 4.4 mW | tt | extracted |
-| Power-down current | `pd` high, clock running | at most 5 uA | 0.206 uA | ff_hot | extracted, logic as its routed gate netlist |
+| Power-down current | `pd` high, clock running | at most 5 uA | 0.207 uA | ff_hot | extracted, logic as its routed gate netlist |
 | DAC step at the comparator | codes around the trip point | at least 40 mV | 131 mV | ss_hot | extracted |
 | Comparator hysteresis over DAC step | | at most 0.25 | 0.084 | ss_hot | extracted |
-| Search decision margin | | at least 0 ns | 20.7 ns | ss_cold | extracted |
+| Search decision margin | | at least 0 ns | 16.6 ns | ss_cold | extracted |
 | Logic's code against a settled search | | at most 1 | 1 | ss_cold | extracted |
 | Model against transistors | gain at 300 MHz, trimmed code | at most 0.5 dB | 0.026 dB | ss_hot | model and extracted |
-| Setup slack, slow and fast Liberty | 50 MHz, 5 % derate | at least 0 ns | 5.55 ns | slow | routed gate netlist |
-| Hold slack, slow and fast Liberty | 5 % derate | at least 0 ns | 0.159 ns | fast | routed gate netlist |
+| Setup slack, slow and fast Liberty | 50 MHz, 5 % derate | at least 0 ns | 5.56 ns | slow | routed gate netlist |
+| Hold slack, slow and fast Liberty | 5 % derate | at least 0 ns | 0.155 ns | fast | routed gate netlist |
+| Power-down current of the whole macro | `pd` high, clock running | at most 5 uA | 0.207 uA | ff_hot | whole macro extracted as one cell, logic in transistors (`signoff/macro.toml`) |
+| Wake-up of the whole macro | as above | at most 1 us | WAKE_MACRO ns | tt | whole macro extracted as one cell, logic in transistors (`make macro-wake`, recorded run, not in CI) |
 
-IIP3 is specified on schematic transistors. Every bench runs on the same netlists, so the figure above is from the extracted leaves. At tt the gain is 12.3 dB (least over the band), S11 -17.8 dB and NF 7.1 dB, and the trim lands at code 13. The stock flow routes the search logic (96 cells) with no violation, and the logic's testbench and reset test pass in Icarus.
+IIP3 is specified on schematic transistors. Every bench runs on the same netlists, so the figure above is from the extracted leaves. At tt the gain is 12.3 dB (least over the band), S11 -17.7 dB and NF 7.1 dB, and the trim lands at code 13. The stock flow routes the search logic (96 cells) with no violation, and the logic's testbench and reset test pass in Icarus. The decision margin keeps a quarter of the sense nodes' settle time in hand; with 30 mismatch samples at ss_cold its least value is -0.35 ns (mismatch record), so in that sample the search decides inside that quarter.
 
 ## Drawn leaves
 
@@ -146,7 +148,7 @@ All times are from the falling edge of `pd`, at 50 MHz.
 | Each bit decided | 4 per bit | 80 per bit |
 | `done` rises | 30 | about 600 |
 
-A bit is cleared when `cmp` is high, that is when the replica's transconductance is above its target. The search samples `cmp` four cycles (80 ns) after each code edge. The sensor's settle time with a quarter of it as margin, plus the comparator's delay, is at most 57.3 ns (ss_cold, sensor bench). The wake bench at tt shows `done` at 586 ns after the release and the gain within 1 dB of its final value at 670 ns. The slowest corner is ss_hot, at 790 ns.
+A bit is cleared when `cmp` is high, that is when the replica's transconductance is above its target. The search samples `cmp` four cycles (80 ns) after each code edge. The sensor's settle time with a quarter of it as margin, plus the comparator's delay, is at most 57.6 ns (ss_cold, sensor bench with the drawn routes). The wake bench at tt shows `done` at 586 ns after the release and the gain within 1 dB of its final value at 670 ns. The slowest corner is ss_hot, at 790 ns.
 
 ## Trim at the corners and crossings
 
