@@ -11,11 +11,14 @@
 | clock | `clk`, 20 ns, uncertainty 0.2 ns setup and 0.05 ns hold |
 | repair margins | 0.1 ns setup and hold |
 | repair after the tree | SKIP_CTS_REPAIR_TIMING = 1, and POST_CTS_TCL sets `clock_tree_built`, reads the SDC again and repairs |
-| floorplan | 30 % utilisation, aspect ratio 1, 4 um margin |
+| floorplan | die 120.06 by 38.08 um, core 109.02 by 27.2 um in 10 rows |
+| pins | clk, pd and done on the top edge, cmp and the code on the right edge (`flow/pins.tcl`) |
+| power grid | cell rails and metal4 straps, pins on metal4 (`flow/pdn.tcl`) |
+| cells not used | clkdlybuf4s15_1 and clkdlybuf4s15_2 |
 | placement density | 0.5 |
 | threads | NUM_CORES = 2 |
 
-The die is 64.1 um by 64.1 um, with a core of 55.7 um by 54.4 um in 20 rows. The routed design holds 96 cells (943 um2 after synthesis, 1092 um2 or 36 % of the core after the flow), plus 44 tap cells and 308 fill cells.
+The die is a low strip that fits above the DAC in the macro's corner furthest from rf_in (the note on the macro layout). The routed design holds 96 cells, plus 42 tap cells and 286 fill cells. Hold repair uses clkdlybuf4s25_1 instead of clkdlybuf4s15_1, which Magic's full rules refuse (the note on standard cells in the macro).
 
 | port | constraint |
 |---|---|
