@@ -118,6 +118,12 @@ bench's own.
      - 4 min 37 s (0.207 uA)
      - 4 min 12 s (0.207 uA)
 
+The whole-macro column ran on the first floorplan of the top level. On the
+final layout, ``make macro-wake`` took 25 min 22 s of wall time on one
+thread, with the machine otherwise idle, and gave a wake-up of 670 ns with
+``done`` at 586 ns. The power-down row on the final layout is 0.207 uA at
+ff_hot in the clean-clone CI run that the datasheet names.
+
 The wake-up of the whole extracted macro is too long for a CI row. It is a
 recorded run (``make macro-wake``), and the power-down current at ff_hot is
 the configuration's row.

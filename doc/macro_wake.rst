@@ -28,6 +28,6 @@ Extracted netlists.
    * - gain_final_db
      - 14.278
    * - gain_db
-     - 14.273
+     - 14.271
    * - wakeup_ns
-     - 680
+     - 670

@@ -58,7 +58,7 @@ The datasheet (`doc/datasheet.md`) holds the pin map, the electrical table, the 
 - the least gain over 30 mismatch samples at ss_cold 10.7 dB (10.35 dB under a second fixed seed, in the mismatch record);
 - the real-number model within 0.026 dB of the transistors at 300 MHz (ss_hot);
 - the search logic's testbench and reset test pass, and the stock flow routes it with no violation and with 5.56 ns of setup and 0.155 ns of hold slack at its slow and fast corners;
-- the whole macro, 98,163 um2, passes DRC, LVS and the check of its LEF abstract as one cell, and draws 0.207 uA in power-down at ff_hot as one extracted cell with its logic in transistors (`signoff/macro.toml`); its wake-up at tt as one extracted cell is WAKE_MACRO ns (`make macro-wake`, recorded in `doc/macro_wake.rst`, not in CI);
+- the whole macro, 98,163 um2, passes DRC, LVS and the check of its LEF abstract as one cell, and draws 0.207 uA in power-down at ff_hot as one extracted cell with its logic in transistors (`signoff/macro.toml`); its wake-up at tt as one extracted cell is 670 ns (`make macro-wake`, recorded in `doc/macro_wake.rst`, not in CI);
 - the noise figure misses its 5 dB limit at every corner (7.7 dB at ss_hot, 7.1 dB at tt). The row is marked out of reach after three budgeted attempts, each recorded in its own note under `doc/notes/nf-attempt-*.md`.
 
 Each leaf passes DRC in Magic and KLayout, matches its xschem schematic in LVS, and meets the row of its own configuration on its extracted layout. Every planted fault under `tests/faults/` is caught by `signoff run`. The only open item in `signoff/pending` is the noise figure, printed as out of reach. Mismatch, crossing and model sweep runs beyond CI are recorded in `doc/mismatch.rst`, `doc/crossings.rst` and `doc/sweeps.rst`. The mismatch record's ac sections at ss_cold and its sensor section at ss_cold, and the crossing record's ac sections, ran with the drawn routes; its other sections ran with the estimated wires that came before. `doc/sweeps.rst` has not been rerun since the leaves were drawn.

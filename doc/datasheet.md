@@ -110,7 +110,7 @@ The figures are the worst over the five locked corners of `signoff run signoff/v
 | Setup slack, slow and fast Liberty | 50 MHz, 5 % derate | at least 0 ns | 5.56 ns | slow | routed gate netlist |
 | Hold slack, slow and fast Liberty | 5 % derate | at least 0 ns | 0.155 ns | fast | routed gate netlist |
 | Power-down current of the whole macro | `pd` high, clock running | at most 5 uA | 0.207 uA | ff_hot | whole macro extracted as one cell, logic in transistors (`signoff/macro.toml`) |
-| Wake-up of the whole macro | as above | at most 1 us | WAKE_MACRO ns | tt | whole macro extracted as one cell, logic in transistors (`make macro-wake`, recorded run, not in CI) |
+| Wake-up of the whole macro | as above | at most 1 us | 670 ns | tt | whole macro extracted as one cell, logic in transistors (`make macro-wake`, recorded run, not in CI) |
 
 IIP3 is specified on schematic transistors. Every bench runs on the same netlists, so the figure above is from the extracted leaves. At tt the gain is 12.3 dB (least over the band), S11 -17.7 dB and NF 7.1 dB, and the trim lands at code 13. The stock flow routes the search logic (96 cells) with no violation, and the logic's testbench and reset test pass in Icarus. The decision margin keeps a quarter of the sense nodes' settle time in hand; with 30 mismatch samples at ss_cold its least value is -0.35 ns (mismatch record), so in that sample the search decides inside that quarter.
 
