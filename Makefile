@@ -136,7 +136,7 @@ build/sims/%.txt:
 # BLOCK BENCHES AT THE TYPICAL CORNER
 # Design runs of one block each; they probe devices by name, so they need --schematic.
 blocks: netlists
-	@for bench in core_op dac_codes comparator_hysteresis; do \
+	@for bench in core_op dac_codes comparator_hysteresis im2_shares; do \
 	  signoff sim benches/blocks/blocks.toml $$bench --corner tt --samples 0 --schematic || exit 1; \
 	done
 

@@ -164,7 +164,14 @@ def linearity_figures(table, low, high, path="table"):
         raise FigureError(f"{path}: a distortion product is exactly zero")
     iip3 = available_dbm + (carrier_db - 20 * math.log10(max(third))) / 2
     iip2 = available_dbm + (carrier_db - 20 * math.log10(max(second)))
-    return {"pin_dbm": available_dbm, "iip3_dbm": iip3, "iip2_dbm": iip2}
+    difference_dbc, sum_dbc = (20 * math.log10(product) - carrier_db for product in second)
+    return {
+        "pin_dbm": available_dbm,
+        "iip3_dbm": iip3,
+        "iip2_dbm": iip2,
+        "im2_difference_dbc": difference_dbc,
+        "im2_sum_dbc": sum_dbc,
+    }
 
 
 def gain_track(time, pin, output, frequency, periods):

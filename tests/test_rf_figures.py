@@ -149,6 +149,16 @@ class Tones(unittest.TestCase):
         self.assertAlmostEqual(figures["iip3_dbm"], iip3, delta=0.05)
         self.assertAlmostEqual(figures["iip2_dbm"], iip2, delta=0.05)
 
+    def test_second_order_products_one_by_one(self):
+        linear, square, emf = 3.0, 0.5, 0.02
+        table = self.two_tone(emf, linear, square, 0.0)
+        table["rf_out"] = table["rf_out"] + 0.25 * square * (emf / 2)**2 * np.cos(2 * np.pi * 810e6 * self.time)
+        figures = rf.linearity_figures(table, 400e6, 410e6)
+        # each product of a square law is square * a**2 against a carrier of linear * a
+        product_dbc = 20 * math.log10(square * emf / 2 / linear)
+        self.assertAlmostEqual(figures["im2_difference_dbc"], product_dbc, delta=0.01)
+        self.assertAlmostEqual(figures["im2_sum_dbc"], product_dbc + 20 * math.log10(1.25), delta=0.01)
+
 
 class Wake(unittest.TestCase):
     step = 1 / 300e6 / 32
