@@ -177,6 +177,7 @@ CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 CROSSINGS := ss_cold_high_supply ff_hot_low_supply ss_low_rc_hot ss_low_rc_cold ff_high_rc_hot ff_high_rc_cold
 TRIM_CORNERS := $(CORNERS) tt_iref_low tt_iref_high
 SECOND_SEED := 7
+SEARCH_TOP := ss_low_rc_hot
 RECORD_CORES := 2
 
 mismatch: build layout
@@ -218,22 +219,31 @@ crossings: build layout
 	  signoff sim benches/crossings/crossings.toml ac --corner $$corner --samples 0 \
 	    --out $(RUNS)/crossings/run > $(RUNS)/crossings/ac_$$corner.txt 2>&1 || true; \
 	done
-	@for corner in $(CROSSINGS); do \
+	@for corner in $(filter-out $(SEARCH_TOP),$(CROSSINGS)); do \
 	  for bench in ac linearity sensor powerdown; do \
 	    echo "$$bench at $$corner"; \
 	    signoff sim benches/crossings/crossings.toml $$bench --corner $$corner --samples 0 \
 	      --out $(RUNS)/crossings/run > $(RUNS)/crossings/$${bench}_$$corner.txt 2>&1 || true; \
 	  done; \
 	done
+	@for bench in linearity sensor powerdown; do \
+	  echo "$$bench at $(SEARCH_TOP)"; \
+	  signoff sim benches/crossings/crossings.toml $$bench --corner $(SEARCH_TOP) --samples 0 \
+	    --out $(RUNS)/crossings/run > $(RUNS)/crossings/$${bench}_$(SEARCH_TOP).txt 2>&1 || true; \
+	done
+	@$(MAKE) --no-print-directory $(RUNS)/crossings/ac_$(SEARCH_TOP).txt \
+	  $(RUNS)/crossings/ac_$(SEARCH_TOP)_seed$(SECOND_SEED).txt
 	python3 benches/run_record.py crossings $(RUNS)/crossings > $(RUNS)/crossings.rst
 	mv $(RUNS)/crossings.rst doc/crossings.rst
 
-# The ac bench alone at every corner of the crossing record, side by side.
-TRIM_RUNS := $(addprefix $(RUNS)/trim/ac_,$(addsuffix .txt,$(TRIM_CORNERS) $(CROSSINGS)))
+# The ac bench alone at every corner of the crossing record, side by side,
+# then with samples under both seeds where the search reaches its highest codes.
+TRIM_RUNS := $(addprefix $(RUNS)/trim/ac_,$(addsuffix .txt,$(TRIM_CORNERS) $(filter-out $(SEARCH_TOP),$(CROSSINGS))))
 
 trim: build layout
 	@rm -rf $(RUNS)/trim && mkdir -p $(RUNS)/trim
 	@$(MAKE) --no-print-directory -j $(RECORD_CORES) $(TRIM_RUNS)
+	@$(MAKE) --no-print-directory $(RUNS)/trim/ac_$(SEARCH_TOP).txt $(RUNS)/trim/ac_$(SEARCH_TOP)_seed$(SECOND_SEED).txt
 	python3 benches/run_record.py crossings $(RUNS)/trim --update doc/crossings.rst > $(RUNS)/trim.rst
 	mv $(RUNS)/trim.rst doc/crossings.rst
 
@@ -241,6 +251,17 @@ $(RUNS)/trim/ac_%.txt:
 	@echo "ac at $*"
 	@signoff sim benches/crossings/crossings.toml ac --corner $* --samples 0 \
 	  --out $(RUNS)/trim/run_$* > $@ 2>&1 || true
+
+# Each sample run takes every core of the record.
+$(RUNS)/crossings/ac_$(SEARCH_TOP).txt $(RUNS)/trim/ac_$(SEARCH_TOP).txt:
+	@echo "ac at $(SEARCH_TOP), 30 samples"
+	@signoff sim benches/crossings/crossings.toml ac --corner $(SEARCH_TOP) --samples 30 -j $(RECORD_CORES) \
+	  --out $(@D)/run_samples > $@ 2>&1 || true
+
+$(RUNS)/crossings/ac_$(SEARCH_TOP)_seed$(SECOND_SEED).txt $(RUNS)/trim/ac_$(SEARCH_TOP)_seed$(SECOND_SEED).txt:
+	@echo "ac at $(SEARCH_TOP), 30 samples, seed $(SECOND_SEED)"
+	@signoff sim benches/crossings/crossings.toml ac --corner $(SEARCH_TOP) --samples 30 --seed $(SECOND_SEED) \
+	  -j $(RECORD_CORES) --out $(@D)/run_samples_seed > $@ 2>&1 || true
 
 # The whole extracted macro with its logic in transistors, at tt.
 macro-wake: build layout build/layout/virma.gds

@@ -17,14 +17,18 @@ TITLES = {
                   "the specification's supply, temperature and process ranges in "
                   "``benches/crossings/crossings.toml``. The ac bench, which runs the trim search, "
                   "also ran at the specification's five corners and at tt with the reference current "
-                  "25 % low and high (``tt_iref_low`` and ``tt_iref_high``)."),
+                  "25 % low and high (``tt_iref_low`` and ``tt_iref_high``). At ``ss_low_rc_hot``, "
+                  "where the search lands on its highest codes, it ran with fixed-seed mismatch samples "
+                  "under the project's seed and under a second seed, which its heading names. Those "
+                  "sections give the nominal run beside the least and greatest value over the samples "
+                  "and their standard deviation."),
     "macro-wake": ("Wake-up of the whole macro", "make macro-wake",
                    "The wake bench ran once at tt, without mismatch, on the whole macro as one "
                    "extracted cell, with the search logic in kit transistors."),
 }
 
 TRIM_TITLE = "Trim"
-TRIM_FIGURES = ["code", "gain_db", "gain_untrimmed_db", "s11_db", "s11_untrimmed_db"]
+TRIM_FIGURES = ["gain_db", "gain_untrimmed_db", "s11_db", "s11_untrimmed_db"]
 
 NOMINAL = re.compile(r"^(\w+) (\w+): (.*)$")
 SAMPLES = re.compile(r"^(\w+) (\w+) mismatch: (.*)$")
@@ -152,17 +156,28 @@ def read_record(text):
 
 # WRITING
 
+def sample_codes(run):
+    """Least and greatest searched code over a run's samples, or nothing without samples."""
+    if "code" not in run["samples"]:
+        return ""
+    least, greatest, _ = run["samples"]["code"]
+    return least if least == greatest else f"{least} to {greatest}"
+
+
 def trim_table(runs):
     """Trimmed and untrimmed gain and S11 of every ac run, the figures as printed."""
-    rows = [[heading(case)[len("ac at "):]] + [run["nominal"].get(name, "") for name in TRIM_FIGURES]
+    rows = [[heading(case)[len("ac at "):], run["nominal"].get("code", ""), sample_codes(run)]
+            + [run["nominal"].get(name, "") for name in TRIM_FIGURES]
             for case, run in runs.items() if case[0] == "ac"]
     if not rows:
         return []
     return [TRIM_TITLE, "-" * len(TRIM_TITLE), "",
-            "Least gain (dB) and largest S11 (dB) from 50 MHz to 1 GHz of each ac run below. "
-            "The trimmed figures are the worse of the searched code and its two neighbours, "
-            "and the untrimmed ones are at the reset code.", "",
-            *table(["Corner", "Code", "Gain", "Gain untrimmed", "S11", "S11 untrimmed"], rows)]
+            "Least gain (dB) and largest S11 (dB) from 50 MHz to 1 GHz of each ac run below, "
+            "without mismatch. The trimmed figures are the worse of the searched code and its two "
+            "neighbours, and the untrimmed ones are at the reset code. Where a run had mismatch "
+            "samples, the searched codes over them are given beside the nominal code.", "",
+            *table(["Corner", "Code", "Codes under mismatch", "Gain", "Gain untrimmed", "S11",
+                    "S11 untrimmed"], rows)]
 
 
 def record(kind, folder, previous=None):

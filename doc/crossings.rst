@@ -3,98 +3,119 @@ Crossing runs
 
 Written by ``benches/run_record.py`` from the outputs of ``make crossings``; do not edit it by hand. A case rerun alone replaces its section through the script's ``--update``, so a section can be from a later run than the others.
 
-Each block's shortest bench ran once, without mismatch, at the crossings of the specification's supply, temperature and process ranges in ``benches/crossings/crossings.toml``. The ac bench, which runs the trim search, also ran at the specification's five corners and at tt with the reference current 25 % low and high (``tt_iref_low`` and ``tt_iref_high``).
+Each block's shortest bench ran once, without mismatch, at the crossings of the specification's supply, temperature and process ranges in ``benches/crossings/crossings.toml``. The ac bench, which runs the trim search, also ran at the specification's five corners and at tt with the reference current 25 % low and high (``tt_iref_low`` and ``tt_iref_high``). At ``ss_low_rc_hot``, where the search lands on its highest codes, it ran with fixed-seed mismatch samples under the project's seed and under a second seed, which its heading names. Those sections give the nominal run beside the least and greatest value over the samples and their standard deviation.
 
 The line under each heading is signoff's list of the leaves that ran from their schematics. A leaf that it does not name ran from its extracted layout.
 
 Trim
 ----
 
-Least gain (dB) and largest S11 (dB) from 50 MHz to 1 GHz of each ac run below. The trimmed figures are the worse of the searched code and its two neighbours, and the untrimmed ones are at the reset code.
+Least gain (dB) and largest S11 (dB) from 50 MHz to 1 GHz of each ac run below, without mismatch. The trimmed figures are the worse of the searched code and its two neighbours, and the untrimmed ones are at the reset code. Where a run had mismatch samples, the searched codes over them are given beside the nominal code.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Code
+     - Codes under mismatch
      - Gain
      - Gain untrimmed
      - S11
      - S11 untrimmed
    * - ff_cold
      - 12
+     - --
      - 13.007
      - 12.889
      - -15.054
      - -16.396
    * - ff_high_rc_cold
      - 6
+     - --
      - 12.12
      - 12.955
      - -18.738
      - -17.325
    * - ff_high_rc_hot
      - 11
+     - --
      - 12.349
      - 12.349
      - -18.369
      - -18.611
    * - ff_hot
      - 18
+     - --
      - 13.03
      - 12.259
      - -15.721
      - -18.265
    * - ff_hot_low_supply
      - 17
+     - --
      - 12.515
      - 11.824
      - -16.589
      - -18.221
    * - ss_cold
      - 9
+     - --
      - 11.22
      - 11.598
      - -17.66
      - -18.239
    * - ss_cold_high_supply
      - 10
+     - --
      - 11.972
      - 12.142
      - -18.362
      - -18.562
    * - ss_hot
      - 15
+     - --
      - 11.522
      - 10.868
      - -17.383
      - -16.311
    * - ss_low_rc_cold
      - 15
+     - --
      - 12.101
      - 11.538
      - -16.823
      - -18.285
    * - ss_low_rc_hot
      - 23
+     - 21 to 26
+     - 12.173
+     - 10.771
+     - -16.267
+     - -17.207
+   * - ss_low_rc_hot, seed 7
+     - 23
+     - 19 to 28
      - 12.173
      - 10.771
      - -16.267
      - -17.207
    * - tt
      - 13
+     - --
      - 12.276
      - 11.983
      - -17.66
      - -18.369
    * - tt_iref_high
      - 9
+     - --
      - 12.264
      - 12.561
      - -17.554
      - -17.554
    * - tt_iref_low
      - 20
+     - --
      - 12.324
      - 11.065
      - -17.693
@@ -442,33 +463,136 @@ Schematic of sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__buf_2.
    :header-rows: 1
 
    * - Figure
-     - Value
+     - Nominal
+     - Least
+     - Greatest
+     - Sigma
    * - code
      - 23
+     - 21
+     - 26
+     - 1.28
    * - headroom_mv
      - 59.01
+     - 28.879
+     - 91.146
+     - 18
    * - gain_db
      - 12.173
+     - 11.988
+     - 12.407
+     - 0.124
    * - s11_db
      - -16.267
+     - -17.034
+     - -15.661
+     - 0.327
    * - nf_db
      - 7.8407
+     - 7.758
+     - 7.9619
+     - 0.0488
    * - gain_untrimmed_db
      - 10.771
+     - 10.564
+     - 11.007
+     - 0.107
    * - s11_untrimmed_db
      - -17.207
+     - -17.54
+     - -16.881
+     - 0.173
    * - k_min
      - 4.4238
+     - 4.107
+     - 4.7251
+     - 0.15
    * - b1_min
      - 0.45718
+     - 0.43029
+     - 0.48867
+     - 0.0141
 
 - Row gain, met on the schematic: 12.1727 dB (at least 10) at ss_low_rc_hot
 - Row s11, met on the schematic: -16.2674 dB (at most -9) at ss_low_rc_hot
+- Row s11_mismatch, met on the schematic: -15.6607 dB (at most -9) at ss_low_rc_hot sample 4; 30 values from -17.034 to -15.661
 - Row s11_untrimmed, measured on the schematic: -17.2069 dB (no limit) at ss_low_rc_hot
 - Row nf, missed on the schematic: 7.84066 dB (at most 5) at ss_low_rc_hot
 - Row nf_typical, missed on the schematic: 7.84066 dB (at most 3.5) at ss_low_rc_hot
 - Row stability_k, met on the schematic: 4.42383 (at least 1) at ss_low_rc_hot
 - Row stability_b, met on the schematic: 0.45718 (at least 0) at ss_low_rc_hot
+- Row gain_mismatch_corners, met on the schematic: 11.9883 dB (at least 10) at ss_low_rc_hot sample 12; 30 values from 11.988 to 12.407
+- Row s11_mismatch_corners, met on the schematic: -15.6607 dB (at most -9) at ss_low_rc_hot sample 4; 30 values from -17.034 to -15.661
+
+ac at ss_low_rc_hot, seed 7
+---------------------------
+
+Schematic of sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__buf_2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Nominal
+     - Least
+     - Greatest
+     - Sigma
+   * - code
+     - 23
+     - 19
+     - 28
+     - 1.79
+   * - headroom_mv
+     - 59.01
+     - 3.1986
+     - 86.885
+     - 20.7
+   * - gain_db
+     - 12.173
+     - 11.864
+     - 12.301
+     - 0.101
+   * - s11_db
+     - -16.267
+     - -17.016
+     - -15.268
+     - 0.351
+   * - nf_db
+     - 7.8407
+     - 7.6978
+     - 7.9821
+     - 0.0582
+   * - gain_untrimmed_db
+     - 10.771
+     - 10.467
+     - 10.966
+     - 0.118
+   * - s11_untrimmed_db
+     - -17.207
+     - -17.464
+     - -16.789
+     - 0.171
+   * - k_min
+     - 4.4238
+     - 4.254
+     - 4.6579
+     - 0.109
+   * - b1_min
+     - 0.45718
+     - 0.43976
+     - 0.48967
+     - 0.0118
+
+- Row gain, met on the schematic: 12.1727 dB (at least 10) at ss_low_rc_hot
+- Row s11, met on the schematic: -16.2674 dB (at most -9) at ss_low_rc_hot
+- Row s11_mismatch, met on the schematic: -15.2677 dB (at most -9) at ss_low_rc_hot sample 70016; 30 values from -17.016 to -15.268
+- Row s11_untrimmed, measured on the schematic: -17.2069 dB (no limit) at ss_low_rc_hot
+- Row nf, missed on the schematic: 7.84066 dB (at most 5) at ss_low_rc_hot
+- Row nf_typical, missed on the schematic: 7.84066 dB (at most 3.5) at ss_low_rc_hot
+- Row stability_k, met on the schematic: 4.42383 (at least 1) at ss_low_rc_hot
+- Row stability_b, met on the schematic: 0.45718 (at least 0) at ss_low_rc_hot
+- Row gain_mismatch_corners, met on the schematic: 11.8639 dB (at least 10) at ss_low_rc_hot sample 70016; 30 values from 11.864 to 12.301
+- Row s11_mismatch_corners, met on the schematic: -15.2677 dB (at most -9) at ss_low_rc_hot sample 70016; 30 values from -17.016 to -15.268
 
 ac at tt
 --------

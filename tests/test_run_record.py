@@ -112,9 +112,27 @@ class Update(unittest.TestCase):
             self.write(folder, "sensor_ss_hot.txt", OUTPUT)
             text = run_record.record("crossings", folder)
         trim = text.split("Trim\n----\n")[1].split("ac at tt_iref_low")[0]
-        self.assertIn("   * - tt_iref_low\n     - 13\n     - 12.329\n     - 11.7\n"
+        self.assertIn("   * - tt_iref_low\n     - 13\n     - --\n     - 12.329\n     - 11.7\n"
                       "     - -17.837\n     - -18.551\n", trim)
         self.assertNotIn("ss_hot", trim)
+
+    def test_trim_table_codes_under_mismatch(self):
+        samples = ("ac ss_low_rc_hot mismatch: code=19..28(sigma 1.79), gain_db=11.864..12.301(sigma 0.101)\n"
+                   "row gain_mismatch_corners, met on the schematic: 11.8640 dB (at least 10) at ss_low_rc_hot\n")
+        with tempfile.TemporaryDirectory() as folder:
+            self.write(folder, "ac_tt.txt", AC_OUTPUT.format(corner="tt", untrimmed="11.0"))
+            text = run_record.record("crossings", folder)
+        with tempfile.TemporaryDirectory() as folder:
+            self.write(folder, "ac_ss_low_rc_hot_seed7.txt",
+                       AC_OUTPUT.format(corner="ss_low_rc_hot", untrimmed="10.8").replace("\nrow", "\n" + samples + "row", 1))
+            updated = run_record.record("crossings", folder, text)
+            again = run_record.record("crossings", folder, updated)
+        self.assertEqual(again, updated)
+        trim = updated.split("Trim\n----\n")[1].split("\nac at ")[0]
+        self.assertIn("   * - ss_low_rc_hot, seed 7\n     - 13\n     - 19 to 28\n     - 12.329\n", trim)
+        self.assertIn("   * - tt\n     - 13\n     - --\n", trim)
+        runs = run_record.read_record(updated)
+        self.assertEqual(runs[("ac", "ss_low_rc_hot", "7")]["samples"]["code"], ("19", "28", "1.79"))
 
     def test_unknown_section_fails(self):
         with self.assertRaises(ValueError):

@@ -61,7 +61,7 @@ The datasheet (`doc/datasheet.md`) holds the pin map, the electrical table, the 
 - the whole macro, 98,163 um2, passes DRC, LVS and the check of its LEF abstract as one cell, and draws 0.207 uA in power-down at ff_hot as one extracted cell with its logic in transistors (`signoff/macro.toml`); its wake-up at tt as one extracted cell is 670 ns (`make macro-wake`, recorded in `doc/macro_wake.rst`, not in CI);
 - the noise figure misses its 5 dB limit at every corner (7.7 dB at ss_hot, 7.1 dB at tt). The row is marked out of reach after three budgeted attempts, each recorded in its own note under `doc/notes/nf-attempt-*.md`.
 
-Each leaf passes DRC in Magic and KLayout, matches its xschem schematic in LVS, and meets the row of its own configuration on its extracted layout. Every planted fault under `tests/faults/` is caught by `signoff run`. The only open item in `signoff/pending` is the noise figure, printed as out of reach. Mismatch, crossing and model sweep runs beyond CI are recorded in `doc/mismatch.rst`, `doc/crossings.rst` and `doc/sweeps.rst`. The mismatch record's ac sections at ss_cold and its sensor section at ss_cold, and the crossing record's ac sections, ran with the drawn routes; its other sections ran with the estimated wires that came before. `doc/sweeps.rst` has not been rerun since the leaves were drawn.
+Each leaf passes DRC in Magic and KLayout, matches its xschem schematic in LVS, and meets the rows of its own configuration on its extracted layout, except the bias leaf's saturation row. Every planted fault under `tests/faults/` is caught by `signoff run`. The open items in `signoff/pending` are the noise figure, printed as out of reach, and the bias leaf's saturation row over codes 0 to 30, which the MA stack's headroom at 1.62 V bounds (note "Bias chain against the trim range"). Mismatch, crossing and model sweep runs beyond CI are recorded in `doc/mismatch.rst`, `doc/crossings.rst` and `doc/sweeps.rst`. The mismatch record's ac sections at ss_cold and its sensor section at ss_cold, and the crossing record's ac sections, ran with the drawn routes; its other sections ran with the estimated wires that came before. `doc/sweeps.rst` has not been rerun since the leaves were drawn.
 
 ## Building and testing
 
@@ -74,7 +74,7 @@ make
 
 `make` netlists the xschem leaves, builds the search logic for d_cosim and through the stock OpenROAD flow, draws every leaf and runs every bench at the typical corner, side by side, each in its own folder under `build/sims/`. `make test` is the test command. It runs the build, the unit tests of the bench measurements, the model's fit and the flow's figures, a lint of the logic, and `signoff run` on each configuration in `signoff/`, side by side, the drawn macro's first. `make lef` writes the macro's LEF abstract from its GDS. `make logic` and `make reset` run the search logic's testbench and reset test in Icarus alone. `.ci/run` installs what is missing and calls `make test`.
 
-Runs too long for CI are make targets that rewrite their records: `make mismatch` (ac and sensor with 30 samples at every corner, ac at ss_cold again under a second fixed seed, wake with 10 at ss_hot and ff_cold, into `doc/mismatch.rst`) and `make crossings` (ac, linearity, sensor and powerdown at the crossings of the supply, temperature and process ranges in `benches/crossings/crossings.toml`, and ac alone at the five corners and at tt with `iref` 25 % low and high, into `doc/crossings.rst`). `make gain-margin` reruns the two ac runs at ss_cold and `make trim` every ac run of the crossing record, and each puts its sections into the record in place of the older ones. `make macro-wake` runs the wake bench at tt on the whole extracted macro, with the search logic in kit transistors, into `doc/macro_wake.rst`, and `make route-caps` prints the capacitance that the top level's routes add to each net between the leaves, which the loads include takes. `make sweeps` fits the real-number model at every corner and records the gain at every code and the search's landing code against R_ref and gb spread in `doc/sweeps.rst`. `make plots` reruns the ac bench at the five corners and the wake bench at tt and redraws the datasheet's plots in `doc/plots/` and the pictures of the macro and its leaves, `doc/virma_layout.png` and `doc/virma_LEAF_layout.png` (`make layout-png`).
+Runs too long for CI are make targets that rewrite their records: `make mismatch` (ac and sensor with 30 samples at every corner, ac at ss_cold again under a second fixed seed, wake with 10 at ss_hot and ff_cold, into `doc/mismatch.rst`) and `make crossings` (ac, linearity, sensor and powerdown at the crossings of the supply, temperature and process ranges in `benches/crossings/crossings.toml`, and ac alone at the five corners and at tt with `iref` 25 % low and high, into `doc/crossings.rst`, with ac at `ss_low_rc_hot`, where the search reaches its highest codes, run with 30 mismatch samples under both seeds). `make gain-margin` reruns the two ac runs at ss_cold and `make trim` every ac run of the crossing record, and each puts its sections into the record in place of the older ones. `make macro-wake` runs the wake bench at tt on the whole extracted macro, with the search logic in kit transistors, into `doc/macro_wake.rst`, and `make route-caps` prints the capacitance that the top level's routes add to each net between the leaves, which the loads include takes. `make sweeps` fits the real-number model at every corner and records the gain at every code and the search's landing code against R_ref and gb spread in `doc/sweeps.rst`. `make plots` reruns the ac bench at the five corners and the wake bench at tt and redraws the datasheet's plots in `doc/plots/` and the pictures of the macro and its leaves, `doc/virma_layout.png` and `doc/virma_LEAF_layout.png` (`make layout-png`).
 
 ## Layout of the repository
 
