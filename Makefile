@@ -4,7 +4,7 @@ XSCHEM := xschem -q -x -n -s -r --rcfile $(PDK_ROOT)/sky130A/libs.tech/xschem/xs
 LEAVES := virma_core virma_bias virma_dac virma_comparator virma_powerdown
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 COSIM := build/cosim/virma_search_cosim.so
-BENCHES := ac linearity sensor wake powerdown model logic reset flow
+BENCHES := ac linearity sensor wake powerdown model logic reset flow gain_setting gain_change
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all build netlists cosim flow sims blocks logic reset layout route-caps lef layout-png plots test unit lint signoff mismatch gain-margin crossings trim macro-wake sweeps clean
@@ -136,7 +136,7 @@ build/sims/%.txt:
 # BLOCK BENCHES AT THE TYPICAL CORNER
 # Design runs of one block each; they probe devices by name, so they need --schematic.
 blocks: netlists
-	@for bench in core_op dac_codes comparator_hysteresis im2_shares; do \
+	@for bench in core_op dac_codes comparator_hysteresis im2_shares gain_step; do \
 	  signoff sim benches/blocks/blocks.toml $$bench --corner tt --samples 0 --schematic || exit 1; \
 	done
 

@@ -22,7 +22,7 @@ cblock rf_out p2 1n
 vport2 p2 0 dc 0 ac 0 portnum 2 z0=1e12
 cload rf_out 0 250f
 
-xmacro vdd 0 rf_in rf_out iref pd cmp code4 code3 code2 code1 code0 virma_analog
+xmacro vdd 0 rf_in rf_out iref pd cmp code4 code3 code2 code1 code0 gain_lo virma_analog
 .include $ROOT/benches/macro_loads.inc
 .include $ROOT/benches/stack_probes.inc
 

@@ -1,7 +1,11 @@
 * CONTROL PINS
-* pd low and the code held by DC levels through 1 kohm, as the logic holds it.
+* pd low, gain_lo static at the parameter gain_lo (0 for high gain, 1 for low),
+* and the code held by DC levels through 1 kohm, as the logic holds it.
+.param gain_lo = 0
 vpd pd_source 0 dc 0
 rpd pd_source pd 1k
+vgain_lo gain_lo_source 0 dc {gain_lo * vdd}
+rgain_lo gain_lo_source gain_lo 1k
 vcode4 code4_source 0 dc 0
 vcode3 code3_source 0 dc 0
 vcode2 code2_source 0 dc 0

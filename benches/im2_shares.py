@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Second-order products of MB, MA and the bleed at rf_out, from the im2_shares block bench."""
+"""Second-order products of MB, MA, MA2 and the bleed at rf_out, from the im2_shares block bench."""
 
 import argparse
 import math
@@ -22,6 +22,8 @@ DEVICES = {
            "enters": "iprobe_in", "leaves": "iprobe_out"},
     "ma": {"current": "ma_id", "gate": "ga", "drain": None, "source": "core_out", "body": "core_out",
            "enters": "iprobe_out", "leaves": None},
+    "ma2": {"current": "ma2_id", "gate": "ga2", "drain": None, "source": "core_out", "body": "core_out",
+            "enters": "iprobe_out", "leaves": None},
     "bleed": {"current": "bleed_id", "gate": "blf", "drain": "core_out", "source": "sl", "body": None,
               "enters": "iprobe_out", "leaves": "iprobe_sl"},
 }
@@ -75,7 +77,8 @@ def shares(folder):
     probes = {probe: transimpedance(folder, probe) for probe in ("iprobe_out", "iprobe_in", "iprobe_sl")}
 
     carrier = np.mean([abs(rf.tone(time, table["rf_out"], frequency)) for frequency in (LOW, HIGH)])
-    figures = {}
+    drive = np.mean([abs(rf.tone(time, table["rf_in"], frequency)) for frequency in (LOW, HIGH)])
+    figures = {"gain_db": 20 * math.log10(carrier / drive)}
     for label, frequency in (("difference", HIGH - LOW), ("sum", HIGH + LOW)):
         measured = rf.tone(time, table["rf_out"], frequency)
         total = 0

@@ -16,7 +16,7 @@ rsrc src n1 50 temp=16.85
 ccouple n1 rf_in 1n
 cload rf_out 0 250f
 
-xmacro vdd 0 rf_in rf_out iref pd cmp code4 code3 code2 code1 code0 virma_analog
+xmacro vdd 0 rf_in rf_out iref pd cmp code4 code3 code2 code1 code0 gain_lo virma_analog
 .include $ROOT/benches/macro_loads.inc
 
 * COMPARATOR START STATE

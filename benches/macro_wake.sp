@@ -19,7 +19,8 @@ ccouple n1 rf_in 1n
 cload rf_out 0 250f
 cdone done 0 2f
 
-xmacro vdd 0 rf_in rf_out iref pd clock done virma
+vgain_lo gain_lo 0 dc 0
+xmacro vdd 0 rf_in rf_out iref pd clock done gain_lo virma
 
 * WELL LOADS
 * The extraction of the whole macro holds the routes between the leaves, so the

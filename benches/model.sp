@@ -25,7 +25,7 @@ cblock n2 pin2 1n
 vsense2 pin2 rf_out dc 0
 cload rf_out 0 250f
 
-xmacro vdd 0 rf_in rf_out iref pd cmp code4 code3 code2 code1 code0 virma_analog
+xmacro vdd 0 rf_in rf_out iref pd cmp code4 code3 code2 code1 code0 gain_lo virma_analog
 .include $ROOT/benches/macro_loads.inc
 
 * COMPARATOR START STATE

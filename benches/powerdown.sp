@@ -7,8 +7,12 @@ vdd vdd 0 {vdd}
 .include $ROOT/benches/bench_reference.inc
 
 * POWER-DOWN
+* gain_lo is held by the receiver through power-down, at the parameter's level.
+.param gain_lo = 0
 vpd pd_source 0 dc {vdd}
 rpd pd_source pd 1k
+vgain_lo gain_lo_source 0 dc {gain_lo * vdd}
+rgain_lo gain_lo_source gain_lo 1k
 
 * The clock runs through power-down.
 .include $ROOT/benches/clock.inc
@@ -25,7 +29,7 @@ rsrc src n1 50 temp=16.85
 ccouple n1 rf_in 1n
 cload rf_out 0 250f
 
-xmacro vdd 0 rf_in rf_out iref pd cmp code4 code3 code2 code1 code0 virma_analog
+xmacro vdd 0 rf_in rf_out iref pd cmp code4 code3 code2 code1 code0 gain_lo virma_analog
 .include $ROOT/benches/macro_loads.inc
 
 * CLAMP PROBES

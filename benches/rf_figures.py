@@ -225,6 +225,59 @@ def wake_bench(folder, frequency, release):
     return figures
 
 
+# GAIN SETTINGS
+
+def gain_at(table, frequency, path="table"):
+    """Gain in dB at one frequency, interpolated on the log axis."""
+    figures = ac_figures(table, path)
+    return float(np.interp(np.log(frequency), np.log(figures["frequency"]), figures["gain_db"]))
+
+
+def gain_setting_bench(folder, frequency):
+    figures = {}
+    for setting in ("high", "low"):
+        path = os.path.join(folder, f"setting_{setting}.dat")
+        table = read_table(path)
+        band = ac_figures(table, path)
+        figures[f"gain_{setting}_db"] = float(np.min(band["gain_db"]))
+        figures[f"gain_{setting}_300m_db"] = gain_at(table, frequency, path)
+        figures[f"s11_{setting}_db"] = float(np.max(band["s11_db"]))
+        path = os.path.join(folder, f"noise_{setting}.dat")
+        figures[f"nf_{setting}_db"] = float(np.max(noise_figure_db(read_table(path), path)))
+    figures["step_db"] = figures["gain_high_300m_db"] - figures["gain_low_300m_db"]
+    figures["nf_rise_db"] = figures["nf_low_db"] - figures["nf_high_db"]
+    return figures
+
+
+def gain_change_bench(folder, frequency, changes, end):
+    """Settling of the gain after each change of gain_lo, against the settled gain it goes to."""
+    path = os.path.join(folder, "change.dat")
+    table = read_table(path)
+    time = column(table, "time", path)
+    ends, gains = gain_track(time, column(table, "rf_in", path), column(table, "rf_out", path),
+                             frequency, 3)
+    figures = {}
+    bounds = [change for change, _ in changes] + [end]
+    for index, (change, setting) in enumerate(changes):
+        path = os.path.join(folder, f"change_{setting}.dat")
+        final = ac_figures(read_table(path), path)["gain_db"]
+        if len(final) != 1:
+            raise FigureError(f"{path}: expected one frequency")
+        final_db = float(final[0])
+        inside = (ends > change) & (ends <= bounds[index + 1] + 1e-15)
+        settled = settling_time(ends[inside], gains[inside], final_db, 1.0, change)
+        figures[f"gain_{setting}_final_db"] = final_db
+        figures[f"gain_{setting}_end_db"] = float(np.mean(gains[inside][-3:]))
+        if settled is None:
+            print(f"gain_change: gain still more than 1 dB from {final_db:.2f} dB "
+                  f"before the next change", file=sys.stderr)
+            figures[f"settle_to_{setting}_ns"] = 1e6
+        else:
+            figures[f"settle_to_{setting}_ns"] = settled * 1e9
+    figures["settle_ns"] = max(figures[f"settle_to_{setting}_ns"] for _, setting in changes)
+    return figures
+
+
 # COMMAND LINE
 
 def print_figures(figures):
@@ -235,7 +288,7 @@ def print_figures(figures):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="Figures of the VIRMA benches from their wrdata tables.")
-    parser.add_argument("bench", choices=["ac", "linearity", "wake"])
+    parser.add_argument("bench", choices=["ac", "linearity", "wake", "gain_setting", "gain_change"])
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     options = parser.parse_args(arguments)
     try:
@@ -244,6 +297,11 @@ def main(arguments=None):
         elif options.bench == "linearity":
             path = os.path.join(options.folder, "linearity.dat")
             figures = linearity_figures(read_table(path), 400e6, 410e6, path)
+        elif options.bench == "gain_setting":
+            figures = gain_setting_bench(options.folder, 300e6)
+        elif options.bench == "gain_change":
+            figures = gain_change_bench(options.folder, 300e6, [(100e-9, "low"), (1100e-9, "high")],
+                                        2100e-9)
         else:
             figures = wake_bench(options.folder, 300e6, 100e-9)
     except FigureError as error:

@@ -11,6 +11,7 @@ vdd vdd 0 {vdd}
 * vsweep carries the code as a number: swept by .dc for the operating points and
 * stepped by its PWL in transient, with the logic's 200 ps edge.
 vpd pd 0 dc 0
+vgain_lo gain_lo 0 dc 0
 vsweep sweep 0 pwl(0 0 20n 0 20.2n 0)
 bcode4 code4_source 0 v = {vdd} * floor((v(sweep) + 0.5) / 16)
 bcode3 code3_source 0 v = {vdd} * (floor((v(sweep) + 0.5) / 8) - 2 * floor((v(sweep) + 0.5) / 16))
@@ -30,7 +31,7 @@ vsrc src 0 dc 0
 ccouple rf_in_ac rf_in 1n
 cload rf_out 0 250f
 
-xmacro vdd 0 rf_in rf_out iref pd cmp code4 code3 code2 code1 code0 virma_analog
+xmacro vdd 0 rf_in rf_out iref pd cmp code4 code3 code2 code1 code0 gain_lo virma_analog
 .include $ROOT/benches/macro_loads.inc
 
 * COMPARATOR UNDER TEST

@@ -10,6 +10,7 @@ vdd vdd 0 {vdd}
 * pd with a 200 ps edge, released at 100 ns.
 vpd pd_source 0 pwl(0 {vdd} 100n {vdd} 100.2n 0)
 rpd_link pd_source pd 1k
+vgain_lo gain_lo 0 dc 0
 
 .include $ROOT/benches/search_logic.inc
 
@@ -51,7 +52,7 @@ rsrc src n1 50 temp=16.85
 ccouple n1 rf_in 1n
 cload rf_out 0 250f
 
-xmacro vdd 0 rf_in rf_out iref pd cmp code4 code3 code2 code1 code0 virma_analog
+xmacro vdd 0 rf_in rf_out iref pd cmp code4 code3 code2 code1 code0 gain_lo virma_analog
 .include $ROOT/benches/macro_loads.inc
 
 * COMPARATOR START STATE

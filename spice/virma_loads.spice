@@ -7,6 +7,9 @@
 * MA's p-well sits on its source core_out, inside a deep n-well at vdd. Sizes as
 * layout/virma_core.tcl prints them.
 xdpwa core_out vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=60.4 perim=31.1
+* MA2's six fingers widen that p-well by about 6.3 um over its 5.9 um height.
+* Estimated from MA's finger pitch at L 0.25 until the core is drawn again.
+xdpwa2 core_out vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=37.2 perim=12.6
 xddna vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=103.4 perim=40.7
 
 * BIAS WELLS

@@ -181,6 +181,41 @@ class Wake(unittest.TestCase):
         self.assertIsNone(rf.settling_time(ends, gains, 20 * math.log10(3.0), 1.0, 100e-9))
 
 
+class GainSettings(unittest.TestCase):
+    step_db = 5.0
+
+    def test_step_and_noise_rise(self):
+        frequency = np.logspace(np.log10(50e6), 9, 27)
+        low = 4.0 / 10 ** (self.step_db / 20)
+        with tempfile.TemporaryDirectory() as folder:
+            write_table(os.path.join(folder, "setting_high.dat"), port_table(frequency, 50.0, 4.0))
+            write_table(os.path.join(folder, "setting_low.dat"), port_table(frequency, 50.0, low))
+            write_table(os.path.join(folder, "noise_high.dat"), noise_table(frequency[:11], 4.0))
+            write_table(os.path.join(folder, "noise_low.dat"), noise_table(frequency[:11], 5.0))
+            figures = rf.gain_setting_bench(folder, 300e6)
+        self.assertAlmostEqual(figures["step_db"], self.step_db, delta=1e-6)
+        self.assertAlmostEqual(figures["nf_rise_db"], 10 * math.log10(5.0 / 4.0), delta=1e-6)
+
+    def test_settling_after_each_change(self):
+        step = 1 / 300e6 / 32
+        time = np.arange(0, 2100e-9 - 1e-15, step)
+        high, low = 4.0, 4.0 / 10 ** (self.step_db / 20)
+        gain = np.full_like(time, high)
+        gain[(time >= 100e-9) & (time < 400e-9)] = 1.0
+        gain[(time >= 400e-9) & (time < 1100e-9)] = low
+        gain[(time >= 1100e-9) & (time < 1250e-9)] = 1.0
+        pin = 0.003 * np.sin(2 * np.pi * 300e6 * time)
+        single = np.array([300e6])
+        with tempfile.TemporaryDirectory() as folder:
+            write_table(os.path.join(folder, "change.dat"), {"time": time, "rf_in": pin, "rf_out": gain * pin})
+            write_table(os.path.join(folder, "change_high.dat"), port_table(single, 50.0, high))
+            write_table(os.path.join(folder, "change_low.dat"), port_table(single, 50.0, low))
+            figures = rf.gain_change_bench(folder, 300e6, [(100e-9, "low"), (1100e-9, "high")], 2100e-9)
+        self.assertAlmostEqual(figures["settle_to_low_ns"], 310, delta=1e-3)
+        self.assertAlmostEqual(figures["settle_to_high_ns"], 160, delta=1e-3)
+        self.assertAlmostEqual(figures["settle_ns"], 310, delta=1e-3)
+
+
 class BadInput(unittest.TestCase):
     def test_missing_table(self):
         with tempfile.TemporaryDirectory() as folder:

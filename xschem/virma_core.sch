@@ -69,6 +69,7 @@ C {devices/iopin.sym} 2650 -500 0 0 {name=p8 lab=sense_p}
 C {devices/iopin.sym} 2650 -460 0 0 {name=p9 lab=sense_n}
 C {devices/iopin.sym} -700 -650 0 1 {name=p10 lab=vbl}
 C {devices/iopin.sym} 800 -250 0 0 {name=p11 lab=core_out}
+C {devices/ipin.sym} -700 700 0 0 {name=p12 lab=gain_lo}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MB
 L=0.25
 W=240
@@ -399,7 +400,8 @@ N -700 -900 2200 -900 {lab=vdd}
 N -700 500 2460 500 {lab=vss}
 N -480 -600 -480 500 {lab=vss}
 N -480 440 250 440 {lab=vss}
-N -700 -650 -430 -650 {lab=vbl}
+N -700 -650 -640 -650 {lab=vbl}
+N -470 -650 -430 -650 {lab=bleed_bias}
 N -370 -650 -100 -650 {lab=blf}
 N -100 -650 200 -650 {lab=blf}
 N 200 -650 200 -500 {lab=blf}
@@ -576,3 +578,239 @@ N 2270 130 2270 440 {lab=vss}
 N 2270 100 2300 100 {lab=vss}
 N 2300 100 2300 160 {lab=vss}
 N 2300 160 2270 160 {lab=vss}
+T {GAIN STEP} -680 560 0 0 0.5 0.5 {}
+T {gain_lo high: bleed off, MA2 on} -680 600 0 0 0.3 0.3 {}
+T {static inverter,
+minimum size} -640 820 0 0 0.2 0.2 {}
+T {blf's DC end: vbl, or vdd with gain_lo high.
+vbl sits at 0.2 to 0.6 V, and at vdd in
+power-down, so both halves of the gate.
+MSL2 L 2 lets the bleed fade over about
+150 ns while MA2 comes on; a fast cut
+left core_out low for 500 ns at ss_cold} -360 950 0 0 0.2 0.2 {}
+T {5 pF and 14 k as MA's: 70 ns, the same
+gate noise share. CC2 is the metal 4 to 5
+MiM over CC, bottom plate on rf_in as
+CC's top, so it takes no new area} 280 960 0 0 0.2 0.2 {}
+T {W 30 L 0.25 nf 6: takes the bleed's 0.7 mA
+at MA's VGS, so core_out holds its level, with
+MA's 5 um fingers in MA's p-well, drains inside.
+L 0.25 for less idle gate-to-well C than at L 0.4;
+at L 0.2 flicker adds 1 dB of NF at ff_cold} 480 700 0 0 0.2 0.2 {}
+T {RA2's DC end: vga (1.2 to 1.5 V), or vss,
+so MA2's gate rests at vss with gain_lo
+low. The nMOS half passes vga's clamp to
+vss in power-down. MSA1 W 4: a minimum
+pMOS near vga took 700 ns at ss_cold} -120 1120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -540 650 0 0 {name=MPI
+L=0.15
+W=2
+nf=1
+mult=1
+ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
+pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
+as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
+ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
+nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} -540 750 0 0 {name=MNI
+L=0.15
+W=1
+nf=1
+mult=1
+ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
+pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
+as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
+ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
+nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} -300 700 0 0 {name=MSL1
+L=0.15
+W=1
+nf=1
+mult=1
+ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
+pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
+as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
+ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
+nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} -120 700 0 0 {name=MSL2
+L=2
+W=0.42
+nf=1
+mult=1
+ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
+pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
+as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
+ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
+nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 150 700 2 0 {name=CC2 model=cap_mim_m3_2 W=50 L=50 MF=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 780 0 0 {name=MA2
+L=0.25
+W=30
+nf=6
+mult=1
+ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
+pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
+as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
+ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
+nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/res_high_po.sym} 250 840 0 0 {name=RA2
+W=0.35
+L=13.5
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 60 880 0 0 {name=MSA1
+L=0.15
+W=4
+nf=1
+mult=1
+ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
+pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
+as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
+ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
+nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 60 960 0 0 {name=MSA2
+L=0.15
+W=1
+nf=1
+mult=1
+ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
+pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
+as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
+ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
+nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} -300 860 0 0 {name=MSL3
+L=0.15
+W=1
+nf=1
+mult=1
+ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
+pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
+as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
+ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
+nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1040 0 0 {name=MSA3
+L=0.15
+W=1
+nf=1
+mult=1
+ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
+pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
+as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
+ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
+nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_wire.sym} -280 920 0 0 {name=l32 sig_type=std_logic lab=vbl}
+C {devices/lab_wire.sym} -250 860 0 0 {name=l33 sig_type=std_logic lab=vss}
+C {devices/lab_wire.sym} -350 860 0 0 {name=l34 sig_type=std_logic lab=gain_high}
+C {devices/lab_wire.sym} 220 1100 0 0 {name=l35 sig_type=std_logic lab=vga}
+C {devices/lab_wire.sym} 250 1040 0 0 {name=l36 sig_type=std_logic lab=vss}
+C {devices/lab_wire.sym} 150 1040 0 0 {name=l37 sig_type=std_logic lab=gain_lo}
+C {devices/lab_wire.sym} -520 590 0 0 {name=l12 sig_type=std_logic lab=vdd}
+C {devices/lab_wire.sym} -520 820 0 0 {name=l13 sig_type=std_logic lab=vss}
+C {devices/lab_wire.sym} -440 700 0 0 {name=l14 sig_type=std_logic lab=gain_high}
+C {devices/lab_wire.sym} -280 630 0 0 {name=l15 sig_type=std_logic lab=vbl}
+C {devices/lab_wire.sym} -250 700 0 0 {name=l16 sig_type=std_logic lab=vdd}
+C {devices/lab_wire.sym} -350 700 0 0 {name=l17 sig_type=std_logic lab=gain_lo}
+C {devices/lab_wire.sym} -200 700 0 0 {name=l18 sig_type=std_logic lab=gain_high}
+C {devices/lab_wire.sym} -100 620 0 0 {name=l19 sig_type=std_logic lab=vdd}
+C {devices/lab_wire.sym} -190 760 0 0 {name=l20 sig_type=std_logic lab=bleed_bias}
+C {devices/lab_wire.sym} -470 -650 0 0 {name=l21 sig_type=std_logic lab=bleed_bias}
+C {devices/lab_wire.sym} 150 630 0 0 {name=l22 sig_type=std_logic lab=rf_in}
+C {devices/lab_wire.sym} 300 780 0 0 {name=l23 sig_type=std_logic lab=ga2}
+C {devices/lab_wire.sym} 420 630 0 0 {name=l24 sig_type=std_logic lab=vdd}
+C {devices/lab_wire.sym} 420 860 0 0 {name=l25 sig_type=std_logic lab=core_out}
+C {devices/lab_wire.sym} 200 840 0 0 {name=l26 sig_type=std_logic lab=vss}
+C {devices/lab_wire.sym} 170 920 0 0 {name=l27 sig_type=std_logic lab=ga2_bias}
+C {devices/lab_wire.sym} 80 820 0 0 {name=l28 sig_type=std_logic lab=vga}
+C {devices/lab_wire.sym} 110 880 0 0 {name=l29 sig_type=std_logic lab=vdd}
+C {devices/lab_wire.sym} 80 1020 0 0 {name=l30 sig_type=std_logic lab=vss}
+C {devices/lab_wire.sym} 0 920 0 0 {name=l31 sig_type=std_logic lab=gain_high}
+N -700 700 -560 700 {lab=gain_lo}
+N -560 650 -560 750 {lab=gain_lo}
+N -520 680 -520 720 {lab=gain_high}
+N -520 700 -440 700 {lab=gain_high}
+N -520 620 -520 590 {lab=vdd}
+N -520 650 -490 650 {lab=vdd}
+N -490 650 -490 600 {lab=vdd}
+N -490 600 -520 600 {lab=vdd}
+N -520 780 -520 820 {lab=vss}
+N -520 750 -490 750 {lab=vss}
+N -490 750 -490 800 {lab=vss}
+N -490 800 -520 800 {lab=vss}
+N -280 670 -280 630 {lab=vbl}
+N -280 700 -250 700 {lab=vdd}
+N -320 700 -350 700 {lab=gain_lo}
+N -280 730 -280 760 {lab=bleed_bias}
+N -280 760 -100 760 {lab=bleed_bias}
+N -100 730 -100 760 {lab=bleed_bias}
+N -140 700 -200 700 {lab=gain_high}
+N -100 670 -100 620 {lab=vdd}
+N -100 700 -70 700 {lab=vdd}
+N -70 700 -70 640 {lab=vdd}
+N -70 640 -100 640 {lab=vdd}
+N 150 670 150 630 {lab=rf_in}
+N 150 730 150 780 {lab=ga2}
+N 150 780 380 780 {lab=ga2}
+N 420 750 420 630 {lab=vdd}
+N 420 810 420 860 {lab=core_out}
+N 420 780 450 780 {lab=core_out}
+N 450 780 450 830 {lab=core_out}
+N 450 830 420 830 {lab=core_out}
+N 250 810 250 780 {lab=ga2}
+N 250 870 250 920 {lab=ga2_bias}
+N 80 920 220 920 {lab=ga2_bias}
+N 220 920 250 920 {lab=ga2_bias}
+N 230 840 200 840 {lab=vss}
+N 80 910 80 930 {lab=ga2_bias}
+N 80 850 80 820 {lab=vga}
+N 80 880 110 880 {lab=vdd}
+N 80 990 80 1020 {lab=vss}
+N 80 960 110 960 {lab=vss}
+N 110 960 110 1000 {lab=vss}
+N 110 1000 80 1000 {lab=vss}
+N 40 880 40 960 {lab=gain_high}
+N 40 920 0 920 {lab=gain_high}
+N -280 760 -280 830 {lab=bleed_bias}
+N -280 890 -280 920 {lab=vbl}
+N -280 860 -250 860 {lab=vss}
+N -320 860 -350 860 {lab=gain_high}
+N 220 1010 220 920 {lab=ga2_bias}
+N 220 1070 220 1100 {lab=vga}
+N 220 1040 250 1040 {lab=vss}
+N 180 1040 150 1040 {lab=gain_lo}

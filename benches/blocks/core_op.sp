@@ -5,10 +5,14 @@ virma_core operating point, gain, match and noise at the searched code
 .include spice/virma_loads.spice
 .param vdd=1.8 iref=20u
 
-xdut vdd 0 rf_in rf_out vmaster vgb vga sense_p sense_n vbl core_out virma_core
+xdut vdd 0 rf_in rf_out vmaster vgb vga sense_p sense_n vbl core_out gain_lo virma_core
 xbias vdd 0 vbn vgb vga vbl sar virma_bias
 xloads vdd 0 core_out sar vmaster vbn 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 virma_loads
 vdd vdd 0 {vdd}
+
+* GAIN SETTING
+.param gain_lo = 0
+vgain_lo gain_lo 0 dc {gain_lo * vdd}
 
 * BENCH DAC: master of four unit diodes, two-section filter to vbn
 idac vdd vmaster dc {18*iref/8}

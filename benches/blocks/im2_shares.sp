@@ -1,14 +1,18 @@
-virma_core second-order products of MB, MA and the bleed, two tones at the searched code
+virma_core second-order products of MB, MA, MA2 and the bleed, two tones at the searched code
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include build/xschem/virma_core.spice
 .include build/xschem/virma_bias.spice
 .include spice/virma_loads.spice
 .param vdd=1.8 iref=20u
 
-xdut vdd 0 rf_in rf_out vmaster vgb vga sense_p sense_n vbl core_out virma_core
+xdut vdd 0 rf_in rf_out vmaster vgb vga sense_p sense_n vbl core_out gain_lo virma_core
 xbias vdd 0 vbn vgb vga vbl sar virma_bias
 xloads vdd 0 core_out sar vmaster vbn 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 virma_loads
 vdd vdd 0 {vdd}
+
+* GAIN SETTING
+.param gain_lo = 0
+vgain_lo gain_lo 0 dc {gain_lo * vdd}
 
 * BENCH DAC: master of four unit diodes, two-section filter to vbn
 idac vdd vmaster dc {18*iref/8}
@@ -95,12 +99,13 @@ end
 * channel currents alone, without the charge currents of the device.
 alter @vtone1[sin] = [ 0 20m 400e6 ]
 alter @vtone2[sin] = [ 0 20m 410e6 ]
-save src rf_out core_out rf_in xdut.gb xdut.ga xdut.blf xdut.sl @m.xdut.xmb.msky130_fd_pr__nfet_01v8[id] @m.xdut.xma.msky130_fd_pr__nfet_01v8[id] @m.xmpl_unit.msky130_fd_pr__pfet_01v8[id]
+save src rf_out core_out rf_in xdut.gb xdut.ga xdut.ga2 xdut.blf xdut.sl @m.xdut.xmb.msky130_fd_pr__nfet_01v8[id] @m.xdut.xma.msky130_fd_pr__nfet_01v8[id] @m.xdut.xma2.msky130_fd_pr__nfet_01v8[id] @m.xmpl_unit.msky130_fd_pr__pfet_01v8[id]
 option method=gear
 tran 20p 200n 100n 20p
 linearize
 let mb_id = @m.xdut.xmb.msky130_fd_pr__nfet_01v8[id]
 let ma_id = @m.xdut.xma.msky130_fd_pr__nfet_01v8[id]
+let ma2_id = @m.xdut.xma2.msky130_fd_pr__nfet_01v8[id]
 let bleed_id = 7 * @m.xmpl_unit.msky130_fd_pr__pfet_01v8[id]
 let src = v(src)
 let rf_out = v(rf_out)
@@ -108,8 +113,9 @@ let core_out = v(core_out)
 let rf_in = v(rf_in)
 let gb = v(xdut.gb)
 let ga = v(xdut.ga)
+let ga2 = v(xdut.ga2)
 let blf = v(xdut.blf)
 let sl = v(xdut.sl)
-wrdata im2_shares.dat src rf_out core_out rf_in gb ga blf sl mb_id ma_id bleed_id
+wrdata im2_shares.dat src rf_out core_out rf_in gb ga ga2 blf sl mb_id ma_id ma2_id bleed_id
 .endc
 .end
