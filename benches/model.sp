@@ -1,4 +1,4 @@
-VIRMA model bench: trim search, the loaded core's two-port at the characterised codes, and the gain at the searched code
+VIRMA model bench: trim search, the loaded core's two-port at the characterised codes in both gain settings, and the gain at the searched code
 
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
@@ -42,46 +42,54 @@ set wr_singlescale
 echo "code = $searched"
 
 * TWO-PORT AT THE CHARACTERISED CODES
-foreach step 0 4 8 12 16 20 24 28 31
-  let code = $step
+* In each gain setting, gain_lo low first. The code of the search stays, as
+* the macro keeps it over a change of gain_lo.
+foreach setting 0 1
+  let level = $setting * $logic_high
+  alter vgain_lo dc = $&level
+  foreach step 0 4 8 12 16 20 24 28 31
+    let code = $step
 .include $ROOT/benches/set_code.control
 
-  foreach port 1 2
-    strcmp is_first $port 1
-    if $is_first = 0
-      alter vdrive1 acmag = 1
-      alter vdrive2 acmag = 0
-    else
-      alter vdrive1 acmag = 0
-      alter vdrive2 acmag = 1
+    foreach port 1 2
+      strcmp is_first $port 1
+      if $is_first = 0
+        alter vdrive1 acmag = 1
+        alter vdrive2 acmag = 0
+      else
+        alter vdrive1 acmag = 0
+        alter vdrive2 acmag = 1
+      end
+      ac dec 20 30e6 1.2e9
+      let v1_re = real(v(rf_in))
+      let v1_im = imag(v(rf_in))
+      let v2_re = real(v(rf_out))
+      let v2_im = imag(v(rf_out))
+      let i1_re = real(i(vsense1))
+      let i1_im = imag(i(vsense1))
+      let i2_re = real(i(vsense2))
+      let i2_im = imag(i(vsense2))
+      wrdata port{$port}_gain{$setting}_code{$step}.dat v1_re v1_im v2_re v2_im i1_re i1_im i2_re i2_im
+      destroy
     end
-    ac dec 20 30e6 1.2e9
-    let v1_re = real(v(rf_in))
-    let v1_im = imag(v(rf_in))
-    let v2_re = real(v(rf_out))
-    let v2_im = imag(v(rf_out))
-    let i1_re = real(i(vsense1))
-    let i1_im = imag(i(vsense1))
-    let i2_re = real(i(vsense2))
-    let i2_im = imag(i(vsense2))
-    wrdata port{$port}_code{$step}.dat v1_re v1_im v2_re v2_im i1_re i1_im i2_re i2_im
-    destroy
   end
-end
 
-* GAIN AT THE SEARCHED CODE
-* As the ac bench measures it: port 2 open, v(rf_out)/v(rf_in) at 300 MHz.
-let code = $searched
+  * GAIN AT THE SEARCHED CODE
+  * As the ac bench measures it: port 2 open, v(rf_out)/v(rf_in) at 300 MHz.
+  let code = $searched
 .include $ROOT/benches/set_code.control
-alter vdrive1 acmag = 1
-alter vdrive2 acmag = 0
-alter rport2 r = 1e12
-ac lin 1 300e6 300e6
-let v1_re = real(v(rf_in))
-let v1_im = imag(v(rf_in))
-let v2_re = real(v(rf_out))
-let v2_im = imag(v(rf_out))
-wrdata searched.dat v1_re v1_im v2_re v2_im
+  alter vdrive1 acmag = 1
+  alter vdrive2 acmag = 0
+  alter rport2 r = 1e12
+  ac lin 1 300e6 300e6
+  let v1_re = real(v(rf_in))
+  let v1_im = imag(v(rf_in))
+  let v2_re = real(v(rf_out))
+  let v2_im = imag(v(rf_out))
+  wrdata searched_gain{$setting}.dat v1_re v1_im v2_re v2_im
+  destroy
+  alter rport2 r = 50
+end
 echo "model bench: done"
 .endc
 .end

@@ -17,7 +17,8 @@ GAIN_BENCH = os.path.join(ROOT, "benches", "model_gain.sv")
 CHARACTERISED = (0, 4, 8, 12, 16, 20, 24, 28, 31)
 BAND = (50e6, 1e9)
 COMPARED_HZ = 300e6
-COLUMNS = ("code", "gb_s", "ga_s", "g_out_s", "c_out_f", "g_in_s")
+SETTINGS = {0: "high", 1: "lo"}  # gain_lo low, then high
+COLUMNS = ("gain_lo", "code", "gb_s", "ga_s", "g_out_s", "c_out_f", "g_in_s")
 SIMULATOR_ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
                              r"no such vector|undefined parameter|cannot compute substitute", re.I | re.M)
 
@@ -93,14 +94,19 @@ def fit_residual_db(frequency, y, terms, band=BAND):
 
 
 def check_rising(rows):
-    """The codes and gb must both rise, because the DAC is monotonic."""
-    codes = [row["code"] for row in rows]
-    if codes != sorted(set(codes)):
-        raise FigureError(f"characterised codes {codes} are not rising")
-    for low, high in zip(rows, rows[1:]):
-        if not high["gb_s"] > low["gb_s"]:
-            raise FigureError(f"gb falls from code {low['code']} ({low['gb_s']:.5g} S) "
-                              f"to code {high['code']} ({high['gb_s']:.5g} S)")
+    """The codes and gb must both rise within each setting, because the DAC is monotonic."""
+    settings = [row.get("gain_lo", 0) for row in rows]
+    if settings != sorted(settings):
+        raise FigureError(f"gain settings {settings} are not in order")
+    for setting in sorted(set(settings)):
+        chosen = [row for row in rows if row.get("gain_lo", 0) == setting]
+        codes = [row["code"] for row in chosen]
+        if codes != sorted(set(codes)):
+            raise FigureError(f"characterised codes {codes} at gain_lo {setting} are not rising")
+        for low, high in zip(chosen, chosen[1:]):
+            if not high["gb_s"] > low["gb_s"]:
+                raise FigureError(f"gb falls from code {low['code']} ({low['gb_s']:.5g} S) "
+                                  f"to code {high['code']} ({high['gb_s']:.5g} S) at gain_lo {setting}")
 
 
 def write_parameters(path, rows):
@@ -108,7 +114,8 @@ def write_parameters(path, rows):
     with open(path, "w") as handle:
         handle.write("# " + " ".join(COLUMNS) + "\n")
         for row in rows:
-            handle.write(f"{row['code']:d} " + " ".join(f"{row[name]:.9e}" for name in COLUMNS[1:]) + "\n")
+            handle.write(f"{row.get('gain_lo', 0):d} {row['code']:d} "
+                         + " ".join(f"{row[name]:.9e}" for name in COLUMNS[2:]) + "\n")
 
 
 # TRANSISTOR GAIN AND COMPARISON
@@ -188,14 +195,15 @@ def printed(text, name):
 # BENCH
 
 def fit_folder(folder):
-    """Rows of the parameter file and the worst fit residual, from the deck's tables."""
+    """Rows of the parameter file in both settings and the worst fit residual, from the deck's tables."""
     rows, residual = [], 0.0
-    for code in CHARACTERISED:
-        paths = [os.path.join(folder, f"port{port}_code{code}.dat") for port in (1, 2)]
-        frequency, y = admittance(read_table(paths[0]), read_table(paths[1]), *paths)
-        terms = fit_terms(frequency, y)
-        residual = max(residual, fit_residual_db(frequency, y, terms))
-        rows.append({"code": code, **terms})
+    for setting in SETTINGS:
+        for code in CHARACTERISED:
+            paths = [os.path.join(folder, f"port{port}_gain{setting}_code{code}.dat") for port in (1, 2)]
+            frequency, y = admittance(read_table(paths[0]), read_table(paths[1]), *paths)
+            terms = fit_terms(frequency, y)
+            residual = max(residual, fit_residual_db(frequency, y, terms))
+            rows.append({"gain_lo": setting, "code": code, **terms})
     return rows, residual
 
 
@@ -205,20 +213,23 @@ def bench(folder):
     rows, residual = fit_folder(folder)
     parameters = os.path.join(folder, "virma_model.params")
     write_parameters(parameters, rows)
-    transistor = transistor_gain_db(read_table(os.path.join(folder, "searched.dat")),
-                                    os.path.join(folder, "searched.dat"))
     program = compile_model(folder, parameters, "virma_model_gain", [GAIN_BENCH], "model_gain")
-    output = run_model(program, f"+code={code}", f"+frequency={COMPARED_HZ:g}")
-    model = printed(output, "gain_db")
-    return {
-        "code": code,
-        "gain_model_db": model,
-        "gain_transistor_db": transistor,
-        "gain_error_db": gain_error_db(model, transistor),
-        "gb_ms": printed(output, "gb_ms"),
-        "g_in_ms": printed(output, "g_in_ms"),
-        "fit_residual_db": residual,
-    }
+    figures = {"code": code}
+    for setting, name in SETTINGS.items():
+        path = os.path.join(folder, f"searched_gain{setting}.dat")
+        transistor = transistor_gain_db(read_table(path), path)
+        output = run_model(program, f"+code={code}", f"+gain_lo={setting}", f"+frequency={COMPARED_HZ:g}")
+        model = printed(output, "gain_db")
+        suffix = "" if setting == 0 else "_lo"
+        figures[f"gain_model{suffix}_db"] = model
+        figures[f"gain_transistor{suffix}_db"] = transistor
+        figures[f"gain_error_{name}_db"] = gain_error_db(model, transistor)
+        if setting == 0:
+            figures["gb_ms"] = printed(output, "gb_ms")
+            figures["g_in_ms"] = printed(output, "g_in_ms")
+    figures["gain_error_db"] = max(figures[f"gain_error_{name}_db"] for name in SETTINGS.values())
+    figures["fit_residual_db"] = residual
+    return figures
 
 
 def main():

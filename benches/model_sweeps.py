@@ -116,8 +116,10 @@ def corner_section(corner, figures, target, codes, landings):
     code = int(figures["code"])
     lines = [heading, "-" * len(heading), "",
              f"The transistor search landed at code {code}. The model gives "
-             f"{figures['gain_model_db']:.2f} dB at 300 MHz there and the transistors "
-             f"{figures['gain_transistor_db']:.2f} dB (gain_error_db = {figures['gain_error_db']:.3f}). "
+             f"{figures['gain_model_db']:.2f} dB at 300 MHz there with gain_lo low and the transistors "
+             f"{figures['gain_transistor_db']:.2f} dB. With gain_lo high the model gives "
+             f"{figures['gain_model_lo_db']:.2f} dB and the transistors {figures['gain_transistor_lo_db']:.2f} dB. "
+             f"The worse of the two errors is gain_error_db = {figures['gain_error_db']:.3f}. "
              f"The replica target between codes {code} and {code + 1} is {target * 1e3:.3f} mS.", ""]
     rows = []
     for at in range(32):

@@ -12,7 +12,7 @@ module virma_model_sweeps;
   logic       cmp;
   real        target;
 
-  virma_model #(.PARAMETERS(`VIRMA_MODEL_PARAMETERS)) model (.code, .target_s, .cmp);
+  virma_model #(.PARAMETERS(`VIRMA_MODEL_PARAMETERS)) model (.code, .gain_lo(1'b0), .target_s, .cmp);
 
   // SEARCH ON THE MODEL'S REPLICA
   // Same successive approximation as the benches: a trial bit is kept when cmp is low.

@@ -7,6 +7,7 @@ set pins {
     rf_out  output analog
     iref    input  analog
     pd      input  signal
+    gain_lo input  signal
     clk     input  clock
     done    output signal
 }

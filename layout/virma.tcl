@@ -18,7 +18,7 @@ set leaves {
     virma_comparator xcomparator 270 296.14  3.29
     virma_search     xsearch     r   2.50    145.10
 }
-set macro_width 527.25
+set macro_width 531.05
 set macro_height 186.18
 
 # Port labels of the leaves in their own coordinates, at the top end of each
@@ -35,10 +35,10 @@ set ports {
         vgb -8.20 98.99  vga -9.60 66.75  vbl -15.20 31.25
     }
     xcore {
-        vdd -8.40 182.23  vss -31.00 185.58  rf_in -39.00 120.52
-        rf_out -5.20 155.99  vmaster -24.20 15.00  vgb -27.00 96.18
-        vga -25.60 97.13  sense_p -11.60 64.49  sense_n -13.00 65.44
-        vbl -37.20 183.43
+        vdd -8.40 184.13  vss -34.00 185.58  rf_in -42.80 120.52
+        rf_out -5.20 157.89  vmaster -24.20 15.00  vgb -27.80 96.18
+        vga -26.00 97.13  sense_p -11.60 64.49  sense_n -13.00 65.44
+        vbl -40.60 9.80  gain_lo -65.00 40.79
     }
     xpowerdown {
         vdd -5.00 35.00  vss -2.80 19.60  pd -6.80 36.10
@@ -176,12 +176,15 @@ proc track {net y ends {width 1.6}} {
 # SUPPLY STRAPS
 # Across the whole macro under the leaves' bias routes, on the supply trunks
 # of the DAC, the bias leaf and the core.
+# They end on the core's trunk, clear of the gain step's block beyond the spine.
 foreach {net y} {vdd 41.6 vss 46.4} {
-    rect m5 0 [expr {$y - 1.6}] $macro_width [expr {$y + 1.6}]
+    set xs {}
     foreach name {xdac xbias xcore} {
         lassign $port($name.$net) x yp
         via4_at $x $y
+        lappend xs $x
     }
+    rect m5 0 [expr {$y - 1.6}] [expr {[tcl::mathfunc::max {*}$xs] + 0.8}] [expr {$y + 1.6}]
 }
 
 # BIAS ROUTES UNDER THE CORE'S SIGNAL ROWS
@@ -299,10 +302,11 @@ track vss 136.8 [list xdac xbias xpowerdown $shield_x] 1.6
 
 # OUTPUT PAIR
 # rf_out leaves the core's trunk straight up to the top edge; the power-down
-# clamp joins it from the left along the core's top rows.
+# clamp joins it from the left along the core's top rows, above the end of
+# core_out's trunk.
 lassign $port(xcore.rf_out) x_out y_out
 lassign $port(xpowerdown.rf_out) x_clamp y_clamp
-set y_join [expr {$y_clamp - 0.6}]
+set y_join [expr {$y_clamp + 1.2}]
 rect m4 [expr {$x_clamp - 0.4}] [expr {$y_join - 0.25}] [expr {$x_out + 0.25}] [expr {$y_join + 0.25}]
 rect m4 [expr {$x_out - 0.25}] [expr {$y_join - 0.25}] [expr {$x_out + 0.25}] $macro_height
 rect m4 [expr {$x_clamp - 0.4}] [expr {$y_join - 0.25}] [expr {$x_clamp + 0.4}] [expr {$y_clamp + 0.4}]
@@ -310,6 +314,15 @@ rect m4 [expr {$x_clamp - 0.4}] [expr {$y_join - 0.25}] [expr {$x_clamp + 0.4}] 
 # rf_in leaves the core's trunk straight down to the bottom edge.
 lassign $port(xcore.rf_in) x_in y_in
 rect m4 [expr {$x_in - 0.4}] 0 [expr {$x_in + 0.4}] $y_in
+
+# gain_lo runs down its trunk in the core's gain step block and along the
+# bottom edge on metal3, under the block, to its pin far from rf_in.
+set x_gain_pin 521.0
+lassign $port(xcore.gain_lo) x_gain y_gain
+rect m4 [expr {$x_gain - 0.4}] 0.15 [expr {$x_gain + 0.4}] $y_gain
+via3_at $x_gain 0.4
+rect m3 [expr {$x_gain - 0.25}] 0.15 [expr {$x_gain_pin + 0.5}] 0.65
+rect m3 [expr {$x_gain_pin - 0.5}] 0 [expr {$x_gain_pin + 0.5}] 0.65
 
 # LOGIC
 lassign $origin(xsearch) orient lx ly
@@ -419,6 +432,7 @@ pin vdd metal5 0 40.0 1.6 43.2 inout power
 pin vss metal5 0 44.8 1.6 48.0 inout ground
 pin rf_in metal4 [expr {$x_in - 0.4}] 0 [expr {$x_in + 0.4}] 0.8 input signal
 pin rf_out metal4 [expr {$x_out - 0.25}] [expr {$macro_height - 0.8}] [expr {$x_out + 0.25}] $macro_height output signal
+pin gain_lo metal3 [expr {$x_gain_pin - 0.5}] 0 [expr {$x_gain_pin + 0.5}] 0.65 input signal
 pin iref metal4 [expr {$x_iref - 0.4}] [expr {$macro_height - 0.8}] [expr {$x_iref + 0.4}] $macro_height input signal
 foreach {net class} {pd input clk input done output} {
     set xp $logic_pin($net)

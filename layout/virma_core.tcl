@@ -10,6 +10,7 @@ set mos {
     M2D    nfet 10   0.25 2  {pc g1 s2}
     DUMMY  nfet 10   0.25 2  {vss vss vss}
     MA     nfet 25   0.4  5  {vdd ga core_out}
+    MA2    nfet 30   0.25 6  {vdd ga2 core_out}
     MNM1   nfet 4    0.5  1  {pmas vmaster vss}
     MNM2   nfet 4    0.5  1  {pmas vmaster vss}
     MNM3   nfet 4    0.5  1  {pmas vmaster vss}
@@ -34,6 +35,14 @@ set mos {
     MPL5   pfet 12   0.25 3  {core_out blf sl}
     MPL6   pfet 12   0.25 3  {core_out blf sl}
     MPL7   pfet 12   0.25 3  {core_out blf sl}
+    MPI    pfet 2    0.15 1  {gain_high gain_lo vdd}
+    MSL1   pfet 1    0.15 1  {bleed_bias gain_lo vbl}
+    MSL2   pfet 0.42 2    1  {bleed_bias gain_high vdd}
+    MSA1   pfet 4    0.15 1  {ga2_bias gain_high vga}
+    MNI    nfet 1    0.15 1  {gain_high gain_lo vss}
+    MSL3   nfet 1    0.15 1  {bleed_bias gain_high vbl}
+    MSA2   nfet 1    0.15 1  {ga2_bias gain_high vss}
+    MSA3   nfet 1    0.15 1  {ga2_bias gain_lo vga}
 }
 
 # Poly resistors: kind (high_po or generic_po), W and L in um, the two nets,
@@ -51,7 +60,8 @@ set resistors {
     RLP    high_po    0.35  100    {sense_p vcm}     7
     RLN    high_po    0.35  100    {sense_n vcm}     7
     RCM    high_po    0.35  15     {vdd vcm}         1
-    RLF    high_po    0.35  20     {vbl blf}         2
+    RLF    high_po    0.35  20     {bleed_bias blf}  2
+    RA2    high_po    0.35  13.5   {ga2_bias ga2}    2
     RL1    high_po    2     12     {vdd sl}          1
     RL2    high_po    2     12     {vdd sl}          1
     RL3    high_po    2     12     {vdd sl}          1
@@ -81,15 +91,36 @@ set rows {
     loads      n    {RCM RLP RLN}
     sink       n    {RS1 RS2 RS3 RS4 RS5 RS6 RG RA}
     replica    n    {DUMMY MB:1 M2A MB:2 M2B M1 M2C MB:3 M2D MB:4 DUMMY RREF}
-    follower   dnw  {MA}
+    follower   dnw  {MA MA2}
     bleed      p    {RO MPL1 MPL2 MPL3 MPL4 MPL5 MPL6 MPL7}
-    bleed_load n    {RL1 RL2 RL3 RL4 RL5 RL6 RL7 RLF}
+    bleed_load n    {RL1 RL2 RL3 RL4 RL5 RL6 RL7}
 }
-set ports {vdd vss rf_in rf_out vmaster vgb vga sense_p sense_n vbl core_out}
+set ports {vdd vss rf_in rf_out vmaster vgb vga sense_p sense_n vbl core_out gain_lo}
+
+# The gain step's switches and the resistors at their DC ends stand below the
+# capacitors with CC2, on trunks of their own. Straps on metal5 join the
+# trunks of the nets that the spine also carries.
+set side_rows {
+    switch_p   p    {MPI MSL1 MSL2 MSA1}
+    switch_n   n    {MNI MSL3 MSA2 MSA3 RA2 RLF}
+}
+set side_spine {gain_lo gain_high bleed_bias ga2_bias vdd vss vbl vga blf ga2}
+set side_straps {vdd vss vbl vga blf ga2}
+
+# CC2 is cap_mim_m3_2, metal4 to metal5, in two columns of two 25 um units.
+set side_cap {CC2 25 {ga2 rf_in} 2 2}
+
+# Heights of the metal5 straps that cross the spine from the side block. The
+# macro's own metal5 crosses the spine at 21 to 31 um (bias) and 40 to 48 um
+# (supplies), in the macro's frame, 0.1 um higher than here, and the
+# comparator's inputs pass under the vdd trunk at 12 um, so vdd's strap is
+# the highest of the low four.
+set cap_bar_bottom 2.6
+set side_strap_ys {vss 6.0 vbl 9.4 vga 12.8 vdd 16.2 blf 51.4 ga2 54.8}
 
 # Trunks from the rows outwards to the capacitors. The output pair and rf_in are
 # kept at the two ends so that their trunks do not run side by side.
-set spine {core_out rf_out vdd sl sense_p sense_n vcm n1 n2 pmas pc g1 s2 vmaster vga vgb ga vss gb blf vbl rf_in}
+set spine {core_out rf_out vdd sl sense_p sense_n vcm n1 n2 pmas pc g1 s2 vmaster vga vgb ga ga2 vss gb blf vbl rf_in}
 
 # The capacitors stand left of the spine, level with this row.
 set cap_row sink
@@ -250,6 +281,10 @@ proc draw_mos {item x y} {
         rect m1 $xa [expr {$yb - 0.115}] $xb [expr {$yb + 0.115}]
         via1_pad $left $yb x
         terminal $gate bottom $left $yb
+    } elseif {$fingers == 1 && $l < 0.45} {
+        # a lone bottom contact, grown away from the device to the metal1 area rule
+        set xa [expr {$left + 0.5 * $pitch - 0.145}]
+        rect m1 $xa [expr {$yb - 0.215}] [expr {$xa + 0.29}] [expr {$yb + 0.115}]
     } elseif {$fingers > 1} {
         # Unused bottom contacts are joined, because one alone on a gate under
         # 0.45 um long is below the metal1 area rule.
@@ -319,7 +354,8 @@ set gap 1.5
 array set tracks {}
 
 # one metal3 track a net, from the base outwards, with the stubs that reach it;
-# returns the far edge
+# returns the far edge. Tracks run towards trunks on trunk_side.
+set trunk_side left
 proc lay_tracks {side base direction} {
     global terminals tracks
     set y $base
@@ -335,8 +371,12 @@ proc lay_tracks {side base direction} {
             square via2 $x $centre 0.28
             rect m2 [expr {$x - 0.14}] [expr {$centre - 0.185}] [expr {$x + 0.14}] [expr {$centre + 0.185}]
         }
-        set right [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
-        lappend tracks($net) [list $centre $width $right]
+        if {$::trunk_side eq "left"} {
+            set far [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
+        } else {
+            set far [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
+        }
+        lappend tracks($net) [list $centre $width $far]
         set y [expr {$y + $direction * ($width + 0.45)}]
     }
     return $y
@@ -409,19 +449,30 @@ proc draw_row {kind items yc} {
     return [list [expr {$height + 0.4 + $outer}] $ring_x2]
 }
 
-array set row_base {}
-foreach {row kind items} $rows {
-    set drawing 0
-    lassign [draw_row $kind $items 0.0] reach
-    set depth 0.0
-    foreach net [channel_nets bottom] {set depth [expr {$depth + [track_width $net] + 0.45}]}
-    set row_base($row) $y_cursor
-    set yc [expr {$y_cursor + $depth + $reach}]
-    set drawing 1
-    draw_row $kind $items $yc
-    lay_tracks bottom [expr {$yc - $reach}] -1
-    set y_cursor [expr {[lay_tracks top [expr {$yc + $reach}] 1] + $gap}]
+# rows stacked from y_cursor upwards; with a right edge, each row ends there
+proc stack_rows {list {right_edge ""}} {
+    global drawing row_left y_cursor gap row_base
+    foreach {row kind items} $list {
+        set drawing 0
+        if {$right_edge ne ""} {
+            set row_left 0.0
+            lassign [draw_row $kind $items 0.0] reach width
+            set row_left [expr {$right_edge - $width}]
+        }
+        lassign [draw_row $kind $items 0.0] reach
+        set depth 0.0
+        foreach net [channel_nets bottom] {set depth [expr {$depth + [track_width $net] + 0.45}]}
+        set row_base($row) $y_cursor
+        set yc [expr {$y_cursor + $depth + $reach}]
+        set drawing 1
+        draw_row $kind $items $yc
+        lay_tracks bottom [expr {$yc - $reach}] -1
+        set y_cursor [expr {[lay_tracks top [expr {$yc + $reach}] 1] + $gap}]
+    }
 }
+
+array set row_base {}
+stack_rows $rows
 
 # SPINE POSITIONS
 # Nets of capacitor plates take via4 and so a wider trunk.
@@ -429,6 +480,7 @@ array set plate {}
 foreach {name w l nets columns units} $capacitors {
     foreach net $nets {set plate($net) 1}
 }
+foreach net [concat $side_straps [lindex $side_cap 2]] {set plate($net) 1}
 foreach net [array names tracks] {
     if {[lsearch $spine $net] < 0} {lappend spine $net}
 }
@@ -483,6 +535,93 @@ foreach {name w l nets columns units} $capacitors {
     incr index
 }
 
+# SIDE BLOCK
+# Below the capacitors, from the spine outwards: the block's own trunks, the
+# switch rows and CC2.
+set side_base 1.0
+puts [format "side block: cap_base %.2f trunk_x %.2f" $cap_base $trunk_x]
+set side_top [expr {$cap_base - 1.0 - $cap_count * $strap_pitch - 1.6}]
+set side_right [expr {$trunk_x - 3.0}]
+array set side_trunk {}
+set x $side_right
+foreach net [lreverse $side_spine] {
+    if {$net in $side_straps} {set width 1.6} else {set width 0.8}
+    set x [expr {$x - $width / 2.0}]
+    set side_trunk($net) [list $x $width]
+    set x [expr {$x - $width / 2.0 - 0.6}]
+}
+set main_tracks [array get tracks]
+array unset tracks
+set trunk_side right
+set row_left_main $row_left
+set y_cursor $side_base
+stack_rows $side_rows [expr {$x - 1.4}]
+set side_rows_left $row_left
+set side_rows_top $y_cursor
+array set side_tracks [array get tracks]
+array unset tracks
+array set tracks $main_tracks
+set trunk_side left
+set row_left $row_left_main
+if {$side_rows_top > $side_top} {error "switch rows reach [format %.2f $side_rows_top], above $side_top"}
+
+# CC2: top plates joined by a metal5 bar over the columns, bottom plates by one
+# under them; each bar runs on as the strap to its trunk in the spine.
+lassign $side_cap cap_name cap_side cap_nets cap_columns cap_units
+lassign $cap_nets cap_top cap_bottom
+set cap_cell2 [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_2 \
+    w $cap_side l $cap_side nx 1 ny $cap_units tconnect 1 bconnect 1]
+set cap_half [expr {$cap_units * ($cap_side + 2.0) / 2.0}]
+set cap_pitch [expr {$cap_side + 6.0}]
+set cap_y [expr {$cap_bar_bottom + 2.8 + $cap_half}]
+set xc [expr {$side_rows_left - 4.0 - ($cap_side + 3.4) / 2.0}]
+set bar_top [expr {$cap_y + $cap_half + 2.8}]
+set bar_bottom [expr {$cap_y - $cap_half - 2.8}]
+if {$bar_top + 0.8 > $side_top} {error "CC2 reaches [format %.2f $bar_top], above $side_top"}
+for {set c 0} {$c < $cap_columns} {incr c} {
+    place $cap_cell2 ${cap_name}_$c $xc $cap_y
+    # the kit's cell: top plate from -13.765 to 11.075 um, bottom plate's
+    # metal5 strip from 12.755 to 14.355 um, for 25 um units
+    set plate_x [expr {$xc - 1.345}]
+    set strip_x [expr {$xc + 13.555}]
+    rect m5 [expr {$plate_x - 0.8}] [expr {$cap_y + $cap_half - 1.0}] [expr {$plate_x + 0.8}] [expr {$bar_top + 0.8}]
+    rect m5 [expr {$strip_x - 0.8}] [expr {$bar_bottom - 0.8}] [expr {$strip_x + 0.8}] [expr {$cap_y - $cap_half + 1.0}]
+    if {$c == 0} {
+        set bar_left [expr {$plate_x - 0.8}]
+        set strip_left [expr {$strip_x - 0.8}]
+    }
+    set xc [expr {$xc - $cap_pitch}]
+}
+rect m5 $bar_left [expr {$bar_top - 0.8}] [expr {$plate_x - 0.8}] [expr {$bar_top + 0.8}]
+rect m5 $strip_left [expr {$bar_bottom - 0.8}] [expr {$strip_x - 0.8}] [expr {$bar_bottom + 0.8}]
+lappend straps($cap_top) [list $bar_top [expr {$plate_x - 0.8}]]
+lappend straps($cap_bottom) [list $bar_bottom [expr {$strip_x - 0.8}]]
+
+# side trunks, with their straps to the spine
+foreach net $side_spine {
+    lassign $side_trunk($net) xt wt
+    set ys {}
+    if {![info exists side_tracks($net)]} {set side_tracks($net) {}}
+    foreach track $side_tracks($net) {
+        lassign $track yt width end
+        rect m3 [expr {$xt + $wt / 2.0}] [expr {$yt - $width / 2.0}] $end [expr {$yt + $width / 2.0}]
+        rect via3 [expr {$xt - $wt / 2.0 + 0.1}] [expr {$yt - $width / 2.0 + 0.06}] \
+            [expr {$xt + $wt / 2.0 - 0.1}] [expr {$yt + $width / 2.0 - 0.06}]
+        lappend ys $yt
+    }
+    if {$net in $side_straps} {
+        set strap_y [dict get $side_strap_ys $net]
+        square via4 $xt $strap_y 1.18
+        lappend straps($net) [list $strap_y [expr {$xt - 0.8}]]
+        lappend ys $strap_y
+    }
+    if {![llength $ys]} {error "side trunk $net has no wire"}
+    set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.8}]
+    set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.8}]
+    rect m4 [expr {$xt - $wt / 2.0}] $y1 [expr {$xt + $wt / 2.0}] $y2
+    set side_end($net) $y2
+}
+
 # TRUNKS
 foreach net [array names trunk] {
     lassign $trunk($net) xt wt
@@ -512,12 +651,18 @@ foreach net [array names trunk] {
 # PORT LABELS
 # On the top end of each port's trunk.
 foreach net $ports {
-    if {![info exists trunk($net)]} {error "port $net has no wire"}
-    lassign $trunk($net) xt wt
-    set y2 $trunk_end($net)
+    if {[info exists side_trunk($net)] && ![info exists trunk($net)]} {
+        lassign $side_trunk($net) xt wt
+        set y2 $side_end($net)
+    } else {
+        if {![info exists trunk($net)]} {error "port $net has no wire"}
+        lassign $trunk($net) xt wt
+        set y2 $trunk_end($net)
+    }
     box values [snapped [expr {$xt - $wt / 2.0}]]um [snapped [expr {$y2 - 0.8}]]um \
         [snapped [expr {$xt + $wt / 2.0}]]um [snapped $y2]um
     label $net c metal4
+    puts [format "port %s %.2f %.2f" $net $xt [expr {$y2 - 0.4}]]
 }
 
 # WELL JUNCTIONS

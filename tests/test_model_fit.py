@@ -123,6 +123,20 @@ class Rising(unittest.TestCase):
         with self.assertRaises(FigureError):
             fit.check_rising(rows)
 
+    def test_each_setting_rises_on_its_own(self):
+        rows = [dict(row, gain_lo=0) for row in self.rows((15e-3, 25e-3, 35e-3))]
+        rows += [dict(row, gain_lo=1) for row in self.rows((15e-3, 25e-3, 35e-3))]
+        fit.check_rising(rows)
+        rows[4]["gb_s"] = 14e-3
+        with self.assertRaises(FigureError):
+            fit.check_rising(rows)
+
+    def test_settings_out_of_order_fail(self):
+        rows = [dict(row, gain_lo=1) for row in self.rows((15e-3, 25e-3, 35e-3))]
+        rows += [dict(row, gain_lo=0) for row in self.rows((15e-3, 25e-3, 35e-3))]
+        with self.assertRaises(FigureError):
+            fit.check_rising(rows)
+
 
 class BadInput(unittest.TestCase):
     def setUp(self):
@@ -132,27 +146,36 @@ class BadInput(unittest.TestCase):
         shutil.rmtree(self.folder)
 
     def write_codes(self, skip=None):
-        for code in fit.CHARACTERISED:
-            y = two_port(scaled(TERMS, 1 + code / 31), FREQUENCY)
-            for port, table in zip((1, 2), drive_tables(y, FREQUENCY)):
-                if (port, code) != skip:
-                    write_table(os.path.join(self.folder, f"port{port}_code{code}.dat"), table)
+        for setting in fit.SETTINGS:
+            for code in fit.CHARACTERISED:
+                terms = scaled(TERMS, 1 + code / 31)
+                terms["ga_s"] *= 1 + 1.5 * setting
+                y = two_port(terms, FREQUENCY)
+                for port, table in zip((1, 2), drive_tables(y, FREQUENCY)):
+                    if (port, setting, code) != skip:
+                        write_table(os.path.join(self.folder, f"port{port}_gain{setting}_code{code}.dat"), table)
 
     def test_folder_fits(self):
         self.write_codes()
         rows, residual = fit.fit_folder(self.folder)
-        self.assertEqual([row["code"] for row in rows], list(fit.CHARACTERISED))
+        self.assertEqual([(row["gain_lo"], row["code"]) for row in rows],
+                         [(setting, code) for setting in (0, 1) for code in fit.CHARACTERISED])
+        self.assertAlmostEqual(rows[len(fit.CHARACTERISED) - 1]["gb_s"] / TERMS["gb_s"], 2.0, places=9)
+        self.assertAlmostEqual(rows[-1]["ga_s"] / rows[len(fit.CHARACTERISED) - 1]["ga_s"], 2.5, places=9)
         self.assertAlmostEqual(rows[-1]["gb_s"] / TERMS["gb_s"], 2.0, places=9)
         self.assertLess(residual, 1e-9)
 
     def test_missing_table_fails(self):
-        self.write_codes(skip=(2, 16))
-        with self.assertRaises(FigureError):
-            fit.fit_folder(self.folder)
+        for skip in ((2, 0, 16), (1, 1, 31)):
+            self.write_codes(skip=skip)
+            with self.assertRaises(FigureError, msg=str(skip)):
+                fit.fit_folder(self.folder)
+            for name in os.listdir(self.folder):
+                os.remove(os.path.join(self.folder, name))
 
     def test_garbled_table_fails(self):
         self.write_codes()
-        path = os.path.join(self.folder, "port1_code8.dat")
+        path = os.path.join(self.folder, "port1_gain1_code8.dat")
         with open(path) as handle:
             lines = handle.readlines()
         lines[4] = lines[4].replace("e", "x", 1)
@@ -194,14 +217,17 @@ class Model(unittest.TestCase):
 
     def setUp(self):
         self.folder = tempfile.mkdtemp()
-        self.rows = [{"code": code, **scaled(TERMS, 1 + code / 31)} for code in (0, 16, 31)]
+        self.rows = [{"gain_lo": 0, "code": code, **scaled(TERMS, 1 + code / 31)} for code in (0, 16, 31)]
+        self.rows += [{"gain_lo": 1, "code": code, **scaled(TERMS, 1 + code / 31)} for code in (0, 8, 31)]
+        for row in self.rows[3:]:
+            row["ga_s"] *= 2.5
 
     def tearDown(self):
         shutil.rmtree(self.folder)
 
-    def gain(self, parameters, code, frequency):
+    def gain(self, parameters, code, frequency, setting=0):
         program = fit.compile_model(self.folder, parameters, "virma_model_gain", [fit.GAIN_BENCH], "gain")
-        output = fit.run_model(program, f"+code={code}", f"+frequency={frequency:g}")
+        output = fit.run_model(program, f"+code={code}", f"+gain_lo={setting}", f"+frequency={frequency:g}")
         return fit.printed(output, "gain_db"), fit.printed(output, "gb_ms"), fit.printed(output, "g_in_ms")
 
     def test_characterised_and_interpolated_codes(self):
@@ -219,6 +245,21 @@ class Model(unittest.TestCase):
         self.assertAlmostEqual(gain, float(fit.gain_db(expected, 1e9)), places=4)
         self.assertAlmostEqual(gb, 1e3 * expected["gb_s"], places=4)
         self.assertAlmostEqual(g_in, 1e3 * expected["g_in_s"], places=4)
+
+    def test_low_gain_setting_has_its_own_codes(self):
+        parameters = os.path.join(self.folder, "model.params")
+        fit.write_parameters(parameters, self.rows)
+        gain, gb, _ = self.gain(parameters, 8, 300e6, setting=1)
+        self.assertAlmostEqual(gain, float(fit.gain_db(self.rows[4], 300e6)), places=4)
+        self.assertAlmostEqual(gb, 1e3 * self.rows[4]["gb_s"], places=4)
+        high, _, _ = self.gain(parameters, 8, 300e6, setting=0)
+        self.assertGreater(high - gain, 3.0)
+
+    def test_missing_setting_fails(self):
+        parameters = os.path.join(self.folder, "model.params")
+        fit.write_parameters(parameters, self.rows[:3])
+        with self.assertRaises(FigureError):
+            self.gain(parameters, 16, 300e6)
 
     def test_garbled_parameter_file_fails(self):
         parameters = os.path.join(self.folder, "model.params")

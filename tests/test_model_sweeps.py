@@ -11,8 +11,9 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 import model_sweeps as sweeps  # noqa: E402
 from rf_figures import FigureError  # noqa: E402
 
-BENCH_LINE = ("model tt: code=13, gain_model_db=14.321, gain_transistor_db=14.333, gain_error_db=0.01196, "
-              "gb_ms=20.5, g_in_ms=20.3, fit_residual_db=0.046")
+BENCH_LINE = ("model tt: code=13, gain_model_db=14.321, gain_transistor_db=14.333, gain_error_high_db=0.01196, "
+              "gb_ms=20.5, g_in_ms=20.3, gain_model_lo_db=9.102, gain_transistor_lo_db=9.121, "
+              "gain_error_lo_db=0.019, gain_error_db=0.019, fit_residual_db=0.046")
 
 
 def sweep_text(codes=range(32), landings=81):
@@ -27,7 +28,7 @@ class Reading(unittest.TestCase):
     def test_bench_figures(self):
         figures = sweeps.bench_figures(BENCH_LINE + "\nrow model_agreement, met\n")
         self.assertEqual(figures["code"], 13)
-        self.assertAlmostEqual(figures["gain_error_db"], 0.01196)
+        self.assertAlmostEqual(figures["gain_error_db"], 0.019)
 
     def test_garbled_bench_line_fails(self):
         for text in ("", BENCH_LINE.replace("=14.321", "=fast"), BENCH_LINE.replace("code=13, ", ""),

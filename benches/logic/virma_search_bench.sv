@@ -33,6 +33,7 @@ module virma_search_bench;
 
   virma_model #(.PARAMETERS("tests/cases/search_gb_law.params")) model (
     .code     (code),
+    .gain_lo  (1'b0),
     .target_s (target_s),
     .cmp      (model_cmp)
   );
