@@ -50,17 +50,18 @@ MNL is limited the same way. Its drain `vbl` at the crossing is 188, 171 and 157
 
 ## Sizes
 
-No size changed. Two attempts were run on the leaf's schematic and recorded in their own notes ("Bias chain saturation, attempt 1: four times the pMOS mirror's width" and "attempt 2: the wider mirror and a bleed-replica sink of its own").
+No size changed. Three attempts were run on the schematic and recorded in their own notes ("Bias chain saturation, attempt 1: four times the pMOS mirror's width", "attempt 2: the wider mirror and a bleed-replica sink of its own" and "attempt 3: MA and its replica twice as wide, with attempt 2 and a wider sink").
 
-All three rows are from the leaf bench on the schematic.
+All four rows are from the leaf bench on the schematic.
 
 | attempt | change | codes 0 to 30, least (tt / ss_hot / ss_cold / ff_cold / ff_hot / crossing) | each corner's own reach, least |
 |---|---|---|---|
 | present leaf | | 33 / -74 / -44 / 175 / 141 / -26 | 44 at ss_hot, -26 at the crossing |
 | 1 | MPB0 to MPB2 at W 1280 | 33 / -42 / -44 / 175 / 187 / -1 | 52 at ss_cold, -1 at the crossing |
 | 2 | attempt 1, and MNL on its own sink (MPB3, MND) | 64 / -40 / -15 / 200 / 187 / 6 | 76 at ss_hot, 6 at the crossing |
+| 3 | attempt 2 with MNL and MND at W 800, and MA (core) and MAR twice as wide | 90 / -4 / -1 / 229 / 271 / 62 | 113 at ss_cold, 62 at the crossing |
 
-Attempt 2 holds 54 mV at the crossing up to code 26, the highest code under the project's seed, and 76 mV or more at each of the five corners over its own reach, but neither attempt meets the row. Drawn, the mirror would grow to four times its area, which moves the leaf's ports and its neighbours in the top level, and the new sink adds 4 to 6 % to the bleed current until its ratio is trimmed. Neither was drawn, and the leaf, its layout and the top level are as they were.
+Attempt 2 holds 54 mV at the crossing up to code 26, the highest code under the project's seed, and 76 mV or more at each of the five corners over its own reach. Attempt 3 lowers `vga` by 65 to 85 mV at code 20 and holds the crossing over codes 0 to 30, but misses at ss_hot (MPB2) and at ss_cold, where `vbl` falls to 37 mV at code 30. It costs 1.1 to 1.2 dB of gain and 1.0 to 3.8 dB of IIP3 at tt and ss_cold (schematic), which leaves 0.56 dB of gain and 0.02 dB of IIP3 at ss_cold. None of the three meets the row. Drawn, the mirror would grow to four times its area, which moves the leaf's ports and its neighbours in the top level, and the new sink adds 4 to 6 % to the bleed current until its ratio is trimmed. None was drawn, and the core, the leaf, their layouts and the top level are as they were.
 
 ## Own rows
 
@@ -77,4 +78,5 @@ Both are from `signoff sim signoff/bias.toml bias_leaf --corner C --samples 0` o
 - Crossing under mismatch: `signoff sim benches/crossings/crossings.toml ac --corner ss_low_rc_hot --samples 30 -j 2`, and again with `--seed 7`, extracted leaves. `make crossings` and `make trim` now run these two in place of the nominal ac run at that crossing.
 - Stack limit and attempts 1 and 2: the leaf bench with per-code node voltages on the leaf's schematic netlist, edited in a working copy (MPB2 replaced by a current-controlled source, or the attempts' sizes), at the five corners and the crossing.
 - pMOS vdsat against width: one pfet_01v8 L 0.5 at 324 uA, ss, 85 C, widths 1, 4, 16 and 64 times W 320.
+- Attempt 3: the core and bias schematics changed and netlisted, then restored. Leaf bench through a working copy of the leaf's configuration (probes resized, crossing added) with `--schematic` at the five corners and the crossing, and the macro's ac and linearity benches (`signoff sim signoff/virma.toml BENCH --corner C --samples 0 --schematic`) at tt and ss_cold, each also on the present schematics. Its budget sweeps are one nfet_01v8 finger of MA (W 5 L 0.4) and of MNL (L 0.5) as a diode at tt, 27 C and ss, 85 C and -40 C.
 - Macro: `signoff sim signoff/virma.toml ac --corner tt --samples 0` and `--corner ss_cold`, every leaf extracted.
