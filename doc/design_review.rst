@@ -11,7 +11,9 @@ and the flow were reviewed by reading and simulation (R7 to R13), and the plan
 for the whole macro by hand (RM1 to RM5); rows for those met by drawing every
 leaf, and S13 to S17 from that work, follow. The drawn leaves were reviewed
 by reading and simulation (R14 to R17), and the rows met by drawing the whole
-macro, with S18 to S22 from that work, close the table. The table keeps each failing case that held, its
+macro, with S18 to S22 from that work, follow. The rows met by the gain step
+and the margin work before it (R10, R16, RM1, RM4 and the gain margin at
+ss_cold), with S23 to S26 from that work, close the table. The table keeps each failing case that held, its
 severity, the fix taken, and the test or run that covers it. A run listed as
 pending is on the pending list (``signoff/pending``) with its reason.
 
@@ -493,3 +495,84 @@ pending is on the pending list (``signoff/pending``) with its reason.
      - The flow's grid is the cell rails and metal4 straps alone; the
        macro's metal5 straps land on them.
      - ``make flow``; DRC and LVS of ``signoff/macro.toml``.
+   * - R10
+     - IIP2 is -5.7 dBm at tt, far from the cancellation of second-order
+       terms that the topology paper predicts for LNA3.
+     - low
+     - The linearity bench prints the sum and difference products, and the
+       block bench ``im2_shares`` splits them by device in both gain
+       settings. MA makes them in the high-gain setting. One budgeted
+       attempt places the cancellation in the low-gain setting, where the
+       bleed is off and the followers carry MB's current: MB's product
+       turns into antiphase and takes about 3 dB off, and IIP2 is 6.1 dBm
+       there (schematic). The stretch row stays unmet.
+     - ``im2_shares`` block bench at tt in both settings; ``linearity``
+       with ``gain_lo`` high; note on the cancellation attempt.
+   * - R16
+     - At the ss-MOS, low-resistor, 85 C, 1.62 V crossing the search
+       reaches code 28 under mismatch, where MPB2 and MNL leave
+       saturation.
+     - medium
+     - The bias leaf's bench sweeps codes 0 to 31 and its own row
+       ``saturation_margin`` asks 50 mV over codes 0 to 30. Three recorded
+       attempts (a wider mirror, a bleed sink of its own, MA and MAR twice
+       as wide) reach -4 mV at ss_hot at best, because the MA stack and
+       the bleed replica run out of headroom at 1.62 V. The row is pending.
+     - ``bias_leaf`` of ``signoff/bias.toml`` at five corners (pending);
+       ac at ``ss_low_rc_hot`` with 30 samples under both seeds in the
+       crossing record.
+   * - RM1
+     - The gain step sized from the ideal two-port overstates it: 4.8 dB
+       at 50 MHz and 3.2 dB at 1 GHz at tt for ga 2.4 times higher.
+     - high
+     - The step was budgeted from the core's y-parameters at the five
+       corners before MA2 was sized (ga 2.7 times higher, 5.1 to 5.4 dB at
+       50 MHz, 3.2 to 4.3 dB at 1 GHz), and the row ``gain_step`` holds
+       4.5 to 6.0 dB at 300 MHz. The 10 dB row applies with ``gain_lo``
+       low.
+     - ``gain_step`` block bench at five corners; ``gain_setting`` and
+       ``ac`` with ``gain_lo`` high at five corners.
+   * - RM4
+     - MA2 idle still loads ``core_out`` through its gate-to-well
+       capacitance, overlap, drain junction and the larger well.
+     - high
+     - MA2 at L 0.25 (an L 0.4 copy cost 0.48 dB), in MA's well. It still
+       costs 0.37 dB of high-gain gain at ss_cold on the schematic and
+       0.41 dB on the drawn core, against the 0.1 dB we allowed it; two
+       attempts are recorded. The route on ``rf_out`` is 8.5 fF. The own
+       row ``gain_mismatch_corners`` holds.
+     - ``ac`` at five corners; ``make gain-margin``; notes on the gain
+       step's high-gain cost.
+   * - S23
+     - With minimum switches, MA2's gate took 700 ns to charge at ss_cold,
+       so the gain settled 590 ns after ``gain_lo`` rose.
+     - medium
+     - MSA1 is W 4, and the bleed's pull-up MSL2 is long so that the
+       bleed fades while MA2 comes on. The gain still dips for about
+       100 ns during a change, so ``gain_lo`` should change between
+       bursts.
+     - ``gain_change`` bench at five corners (``gain_change_settling``).
+   * - S24
+     - The gain step's straps and CC2 would have crossed the macro's
+       metal5 supply straps and bias tracks, and vdd's strap pulled the
+       core's vdd trunk across the comparator's inputs (LVS merged
+       ``sense_p`` and ``sense_n`` with vdd).
+     - high
+     - The supply straps end on the core's trunks; the block's straps keep
+       to heights clear of the macro's tracks and of the comparator's
+       wires.
+     - DRC and LVS of ``signoff/macro.toml``.
+   * - S25
+     - One more track in the follower row moved the rows above it up
+       1.9 um, and the top of ``core_out``'s trunk met the power-down
+       clamp's jog to ``rf_out`` (LVS merged the two).
+     - high
+     - The jog runs above the clamp's pin, clear of the trunk.
+     - LVS of ``signoff/macro.toml``.
+   * - S26
+     - MA2's gate switches driven by the wrong phase of ``gain_lo``.
+     - medium
+     - None in the circuit; the step row catches it (12.1 dB at tt on the
+       extracted core).
+     - Planted fault ``tests/faults/core_ma2_switch_polarity.patch``,
+       caught by ``gain_step``.

@@ -69,7 +69,7 @@ With `gain_lo` low, MA2's gate rests at vss through RA2 while CC2 ties it to rf_
 | of which the well, dB | 0.07 | 0.11 | 0.10 | 0.04 | 0.05 |
 | cost at 300 MHz, dB | 0.04 | 0.05 | 0.05 | 0.02 | 0.03 |
 
-About 52 to 57 fF sit on core_out, and most of it is feedback to rf_in, which costs more than the same capacitance to ground would (about 0.07 dB per 10 fF at 1 GHz to ground). The well growth is estimated from MA's finger pitch (area 37.2 um2, perimeter 12.6 um, in the loads include) until the core is drawn again.
+About 52 to 57 fF sit on core_out, and most of it is feedback to rf_in, which costs more than the same capacitance to ground would (about 0.07 dB per 10 fF at 1 GHz to ground). The well growth was estimated from MA's finger pitch (area 37.2 um2, perimeter 12.6 um). The drawn core's p-well for MA and MA2 together is 92.6 um2 with a perimeter of 39.3 um (60.4 um2 and 31.1 um for MA alone before), and the loads include now holds that size.
 
 ## MA2's size against the high-gain cost
 
@@ -89,4 +89,4 @@ A shorter MA2 carries the same current in less gate area, so its idle gate-to-we
 ## Conclusion
 
 - A step of about 5 dB at 300 MHz (4.9 to 5.3 dB over the corners) and 3.2 to 4.3 dB at 1 GHz comes with MA2 at 2.7 times MA's ga.
-- MA2 idle costs 0.35 to 0.36 dB of high-gain gain at 1 GHz at the slow corners, more than the 0.1 dB that the high-gain rows leave. Both attempts are recorded in "Gain step, high-gain cost", attempts 1 and 2. The output-node cuts of the core layout have to land first, as the review of the plan for the modes (RM4) asks.
+- MA2 idle costs 0.35 to 0.36 dB of high-gain gain at 1 GHz at the slow corners, more than the 0.1 dB that we set as the gain step's allowance in the high-gain setting. Both attempts are recorded in "Gain step, high-gain cost", attempts 1 and 2. The output-node cuts of the core layout have to land first, as the review of the plan for the modes (RM4) asks.

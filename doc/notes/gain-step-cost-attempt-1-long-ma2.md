@@ -1,10 +1,10 @@
 # Gain step, high-gain cost, attempt 1: MA2 as a wide copy of MA
 
-The limit is the high-gain setting's least gain at ss_cold, which must stay within 0.1 dB of its value without the gain step: 11.76 dB on the schematic (11.22 dB with every leaf extracted, Mismatch runs), so at least 11.66 dB on the schematic.
+The target is the high-gain setting's least gain at ss_cold, which we set to stay within 0.1 dB of its value without the gain step. No row of the specification holds this figure; it keeps the gain margin for mismatch. The value without the gain step is 11.76 dB on the schematic (11.22 dB with every leaf extracted, Mismatch runs), so at least 11.66 dB on the schematic.
 
 ## Budget
 
-MA2 takes the bleed's 0.7 mA at MA's VGS and L, so it is 1.5 to 1.6 MA units. Idle, MA's copy in the budget bench loads core_out with 59 fF a unit at tt (39 fF of it through CC2 to rf_in) and 12 fF of well growth, so 1.6 units cost about 0.52 dB at 1 GHz at tt, over five times the 0.1 dB left.
+MA2 takes the bleed's 0.7 mA at MA's VGS and L, so it is 1.5 to 1.6 MA units. Idle, MA's copy in the budget bench loads core_out with 59 fF a unit at tt (39 fF of it through CC2 to rf_in) and 12 fF of well growth, so 1.6 units cost about 0.52 dB at 1 GHz at tt, over five times the 0.1 dB allowed.
 
 ## Sizes
 

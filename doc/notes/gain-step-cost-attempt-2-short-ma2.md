@@ -1,6 +1,6 @@
 # Gain step, high-gain cost, attempt 2: a shorter MA2
 
-The limit is the high-gain setting's least gain at ss_cold, which must stay within 0.1 dB of its value without the gain step: 11.76 dB on the schematic, so at least 11.66 dB. Attempt 1 (a wide copy of MA) cost 0.48 dB.
+The target is the high-gain setting's least gain at ss_cold, which we set to stay within 0.1 dB of its value without the gain step. No row of the specification holds this figure; it keeps the gain margin for mismatch. The value without the gain step is 11.76 dB on the schematic, so at least 11.66 dB. Attempt 1 (a wide copy of MA) cost 0.48 dB.
 
 ## Budget
 

@@ -17,7 +17,7 @@ The gain-step section of the core schematic holds:
 | Device | Size | Reason |
 |---|---|---|
 | MA2 | nfet W 30, L 0.25, 6 fingers of 5 um, drains inside | carries the bleed's 0.7 mA at MA's VGS, so core_out holds its level; MA's finger width so that it extends MA's p-well; L 0.25 halves the idle gate-to-well capacitance of an L 0.4 copy while the flicker noise keeps the NF rise under 0.7 dB |
-| CC2 | MiM metal 4 to 5 (cap_mim_m3_2), 50 x 50 um, 5 pF | stacked over CC, its metal 4 plate on rf_in as CC's top connection, so it takes no new area; 5 pF with RA2 as MA's CC with RA |
+| CC2 | MiM metal 4 to 5 (cap_mim_m3_2), 50 x 50 um, 5 pF | drawn beside the switches below the core's other capacitors, in space the core already had; 5 pF with RA2 as MA's CC with RA |
 | RA2 | res_high_po W 0.35, L 13.5 (14 k) | as RA: 70 ns with CC2 and the same gate noise share |
 | MSA1, MSA3 | pfet W 4 L 0.15, nfet W 1 L 0.15 | connect RA2's DC end to `vga` with `gain_lo` high; MSA1 is wide because near `vga` a minimum pMOS has little overdrive at ss_cold |
 | MSA2 | nfet W 1 L 0.15 | holds RA2's DC end at vss with `gain_lo` low, so MA2 rests at VGS = -0.34 to -0.56 V |
@@ -25,7 +25,7 @@ The gain-step section of the core schematic holds:
 | MSL2 | pfet W 0.42 L 2 | pulls RLF's DC end to vdd with `gain_lo` high; long, so the bleed fades over about 150 ns while MA2 comes on |
 | MPI, MNI | W 2 / W 1, L 0.15 | inverter for `gain_high` |
 
-MA2's six fingers widen MA's p-well by an estimated 37.2 um2 (perimeter 12.6 um), and the loads include carries that junction on core_out until the core is drawn again. MA2's source and well stay on core_out, its drain on vdd, as MA's.
+MA2's six fingers widen MA's p-well from 60.4 to 92.6 um2 (perimeter 31.1 to 39.3 um), the sizes that the layout script prints, and the loads include carries that junction on core_out. MA2's source and well stay on core_out, its drain on vdd, as MA's.
 
 The switches only move DC levels, so their size sets the timing of a change and nothing else. All new nodes sit inside the core leaf.
 
@@ -35,7 +35,7 @@ No new clamp is needed, so the power-down leaf is unchanged. In power-down the c
 
 ## Figures
 
-Every figure is from the schematic view (`signoff sim ... --samples 0 --schematic`), with the loads include. The core is not drawn with the gain step yet. "Before" is the same bench on the schematics without the gain step.
+The figures in this section are from the schematic view (`signoff sim ... --samples 0 --schematic`), with the loads include and the estimated well, run before the core was drawn with the gain step; the drawn figures follow in "Drawn core". "Before" is the same bench on the schematics without the gain step.
 
 ### High-gain setting (gain_lo low)
 
@@ -49,7 +49,7 @@ ac bench: least gain and largest S11 from 50 MHz to 1 GHz over the searched code
 | ff_cold | 12 | 13.18 (13.38) | -16.4 (-16.0) | 6.42 (6.41) | 3.27 (4.34) | 0.39 |
 | ff_hot | 18 | 13.19 (13.41) | -17.5 (-17.0) | 7.72 (7.70) | 3.28 (4.31) | 0.39 |
 
-The idle MA2 costs 0.20 to 0.37 dB of least gain, more than the 0.1 dB that the high-gain rows allow at ss_cold. Both attempts are recorded ("Gain step, high-gain cost", attempts 1 and 2). Under mismatch (ac bench, 30 samples at ss_cold) the least gain is 10.85 dB with the project's seed and 10.52 dB with seed 7, against 11.17 and 10.84 dB without the gain step. The same 0.32 dB taken off the 10.67 and 10.35 dB recorded with every leaf extracted (Mismatch runs, ac at ss_cold) would leave about 10.35 and 10.03 dB for the 10 dB own row, so the output-node cuts of the core's layout must land before `gain_lo` (review of the plan for the modes, RM4). S11 and NF hardly move. IIP3 (linearity bench) is -5.71 dBm at tt (before -5.77), -5.17 at ss_hot (-4.97), -10.70 at ss_cold (-11.02), -7.78 at ff_cold (-7.92) and -2.54 dBm at ff_hot (-2.31). The wake bench at tt gives 640 ns, 14.37 dB and 4.44 mW, the sensor bench a decision margin of 40.9 ns and the model bench a gain error of 0.015 dB.
+The idle MA2 costs 0.20 to 0.37 dB of least gain, more than the 0.1 dB that we set as the gain step's allowance at ss_cold. Both attempts are recorded ("Gain step, high-gain cost", attempts 1 and 2). Under mismatch (ac bench, 30 samples at ss_cold) the least gain is 10.85 dB with the project's seed and 10.52 dB with seed 7, against 11.17 and 10.84 dB without the gain step. The same 0.32 dB taken off the 10.67 and 10.35 dB recorded with every leaf extracted (Mismatch runs, ac at ss_cold) would leave about 10.35 and 10.03 dB for the 10 dB own row, so the output-node cuts of the core's layout must land before `gain_lo` (review of the plan for the modes, RM4). S11 and NF hardly move. IIP3 (linearity bench) is -5.71 dBm at tt (before -5.77), -5.17 at ss_hot (-4.97), -10.70 at ss_cold (-11.02), -7.78 at ff_cold (-7.92) and -2.54 dBm at ff_hot (-2.31). The wake bench at tt gives 640 ns, 14.37 dB and 4.44 mW, the sensor bench a decision margin of 40.9 ns and the model bench a gain error of 0.015 dB.
 
 ### Low-gain setting (gain_lo high)
 
@@ -137,8 +137,21 @@ In the low-gain setting the followers' gate-source swing falls and the measured 
 
 The step window is the budget's 4.9 to 5.3 dB with room for mismatch and for the drawn output node. The planted fault `core_ma2_switch_polarity` gives MSA1 and MSA2 `gain_lo` in place of `gain_high`. At tt the gain_setting bench then gives a step of 12.2 dB (high-gain gain 12.2 dB at 300 MHz, low-gain gain near 0 dB), which the gain_step row catches.
 
-## Not yet run
+## Drawn core
 
-- Every figure above is on the schematic. The drawn core has neither the gain-step devices nor the `gain_lo` pin, so the extracted view, the core's and the macro's LVS and the macro's LEF wait for the layout.
-- Mismatch was run at ss_cold with `gain_lo` low only (30 samples, the project's seed and seed 7). The other corners, the low-gain setting under mismatch and the crossings were not run.
-- The whole-macro benches were run only for power-down at ff_hot with `gain_lo` low. The whole-macro wake-up was not run.
+The layout is described in "Gain step in the drawn core and macro". The figures below are from the extracted core with the other leaves extracted too, one bench at one corner (`signoff sim signoff/virma.toml BENCH --corner C --samples 0`, run folders kept outside the repository).
+
+| Corner | gain high / low, dB | S11 high / low, dB | NF high / low, dB | K low | step at 300 MHz, dB | NF rise, dB | IIP3 low, dBm | settling, ns |
+|---|---|---|---|---|---|---|---|---|
+| tt | 11.94 / 8.52 | -17.4 / -18.7 | 7.12 / 7.55 | 3.83 | 5.06 | 0.46 | 3.02 | 240 |
+| ss_hot | 11.11 / 8.27 | -16.7 / -20.2 | 7.72 / 7.97 | 4.15 | 4.83 | 0.28 | 2.14 | 240 |
+| ss_cold | 10.81 / 7.83 | -16.9 / -19.6 | 6.39 / 6.75 | 4.05 | 5.12 | 0.40 | -0.76 | 380 |
+| ff_cold | 12.76 / 8.71 | -15.1 / -14.3 | 6.42 / 7.10 | 3.88 | 5.23 | 0.71 | 3.02 | 190 |
+| ff_hot | 12.77 / 9.06 | -15.7 / -15.2 | 7.71 / 8.19 | 3.75 | 4.91 | 0.51 | 6.21 | 200 |
+
+Gain, S11, NF and K come from the ac bench, the step and the NF rise from the gain_setting bench, IIP3 from the linearity bench and the settling from the gain_change bench. The search sets the same code in both settings at every corner. The model bench at tt gives a gain error of 0.016 dB, the worse of the two settings, and the core stability bench a least K of 2.07 at ss_hot (code 31, high-gain setting) and 3.92 in the low-gain setting. On the drawn core the idle MA2 takes 0.41 dB of high-gain gain at ss_cold (10.81 dB against 11.22 dB before the gain step), 0.04 dB more than on the schematic.
+
+## Not run
+
+- Mismatch in the low-gain setting, and the crossings in either setting.
+- The whole-macro wake-up with the gain step.

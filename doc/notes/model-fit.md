@@ -14,6 +14,8 @@ The gain is
 
     gain = (ga + gb) / (ga + g_out + j omega C_out)
 
+The input `gain_lo` selects one of two sets of these terms, each fitted at the same characterised codes with the pin held low or high. The step lives in ga and C_out, while gb and g_in move by less than 0.05 mS between the settings. The replica comparator always uses the gain_lo low terms, because the setting leaves MB and its bias alone and the search sets the same code in both.
+
 and every term is linear in code between the characterised codes. In the ideal core gb is also the input conductance. In ours the sink resistors and MB's gds feedback move the input conductance 25 % away from gb at code 0, and further where MB runs out of headroom, so the model keeps g_in as a separate term for the match. g_in is not monotonic at the top codes, where MB runs out of headroom, but gb is, and gb is what the replica images. The replica comparator therefore says `cmp` = gb(code) > `target_s`.
 
 Two further terms were tried and left out. The forward conductance lags by about 6 ps (Im y21 of about 150 fF x omega at tt), which is worth 0.01 dB at 1 GHz. Re y22 rises by about 1 % from 50 MHz to 1 GHz. With both left out the equation stays within 0.07 dB of -y21/y22 over the band at every characterised code and corner (`fit_residual_db`).
@@ -40,9 +42,11 @@ The model bench (`command = "python3 benches/model_fit.py"`) runs one ngspice de
 - at codes 0, 4, 8, 12, 16, 20, 24, 28 and 31, drives each pin in turn through 50 ohm and 1 nF with the other terminated the same way, from 30 MHz to 1.2 GHz at 20 points a decade, and writes the pin voltages and currents;
 - at the searched code, measures v(rf_out)/v(rf_in) at 300 MHz with port 2 open.
 
-`benches/model_fit.py` solves the y-matrix from the two drives, takes the conductances as means from 50 MHz to 1 GHz and C_out as the least-squares slope of Im y22, writes `virma_model.params` in the run folder, runs the model in Icarus at the searched code and prints `gain_error_db`, the magnitude of the difference at 300 MHz. The searched code is interpolated unless it is one of the characterised codes.
+`benches/model_fit.py` solves the y-matrix from the two drives, takes the conductances as means from 50 MHz to 1 GHz and C_out as the least-squares slope of Im y22, writes `virma_model.params` in the run folder, runs the model in Icarus at the searched code in each setting and prints `gain_error_high_db` and `gain_error_lo_db`, the magnitude of the difference at 300 MHz with `gain_lo` low and high, and `gain_error_db`, the worse of the two, which the row judges. The searched code is interpolated unless it is one of the characterised codes.
 
 ## Results
+
+With the gain step drawn, the model bench at tt (extracted core) gives 14.214 dB against 14.231 dB with `gain_lo` low and 9.158 dB against 9.165 dB with it high, so `gain_error_db` is 0.016 dB (`signoff sim signoff/virma.toml model --corner tt --samples 0`). The table below is from before the gain step.
 
 `signoff sim signoff/virma.toml model --corner X --samples 0 --out build/runs/model`, the model against the extracted core with the other leaves as schematics. CPU time is that of the whole `signoff sim`, ngspice taking about 6 s of it.
 
