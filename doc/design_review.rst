@@ -344,9 +344,11 @@ pending is on the pending list (``signoff/pending``) with its reason.
        10 dB, and every femtofarad that the leaves or the top level add to
        the output costs about 0.07 dB at 1 GHz.
      - medium
-     - None in the circuit yet. The least gain over 30 samples at ss_cold
-       was recorded after each leaf was extracted (datasheet, mismatch
-       section), and the own row ``gain_mismatch_corners`` holds.
+     - The least gain over 30 samples at ss_cold was recorded after each
+       leaf was extracted (datasheet, mismatch section), and the own row
+       ``gain_mismatch_corners`` holds. MA's p-well is drawn tight; the
+       rest of the output node is budgeted in the note on the gain margin.
+       What is left is MB's and MA's own, set by Zin and ga.
      - ``ac`` with 30 samples at ss_cold after each leaf; CI's
        ``gain_mismatch_corners``.
    * - R12
@@ -384,8 +386,9 @@ pending is on the pending list (``signoff/pending``) with its reason.
      - high
      - The core's output trunk leaves the macro at its edge; the top level
        adds 8.7 fF to ``rf_out`` (and 13.4 fF to ``rf_in``), extracted.
-       The least gain over 30 samples at ss_cold is 10.67 dB with the
-       project's seed and 10.35 dB with the second.
+       The least gain over 30 samples at ss_cold was then 10.67 dB with
+       the project's seed and 10.35 dB with the second (row R15 has the
+       figures after the margin attempts).
      - ``make route-caps``; ``make gain-margin`` into the mismatch record.
    * - RM5
      - A wake-up run of the whole extracted macro with the logic in
@@ -446,9 +449,12 @@ pending is on the pending list (``signoff/pending``) with its reason.
      - high
      - The mismatch record keeps the ac bench at ss_cold under the
        project's seed and a second fixed seed (7). The spread is that of
-       the searched code (about 0.17 dB a code); the cuts that widen the
-       margin belong to the gain step.
-     - ``make gain-margin``; the note on the gain margin.
+       the searched code (about 0.17 dB a code). The gm replica is drawn
+       at twice its width to cut the code spread. Three recorded attempts
+       at 11 dB missed; the kept one gives 10.44 and 10.62 dB, and each
+       layout change draws another set of samples under each seed.
+     - ``make gain-margin``; the note on the gain margin and its three
+       attempts.
    * - R17
      - The five layout scripts each carried the same drawing primitives.
      - low

@@ -152,60 +152,60 @@ Schematic of sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__buf_2.
      - Sigma
    * - code
      - 9
-     - 7
-     - 11
-     - 0.999
+     - 5
+     - 10
+     - 1.24
    * - headroom_mv
      - 90.964
-     - 81.858
-     - 103.25
-     - 5.72
+     - 82.727
+     - 101.42
+     - 4.59
    * - gain_db
-     - 11.22
-     - 10.667
-     - 11.509
-     - 0.218
+     - 11.245
+     - 10.437
+     - 11.444
+     - 0.235
    * - s11_db
-     - -17.66
-     - -18.072
-     - -16.444
-     - 0.479
+     - -17.645
+     - -18.184
+     - -15.88
+     - 0.491
    * - nf_db
      - 6.3741
-     - 6.3094
-     - 6.5502
-     - 0.0642
+     - 6.3062
+     - 6.6239
+     - 0.0658
    * - gain_untrimmed_db
-     - 11.598
-     - 11.361
-     - 11.87
-     - 0.121
+     - 11.62
+     - 11.377
+     - 11.911
+     - 0.134
    * - s11_untrimmed_db
-     - -18.239
-     - -18.55
-     - -17.827
-     - 0.179
+     - -18.229
+     - -18.562
+     - -17.941
+     - 0.177
    * - k_min
-     - 4.3496
-     - 3.9436
-     - 4.7538
-     - 0.189
+     - 4.3047
+     - 3.9564
+     - 4.6385
+     - 0.142
    * - b1_min
-     - 0.45713
-     - 0.42192
-     - 0.4832
-     - 0.0153
+     - 0.45637
+     - 0.42279
+     - 0.47771
+     - 0.0105
 
-- Row gain, met on the schematic: 11.2202 dB (at least 10) at ss_cold
-- Row s11, met on the schematic: -17.6604 dB (at most -9) at ss_cold
-- Row s11_mismatch, met on the schematic: -16.444 dB (at most -9) at ss_cold sample 13; 30 values from -18.072 to -16.444
-- Row s11_untrimmed, measured on the schematic: -18.239 dB (no limit) at ss_cold
-- Row nf, missed on the schematic: 6.37408 dB (at most 5) at ss_cold
-- Row nf_typical, missed on the schematic: 6.37408 dB (at most 3.5) at ss_cold
-- Row stability_k, met on the schematic: 4.34962 (at least 1) at ss_cold
-- Row stability_b, met on the schematic: 0.457129 (at least 0) at ss_cold
-- Row gain_mismatch_corners, met on the schematic: 10.6668 dB (at least 10) at ss_cold sample 2; 30 values from 10.667 to 11.509
-- Row s11_mismatch_corners, met on the schematic: -16.444 dB (at most -9) at ss_cold sample 13; 30 values from -18.072 to -16.444
+- Row gain, met on the schematic: 11.2449 dB (at least 10) at ss_cold
+- Row s11, met on the schematic: -17.6449 dB (at most -9) at ss_cold
+- Row s11_mismatch, met on the schematic: -15.8797 dB (at most -9) at ss_cold sample 22; 30 values from -18.184 to -15.88
+- Row s11_untrimmed, measured on the schematic: -18.2291 dB (no limit) at ss_cold
+- Row nf, missed on the schematic: 6.37413 dB (at most 5) at ss_cold
+- Row nf_typical, missed on the schematic: 6.37413 dB (at most 3.5) at ss_cold
+- Row stability_k, met on the schematic: 4.30469 (at least 1) at ss_cold
+- Row stability_b, met on the schematic: 0.456366 (at least 0) at ss_cold
+- Row gain_mismatch_corners, met on the schematic: 10.4371 dB (at least 10) at ss_cold sample 22; 30 values from 10.437 to 11.444
+- Row s11_mismatch_corners, met on the schematic: -15.8797 dB (at most -9) at ss_cold sample 22; 30 values from -18.184 to -15.88
 
 ac at ss_cold, seed 7
 ---------------------
@@ -222,60 +222,60 @@ Schematic of sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__buf_2.
      - Sigma
    * - code
      - 9
-     - 5
+     - 6
      - 12
-     - 1.43
+     - 1.4
    * - headroom_mv
      - 90.964
-     - 82.607
-     - 95.446
-     - 3.46
+     - 70.714
+     - 99.863
+     - 6.03
    * - gain_db
-     - 11.22
-     - 10.348
-     - 11.556
-     - 0.272
+     - 11.245
+     - 10.623
+     - 11.943
+     - 0.271
    * - s11_db
-     - -17.66
-     - -18.186
-     - -15.492
-     - 0.602
+     - -17.645
+     - -18.314
+     - -16.263
+     - 0.491
    * - nf_db
      - 6.3741
-     - 6.2639
-     - 6.645
-     - 0.0822
+     - 6.1963
+     - 6.5568
+     - 0.0772
    * - gain_untrimmed_db
-     - 11.598
-     - 11.252
-     - 11.793
-     - 0.131
+     - 11.62
+     - 11.217
+     - 11.819
+     - 0.146
    * - s11_untrimmed_db
-     - -18.239
-     - -18.439
-     - -17.876
-     - 0.148
+     - -18.229
+     - -18.492
+     - -17.721
+     - 0.194
    * - k_min
-     - 4.3496
-     - 4.114
-     - 4.6038
-     - 0.138
+     - 4.3047
+     - 4.0275
+     - 4.687
+     - 0.169
    * - b1_min
-     - 0.45713
-     - 0.42411
-     - 0.48139
-     - 0.0133
+     - 0.45637
+     - 0.42885
+     - 0.48398
+     - 0.0132
 
-- Row gain, met on the schematic: 11.2202 dB (at least 10) at ss_cold
-- Row s11, met on the schematic: -17.6604 dB (at most -9) at ss_cold
-- Row s11_mismatch, met on the schematic: -15.4923 dB (at most -9) at ss_cold sample 70003; 30 values from -18.186 to -15.492
-- Row s11_untrimmed, measured on the schematic: -18.239 dB (no limit) at ss_cold
-- Row nf, missed on the schematic: 6.37408 dB (at most 5) at ss_cold
-- Row nf_typical, missed on the schematic: 6.37408 dB (at most 3.5) at ss_cold
-- Row stability_k, met on the schematic: 4.34962 (at least 1) at ss_cold
-- Row stability_b, met on the schematic: 0.457129 (at least 0) at ss_cold
-- Row gain_mismatch_corners, met on the schematic: 10.3485 dB (at least 10) at ss_cold sample 70003; 30 values from 10.348 to 11.556
-- Row s11_mismatch_corners, met on the schematic: -15.4923 dB (at most -9) at ss_cold sample 70003; 30 values from -18.186 to -15.492
+- Row gain, met on the schematic: 11.2449 dB (at least 10) at ss_cold
+- Row s11, met on the schematic: -17.6449 dB (at most -9) at ss_cold
+- Row s11_mismatch, met on the schematic: -16.2627 dB (at most -9) at ss_cold sample 70019; 30 values from -18.314 to -16.263
+- Row s11_untrimmed, measured on the schematic: -18.2291 dB (no limit) at ss_cold
+- Row nf, missed on the schematic: 6.37413 dB (at most 5) at ss_cold
+- Row nf_typical, missed on the schematic: 6.37413 dB (at most 3.5) at ss_cold
+- Row stability_k, met on the schematic: 4.30469 (at least 1) at ss_cold
+- Row stability_b, met on the schematic: 0.456366 (at least 0) at ss_cold
+- Row gain_mismatch_corners, met on the schematic: 10.623 dB (at least 10) at ss_cold sample 70019; 30 values from 10.623 to 11.943
+- Row s11_mismatch_corners, met on the schematic: -16.2627 dB (at most -9) at ss_cold sample 70019; 30 values from -18.314 to -16.263
 
 ac at ss_hot
 ------------

@@ -3,11 +3,11 @@
 # and the drain, gate and source nets. Bodies follow the row that holds the device.
 set mos {
     MB     nfet 240  0.25 48 {core_out gb rf_in}
-    M1     nfet 10   0.25 2  {g1 g1 vss}
-    M2A    nfet 10   0.25 2  {pc g1 s2}
-    M2B    nfet 10   0.25 2  {pc g1 s2}
-    M2C    nfet 10   0.25 2  {pc g1 s2}
-    M2D    nfet 10   0.25 2  {pc g1 s2}
+    M1     nfet 20   0.25 4  {g1 g1 vss}
+    M2A    nfet 20   0.25 4  {pc g1 s2}
+    M2B    nfet 20   0.25 4  {pc g1 s2}
+    M2C    nfet 20   0.25 4  {pc g1 s2}
+    M2D    nfet 20   0.25 4  {pc g1 s2}
     DUMMY  nfet 10   0.25 2  {vss vss vss}
     MA     nfet 25   0.4  5  {vdd ga core_out}
     MA2    nfet 30   0.25 6  {vdd ga2 core_out}
@@ -22,10 +22,10 @@ set mos {
     MNC1   nfet 4    0.5  1  {vcm vmaster vss}
     MNC2   nfet 4    0.5  1  {vcm vmaster vss}
     MPM0   pfet 10   1    2  {pmas pmas vdd}
-    MPM1   pfet 10   1    2  {g1 pmas vdd}
+    MPM1   pfet 20   1    4  {g1 pmas vdd}
     MPM2   pfet 10   1    2  {sense_p pmas vdd}
     MPM3   pfet 10   1    2  {n1 pmas vdd}
-    MPC0   pfet 10   1    2  {pc pc vdd}
+    MPC0   pfet 20   1    4  {pc pc vdd}
     MPC1   pfet 10   1    2  {sense_n pc vdd}
     MPC2   pfet 10   1    2  {n2 pc vdd}
     MPL1   pfet 12   0.25 3  {core_out blf sl}
@@ -56,7 +56,8 @@ set resistors {
     RS4    high_po    2     7      {rf_in vss}       1
     RS5    high_po    2     7      {rf_in vss}       1
     RS6    high_po    2     7      {rf_in vss}       1
-    RREF   high_po    2     5.4    {s2 vss}          1
+    RREF1  high_po    2     5.4    {s2 vss}          1
+    RREF2  high_po    2     5.4    {s2 vss}          1
     RLP    high_po    0.35  100    {sense_p vcm}     7
     RLN    high_po    0.35  100    {sense_n vcm}     7
     RCM    high_po    0.35  15     {vdd vcm}         1
@@ -90,7 +91,7 @@ set rows {
     sense_p    p    {MPM3 MPM2 MPM0 MPM1 MPC0 MPC1 MPC2}
     loads      n    {RCM RLP RLN}
     sink       n    {RS1 RS2 RS3 RS4 RS5 RS6 RG RA}
-    replica    n    {DUMMY MB:1 M2A MB:2 M2B M1 M2C MB:3 M2D MB:4 DUMMY RREF}
+    replica    n    {DUMMY MB:1 M2A MB:2 M2B M1 M2C MB:3 M2D MB:4 DUMMY RREF1 RREF2}
     follower   dnw  {MA MA2}
     bleed      p    {RO MPL1 MPL2 MPL3 MPL4 MPL5 MPL6 MPL7}
     bleed_load n    {RL1 RL2 RL3 RL4 RL5 RL6 RL7}
@@ -393,9 +394,10 @@ proc draw_row {kind items yc} {
         set height [expr {max($height, $half)}]
     }
     set core_width [::tcl::mathop::+ {*}$widths]
-    if {$kind eq "dnw"} {set margin 3.2} else {set margin 0.0}
+    # MA's p-well hangs on core_out, so its ring hugs the device.
+    if {$kind eq "dnw"} {set margin 3.2; set inset 0.8} else {set margin 0.0; set inset 2.0}
     set ring_x1 [expr {$row_left + $margin}]
-    set x [expr {$ring_x1 + 2.0}]
+    set x [expr {$ring_x1 + $inset}]
     set ring_x2 [expr {$x + $core_width + 0.6}]
     foreach item $items width $widths {
         set xc [expr {$x + $width / 2.0}]

@@ -6,8 +6,8 @@
 * CORE WELLS
 * MA's and MA2's p-well sits on their source core_out, inside a deep n-well at
 * vdd. Sizes as layout/virma_core.tcl prints them.
-xdpwa core_out vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=92.6 perim=39.3
-xddna vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=145.6 perim=48.9
+xdpwa core_out vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=83.2 perim=36.9
+xddna vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=133.3 perim=46.5
 
 * BIAS WELLS
 * The MA replica's p-well sits on its source sar, inside a deep n-well at vdd.

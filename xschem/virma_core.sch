@@ -31,20 +31,21 @@ T {master units on the unfiltered vmaster} 1130 -220 0 0 0.2 0.2 {}
 T {diode, L 1
 for mirror
 accuracy} 1130 -850 0 0 0.2 0.2 {}
-T {Idac into M1} 1280 -850 0 0 0.2 0.2 {}
+T {2 Idac into M1} 1280 -850 0 0 0.2 0.2 {}
 T {I1 into MN1D} 1580 -850 0 0 0.2 0.2 {}
 T {I1 onto sense_p} 1880 -850 0 0 0.2 0.2 {}
 T {diode for I2,
-L 1} 1430 -850 0 0 0.2 0.2 {}
+L 1, twice
+its copies} 1430 -850 0 0 0.2 0.2 {}
 T {I2 into MN2D} 1730 -850 0 0 0.2 0.2 {}
 T {I2 onto
 sense_n} 2030 -850 0 0 0.2 0.2 {}
-T {MB/24 at MB
+T {MB/12 at MB
 density} 1190 -200 0 0 0.2 0.2 {}
 T {K = 4 units
 of M1} 1470 -330 0 0 0.2 0.2 {}
-T {R_ref near 1 k: target raised
-for gain at ss_cold under mismatch} 1440 -110 0 0 0.2 0.2 {}
+T {two R_ref units near 1 k in parallel: target
+raised for gain at ss_cold under mismatch} 1440 -110 0 0 0.2 0.2 {}
 T {L 1 for ro} 1580 -220 0 0 0.2 0.2 {}
 T {L 1 for ro} 1730 -220 0 0 0.2 0.2 {}
 T {I2 out of
@@ -181,8 +182,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 1250 -750 0 0 {name=MPM1
 L=1
-W=10
-nf=2
+W=20
+nf=4
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
 pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
@@ -223,8 +224,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1250 -300 0 0 {name=M1
 L=0.25
-W=10
-nf=2
+W=20
+nf=4
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
 pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
@@ -237,8 +238,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1400 -300 0 0 {name=M2[3:0]
 L=0.25
-W=10
-nf=2
+W=20
+nf=4
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
 pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
@@ -249,7 +250,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/res_high_po.sym} 1420 -150 0 0 {name=RREF
+C {sky130_fd_pr/res_high_po.sym} 1420 -150 0 0 {name=RREF[1:0]
 W=2
 L=5.4
 model=res_high_po
@@ -257,8 +258,8 @@ spiceprefix=X
 mult=1}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -750 0 0 {name=MPC0
 L=1
-W=10
-nf=2
+W=20
+nf=4
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
 pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"

@@ -47,7 +47,7 @@ xmpl_unit mplunit_d mplunit_g mplunit_s mplunit_b sky130_fd_pr__pfet_01v8 L=0.25
 em2unit_d m2unit_d 0 xdut.pc 0 1
 em2unit_g m2unit_g 0 xdut.g1 0 1
 em2unit_s m2unit_s 0 xdut.s2 0 1
-xm2_unit m2unit_d m2unit_g m2unit_s 0 sky130_fd_pr__nfet_01v8 L=0.25 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0
+xm2_unit m2unit_d m2unit_g m2unit_s 0 sky130_fd_pr__nfet_01v8 L=0.25 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0
 emnmunit_d mnmunit_d 0 xdut.pmas 0 1
 emnmunit_g mnmunit_g 0 vmaster 0 1
 xmnm_unit mnmunit_d mnmunit_g 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
@@ -179,7 +179,7 @@ foreach device xbias.xmpb0 xbias.xmpb1 xbias.xmpb2 xbias.xmplr1 xdut.xmpl[1] xdu
   let val = "onoise_total.m.{$device}.msky130_fd_pr__pfet_01v8"^2 / ns
   echo "noise_{$device} = $&val"
 end
-foreach device xdut.xrg xdut.xra xdut.xrs[1] xdut.xrlf xdut.xrl[1] xbias.xrbr1 xbias.xrar1 xbias.xrar2 xbias.xrl0 xdut.xrref xdut.xrlp xdut.xrln xdut.xrcm
+foreach device xdut.xrg xdut.xra xdut.xrs[1] xdut.xrlf xdut.xrl[1] xbias.xrbr1 xbias.xrar1 xbias.xrar2 xbias.xrl0 xdut.xrref[0] xdut.xrref[1] xdut.xrlp xdut.xrln xdut.xrcm
   let val = ("onoise_total_r.{$device}.rbody"^2 + "onoise_total_r.{$device}.rhead"^2) / ns
   echo "noise_{$device} = $&val"
 end

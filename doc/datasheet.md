@@ -126,7 +126,7 @@ Each leaf passes DRC in Magic and in the kit's KLayout deck and matches its xsch
 | virma_comparator | 453 | hysteresis | at most 33 mV | 11.1 mV | ss_hot |
 | virma_powerdown | 1,460 | leaf supply current, `pd` high | at most 250 nA | 52.7 nA | ff_hot |
 
-With every leaf extracted and the top level's route capacitances, the least gain over 30 mismatch samples at ss_cold is 10.67 dB with the project's seed and 10.35 dB with a second fixed seed (`make gain-margin`, mismatch record). The note on the gain margin at ss_cold gives it after each leaf was drawn, with the drawn routes, and under both seeds.
+With every leaf extracted and the top level's route capacitances, the least gain over 30 mismatch samples at ss_cold is 10.44 dB with the project's seed and 10.62 dB with a second fixed seed (`make gain-margin`, mismatch record). The note on the gain margin at ss_cold gives it after each leaf was drawn, with the drawn routes, and under both seeds.
 
 ## Modes
 

@@ -21,9 +21,9 @@ Each row has a channel above and below it with one metal3 track a net. Every sou
 
 The replica row is a one-dimensional common centroid:
 
-    dummy | MB 12f | M2A | MB 12f | M2B | M1 | M2C | MB 12f | M2D | MB 12f | dummy | RREF
+    dummy | MB 12f | M2A | MB 12f | M2B | M1 | M2C | MB 12f | M2D | MB 12f | dummy | RREF1 | RREF2
 
-All devices in the row have MB's finger (5 um) and length, so M1 and M2 see the same surroundings as MB. M1 is at the centre, M2's four units and MB's four groups are placed symmetrically about it, and the dummies (all terminals on vss) close both ends. RREF is beside the row, in the same ring.
+All devices in the row have MB's finger (5 um) and length, so M1 and M2 see the same surroundings as MB. M1 is at the centre, M2's four units and MB's four groups are placed symmetrically about it, and the dummies (all terminals on vss) close both ends. R_ref's two units are beside the row, in the same ring.
 
 MA sits in a deep n-well ringed by an n-well band with an n-tap ring at vdd. Its p-well is tapped by a p-tap ring that is strapped to core_out, MA's source, as in the schematic.
 
@@ -31,7 +31,7 @@ The bleed row is placed directly above MA, so its drains reach core_out in the c
 
 The series output resistor RO (res_generic_po, W=5 L=1.65, about 16 ohm) stands at the spine end of the bleed row. Its lower head lands on the core_out track that the bleed drains already use, so core_out is wired as before, and its upper head is the only wire of rf_out: one short track in the channel above the bleed row and a stub of trunk that carries the label. RO has no body pin, so the row's n-well under it only adds a little capacitance to vdd. The heads of res_generic_po are plain poly of the same sheet resistance as the body, and the extraction sees the body only. The script therefore draws RO's contacts 0.48 um from the body (`generic_head`) instead of the kit's 1.9 um, which would add about 37 ohm to the 16 ohm. The remaining heads add about 10 ohm that no simulation sees.
 
-The core measures 222 um by 186 um (41,428 um2, `virma_core.area_um2` of `signoff run signoff/core.toml`). The capacitors take about half of the width. The space under them is empty, and CLF or the sense rows could move there at a later pass.
+The core measured 222 um by 186 um (41,428 um2, `virma_core.area_um2` of `signoff run signoff/core.toml`); with the gm replica at twice its width the replica row makes it 230.8 um wide (bounding box of the GDS, not rerun through signoff). The capacitors take about half of the width. The space under them is empty, and CLF or the sense rows could move there at a later pass.
 
 ## Sizes for a new core
 
@@ -48,7 +48,7 @@ A new device is one line in `mos` and its name in a row (a p row for a pMOS, an 
 
 ## Well junctions
 
-Magic does not extract the p-well to deep n-well junction (pw2dn) at all, and extracts ps2dn only under the photodiode marker. LVS then found DPWA and DDNA in the schematic and not in the layout. The two diodes were moved out of `virma_core` into the assembly as the subcircuit `virma_core_wells`, at the drawn sizes that the script prints. With MA at W=25 L=0.4 and five fingers they are `well pw2dn area=60.4 perim=31.1` and `well ps2dn area=103.4 perim=40.7` (um2 and um). MA at W=30 L=0.5 gave 70.4/33.7 and 116.6/43.3, and the first estimate was 80/36 and 200/60. The junctions stay in every bench that simulates the macro, and the core stability bench instantiates them beside the core.
+Magic does not extract the p-well to deep n-well junction (pw2dn) at all, and extracts ps2dn only under the photodiode marker. LVS then found DPWA and DDNA in the schematic and not in the layout. The two diodes were moved out of `virma_core` into the assembly as the subcircuit `virma_core_wells`, at the drawn sizes that the script prints. With MA at W=25 L=0.4 and five fingers they are `well pw2dn area=60.4 perim=31.1` and `well ps2dn area=103.4 perim=40.7` (um2 and um), and `area=51.0 perim=28.7` and `area=91.2 perim=38.3` since MA's ring was drawn tight for the gain margin. MA at W=30 L=0.5 gave 70.4/33.7 and 116.6/43.3, and the first estimate was 80/36 and 200/60. The junctions stay in every bench that simulates the macro, and the core stability bench instantiates them beside the core.
 
 ## Results
 
