@@ -7,6 +7,8 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+from matplotlib.lines import Line2D  # noqa: E402
+from matplotlib.ticker import ScalarFormatter  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -50,6 +52,31 @@ def plot_gain_s11(run, path):
     for axis in (gain_axis, s11_axis):
         axis.grid(True, which="both", linewidth=0.3)
     gain_axis.set_title("After trim, searched code; every leaf extracted", fontsize=10)
+    save(figure, path)
+
+
+# GAIN IN BOTH SETTINGS
+# signoff sim writes the gain_lo = 1 run of each corner beside the corner's own.
+def plot_gain_settings(run, path):
+    figure, axis = plt.subplots(figsize=(6.4, 3.8))
+    colours = plt.rcParams["axes.prop_cycle"].by_key()["color"]
+    for corner, colour in zip(CORNERS, colours):
+        for folder, style in ((corner, "-"), (f"{corner}_gain_lo_1", "--")):
+            table_path = os.path.join(corner_folder(run, "ac", folder), "ac_searched.dat")
+            figures = ac_figures(read_table(table_path), table_path)
+            axis.semilogx(figures["frequency"] / 1e6, figures["gain_db"], color=colour,
+                          linestyle=style, label=corner if style == "-" else None)
+    axis.axhline(10, color="k", linestyle=":", linewidth=0.8)
+    corner_legend = axis.legend(fontsize=8, ncol=5, loc="center", bbox_to_anchor=(0.45, 0.56))
+    axis.add_artist(corner_legend)
+    settings = [Line2D([], [], color="gray", linestyle="-", label="gain_lo low"),
+                Line2D([], [], color="gray", linestyle="--", label="gain_lo high")]
+    axis.legend(handles=settings, fontsize=8, ncol=2, loc="center", bbox_to_anchor=(0.45, 0.42))
+    axis.xaxis.set_major_formatter(ScalarFormatter())
+    axis.set_xlabel("frequency (MHz)")
+    axis.set_ylabel("gain, rf_in to rf_out (dB)")
+    axis.set_title("Both settings after trim, searched code; every leaf extracted", fontsize=10)
+    axis.grid(True, which="both", linewidth=0.3)
     save(figure, path)
 
 
@@ -110,6 +137,7 @@ def main(arguments=None):
     options = parser.parse_args(arguments)
     try:
         plot_gain_s11(options.ac_run, os.path.join(options.destination, "gain_s11.png"))
+        plot_gain_settings(options.ac_run, os.path.join(options.destination, "gain_settings.png"))
         plot_noise(options.ac_run, os.path.join(options.destination, "noise_figure.png"))
         plot_wake(options.wake_run, os.path.join(options.destination, "wake.png"))
     except FigureError as error:

@@ -4,11 +4,14 @@ VIRMA is a low-noise amplifier hard macro for a SKY130 multi-band receiver. It a
 
 The core is a common-gate device MB, which sets the input conductance gb, beside a source follower MA, which sets ga ("Systematic generation of wide band CMOS low-noise amplifier topologies", LNA3 in Table 6). The input conductance is gb and the unloaded gain is 1 + gb/ga. A scaled replica of MB is compared with a res_high_po reference resistor, and the search moves the bias DAC until the replica's transconductance meets the resistor's. Because MB tracks its replica, the trim holds both the match and the gain. A pMOS bleed carries 14/24 of MB's current, so the stack keeps its saturation margin at 1.62 V.
 
+The static input `gain_lo` lowers the gain by about 5 dB and holds the match. When it is high, the bleed is switched off and a second follower MA2, beside MA, takes the bleed's current, so ga rises about 2.7 times while gb, MB's current and the supply current stay where they are. The switches sit at the DC ends of gate networks, none in the signal path. The specification's rows, the 10 dB gain among them, apply with `gain_lo` low.
+
 ## Block diagram
 
 ```
                   +-------------------------------------------------------+
- rf_in  --||------+--> virma_core: MB, MA, sink, bleed, RO ---------------+--> rf_out
+ gain_lo ---------+--> gain step in virma_core: MA2 on, bleed off if high |
+ rf_in  --||------+--> virma_core: MB, MA, MA2, sink, bleed, RO ----------+--> rf_out
  (<= 1 nF)        |     MB replica + R_ref      gate bias: virma_bias      |   (250 fF mixer gate)
                   |        | sense_p, sense_n        ^                     |
                   |        v                         |                     |
@@ -21,7 +24,7 @@ The core is a common-gate device MB, which sets the input conductance gb, beside
                   +-------------------------------------------------------+
 ```
 
-Each of the five analog leaves is entered in xschem and drawn by its own Magic script, and the search logic is routed by the stock flow. The top level places the leaves, the routed logic and the kit's inverter and code buffers in one hard macro, 527.25 by 186.18 um, and joins them with straight metal4 and metal5 wires.
+Each of the five analog leaves is entered in xschem and drawn by its own Magic script, and the search logic is routed by the stock flow. The top level places the leaves, the routed logic and the kit's inverter and code buffers in one hard macro, 531.05 by 186.18 um, and joins them with straight metal4 and metal5 wires.
 
 No block is self-biased. Every bias current comes from `iref` through the DAC, so the macro has no start-up state.
 
@@ -37,6 +40,7 @@ No block is self-biased. Every bias current comes from `iref` through the DAC, s
 | pd | input | power-down, active high; asynchronous reset of the search |
 | clk | input | 50 MHz search clock; may run in power-down |
 | done | output | high once the search has set the code, until the next power-down |
+| gain_lo | input | gain setting, static 1.8 V logic held by the receiver: low for the specified gain, high for about 5 dB less with the match held |
 
 ## Views
 
@@ -52,20 +56,21 @@ No block is self-biased. Every bias current comes from `iref` through the DAC, s
 
 ![The VIRMA macro: the DAC under the logic at the left, the bias leaf, the comparator column under the power-down leaf, and the core with its capacitors at the right](virma_layout.png)
 
-The macro is 527.25 by 186.18 um (98,163 um2, `virma.area_um2` of `signoff run signoff/macro.toml`). It passes DRC in Magic and in the kit's KLayout deck, LVS of the whole layout, with the logic as its routed gate netlist, against `spice/virma.spice`, and signoff's check of the LEF abstract. The pins lie on the boundary:
+The macro is 531.05 by 186.18 um (98,871 um2), the size of the abstract that `make lef` writes from the layout with the gain step drawn. In the CI run named under the electrical characteristics, before the gain step and its pin were drawn, the macro passed DRC in Magic and in the kit's KLayout deck, LVS of the whole layout, with the logic as its routed gate netlist, against `spice/virma.spice`, and signoff's check of the LEF abstract. The present layout has not been through `signoff/macro.toml` yet. The pins lie on the boundary:
 
 | Pin | Edge | Layer | Position along the edge (um) |
 |---|---|---|---|
 | vdd | left | metal5 | y 40.0 to 43.2 |
 | vss | left | metal5 | y 44.8 to 48.0 |
-| rf_in | bottom | metal4 | x 392.97 to 393.77 |
+| rf_in | bottom | metal4 | x 396.77 to 397.57 |
+| gain_lo | bottom | metal3 | x 520.50 to 521.50 |
 | rf_out | top | metal4 | x 359.32 to 359.82 |
 | iref | top | metal4 | x 276.37 to 277.17 |
 | pd | top | metal2 | x 57.79 to 58.07 |
 | clk | top | metal2 | x 58.71 to 58.99 |
 | done | top | metal2 | x 72.51 to 72.79 |
 
-vdd and vss are metal5 straps across the whole macro at those heights, and the abstract gives each as a pin at the left edge. Apart from the pins, the abstract covers the whole macro with an obstruction on every layer from local interconnect to metal5. The core's output trunk leaves at the top edge, so the macro's own wiring adds 8.7 fF to `rf_out` and 13.4 fF to `rf_in` (`make route-caps`). The logic stands in the top left corner inside a vss-tied ring, at least 300 um from `rf_in`.
+vdd and vss are metal5 straps across the whole macro at those heights, and the abstract gives each as a pin at the left edge. Apart from the pins, the abstract covers the whole macro with an obstruction on every layer from local interconnect to metal5. The core's output trunk leaves at the top edge, so the macro's own wiring adds 8.7 fF to `rf_out` and 13.4 fF to `rf_in` (`make route-caps`). The logic stands in the top left corner inside a vss-tied ring, at least 300 um from `rf_in`. `gain_lo` comes down the core's gain-step block and runs on metal3 along the bottom edge to its pin near the right corner, 123 um from `rf_in`.
 
 ## Operating conditions
 
@@ -114,6 +119,24 @@ The figures are the worst over the five locked corners of `signoff run signoff/v
 
 IIP3 is specified on schematic transistors. Every bench runs on the same netlists, so the figure above is from the extracted leaves. At tt the gain is 12.3 dB (least over the band), S11 -17.7 dB and NF 7.1 dB, and the trim lands at code 13. The stock flow routes the search logic (96 cells) with no violation, and the logic's testbench and reset test pass in Icarus. The decision margin keeps a quarter of the sense nodes' settle time in hand; with 30 mismatch samples at ss_cold its least value is -0.35 ns (mismatch record), so in that sample the search decides inside that quarter.
 
+The rows above apply with `gain_lo` low. The rows below hold the setting with `gain_lo` high and the change between the settings. They were run after the gain step was drawn, on commit 928ca21, with `signoff sim signoff/virma.toml BENCH --corner C --samples 0` at the five corners, one run at a time, and every leaf extracted as above. CI has not run them on this layout yet. The ac and linearity benches search the code with `gain_lo` high, and the gain_setting and gain_change benches keep the code searched with `gain_lo` low.
+
+| Parameter | Condition | Limit | Worst | Corner | From |
+|---|---|---|---|---|---|
+| Gain step, `gain_lo` low less high | 300 MHz, code searched with `gain_lo` low | 4.5 to 6.0 dB | 4.83 dB, 5.23 dB | ss_hot, ff_cold | extracted, gain_setting bench |
+| Code searched with `gain_lo` high less code with it low | | at most 0 | 0 | every corner | extracted, gain_setting bench |
+| Noise figure rise, `gain_lo` high less low | largest from 100 MHz to 1 GHz, same code | at most 1 dB | 0.71 dB | ff_cold | extracted, gain_setting bench |
+| Voltage gain, `gain_lo` high | 50 MHz to 1 GHz, after trim | none | 7.8 dB | ss_cold | extracted, ac bench |
+| S11, `gain_lo` high | 50 MHz to 1 GHz, after trim | at most -9 dB | -14.3 dB | ff_cold | extracted, ac bench |
+| Rollett K, `gain_lo` high | 10 MHz to 10 GHz | above 1 | 3.75 | ff_hot | extracted, ac bench |
+| B1, `gain_lo` high | 10 MHz to 10 GHz | above 0 | 0.65 | ff_hot | extracted, ac bench |
+| IIP3, `gain_lo` high | tones at 400 and 410 MHz | at least -12 dBm | -0.8 dBm | ss_cold | extracted, linearity bench |
+| IIP2, `gain_lo` high | tones at 400 and 410 MHz | none | 1.9 dBm (5.7 dBm at tt) | ss_cold | extracted, linearity bench |
+| Power-down current, `gain_lo` high | `pd` high, clock running | at most 5 uA | 0.303 uA | ff_hot | extracted, logic as its routed gate netlist, powerdown bench at ff_hot only |
+| Settling after a change of `gain_lo` | either way, held code, gain at 300 MHz within 1 dB of its settled value | at most 500 ns | 380 ns | ss_cold | extracted, gain_change bench |
+
+The step is 4.83 to 5.23 dB at 300 MHz over the corners and 2.9 to 4.1 dB at 1 GHz (same ac runs, plotted under Plots), because the high-gain setting alone loses gain to the output pole.
+
 ## Drawn leaves
 
 Each leaf passes DRC in Magic and in the kit's KLayout deck and matches its xschem schematic in LVS, and each has its own configuration with one row on the leaf alone, judged on its extracted layout at the five corners (`signoff run signoff/LEAF.toml` in the same CI run). The areas are the `area_um2` figures of those runs.
@@ -130,12 +153,16 @@ With every leaf extracted and the top level's route capacitances, the least gain
 
 ## Modes
 
-| Mode | pd | clk | Behaviour |
-|---|---|---|---|
-| Power-down | high | running or stopped | Every bias node is clamped to its off rail, `iref` is opened, `rf_out` is held at vss, the code is the reset code (10) and `done` is low. The clock is gated by `pd` in the first cell on the clock input. |
-| Wake-up and search | falling edge | running | The bias settles for 10 clock cycles, then the search sets one bit every four cycles from bit 4 to bit 0 and raises `done`. |
-| Active | low | running or stopped | The trimmed code is held until the next power-down. The clock may be stopped after `done`. |
-| Untrimmed | low | never started | The amplifier works at the reset code without a trim. The match then follows the process and temperature. |
+| Mode | pd | gain_lo | clk | Behaviour |
+|---|---|---|---|---|
+| Power-down | high | held low or high | running or stopped | Every bias node is clamped to its off rail, `iref` is opened, `rf_out` is held at vss, the code is the reset code (10) and `done` is low. The clock is gated by `pd` in the first cell on the clock input. The clamps also turn MA2 and the bleed off in either setting. |
+| Wake-up and search | falling edge | held low or high | running | The bias settles for 10 clock cycles, then the search sets one bit every four cycles from bit 4 to bit 0 and raises `done`. The search measures MB's replica alone, so it sets the same code in either setting. |
+| Active, high gain | low | low | running or stopped | The trimmed code is held until the next power-down. The clock may be stopped after `done`. The specification's rows apply in this setting. |
+| Active, low gain | low | high | running or stopped | As above, with about 5 dB less gain at 300 MHz and the match held, at the same code. |
+| Gain change | low | changed | running or stopped | The code and `done` are kept and no search or power-down pulse is needed. The gain settles within 1 dB of its new value in at most 380 ns (ss_cold, extracted, gain_change bench). |
+| Untrimmed | low | low or high | never started | The amplifier works at the reset code without a trim. The match then follows the process and temperature. |
+
+`gain_lo` is a static input. A change moves only the DC ends of MA2's and the bleed's gate networks and leaves the code as it is. While the currents hand over, `core_out` drops by about 0.1 V (schematic, design note "Gain change slow at ss_cold") and the gain dips under its low-gain value in either direction. In the gain_change runs under the electrical characteristics, with the gain tracked over windows of three periods at 300 MHz, it fell as far as 3.4 dB under the low-gain value for about 110 to 150 ns after `gain_lo` rose (ss_hot stayed within 0.4 dB), and as far as 4.2 dB under it for about 50 to 90 ns after `gain_lo` fell, before it rose to the high gain. The receiver should therefore change `gain_lo` between bursts. Held high through power-down, `gain_lo` raises the power-down current at ff_hot from 0.207 uA to 0.303 uA (powerdown bench, extracted, each setting run alone on commit 928ca21). The wake-up figures above were taken with `gain_lo` low, and a wake-up with it high has not been run.
 
 ## Search timing
 
@@ -177,6 +204,10 @@ At the five corners the reference current moves with the resistor and MOS corner
 Each plot is made by `make plots` from the same benches that `signoff run` runs, with every leaf as Magic extracts it. They are not redrawn in CI.
 
 ![Gain and S11 after trim at the five corners](plots/gain_s11.png)
+
+![Gain after trim in both settings at the five corners](plots/gain_settings.png)
+
+The plot of both settings is from the ac runs at the five corners on commit 928ca21 (`signoff sim signoff/virma.toml ac --corner C --samples 0`, one corner at a time), with the gain step drawn and every leaf extracted. Solid lines are `gain_lo` low and dashed lines `gain_lo` high, each at the code that its own search sets, which is the same code in both settings at every corner. The other plots were drawn before the gain step was drawn and have not been redrawn since.
 
 ![Noise figure after trim at the five corners](plots/noise_figure.png)
 
