@@ -5,7 +5,7 @@ We timed one whole CI run, ``CI=true HOME=$(mktemp -d) bash .ci/run`` in a
 fresh clone of commit 6177e1a on the 8-core workstation, with the whole macro
 drawn, every leaf extracted, the model, the logic benches and the stock flow
 in. It took 16 min 49 s of wall time (1009 s), against the specification's aim
-of 30 minutes. The seven configurations run side by side: the drawn macro's
+of 30 minutes. That run came before the gain step, whose rows add the gain_setting and gain_change benches and the ac and linearity benches with ``gain_lo`` high at five corners to ``virma.toml``. The seven configurations run side by side: the drawn macro's
 first with three cores, then ``virma.toml`` with eight and each leaf's with
 two.
 

@@ -13,7 +13,8 @@ leaf, and S13 to S17 from that work, follow. The drawn leaves were reviewed
 by reading and simulation (R14 to R17), and the rows met by drawing the whole
 macro, with S18 to S22 from that work, follow. The rows met by the gain step
 and the margin work before it (R10, R16, RM1, RM4 and the gain margin at
-ss_cold), with S23 to S26 from that work, close the table. The table keeps each failing case that held, its
+ss_cold), with S23 to S26 from that work, close the table; row RM4 was
+extended for the gain step. The table keeps each failing case that held, its
 severity, the fix taken, and the test or run that covers it. A run listed as
 pending is on the pending list (``signoff/pending``) with its reason.
 
@@ -385,11 +386,16 @@ pending is on the pending list (``signoff/pending``) with its reason.
        the least gain under mismatch at ss_cold keeps about 0.4 dB.
      - high
      - The core's output trunk leaves the macro at its edge; the top level
-       adds 8.7 fF to ``rf_out`` (and 13.4 fF to ``rf_in``), extracted.
-       The least gain over 30 samples at ss_cold was then 10.67 dB with
-       the project's seed and 10.35 dB with the second (row R15 has the
-       figures after the margin attempts).
-     - ``make route-caps``; ``make gain-margin`` into the mismatch record.
+       adds 8.5 fF to ``rf_out``, extracted. MA2 is L 0.25 in MA's well
+       (an L 0.4 copy cost 0.48 dB), and idle it still costs 0.41 dB of
+       high-gain gain at ss_cold on the drawn core, against the 0.1 dB we
+       allowed it (two recorded attempts). The own row
+       ``gain_mismatch_corners`` then failed (9.75 dB); R_ref is 7.4 %
+       lower so that the search lands a code higher, and the least gain
+       over 30 samples at ss_cold is 10.35 dB with the project's seed and
+       10.24 dB with the second.
+     - ``make route-caps``; ``ac`` with 30 samples at ss_cold under both
+       seeds, in the mismatch record; CI's ``gain_mismatch_corners``.
    * - RM5
      - A wake-up run of the whole extracted macro with the logic in
        transistors could push CI past its time.
@@ -538,17 +544,6 @@ pending is on the pending list (``signoff/pending``) with its reason.
        low.
      - ``gain_step`` block bench at five corners; ``gain_setting`` and
        ``ac`` with ``gain_lo`` high at five corners.
-   * - RM4
-     - MA2 idle still loads ``core_out`` through its gate-to-well
-       capacitance, overlap, drain junction and the larger well.
-     - high
-     - MA2 at L 0.25 (an L 0.4 copy cost 0.48 dB), in MA's well. It still
-       costs 0.37 dB of high-gain gain at ss_cold on the schematic and
-       0.41 dB on the drawn core, against the 0.1 dB we allowed it; two
-       attempts are recorded. The route on ``rf_out`` is 8.5 fF. The own
-       row ``gain_mismatch_corners`` holds.
-     - ``ac`` at five corners; ``make gain-margin``; notes on the gain
-       step's high-gain cost.
    * - S23
      - With minimum switches, MA2's gate took 700 ns to charge at ss_cold,
        so the gain settled 590 ns after ``gain_lo`` rose.

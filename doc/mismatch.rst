@@ -151,61 +151,65 @@ Schematic of sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__buf_2.
      - Greatest
      - Sigma
    * - code
-     - 9
-     - 5
      - 10
-     - 1.24
+     - 7
+     - 13
+     - 1.36
    * - headroom_mv
-     - 90.964
-     - 82.727
-     - 101.42
-     - 4.59
+     - 91.346
+     - 67.04
+     - 97.168
+     - 6.89
    * - gain_db
-     - 11.245
-     - 10.437
-     - 11.444
-     - 0.235
+     - 11.046
+     - 10.349
+     - 11.553
+     - 0.297
    * - s11_db
-     - -17.645
-     - -18.184
-     - -15.88
-     - 0.491
+     - -17.261
+     - -17.924
+     - -15.665
+     - 0.498
    * - nf_db
-     - 6.3741
-     - 6.3062
-     - 6.6239
-     - 0.0658
+     - 6.331
+     - 6.2199
+     - 6.5307
+     - 0.0775
    * - gain_untrimmed_db
-     - 11.62
-     - 11.377
-     - 11.911
-     - 0.134
+     - 11.237
+     - 10.991
+     - 11.54
+     - 0.117
    * - s11_untrimmed_db
-     - -18.229
-     - -18.562
-     - -17.941
-     - 0.177
+     - -17.545
+     - -17.924
+     - -17.121
+     - 0.166
    * - k_min
-     - 4.3047
-     - 3.9564
-     - 4.6385
-     - 0.142
+     - 3.5353
+     - 3.2672
+     - 3.7027
+     - 0.102
    * - b1_min
-     - 0.45637
-     - 0.42279
-     - 0.47771
-     - 0.0105
+     - 0.47298
+     - 0.44315
+     - 0.48936
+     - 0.0108
 
-- Row gain, met on the schematic: 11.2449 dB (at least 10) at ss_cold
-- Row s11, met on the schematic: -17.6449 dB (at most -9) at ss_cold
-- Row s11_mismatch, met on the schematic: -15.8797 dB (at most -9) at ss_cold sample 22; 30 values from -18.184 to -15.88
-- Row s11_untrimmed, measured on the schematic: -18.2291 dB (no limit) at ss_cold
-- Row nf, missed on the schematic: 6.37413 dB (at most 5) at ss_cold
-- Row nf_typical, missed on the schematic: 6.37413 dB (at most 3.5) at ss_cold
-- Row stability_k, met on the schematic: 4.30469 (at least 1) at ss_cold
-- Row stability_b, met on the schematic: 0.456366 (at least 0) at ss_cold
-- Row gain_mismatch_corners, met on the schematic: 10.4371 dB (at least 10) at ss_cold sample 22; 30 values from 10.437 to 11.444
-- Row s11_mismatch_corners, met on the schematic: -15.8797 dB (at most -9) at ss_cold sample 22; 30 values from -18.184 to -15.88
+- Row gain, met on the schematic: 11.0465 dB (at least 10) at ss_cold
+- Row s11, met on the schematic: -17.2605 dB (at most -9) at ss_cold
+- Row s11_mismatch, met on the schematic: -15.6652 dB (at most -9) at ss_cold sample 16; 30 values from -17.924 to -15.665
+- Row s11_untrimmed, measured on the schematic: -17.5453 dB (no limit) at ss_cold
+- Row nf, missed on the schematic: 6.33102 dB (at most 5) at ss_cold
+- Row nf_typical, missed on the schematic: 6.33102 dB (at most 3.5) at ss_cold
+- Row stability_k, met on the schematic: 3.53525 (at least 1) at ss_cold
+- Row stability_b, met on the schematic: 0.472976 (at least 0) at ss_cold
+- Row gain_mismatch_corners, met on the schematic: 10.3488 dB (at least 10) at ss_cold sample 16; 30 values from 10.349 to 11.553
+- Row s11_mismatch_corners, met on the schematic: -15.6652 dB (at most -9) at ss_cold sample 16; 30 values from -17.924 to -15.665
+- Row s11_low_gain, met on the schematic: -20.1471 dB (at most -9) at ss_cold gain_lo=1
+- Row stability_k_low_gain, met on the schematic: 4.04012 (at least 1) at ss_cold gain_lo=1
+- Row stability_b_low_gain, met on the schematic: 0.720675 (at least 0) at ss_cold gain_lo=1
+- Failed: ``ac ss_cold gain_lo=1: code=10, headroom_mv=82.321, gain_db=7.9577, s11_db=-20.147, nf_db=6.7296, gain_untrimmed_db=8.0648, s11_untrimmed_db=-20.438, k_min=4.0401, b1_min=0.72067``
 
 ac at ss_cold, seed 7
 ---------------------
@@ -221,61 +225,65 @@ Schematic of sky130_fd_sc_hd__inv_2, sky130_fd_sc_hd__buf_2.
      - Greatest
      - Sigma
    * - code
-     - 9
-     - 6
-     - 12
-     - 1.4
+     - 10
+     - 7
+     - 13
+     - 1.67
    * - headroom_mv
-     - 90.964
-     - 70.714
-     - 99.863
-     - 6.03
+     - 91.346
+     - 49.746
+     - 101.29
+     - 9.52
    * - gain_db
-     - 11.245
-     - 10.623
-     - 11.943
-     - 0.271
+     - 11.046
+     - 10.238
+     - 11.704
+     - 0.325
    * - s11_db
-     - -17.645
-     - -18.314
-     - -16.263
-     - 0.491
+     - -17.261
+     - -17.724
+     - -15.406
+     - 0.566
    * - nf_db
-     - 6.3741
-     - 6.1963
-     - 6.5568
-     - 0.0772
+     - 6.331
+     - 6.1468
+     - 6.5766
+     - 0.0928
    * - gain_untrimmed_db
-     - 11.62
-     - 11.217
-     - 11.819
-     - 0.146
+     - 11.237
+     - 10.911
+     - 11.44
+     - 0.142
    * - s11_untrimmed_db
-     - -18.229
-     - -18.492
-     - -17.721
-     - 0.194
+     - -17.545
+     - -17.819
+     - -16.899
+     - 0.217
    * - k_min
-     - 4.3047
-     - 4.0275
-     - 4.687
-     - 0.169
+     - 3.5353
+     - 3.2237
+     - 3.8306
+     - 0.141
    * - b1_min
-     - 0.45637
-     - 0.42885
-     - 0.48398
-     - 0.0132
+     - 0.47298
+     - 0.43302
+     - 0.49716
+     - 0.0176
 
-- Row gain, met on the schematic: 11.2449 dB (at least 10) at ss_cold
-- Row s11, met on the schematic: -17.6449 dB (at most -9) at ss_cold
-- Row s11_mismatch, met on the schematic: -16.2627 dB (at most -9) at ss_cold sample 70019; 30 values from -18.314 to -16.263
-- Row s11_untrimmed, measured on the schematic: -18.2291 dB (no limit) at ss_cold
-- Row nf, missed on the schematic: 6.37413 dB (at most 5) at ss_cold
-- Row nf_typical, missed on the schematic: 6.37413 dB (at most 3.5) at ss_cold
-- Row stability_k, met on the schematic: 4.30469 (at least 1) at ss_cold
-- Row stability_b, met on the schematic: 0.456366 (at least 0) at ss_cold
-- Row gain_mismatch_corners, met on the schematic: 10.623 dB (at least 10) at ss_cold sample 70019; 30 values from 10.623 to 11.943
-- Row s11_mismatch_corners, met on the schematic: -16.2627 dB (at most -9) at ss_cold sample 70019; 30 values from -18.314 to -16.263
+- Row gain, met on the schematic: 11.0465 dB (at least 10) at ss_cold
+- Row s11, met on the schematic: -17.2605 dB (at most -9) at ss_cold
+- Row s11_mismatch, met on the schematic: -15.4065 dB (at most -9) at ss_cold sample 70021; 30 values from -17.724 to -15.406
+- Row s11_untrimmed, measured on the schematic: -17.5453 dB (no limit) at ss_cold
+- Row nf, missed on the schematic: 6.33102 dB (at most 5) at ss_cold
+- Row nf_typical, missed on the schematic: 6.33102 dB (at most 3.5) at ss_cold
+- Row stability_k, met on the schematic: 3.53525 (at least 1) at ss_cold
+- Row stability_b, met on the schematic: 0.472976 (at least 0) at ss_cold
+- Row gain_mismatch_corners, met on the schematic: 10.2375 dB (at least 10) at ss_cold sample 70021; 30 values from 10.238 to 11.704
+- Row s11_mismatch_corners, met on the schematic: -15.4065 dB (at most -9) at ss_cold sample 70021; 30 values from -17.724 to -15.406
+- Row s11_low_gain, met on the schematic: -20.1471 dB (at most -9) at ss_cold gain_lo=1
+- Row stability_k_low_gain, met on the schematic: 4.04012 (at least 1) at ss_cold gain_lo=1
+- Row stability_b_low_gain, met on the schematic: 0.720675 (at least 0) at ss_cold gain_lo=1
+- Failed: ``ac ss_cold gain_lo=1: code=10, headroom_mv=82.321, gain_db=7.9577, s11_db=-20.147, nf_db=6.7296, gain_untrimmed_db=8.0648, s11_untrimmed_db=-20.438, k_min=4.0401, b1_min=0.72067``
 
 ac at ss_hot
 ------------

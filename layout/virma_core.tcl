@@ -56,8 +56,8 @@ set resistors {
     RS4    high_po    2     7      {rf_in vss}       1
     RS5    high_po    2     7      {rf_in vss}       1
     RS6    high_po    2     7      {rf_in vss}       1
-    RREF1  high_po    2     5.4    {s2 vss}          1
-    RREF2  high_po    2     5.4    {s2 vss}          1
+    RREF1  high_po    2     5.0    {s2 vss}          1
+    RREF2  high_po    2     5.0    {s2 vss}          1
     RLP    high_po    0.35  100    {sense_p vcm}     7
     RLN    high_po    0.35  100    {sense_n vcm}     7
     RCM    high_po    0.35  15     {vdd vcm}         1

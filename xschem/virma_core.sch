@@ -44,8 +44,10 @@ T {MB/12 at MB
 density} 1190 -200 0 0 0.2 0.2 {}
 T {K = 4 units
 of M1} 1470 -330 0 0 0.2 0.2 {}
-T {two R_ref units near 1 k in parallel: target
-raised for gain at ss_cold under mismatch} 1440 -110 0 0 0.2 0.2 {}
+T {two R_ref units in parallel, each
+8 % short of the 50 ohm balance, so the
+search lands two codes higher for gain
+at ss_cold under mismatch} 1440 -110 0 0 0.2 0.2 {}
 T {L 1 for ro} 1580 -220 0 0 0.2 0.2 {}
 T {L 1 for ro} 1730 -220 0 0 0.2 0.2 {}
 T {I2 out of
@@ -252,7 +254,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/res_high_po.sym} 1420 -150 0 0 {name=RREF[1:0]
 W=2
-L=5.4
+L=5.0
 model=res_high_po
 spiceprefix=X
 mult=1}

@@ -70,7 +70,7 @@ The macro is 531.05 by 186.18 um (98,871 um2), the size of the abstract that `ma
 | clk | top | metal2 | x 58.71 to 58.99 |
 | done | top | metal2 | x 72.51 to 72.79 |
 
-vdd and vss are metal5 straps across the whole macro at those heights, and the abstract gives each as a pin at the left edge. Apart from the pins, the abstract covers the whole macro with an obstruction on every layer from local interconnect to metal5. The core's output trunk leaves at the top edge, so the macro's own wiring adds 8.7 fF to `rf_out` and 13.4 fF to `rf_in` (`make route-caps`). The logic stands in the top left corner inside a vss-tied ring, at least 300 um from `rf_in`. `gain_lo` comes down the core's gain-step block and runs on metal3 along the bottom edge to its pin near the right corner, 123 um from `rf_in`.
+vdd and vss are metal5 straps across the whole macro at those heights, and the abstract gives each as a pin at the left edge. Apart from the pins, the abstract covers the whole macro with an obstruction on every layer from local interconnect to metal5. The core's output trunk leaves at the top edge, so the macro's own wiring adds 8.5 fF to `rf_out` and 1.4 fF to `rf_in` (`make route-caps` with the gain step drawn; `rf_in`'s riser now overlaps the core's own trunk). The logic stands in the top left corner inside a vss-tied ring, at least 300 um from `rf_in`. `gain_lo` comes down the core's gain-step block and runs on metal3 along the bottom edge to its pin near the right corner, 123 um from `rf_in`.
 
 ## Operating conditions
 
@@ -119,7 +119,7 @@ The figures are the worst over the five locked corners of `signoff run signoff/v
 
 IIP3 is specified on schematic transistors. Every bench runs on the same netlists, so the figure above is from the extracted leaves. At tt the gain is 12.3 dB (least over the band), S11 -17.7 dB and NF 7.1 dB, and the trim lands at code 13. The stock flow routes the search logic (96 cells) with no violation, and the logic's testbench and reset test pass in Icarus. The decision margin keeps a quarter of the sense nodes' settle time in hand; with 30 mismatch samples at ss_cold its least value is -0.35 ns (mismatch record), so in that sample the search decides inside that quarter.
 
-The rows above apply with `gain_lo` low. The rows below hold the setting with `gain_lo` high and the change between the settings. They were run after the gain step was drawn, on commit 928ca21, with `signoff sim signoff/virma.toml BENCH --corner C --samples 0` at the five corners, one run at a time, and every leaf extracted as above. CI has not run them on this layout yet. The ac and linearity benches search the code with `gain_lo` high, and the gain_setting and gain_change benches keep the code searched with `gain_lo` low.
+The rows above apply with `gain_lo` low. The rows below hold the setting with `gain_lo` high and the change between the settings. They were run after the gain step was drawn, on commit 928ca21, with `signoff sim signoff/virma.toml BENCH --corner C --samples 0` at the five corners, one run at a time, and every leaf extracted as above. CI has not run them on this layout yet. After these runs R_ref was made 7.4 % lower, which moves the searched code up by about one (note "Gain under mismatch at ss_cold with the gain step drawn"); CI's `signoff run` judges every row on that final layout. The ac and linearity benches search the code with `gain_lo` high, and the gain_setting and gain_change benches keep the code searched with `gain_lo` low.
 
 | Parameter | Condition | Limit | Worst | Corner | From |
 |---|---|---|---|---|---|

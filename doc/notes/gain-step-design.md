@@ -139,7 +139,7 @@ The step window is the budget's 4.9 to 5.3 dB with room for mismatch and for the
 
 ## Drawn core
 
-The layout is described in "Gain step in the drawn core and macro". The figures below are from the extracted core with the other leaves extracted too, one bench at one corner (`signoff sim signoff/virma.toml BENCH --corner C --samples 0`, run folders kept outside the repository).
+The layout is described in "Gain step in the drawn core and macro". The figures below were taken before R_ref was made 7.4 % lower (note "Gain under mismatch at ss_cold with the gain step drawn"), from the extracted core with the other leaves extracted too, one bench at one corner (`signoff sim signoff/virma.toml BENCH --corner C --samples 0`, run folders kept outside the repository).
 
 | Corner | gain high / low, dB | S11 high / low, dB | NF high / low, dB | K low | step at 300 MHz, dB | NF rise, dB | IIP3 low, dBm | settling, ns |
 |---|---|---|---|---|---|---|---|---|
