@@ -227,9 +227,8 @@ def wake_bench(folder, frequency, release):
 
 # GAIN SETTINGS
 
-def gain_at(table, frequency, path="table"):
-    """Gain in dB at one frequency, interpolated on the log axis."""
-    figures = ac_figures(table, path)
+def gain_at(figures, frequency):
+    """Gain in dB at one frequency of ac_figures' output, interpolated on the log axis."""
     return float(np.interp(np.log(frequency), np.log(figures["frequency"]), figures["gain_db"]))
 
 
@@ -240,7 +239,7 @@ def gain_setting_bench(folder, frequency):
         table = read_table(path)
         band = ac_figures(table, path)
         figures[f"gain_{setting}_db"] = float(np.min(band["gain_db"]))
-        figures[f"gain_{setting}_300m_db"] = gain_at(table, frequency, path)
+        figures[f"gain_{setting}_300m_db"] = gain_at(band, frequency)
         figures[f"s11_{setting}_db"] = float(np.max(band["s11_db"]))
         path = os.path.join(folder, f"noise_{setting}.dat")
         figures[f"nf_{setting}_db"] = float(np.max(noise_figure_db(read_table(path), path)))

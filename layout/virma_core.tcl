@@ -383,6 +383,25 @@ proc lay_tracks {side base direction} {
     return $y
 }
 
+# one metal4 trunk over its tracks and the heights in extra; each metal3 track
+# starts at the trunk's far edge, so that it covers the via; returns the top end
+proc draw_trunk {xt wt tracks extra} {
+    set ys $extra
+    foreach track $tracks {
+        lassign $track yt width end
+        set edge [expr {$end > $xt ? $xt - $wt / 2.0 : $xt + $wt / 2.0}]
+        rect m3 $edge [expr {$yt - $width / 2.0}] $end [expr {$yt + $width / 2.0}]
+        rect via3 [expr {$xt - $wt / 2.0 + 0.1}] [expr {$yt - $width / 2.0 + 0.06}] \
+            [expr {$xt + $wt / 2.0 - 0.1}] [expr {$yt + $width / 2.0 - 0.06}]
+        lappend ys $yt
+    }
+    if {![llength $ys]} {error "trunk at x $xt has no wire"}
+    set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.8}]
+    set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.8}]
+    rect m4 [expr {$xt - $wt / 2.0}] $y1 [expr {$xt + $wt / 2.0}] $y2
+    return $y2
+}
+
 proc draw_row {kind items yc} {
     global device row_left terminals
     set terminals {}
@@ -456,12 +475,8 @@ proc stack_rows {list {right_edge ""}} {
     global drawing row_left y_cursor gap row_base
     foreach {row kind items} $list {
         set drawing 0
-        if {$right_edge ne ""} {
-            set row_left 0.0
-            lassign [draw_row $kind $items 0.0] reach width
-            set row_left [expr {$right_edge - $width}]
-        }
-        lassign [draw_row $kind $items 0.0] reach
+        lassign [draw_row $kind $items 0.0] reach right
+        if {$right_edge ne ""} {set row_left [expr {$row_left + $right_edge - $right}]}
         set depth 0.0
         foreach net [channel_nets bottom] {set depth [expr {$depth + [track_width $net] + 0.45}]}
         set row_base($row) $y_cursor
@@ -541,7 +556,6 @@ foreach {name w l nets columns units} $capacitors {
 # Below the capacitors, from the spine outwards: the block's own trunks, the
 # switch rows and CC2.
 set side_base 1.0
-puts [format "side block: cap_base %.2f trunk_x %.2f" $cap_base $trunk_x]
 set side_top [expr {$cap_base - 1.0 - $cap_count * $strap_pitch - 1.6}]
 set side_right [expr {$trunk_x - 3.0}]
 array set side_trunk {}
@@ -602,52 +616,31 @@ lappend straps($cap_bottom) [list $bar_bottom [expr {$strip_x - 0.8}]]
 # side trunks, with their straps to the spine
 foreach net $side_spine {
     lassign $side_trunk($net) xt wt
-    set ys {}
-    if {![info exists side_tracks($net)]} {set side_tracks($net) {}}
-    foreach track $side_tracks($net) {
-        lassign $track yt width end
-        rect m3 [expr {$xt + $wt / 2.0}] [expr {$yt - $width / 2.0}] $end [expr {$yt + $width / 2.0}]
-        rect via3 [expr {$xt - $wt / 2.0 + 0.1}] [expr {$yt - $width / 2.0 + 0.06}] \
-            [expr {$xt + $wt / 2.0 - 0.1}] [expr {$yt + $width / 2.0 - 0.06}]
-        lappend ys $yt
-    }
+    set strap_ys {}
     if {$net in $side_straps} {
         set strap_y [dict get $side_strap_ys $net]
         square via4 $xt $strap_y 1.18
         lappend straps($net) [list $strap_y [expr {$xt - 0.8}]]
-        lappend ys $strap_y
+        lappend strap_ys $strap_y
     }
-    if {![llength $ys]} {error "side trunk $net has no wire"}
-    set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.8}]
-    set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.8}]
-    rect m4 [expr {$xt - $wt / 2.0}] $y1 [expr {$xt + $wt / 2.0}] $y2
-    set side_end($net) $y2
+    if {![info exists side_tracks($net)]} {set side_tracks($net) {}}
+    set side_end($net) [draw_trunk $xt $wt $side_tracks($net) $strap_ys]
 }
 
 # TRUNKS
 foreach net [array names trunk] {
     lassign $trunk($net) xt wt
-    set ys {}
-    if {![info exists tracks($net)]} {set tracks($net) {}}
-    foreach track $tracks($net) {
-        lassign $track yt width end
-        rect m3 [expr {$xt - $wt / 2.0}] [expr {$yt - $width / 2.0}] $end [expr {$yt + $width / 2.0}]
-        rect via3 [expr {$xt - $wt / 2.0 + 0.1}] [expr {$yt - $width / 2.0 + 0.06}] \
-            [expr {$xt + $wt / 2.0 - 0.1}] [expr {$yt + $width / 2.0 - 0.06}]
-        lappend ys $yt
-    }
+    set strap_ys {}
     if {[info exists straps($net)]} {
         foreach strap $straps($net) {
             lassign $strap ys5 end
             rect m5 [expr {$xt + 0.8}] [expr {$ys5 - 0.8}] $end [expr {$ys5 + 0.8}]
             square via4 $xt $ys5 1.18
-            lappend ys $ys5
+            lappend strap_ys $ys5
         }
     }
-    set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.8}]
-    set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.8}]
-    rect m4 [expr {$xt - $wt / 2.0}] $y1 [expr {$xt + $wt / 2.0}] $y2
-    set trunk_end($net) $y2
+    if {![info exists tracks($net)]} {set tracks($net) {}}
+    set trunk_end($net) [draw_trunk $xt $wt $tracks($net) $strap_ys]
 }
 
 # PORT LABELS
