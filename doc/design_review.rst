@@ -13,10 +13,11 @@ leaf, and S13 to S17 from that work, follow. The drawn leaves were reviewed
 by reading and simulation (R14 to R17), and the rows met by drawing the whole
 macro, with S18 to S22 from that work, follow. The rows met by the gain step
 and the margin work before it (R10, R16, RM1, RM4 and the gain margin at
-ss_cold), with S23 to S26 from that work, close the table; row RM4 was
-extended for the gain step. The table keeps each failing case that held, its
-severity, the fix taken, and the test or run that covers it. A run listed as
-pending is on the pending list (``signoff/pending``) with its reason.
+ss_cold), with S23 to S26 from that work, follow; row RM4 was extended
+for the gain step. Row S27, on the clock after the search, closes the
+table. The table keeps each failing case that held, its severity, the fix
+taken, and the test or run that covers it. A run listed as pending is on the
+pending list (``signoff/pending``) with its reason.
 
 .. list-table::
    :header-rows: 1
@@ -577,3 +578,10 @@ pending is on the pending list (``signoff/pending``) with its reason.
        extracted core).
      - Planted fault ``tests/faults/core_ma2_switch_polarity.patch``,
        caught by ``gain_step``.
+   * - S27
+     - A clock left running after ``done`` puts its harmonics on
+       ``rf_out``, a spur at each multiple of 50 MHz.
+     - medium
+     - None in the circuit; the datasheet's modes stop ``clk`` once
+       ``done`` is high.
+     - None; no row covers spurs.

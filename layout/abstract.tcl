@@ -34,6 +34,9 @@ foreach {pin class use} $pins {
 }
 
 # ABSTRACT
-# Pins on their labels' metal, and one obstruction a layer over the rest.
+# Pins on their labels' metal. -hide obstructs each layer over the bounding box
+# of that layer's own shapes, less the pins and a spacing around each, so a
+# layer stays open where the layout has none of it (datasheet, "Layout and pin
+# map").
 lef write virma.lef -hide
 quit -noprompt

@@ -58,7 +58,8 @@ The search measures MB's replica alone and sets the same code in both gain setti
 
 The datasheet (`doc/datasheet.md`) holds the pin map, the electrical table, the modes, the search timing and the plots. Every bench of `signoff/virma.toml` runs on the five analog leaves as Magic extracts them, with their wells at the drawn sizes, the kit's interface cells from their SPICE netlists and the top level's route capacitances as extracted from the drawn macro. From the clean-clone CI run that the datasheet names, at the worst of the five locked corners:
 
-- gain 11.2 dB (ss_cold), S11 -15.1 dB (ff_cold), K 3.65, IIP3 -10.6 dBm (ss_cold), wake-up 790 ns (ss_hot), active power 4.4 mW, and power-down current 0.207 uA at ff_hot with the logic's routed gate netlist in kit transistors;
+- gain 11.2 dB (ss_cold), S11 -15.1 dB (ff_cold), K 3.65, IIP3 -10.6 dBm (ss_cold), wake-up 790 ns (ss_hot), and power-down current 0.207 uA at ff_hot with the logic's routed gate netlist in kit transistors;
+- active power 5.01 mW at tt (code 15), from the wake bench of a later clean-clone CI run on the circuits and layout of commit adc2603, with the gain step drawn; `clk` runs at 50 MHz into the search logic in d_cosim, whose supply current is not included;
 - the least gain over 30 mismatch samples at ss_cold 10.7 dB (10.35 dB under a second fixed seed, in the mismatch record);
 - the real-number model within 0.026 dB of the transistors at 300 MHz (ss_hot);
 - the search logic's testbench and reset test pass, and the stock flow routes it with no violation and with 5.56 ns of setup and 0.155 ns of hold slack at its slow and fast corners;

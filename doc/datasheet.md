@@ -70,7 +70,22 @@ The macro is 531.05 by 186.18 um (98,871 um2), the size of the abstract that `ma
 | clk | top | metal2 | x 58.71 to 58.99 |
 | done | top | metal2 | x 72.51 to 72.79 |
 
-vdd and vss are metal5 straps across the whole macro at those heights, and the abstract gives each as a pin at the left edge. Apart from the pins, the abstract covers the whole macro with an obstruction on every layer from local interconnect to metal5. The core's output trunk leaves at the top edge, so the macro's own wiring adds 8.5 fF to `rf_out` and 1.4 fF to `rf_in` (`make route-caps` with the gain step drawn; `rf_in`'s riser now overlaps the core's own trunk). The logic stands in the top left corner inside a vss-tied ring, at least 300 um from `rf_in`. `gain_lo` comes down the core's gain-step block and runs on metal3 along the bottom edge to its pin near the right corner, 123 um from `rf_in`.
+vdd and vss are metal5 straps across the whole macro at those heights, and the abstract gives each as a pin at the left edge.
+
+The abstract does not cover the whole macro. `make lef` writes it with Magic's `lef write -hide`, which obstructs each layer only over the bounding box of that layer's own shapes, less the pins and a spacing around each. In the LEF that `make lef` writes from the layout with the gain step drawn:
+
+| Layer | Obstructed (um) | Open inside the outline (um) |
+|---|---|---|
+| local interconnect | x 0.3 to 436.0, y 2.2 to 184.8 | x 436.0 to 531.05 at full height, and strips 0.3 to 2.2 wide along the other edges |
+| metal1 | x 1.3 to 435.3, y 2.6 to 182.5 | x 435.3 to 531.05 at full height, and strips 1.3 to 3.7 wide along the other edges |
+| metal2 | x 1.3 to 435.2, y 0.6 to 185.6 | x 435.2 to 531.05 at full height, and strips 0.6 to 1.3 wide along the other edges |
+| metal3 | x 1.1 to 529.0, y 0.15 to 185.6 | strips 0.15 to 2.1 wide along the edges |
+| metal4 | x 16.3 to 531.05, full height | x 0 to 16.3 at full height |
+| metal5 | x 20.8 to 531.05, y 1.0 to 185.4 | x 0 to 20.8 beside the supply pins, and strips 1.0 and 0.8 wide along the bottom and top edges |
+
+The layout has no shape of a layer where the abstract leaves that layer open, so a route there shorts nothing in the macro. But routes on local interconnect, metal1 and metal2 can pass through the right 95 um of the macro, under the core's MIM capacitors, and routes on metal4 and metal5 along the left edge beside the supply pins. A chip that must keep those layers out of the macro needs a routing blockage of its own over the outline.
+
+The core's output trunk leaves at the top edge, so the macro's own wiring adds 8.5 fF to `rf_out` and 1.4 fF to `rf_in` (`make route-caps` with the gain step drawn; `rf_in`'s riser now overlaps the core's own trunk). The logic stands in the top left corner inside a vss-tied ring, at least 300 um from `rf_in`. `gain_lo` comes down the core's gain-step block and runs on metal3 along the bottom edge to its pin near the right corner, 123 um from `rf_in`.
 
 ## Operating conditions
 
@@ -88,7 +103,7 @@ vdd and vss are metal5 straps across the whole macro at those heights, and the a
 
 ## Electrical characteristics
 
-The figures are the worst over the five locked corners of `signoff run signoff/virma.toml` in a clean-clone CI run (`.ci/run`) of commit 6177e1a. "Extracted" means that all five analog leaves run as Magic extracts them (capacitance only), with the well junctions that the extraction does not see at their drawn sizes, the kit's inverter and buffers from their SPICE netlists, and the top level's route capacitances, extracted from the drawn macro (`make route-caps`). signoff prints these rows "on the schematic" because the kit cells have no layout in the configuration. The corners are tt (1.80 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 85 C), with `iref` 10 % low at ss and 10 % high at ff. The last rows come from the whole macro as one extracted cell.
+The figures are the worst over the five locked corners of `signoff run signoff/virma.toml` in a clean-clone CI run (`.ci/run`) of commit 6177e1a. "Extracted" means that all five analog leaves run as Magic extracts them (capacitance only), with the well junctions that the extraction does not see at their drawn sizes, the kit's inverter and buffers from their SPICE netlists, and the top level's route capacitances, extracted from the drawn macro (`make route-caps`). signoff prints these rows "on the schematic" because the kit cells have no layout in the configuration. The corners are tt (1.80 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 85 C), with `iref` 10 % low at ss and 10 % high at ff. The last rows come from the whole macro as one extracted cell. The active power row alone comes from a later CI run, on the present circuits and layout.
 
 | Parameter | Condition | Limit | Worst | Corner | From |
 |---|---|---|---|---|---|
@@ -105,7 +120,7 @@ The figures are the worst over the five locked corners of `signoff run signoff/v
 | IIP3 | tones at 400 and 410 MHz | at least -12 dBm | -10.6 dBm | ss_cold | extracted |
 | Gain in transient after the search | 300 MHz, whole circuit | at least 10 dB | 13.8 dB | ss_cold | extracted, logic in d_cosim |
 | Wake-up | release of `pd` to gain within 1 dB of final | at most 1 us | 790 ns | ss_hot | extracted, logic in d_cosim |
-| Active power | after wake-up | at most 16 mW | 4.4 mW | tt | extracted |
+| Active power | after wake-up, mean over 1.0 to 1.2 us after the release of `pd`; `clk` running at 50 MHz, into the search logic in d_cosim, whose supply current is not included | at most 16 mW | 5.01 mW | tt, code 15 | extracted, wake bench of a later clean-clone CI run, on the circuits and layout of commit adc2603 (gain step drawn) |
 | Power-down current | `pd` high, clock running | at most 5 uA | 0.207 uA | ff_hot | extracted, logic as its routed gate netlist |
 | DAC step at the comparator | codes around the trip point | at least 40 mV | 131 mV | ss_hot | extracted |
 | Comparator hysteresis over DAC step | | at most 0.25 | 0.084 | ss_hot | extracted |
@@ -157,10 +172,12 @@ With every leaf extracted and the top level's route capacitances, the least gain
 |---|---|---|---|---|
 | Power-down | high | held low or high | running or stopped | Every bias node is clamped to its off rail, `iref` is opened, `rf_out` is held at vss, the code is the reset code (10) and `done` is low. The clock is gated by `pd` in the first cell on the clock input. The clamps also turn MA2 and the bleed off in either setting. |
 | Wake-up and search | falling edge | held low or high | running | The bias settles for 10 clock cycles, then the search sets one bit every four cycles from bit 4 to bit 0 and raises `done`. The search measures MB's replica alone, so it sets the same code in either setting. |
-| Active, high gain | low | low | running or stopped | The trimmed code is held until the next power-down. The clock may be stopped after `done`. The specification's rows apply in this setting. |
-| Active, low gain | low | high | running or stopped | As above, with about 5 dB less gain at 300 MHz and the match held, at the same code. |
-| Gain change | low | changed | running or stopped | The code and `done` are kept and no search or power-down pulse is needed. The gain settles within 1 dB of its new value in at most 380 ns (ss_cold, extracted, gain_change bench). |
+| Active, high gain | low | low | stopped after `done` | The trimmed code is held until the next power-down. The specification's rows apply in this setting. |
+| Active, low gain | low | high | stopped after `done` | As above, with about 5 dB less gain at 300 MHz and the match held, at the same code. |
+| Gain change | low | changed | stopped after `done` | The code and `done` are kept and no search or power-down pulse is needed. The gain settles within 1 dB of its new value in at most 380 ns (ss_cold, extracted, gain_change bench). |
 | Untrimmed | low | low or high | never started | The amplifier works at the reset code without a trim. The match then follows the process and temperature. |
+
+Stop `clk` once `done` is high, because while it runs its harmonics reach `rf_out`.
 
 `gain_lo` is a static input. A change moves only the DC ends of MA2's and the bleed's gate networks and leaves the code as it is. While the currents hand over, `core_out` drops by about 0.1 V (schematic, design note "Gain change slow at ss_cold") and the gain dips under its low-gain value in either direction. In the gain_change runs under the electrical characteristics, with the gain tracked over windows of three periods at 300 MHz, it fell as far as 3.4 dB under the low-gain value for about 110 to 150 ns after `gain_lo` rose (ss_hot stayed within 0.4 dB), and as far as 4.2 dB under it for about 50 to 90 ns after `gain_lo` fell, before it rose to the high gain. The receiver should therefore change `gain_lo` between bursts. Held high through power-down, `gain_lo` raises the power-down current at ff_hot from 0.207 uA to 0.303 uA (powerdown bench, extracted, each setting run alone on commit 928ca21). The wake-up figures above were taken with `gain_lo` low, and a wake-up with it high has not been run.
 
