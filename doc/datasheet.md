@@ -72,7 +72,7 @@ The macro is 531.05 by 186.18 um (98,871 um2), the size of the abstract that `ma
 
 vdd and vss are metal5 straps across the whole macro at those heights, and the abstract gives each as a pin at the left edge.
 
-The abstract does not cover the whole macro. `make lef` writes it with Magic's `lef write -hide`, which obstructs each layer only over the bounding box of that layer's own shapes, less the pins and a spacing around each. In the LEF that `make lef` writes from the layout with the gain step drawn:
+The abstract does not cover the whole macro. `make lef` writes it with Magic's `lef write -hide`, which obstructs each layer only over the bounding box of that layer's own shapes, less the pins and a spacing around each. In that LEF, written from the layout with the gain step drawn:
 
 | Layer | Obstructed (um) | Open inside the outline (um) |
 |---|---|---|
@@ -81,7 +81,7 @@ The abstract does not cover the whole macro. `make lef` writes it with Magic's `
 | metal2 | x 1.3 to 435.2, y 0.6 to 185.6 | x 435.2 to 531.05 at full height, and strips 0.6 to 1.3 wide along the other edges |
 | metal3 | x 1.1 to 529.0, y 0.15 to 185.6 | strips 0.15 to 2.1 wide along the edges |
 | metal4 | x 16.3 to 531.05, full height | x 0 to 16.3 at full height |
-| metal5 | x 20.8 to 531.05, y 1.0 to 185.4 | x 0 to 20.8 beside the supply pins, and strips 1.0 and 0.8 wide along the bottom and top edges |
+| metal5 | x 20.8 to 531.05, y 1.0 to 185.4 | x 0 to 20.8 at full height apart from the supply pins, and strips 1.0 and 0.8 wide along the bottom and top edges |
 
 The layout has no shape of a layer where the abstract leaves that layer open, so a route there shorts nothing in the macro. But routes on local interconnect, metal1 and metal2 can pass through the right 95 um of the macro, under the core's MIM capacitors, and routes on metal4 and metal5 along the left edge beside the supply pins. A chip that must keep those layers out of the macro needs a routing blockage of its own over the outline.
 
@@ -103,7 +103,7 @@ The core's output trunk leaves at the top edge, so the macro's own wiring adds 8
 
 ## Electrical characteristics
 
-The figures are the worst over the five locked corners of `signoff run signoff/virma.toml` in a clean-clone CI run (`.ci/run`) of commit 6177e1a. "Extracted" means that all five analog leaves run as Magic extracts them (capacitance only), with the well junctions that the extraction does not see at their drawn sizes, the kit's inverter and buffers from their SPICE netlists, and the top level's route capacitances, extracted from the drawn macro (`make route-caps`). signoff prints these rows "on the schematic" because the kit cells have no layout in the configuration. The corners are tt (1.80 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 85 C), with `iref` 10 % low at ss and 10 % high at ff. The last rows come from the whole macro as one extracted cell. The active power row alone comes from a later CI run, on the present circuits and layout.
+The figures are the worst over the five locked corners of `signoff run signoff/virma.toml` in a clean-clone CI run (`.ci/run`) of commit 6177e1a. "Extracted" means that all five analog leaves run as Magic extracts them (capacitance only), with the well junctions that the extraction does not see at their drawn sizes, the kit's inverter and buffers from their SPICE netlists, and the top level's route capacitances, extracted from the drawn macro (`make route-caps`). signoff prints these rows "on the schematic" because the kit cells have no layout in the configuration. The corners are tt (1.80 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 85 C), with `iref` 10 % low at ss and 10 % high at ff. The last rows come from the whole macro as one extracted cell. The active power row alone comes from the wake bench of a later clean-clone CI run, on the circuits and layout of commit adc2603 (gain step drawn).
 
 | Parameter | Condition | Limit | Worst | Corner | From |
 |---|---|---|---|---|---|
@@ -120,7 +120,7 @@ The figures are the worst over the five locked corners of `signoff run signoff/v
 | IIP3 | tones at 400 and 410 MHz | at least -12 dBm | -10.6 dBm | ss_cold | extracted |
 | Gain in transient after the search | 300 MHz, whole circuit | at least 10 dB | 13.8 dB | ss_cold | extracted, logic in d_cosim |
 | Wake-up | release of `pd` to gain within 1 dB of final | at most 1 us | 790 ns | ss_hot | extracted, logic in d_cosim |
-| Active power | after wake-up, mean over 1.0 to 1.2 us after the release of `pd`; `clk` running at 50 MHz, into the search logic in d_cosim, whose supply current is not included | at most 16 mW | 5.01 mW | tt, code 15 | extracted, wake bench of a later clean-clone CI run, on the circuits and layout of commit adc2603 (gain step drawn) |
+| Active power | after wake-up, mean over 1.0 to 1.2 us after the release of `pd`; `clk` running at 50 MHz, into the search logic in d_cosim, whose supply current is not included | at most 16 mW | 5.01 mW | tt, code 15 | extracted, later CI run (above) |
 | Power-down current | `pd` high, clock running | at most 5 uA | 0.207 uA | ff_hot | extracted, logic as its routed gate netlist |
 | DAC step at the comparator | codes around the trip point | at least 40 mV | 131 mV | ss_hot | extracted |
 | Comparator hysteresis over DAC step | | at most 0.25 | 0.084 | ss_hot | extracted |
